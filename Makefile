@@ -1,0 +1,39 @@
+# Renvik: build the views, run the tests and sign off.
+# `make` builds the views of the default cell; `make test` passes the tests (README).
+
+CELL ?= pair
+# The cargo target folder lies outside the project, since each planted fault copies the project.
+export CARGO_TARGET_DIR ?= $(abspath $(CURDIR)/../renvik-target)
+RENVIK := $(CARGO_TARGET_DIR)/release/renvik
+SIGNOFF_JOBS ?= 2
+
+.PHONY: all build views renvik cargo-test test signoff-pair lock clean
+
+all: views
+
+renvik:
+	cargo build --release --locked
+
+build: renvik
+	$(RENVIK) build $(CELL) --build build
+
+# The committed views are copies of the built ones; signoff's rebuilt check holds them equal.
+views: build
+	mkdir -p views/$(CELL)
+	cp build/$(CELL)/$(CELL).spice build/$(CELL)/$(CELL).lef views/$(CELL)/
+
+cargo-test:
+	cargo test --release --locked
+
+signoff-pair:
+	$(MAKE) build CELL=pair
+	signoff run signoff/pair.toml -j $(SIGNOFF_JOBS)
+
+test: cargo-test signoff-pair
+
+# Copies the lead's locked files; signoff/pending is the project's own, narrowed copy.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+//! Layout generators for SG13G2: rules, MOS strips, tie rings, routing and the placement of each cell.
+
+pub mod geom;
+pub mod mos;
+pub mod pair;
+pub mod ring;
+pub mod route;
+pub mod tech;

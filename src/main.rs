@@ -1,0 +1,70 @@
+//! `renvik`: reads the specification and writes the views of Renvik's cells.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use renvik::comparator::{pair_design, PAIR_DEFAULT};
+use renvik::layout::geom::Layout;
+use renvik::layout::pair::pair_layout;
+use renvik::spec::{render_table, Spec};
+use renvik::write::{gds::write_gds, lef, spice::spice};
+
+#[derive(Parser)]
+#[command(name = "renvik", about = "Sizes, lays out and writes the views of Renvik's comparators")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Reads a limits file and prints the typed specification.
+    Spec { file: PathBuf },
+    /// Writes the SPICE, LEF and GDS views of a cell into BUILD/CELL/.
+    Build {
+        /// The cell: pair.
+        cell: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn build(cell: &str, build: &Path) -> Result<(), String> {
+    let (design, layout) = match cell {
+        "pair" => {
+            let design = pair_design(PAIR_DEFAULT).map_err(|e| e.to_string())?;
+            let layout = Layout { cells: vec![pair_layout(design.top()).at_origin()] };
+            (design, layout)
+        }
+        other => return Err(format!("cell {other:?} is not one that renvik builds (pair)")),
+    };
+    // Every view is made before any is written, so that an error leaves nothing half written.
+    let netlist = spice(&design);
+    let abstract_view = lef::library(&layout, &design.top().ports)?.to_string().map_err(|e| e.to_string())?;
+    let dir = build.join(cell);
+    fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    write(&dir.join(format!("{cell}.spice")), &netlist)?;
+    write(&dir.join(format!("{cell}.lef")), &abstract_view)?;
+    write_gds(&layout, &dir.join(format!("{cell}.gds")))
+}
+
+fn main() -> ExitCode {
+    let result = match Cli::parse().command {
+        Command::Spec { file } => Spec::read(&file).map(|s| print!("{}", render_table(&s))).map_err(|e| e.to_string()),
+        Command::Build { cell, build: b } => build(&cell, &b),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("renvik: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

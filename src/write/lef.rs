@@ -1,0 +1,59 @@
+//! The LEF view, written with lef21: the top cell's size, each port on its own metal, the other metal as OBS.
+
+use lef21::{LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPoint, LefPort, LefShape};
+use rust_decimal::Decimal;
+
+use crate::layout::geom::{Layout, Rect};
+use crate::layout::tech::{METAL1, METAL2, METAL3};
+
+fn dec(nm: i64) -> Decimal {
+    Decimal::new(nm, 3)
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
+}
+
+fn on_layer(name: &str, rects: Vec<&Rect>) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: name.to_string(), geometries: rects.into_iter().map(rect).collect(), ..Default::default() }
+}
+
+/// The abstract of the top cell, whose bounding box must start at the origin. Only the top cell's own
+/// shapes are read: the layout is flat at this level.
+pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> {
+    let top = layout.top();
+    let bbox = layout.flat_bbox(top).ok_or("the top cell is empty")?;
+    if (bbox.x0, bbox.y0) != (0, 0) {
+        return Err(format!("cell {}: its bounding box starts at ({}, {}), not at the origin", top.name, bbox.x0, bbox.y0));
+    }
+    let mut mac = LefMacro::new(top.name.clone());
+    mac.class = Some(LefMacroClass::Block { tp: None });
+    mac.origin = Some(LefPoint::new(dec(0), dec(0)));
+    mac.size = Some((dec(bbox.x1), dec(bbox.y1)));
+    for port in ports {
+        let pins: Vec<_> = top.pins.iter().filter(|p| &p.net == port).collect();
+        if pins.is_empty() {
+            return Err(format!("cell {}: port {port} has no pin in the layout", top.name));
+        }
+        let mut lef_port = LefPort::default();
+        for metal in [METAL1, METAL2, METAL3] {
+            let rects: Vec<_> = pins.iter().filter(|p| p.layer == metal).map(|p| &p.rect).collect();
+            if !rects.is_empty() {
+                lef_port.layers.push(on_layer(metal.name, rects));
+            }
+        }
+        mac.pins.push(LefPin { name: port.clone(), ports: vec![lef_port], ..Default::default() });
+    }
+    for metal in [METAL1, METAL2, METAL3] {
+        let pinned: Vec<&Rect> = top.pins.iter().filter(|p| p.layer == metal).map(|p| &p.rect).collect();
+        let rects: Vec<&Rect> =
+            top.shapes.iter().filter(|s| s.layer == metal && !pinned.contains(&&s.rect)).map(|s| &s.rect).collect();
+        if !rects.is_empty() {
+            mac.obs.push(on_layer(metal.name, rects));
+        }
+    }
+    let mut lib = LefLibrary::new();
+    lib.version = Some(Decimal::new(58, 1));
+    lib.macros.push(mac);
+    Ok(lib)
+}

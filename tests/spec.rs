@@ -1,0 +1,184 @@
+//! Tests of the specification reader on the locked limits files and on edited copies of them.
+
+use std::path::{Path, PathBuf};
+
+use renvik::spec::{render_table, Limit, RowName, Spec};
+
+const LOCKED: &str = "signoff/comparator.limits.toml";
+
+#[test]
+fn locked_comparator_reads() {
+    let spec = Spec::read(LOCKED).unwrap();
+    assert_eq!((spec.rows.len(), spec.corners.len()), (10, 3));
+    assert!(spec
+        .corners
+        .iter()
+        .all(|c| c.fclk == 5e8 && c.cload == 1e-14 && c.vcm == 0.6));
+    let decision = spec.row(RowName::DecisionTime);
+    assert_eq!(
+        (decision.limit, decision.unit.as_str()),
+        (Limit::Max(700.0), "ps")
+    );
+    let energy = spec.row(RowName::Energy);
+    assert_eq!(
+        (energy.limit, energy.unit.as_str()),
+        (Limit::Max(250.0), "fJ")
+    );
+    assert_eq!(energy.corners, Some(vec!["tt".to_string()]));
+    assert_eq!(spec.row(RowName::TrimRange).limit, Limit::Min(40.0));
+}
+
+#[test]
+fn locked_comparator_le200_reads() {
+    let spec = Spec::read("signoff/comparator_le200.limits.toml").unwrap();
+    assert_eq!((spec.rows.len(), spec.corners.len()), (10, 3));
+    assert!(spec.corners.iter().all(|c| c.fclk == 2e8));
+    assert_eq!(spec.row(RowName::DecisionTime).limit, Limit::Max(1750.0));
+    assert_eq!(spec.row(RowName::Energy).limit, Limit::Max(125.0));
+}
+
+#[test]
+fn table_has_every_corner_and_row() {
+    let table = render_table(&Spec::read(LOCKED).unwrap());
+    assert_eq!(table.lines().filter(|l| !l.is_empty()).count(), 1 + 4 + 11);
+    let energy = table.lines().find(|l| l.starts_with("energy ")).unwrap();
+    assert!(energy.contains("max 250") && energy.contains("fJ") && energy.contains("at tt"));
+}
+
+fn locked() -> String {
+    std::fs::read_to_string(LOCKED).unwrap()
+}
+
+/// 1-based line of the first `needle` in `text`.
+fn line_of(text: &str, needle: &str) -> usize {
+    text[..text.find(needle).expect("needle in text")]
+        .matches('\n')
+        .count()
+        + 1
+}
+
+/// Writes `text` to a temporary limits file and returns its path and the reader's error.
+fn fails(case: &str, text: &str) -> (PathBuf, String) {
+    let dir = std::env::temp_dir().join("renvik-spec");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join(format!("{}-{case}.limits.toml", std::process::id()));
+    std::fs::write(&path, text).unwrap();
+    let message = Spec::read(&path).unwrap_err().to_string();
+    std::fs::remove_file(&path).unwrap();
+    (path, message)
+}
+
+/// The message starts with the file and the line, and holds every word.
+fn assert_names(message: &str, path: &Path, line: Option<usize>, words: &[&str]) {
+    let place = match line {
+        Some(line) => format!("{}:{line}: ", path.display()),
+        None => format!("{}: ", path.display()),
+    };
+    assert!(message.starts_with(&place), "{message}");
+    assert!(words.iter().all(|w| message.contains(w)), "{message}");
+}
+
+#[test]
+fn missing_row_fails() {
+    let text = locked();
+    let (path, message) = fails(
+        "missing_row",
+        &text[..text.find("[[spec]]\nname = \"area\"").unwrap()],
+    );
+    assert_names(&message, &path, None, &["row `area` is missing"]);
+}
+
+#[test]
+fn unknown_row_fails() {
+    let text = locked();
+    let (path, message) = fails(
+        "unknown_row",
+        &text.replacen("\"kickback\"", "\"kickbak\"", 1),
+    );
+    let line = line_of(&text, "name = \"kickback\"");
+    assert_names(&message, &path, Some(line), &["unknown row `kickbak`"]);
+}
+
+#[test]
+fn row_named_twice_fails() {
+    let text = locked();
+    let (path, message) = fails(
+        "twice",
+        &text.replacen("name = \"area\"", "name = \"noise\"", 1),
+    );
+    let line = line_of(&text, "name = \"area\"");
+    assert_names(&message, &path, Some(line), &["row `noise` is named twice"]);
+}
+
+#[test]
+fn wrong_unit_fails() {
+    let text = locked();
+    let (path, message) = fails(
+        "wrong_unit",
+        &text.replacen("unit = \"fJ\"", "unit = \"pJ\"", 1),
+    );
+    let line = line_of(&text, "unit = \"fJ\"");
+    assert_names(
+        &message,
+        &path,
+        Some(line),
+        &["row `energy`", "`pJ`", "expected `fJ`"],
+    );
+}
+
+#[test]
+fn limit_on_wrong_side_fails() {
+    let text = locked();
+    let (path, message) = fails("wrong_side", &text.replacen("max = 700", "min = 700", 1));
+    let line = line_of(&text, "max = 700");
+    assert_names(
+        &message,
+        &path,
+        Some(line),
+        &["row `decision_time`", "`min`", "only `max`"],
+    );
+}
+
+#[test]
+fn garbled_toml_fails() {
+    let text = locked();
+    let (path, message) = fails("garbled", &text.replacen("max = 250", "max = 250 fJ", 1));
+    assert_names(
+        &message,
+        &path,
+        Some(line_of(&text, "max = 250")),
+        &["not a valid limits file"],
+    );
+}
+
+#[test]
+fn corner_without_param_fails() {
+    let text = locked();
+    let (path, message) = fails("no_vcm", &text.replacen(", vcm = 0.6", "", 1));
+    let line = line_of(&text, "[[corner]]");
+    assert_names(
+        &message,
+        &path,
+        Some(line),
+        &["corner `tt` has no param `vcm`"],
+    );
+}
+
+#[test]
+fn other_kit_fails() {
+    let text = locked();
+    let (path, message) = fails("nokit", &text.replacen("\"ihp-sg13g2\"", "\"nokit\"", 1));
+    assert_names(
+        &message,
+        &path,
+        Some(line_of(&text, "kit = ")),
+        &["`nokit`"],
+    );
+}
+
+#[test]
+fn missing_file_fails() {
+    let path = Path::new("tests/cases/spec/absent.limits.toml");
+    let message = Spec::read(path).unwrap_err().to_string();
+    assert_names(&message, path, None, &["cannot read"]);
+}
