@@ -4,5 +4,6 @@
 pub mod comparator;
 pub mod device;
 pub mod layout;
+pub mod pending;
 pub mod spec;
 pub mod write;

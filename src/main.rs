@@ -9,6 +9,7 @@ use clap::{Parser, Subcommand};
 use renvik::comparator::{pair_design, PAIR_DEFAULT};
 use renvik::layout::geom::Layout;
 use renvik::layout::pair::pair_layout;
+use renvik::pending;
 use renvik::spec::{render_table, Spec};
 use renvik::write::{gds::write_gds, lef, spice::spice};
 
@@ -30,6 +31,15 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Holds Renvik's own keys in the pending list against their conditions.
+    Pending {
+        /// The pending list (default ROOT/signoff/pending).
+        #[arg(long)]
+        list: Option<PathBuf>,
+        /// The project's root folder.
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+    },
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -47,7 +57,7 @@ fn build(cell: &str, build: &Path) -> Result<(), String> {
     };
     // Every view is made before any is written, so that an error leaves nothing half written.
     let netlist = spice(&design);
-    let abstract_view = lef::library(&layout, &design.top().ports)?.to_string().map_err(|e| e.to_string())?;
+    let abstract_view = lef::text(&layout, &design.top().ports)?;
     let dir = build.join(cell);
     fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     write(&dir.join(format!("{cell}.spice")), &netlist)?;
@@ -59,6 +69,13 @@ fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Spec { file } => Spec::read(&file).map(|s| print!("{}", render_table(&s))).map_err(|e| e.to_string()),
         Command::Build { cell, build: b } => build(&cell, &b),
+        Command::Pending { list, root } => {
+            let outcome = pending::check(&list.unwrap_or_else(|| root.join("signoff/pending")), &root);
+            for line in &outcome.lines {
+                if outcome.code == 0 { println!("{line}") } else { eprintln!("renvik pending: {line}") }
+            }
+            return ExitCode::from(outcome.code);
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,6 +1,7 @@
 //! Rectangles, labels and cells of a layout, in nm.
 
 use super::tech::Layer;
+use crate::device::GRID_NM;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -29,8 +30,10 @@ impl Rect {
         self.y1 - self.y0
     }
 
+    /// The centre, snapped down to the 5 nm grid so that whatever is placed on it is on the grid too.
     pub fn centre(&self) -> (i64, i64) {
-        ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+        let snap = |v: i64| v.div_euclid(2 * GRID_NM) * GRID_NM;
+        (snap(self.x0 + self.x1), snap(self.y0 + self.y1))
     }
 
     pub fn grow(&self, by: i64) -> Rect {

@@ -63,7 +63,8 @@ pub fn strip(model: Model, w: i64, l: i64, fingers: usize) -> MosStrip {
     let mut gate_pads = Vec::new();
     for i in 0..fingers {
         let x0 = gate_x0(i);
-        let xc = x0 + l / 2;
+        // The gate head is centred on the 5 nm grid; for an odd multiple of 5 nm it sits 2.5 nm off the middle.
+        let xc = x0 + l / 2 / GRID * GRID;
         shapes.push(Shape { layer: GATPOLY, rect: Rect::new(x0, -GAT_ENDCAP, x0 + l, head_y1) });
         if head_width > l {
             // The widened head starts Gat.d above the Activ.

@@ -57,3 +57,17 @@ pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> 
     lib.macros.push(mac);
     Ok(lib)
 }
+
+/// The LEF text. lef21 3.0.0-pre.2 writes `MACRO name ;`, which LEF 5.8 and lef21's own reader refuse, so the
+/// semicolon is taken off that line.
+pub fn text(layout: &Layout, ports: &[String]) -> Result<String, String> {
+    let written = library(layout, ports)?.to_string().map_err(|e| e.to_string())?;
+    Ok(written.lines().map(|line| fix_macro_line(line) + "\n").collect())
+}
+
+fn fix_macro_line(line: &str) -> String {
+    match line.trim_end().strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(';')) {
+        Some(name) => format!("MACRO {}", name.trim()),
+        None => line.to_string(),
+    }
+}

@@ -1,5 +1,5 @@
 VERSION 5.8 ; 
-MACRO pair ; 
+MACRO pair
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
     SIZE 7.900 BY 5.865 ;
