@@ -1,0 +1,86 @@
+# Renvik
+
+Renvik sizes reference-pair dynamic latched comparators with offset trim on IHP SG13G2 at 1.2 V. It lays them out,
+signs them off and writes a SPICE netlist, GDS, LEF, xschem symbol, Verilog-A model and datasheet. Renvik itself is a
+Rust crate (`renvik`, library and binary). The plan is the architecture document; the specification is the locked
+limits files in `signoff/`.
+
+Built so far:
+- the typed device description (`src/device.rs`) and the typed specification (`src/spec.rs`);
+- the SG13G2 MOS generator, the ptap and ntap guard-ring generators (`src/layout/`);
+- the matched NMOS pair `pair`, the subcell of the comparator's input and reference pairs, signed off by
+  `signoff run signoff/pair.toml`;
+- `renvik pending`, the check of Renvik's own keys in `signoff/pending`.
+
+Everything not built or not met yet is listed in `signoff/pending`, a row each, with its reason.
+
+## Commands
+
+On a fresh machine of the project's kind, from the repository's root:
+
+    make          # builds the views of the default cell (pair): build/pair/, then views/pair/
+    make test     # passes the tests: cargo tests, rule and bench tests, then `signoff run signoff/pair.toml`
+
+`.ci/run` installs what it uses and runs `make test` with an empty HOME.
+
+Other targets:
+- `make build CELL=pair` writes `build/pair/pair.{spice,lef,gds}`; `make views` copies the SPICE and LEF views into
+  `views/pair/`, where they are committed.
+- `make lock` copies the lead's locked files (`../shared/lock/`) into the project, all but the pending list.
+
+## Tools
+
+The project needs these tools on PATH; `.ci/run` fails at once if one is missing:
+- `signoff`, the sign-off command. It judges what the project built. Only a last line of `SIGNOFF PASS` is signed
+  off; `SIGNOFF OPEN` means that all that failed is on the pending list, and is not a sign-off.
+- ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen (used by `signoff`),
+  KLayout, and `$PYTHON_EXE`, a Python 3 with the `klayout` module.
+- Rust with cargo. Under an empty HOME, cargo needs `RUSTUP_HOME` (`.ci/run` sets it).
+
+The crate uses gds21 and lef21 for GDS and LEF. The registry serves both only as 3.0.0-pre.2, so `Cargo.toml` pins
+that version. lef21 3.0.0-pre.2 writes `MACRO name ;`, which LEF 5.8 and lef21's own reader refuse; `src/write/lef.rs`
+takes that semicolon off.
+
+The cargo target folder lies outside the project (`../renvik-target` by default, `CARGO_TARGET_DIR` overrides it),
+since each planted fault copies the project.
+
+## The pair cell
+
+`pair` holds two `sg13_lv_nmos` of W 2 um per finger, 2 fingers and L 0.5 um, with ports `da db ga gb s vss`. The
+layout is common-centroid A B B A on one diffusion strip, with a one-gate dummy strip at each end whose gate, source
+and drain are on `vss`, inside a closed ptap guard ring. Metal2 straps join the gates above the strip and the
+sources and drains below it.
+
+The bench `pair_match` (body `tb/pair_match.inc`, deck `tb/pair/pair_match.sp`) holds each device at 20 uA with its
+drain at 0.6 V and prints `dvgs_mv`, the gate-voltage difference that balances them. Rows, in `signoff/pair.toml`:
+- `systematic`: the magnitude of `dvgs_mv` without mismatch, at most 0.1 mV at every corner, on the extracted
+  netlist. It shows that the extracted layout is symmetric.
+- `mismatch_sigma`: the sigma of `dvgs_mv` over 40 fixed-seed mismatch samples at tt, at least 3 mV and at most 5 mV.
+
+Hand calculation of `mismatch_sigma`, from the kit's mismatch library (`sg13g2_moslv_mismatch.lib`, read on
+2026-12-19):
+- The kit draws each device's threshold shift with sigma `sg13g2_lv_nmos_delvto_mm / sqrt(W L)`, W and L in um,
+  with `sg13g2_lv_nmos_delvto_mm` = 3.9 mV. Each device has W = 4 um (both fingers) and L = 0.5 um, so W L = 2 um2
+  and sigma(VT) = 3.9 / sqrt(2) = 2.76 mV a device.
+- The difference of two devices: sigma(dVT) = sqrt(2) x 2.76 = 3.90 mV.
+- The current-factor terms: `factuo` 0.5 % / sqrt(W L) = 0.35 % a device; L drawn with sigma 2 nm, 0.40 % of
+  0.5 um a device; W with sigma 4 nm, 0.10 % of 4 um. For the difference, sigma(dbeta/beta) = sqrt(2) x sqrt(0.35^2 +
+  0.40^2 + 0.10^2) % = 0.77 %.
+- The thesis's offset equation (Flash Sharing in a Time-Interleaved Pipeline ADC, section 3.3.2, equation 3-3)
+  weighs dbeta/beta by (VGS - VT)/2, taken as ID/gm. At 20 uA the kit's model gives gm = 256 uS (ngspice operating
+  point at tt, 27 C), so ID/gm = 78 mV and the term is 0.078 V x 0.77 % = 0.60 mV.
+- Together: sigma(dVGS) = sqrt(3.90^2 + 0.60^2) = 3.95 mV, which is 3.9 mV to two figures.
+
+The row's band of 3 to 5 mV holds this figure and fails a factor of 2 either way (1.97 mV or 7.9 mV). A run of
+`signoff sim signoff/pair.toml pair_match --corner tt` on 2026-12-19 at commit b470db0 gave a sigma of 3.94 mV over
+the 40 samples, on the extracted netlist.
+
+## Repository
+
+As the architecture's repository section gives it:
+- `src/`: `spec.rs`, `device.rs`, `comparator.rs` (topology), `pending.rs`, `layout/` (rules, MOS and ring
+  generators, routing, placement), `write/` (SPICE, GDS, LEF).
+- `tb/`: bench bodies `BENCH.inc`; `tb/NAME/BENCH.sp`, the thin decks that `signoff` runs for design NAME.
+- `signoff/`: `NAME.toml`, the locked `NAME.limits.toml`, and `pending`.
+- `views/NAME/`: committed small views. `docs/`: the review table. `tests/`: cargo tests, with inputs in
+  `tests/cases/` and files from elsewhere in `tests/fixtures/`.
