@@ -7,7 +7,10 @@ export CARGO_TARGET_DIR ?= $(abspath $(CURDIR)/../renvik-target)
 RENVIK := $(CARGO_TARGET_DIR)/release/renvik
 SIGNOFF_JOBS ?= 2
 
-.PHONY: all build views renvik cargo-test test signoff-pair lock clean
+GDS ?= build/comparator/comparator.gds
+PYTHON_EXE ?= python3
+
+.PHONY: all build views renvik cargo-test test signoff-pair lock clean check-guard test-guard
 
 all: views
 
@@ -29,7 +32,14 @@ signoff-pair:
 	$(MAKE) build CELL=pair
 	signoff run signoff/pair.toml -j $(SIGNOFF_JOBS)
 
-test: cargo-test signoff-pair
+# The guard-ring rule (architecture section 6) on a built layout; a gap prints `gap` and fails.
+check-guard:
+	$(PYTHON_EXE) rules/guard_ring.py $(GDS)
+
+test-guard:
+	$(PYTHON_EXE) tests/guard_ring_test.py
+
+test: cargo-test test-guard signoff-pair
 
 # Copies the lead's locked files; signoff/pending is the project's own, narrowed copy.
 lock:
