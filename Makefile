@@ -10,7 +10,7 @@ SIGNOFF_JOBS ?= 2
 GDS ?= build/comparator/comparator.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all build views renvik cargo-test test signoff-pair lock clean check-guard test-guard
+.PHONY: all build views renvik cargo-test test signoff-pair lock clean check-guard test-guard test-benches
 
 all: views
 
@@ -39,7 +39,11 @@ check-guard:
 test-guard:
 	$(PYTHON_EXE) tests/guard_ring_test.py
 
-test: cargo-test test-guard signoff-pair
+# The bench bodies on a behavioural comparator (architecture section 7).
+test-benches:
+	python3 tests/bench_test.py
+
+test: cargo-test test-guard test-benches signoff-pair
 
 # Copies the lead's locked files; signoff/pending is the project's own, narrowed copy.
 lock:
