@@ -1,6 +1,6 @@
 //! The comparator's topology: sizes in, device description out. For now the matched pair subcell.
 
-use crate::device::{device, Cell, Design, DeviceError, KIT};
+use crate::device::{device, Cell, Design, DeviceError, Instance, KIT};
 
 /// Ports of the matched pair, in order.
 pub const PAIR_PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "vss"];
@@ -37,4 +37,156 @@ pub fn pair_design(size: PairSize) -> Result<Design, DeviceError> {
     let design = Design { kit: KIT.to_string(), cells: vec![pair_cell("pair", size)?] };
     design.validate()?;
     Ok(design)
+}
+
+/// Ports of the comparator, in order (architecture section 1).
+pub const COMPARATOR_PORTS: [&str; 15] = [
+    "vdd", "vss", "clk", "inp", "inn", "refp", "refn", "outp", "outn", "trim_neg", "trim4", "trim3", "trim2", "trim1", "trim0",
+];
+
+/// One device's size: W of one finger, L and the finger count, in nm.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Size {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub fingers: u32,
+}
+
+const fn size(w_nm: i64, l_nm: i64, fingers: u32) -> Size {
+    Size { w_nm, l_nm, fingers }
+}
+
+/// The hand sizes of the comparator, in one place. The trim DAC's sizes are placeholders until it is sized and
+/// benched.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ComparatorSizes {
+    pub pair: PairSize,
+    pub tail: Size,
+    pub latch_n: Size,
+    pub latch_p: Size,
+    pub reset_x: Size,
+    pub reset_b: Size,
+    pub kick: Size,
+    pub out_n: Size,
+    pub out_p: Size,
+    pub clk1_n: Size,
+    pub clk1_p: Size,
+    pub clk2_n: Size,
+    pub clk2_p: Size,
+    pub sign_n: Size,
+    pub sign_p: Size,
+    /// Width of the least DAC unit; unit i is 2^i times as wide. Its switch has the same size.
+    pub dac_unit: Size,
+    pub dac_sign: Size,
+    pub dac_foot: Size,
+}
+
+/// Hand sizes, chosen with ngspice on the schematic: decision time near 500 ps at ss_hot.
+pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
+    pair: PAIR_DEFAULT,
+    tail: size(1000, 130, 2),
+    latch_n: size(1000, 130, 1),
+    latch_p: size(500, 130, 1),
+    reset_x: size(500, 130, 1),
+    reset_b: size(500, 130, 1),
+    kick: size(300, 130, 1),
+    // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
+    out_n: size(1000, 130, 1),
+    out_p: size(500, 130, 1),
+    clk1_n: size(600, 130, 1),
+    clk1_p: size(1200, 130, 1),
+    clk2_n: size(1500, 130, 1),
+    clk2_p: size(1500, 130, 2),
+    sign_n: size(300, 130, 1),
+    sign_p: size(300, 130, 1),
+    dac_unit: size(300, 750, 1),
+    dac_sign: size(1000, 130, 1),
+    dac_foot: size(2000, 130, 1),
+};
+
+/// The two sides of the comparator: b1 carries the currents of inn and refp, b2 those of inp and refn.
+pub const SIDES: [Side; 2] = [
+    Side { b: "b1", x: "x1", other_x: "x2", out: "outn", reference: "refp", sign: "trim_pos", dac: "dac1" },
+    Side { b: "b2", x: "x2", other_x: "x1", out: "outp", reference: "refn", sign: "trim_neg", dac: "dac2" },
+];
+
+/// The nets of one side of the comparator.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Side {
+    /// Branch node: pair drains and the latch NMOS's source.
+    pub b: &'static str,
+    /// Latch node of this side and of the other.
+    pub x: &'static str,
+    pub other_x: &'static str,
+    /// The output that this side's latch node drives through an inverter.
+    pub out: &'static str,
+    /// Gate of this side's DAC units: the reference input of this branch, at the common mode.
+    pub reference: &'static str,
+    /// The sign bit that selects this side's DAC.
+    pub sign: &'static str,
+    /// Foot node of this side's DAC units.
+    pub dac: &'static str,
+}
+
+/// The comparator of architecture section 1, as a design with the `pair` subcell.
+pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, DeviceError> {
+    let mut devices = Vec::new();
+    let mut add = |dev: &str, model: &str, s: Size, nets: [&str; 4]| -> Result<(), DeviceError> {
+        devices.push(device(KIT, name, dev, model, (s.w_nm, s.l_nm), s.fingers, nets)?);
+        Ok(())
+    };
+    let (n, p) = ("sg13_lv_nmos", "sg13_lv_pmos");
+    // Clock buffer on vdd: clk -> clkb -> ck.
+    add("MC1N", n, sz.clk1_n, ["clkb", "clk", "vss", "vss"])?;
+    add("MC1P", p, sz.clk1_p, ["clkb", "clk", "vdd", "vdd"])?;
+    add("MC2N", n, sz.clk2_n, ["ck", "clkb", "vss", "vss"])?;
+    add("MC2P", p, sz.clk2_p, ["ck", "clkb", "vdd", "vdd"])?;
+    // Clock-switched tails of the input and reference pairs.
+    add("MTI", n, sz.tail, ["tail_in", "ck", "vss", "vss"])?;
+    add("MTR", n, sz.tail, ["tail_ref", "ck", "vss", "vss"])?;
+    // Sign inverter: trim_pos = not trim_neg.
+    add("MSN", n, sz.sign_n, ["trim_pos", "trim_neg", "vss", "vss"])?;
+    add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
+    // DAC foot, clocked.
+    add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
+    for (k, side) in SIDES.iter().enumerate() {
+        let s = k + 1;
+        // Cross-coupled latch, reset and kickback path.
+        add(&format!("ML{s}N"), n, sz.latch_n, [side.x, side.other_x, side.b, "vss"])?;
+        add(&format!("ML{s}P"), p, sz.latch_p, [side.x, side.other_x, "vdd", "vdd"])?;
+        add(&format!("MRX{s}"), p, sz.reset_x, [side.x, "ck", "vdd", "vdd"])?;
+        add(&format!("MRB{s}"), p, sz.reset_b, [side.b, "ck", "vdd", "vdd"])?;
+        // The kickback path: once the other latch node falls, this branch draws its current from vdd.
+        add(&format!("MK{s}"), p, sz.kick, [side.b, side.other_x, "vdd", "vdd"])?;
+        // Output inverter.
+        add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
+        add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;
+        // DAC: for each bit a switch (gate trimI) over a unit (gate at the reference input), then the sign switch.
+        for bit in 0..5u32 {
+            let unit = Size { w_nm: sz.dac_unit.w_nm << bit, ..sz.dac_unit };
+            let mid = format!("dac{s}_{bit}");
+            add(&format!("MDS{s}_{bit}"), n, unit, [side.b, &format!("trim{bit}"), &mid, "vss"])?;
+            add(&format!("MDU{s}_{bit}"), n, unit, [&mid, side.reference, side.dac, "vss"])?;
+        }
+        add(&format!("MDG{s}"), n, sz.dac_sign, [side.dac, side.sign, "dac_foot", "vss"])?;
+    }
+    let pair = pair_cell("pair", sz.pair)?;
+    let top = Cell {
+        name: name.to_string(),
+        ports: COMPARATOR_PORTS.iter().map(|p| p.to_string()).collect(),
+        devices,
+        instances: vec![
+            // Input pair: inp (A) pulls b2, inn (B) pulls b1.
+            Instance { name: "XIN".into(), cell: "pair".into(), nets: nets(&["b2", "b1", "inp", "inn", "tail_in", "vss"]) },
+            // Reference pair: refp (A) pulls b1, refn (B) pulls b2.
+            Instance { name: "XREF".into(), cell: "pair".into(), nets: nets(&["b1", "b2", "refp", "refn", "tail_ref", "vss"]) },
+        ],
+    };
+    let design = Design { kit: KIT.to_string(), cells: vec![pair, top] };
+    design.validate()?;
+    Ok(design)
+}
+
+fn nets(names: &[&str]) -> Vec<String> {
+    names.iter().map(|n| n.to_string()).collect()
 }

@@ -6,7 +6,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use renvik::comparator::{pair_design, PAIR_DEFAULT};
+use renvik::comparator::{comparator_design, pair_design, COMPARATOR_DEFAULT, PAIR_DEFAULT};
+use renvik::layout::comparator::comparator_layout;
 use renvik::layout::geom::Layout;
 use renvik::layout::pair::pair_layout;
 use renvik::pending;
@@ -30,6 +31,9 @@ enum Command {
         cell: String,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// On a routing failure, still write BUILD/CELL/CELL_draft.gds to look at.
+        #[arg(long)]
+        draft: bool,
     },
     /// Holds Renvik's own keys in the pending list against their conditions.
     Pending {
@@ -46,14 +50,27 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
 }
 
-fn build(cell: &str, build: &Path) -> Result<(), String> {
+fn build(cell: &str, build: &Path, draft: bool) -> Result<(), String> {
     let (design, layout) = match cell {
         "pair" => {
             let design = pair_design(PAIR_DEFAULT).map_err(|e| e.to_string())?;
             let layout = Layout { cells: vec![pair_layout(design.top()).at_origin()] };
             (design, layout)
         }
-        other => return Err(format!("cell {other:?} is not one that renvik builds (pair)")),
+        "comparator" => {
+            let design = comparator_design("comparator", &COMPARATOR_DEFAULT).map_err(|e| e.to_string())?;
+            let (layout, failed) = comparator_layout(&design)?;
+            if !failed.is_empty() {
+                if draft {
+                    let dir = build.join(cell);
+                    fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+                    write_gds(&layout, &dir.join(format!("{cell}_draft.gds")))?;
+                }
+                return Err(format!("{} nets are not routed: {}", failed.len(), failed.join("; ")));
+            }
+            (design, layout)
+        }
+        other => return Err(format!("cell {other:?} is not one that renvik builds (pair, comparator)")),
     };
     // Every view is made before any is written, so that an error leaves nothing half written.
     let netlist = spice(&design);
@@ -68,7 +85,7 @@ fn build(cell: &str, build: &Path) -> Result<(), String> {
 fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Spec { file } => Spec::read(&file).map(|s| print!("{}", render_table(&s))).map_err(|e| e.to_string()),
-        Command::Build { cell, build: b } => build(&cell, &b),
+        Command::Build { cell, build: b, draft } => build(&cell, &b, draft),
         Command::Pending { list, root } => {
             let outcome = pending::check(&list.unwrap_or_else(|| root.join("signoff/pending")), &root);
             for line in &outcome.lines {

@@ -123,6 +123,24 @@ impl Layout {
         self.cells.iter().find(|c| c.name == name)
     }
 
+    /// Every shape of a cell with its placements followed, in the cell's frame.
+    pub fn flat_shapes(&self, cell: &LayoutCell) -> Vec<Shape> {
+        let mut out = cell.shapes.clone();
+        for p in &cell.placements {
+            if let Some(sub) = self.cell(&p.cell) {
+                for s in self.flat_shapes(sub) {
+                    let r = if p.mirror_x { s.rect.mirror_x(0) } else { s.rect };
+                    out.push(Shape { layer: s.layer, rect: r.shift(p.x, p.y) });
+                }
+                for pin in &sub.pins {
+                    let r = if p.mirror_x { pin.rect.mirror_x(0) } else { pin.rect };
+                    out.push(Shape { layer: pin.layer, rect: r.shift(p.x, p.y) });
+                }
+            }
+        }
+        out
+    }
+
     /// Bounding box of a cell with its placements followed.
     pub fn flat_bbox(&self, cell: &LayoutCell) -> Option<Rect> {
         let own = cell.bbox();

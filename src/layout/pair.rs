@@ -11,8 +11,9 @@ use super::route::{hstrap, via1};
 use super::tech::*;
 use crate::device::{Cell, Device};
 
-/// Pitch between the centres of two straps on one metal: a strap and Mn.b.
-const STRAP_PITCH: i64 = STRAP_WIDTH + MN_SPACE + 5;
+/// Pitch between the centres of two straps on one metal: a strap and Mn.b. It is the routing grid's pitch, so
+/// that the comparator's router can reach every strap.
+const STRAP_PITCH: i64 = super::router::PITCH;
 
 fn metal1(rect: Rect) -> Shape {
     Shape { layer: METAL1, rect }
@@ -64,7 +65,8 @@ pub fn pair_layout(cell: &Cell) -> LayoutCell {
 
     // Sources and drains: one row of Metal2 straps below the strip for each net.
     let sx = |j: usize| main.sd[j].centre().0;
-    let s_y = -GAT_ENDCAP - STRAP_WIDTH / 2 - 100;
+    // The source strap sits a whole number of pitches below the gate straps, below the poly's end caps.
+    let s_y = ga_y - STRAP_PITCH * ((ga_y + GAT_ENDCAP + STRAP_WIDTH / 2 + 100 + STRAP_PITCH - 1) / STRAP_PITCH);
     let rows = [(&a.source, s_y), (&a.drain, s_y - STRAP_PITCH), (&b.drain, s_y - 2 * STRAP_PITCH)];
     let mut straps = Vec::new();
     for (net, y) in rows {
@@ -77,9 +79,12 @@ pub fn pair_layout(cell: &Cell) -> LayoutCell {
     }
     let bottom = s_y - 2 * STRAP_PITCH - STRAP_WIDTH / 2;
 
-    // The ring, clear of everything inside it.
-    let inside = out.bbox().expect("shapes").union(&Rect::new(gx0, bottom, gx1, gb_y + STRAP_WIDTH / 2));
-    let ring = ptap_ring(inside.grow(RING_CLEARANCE));
+    // The ring, clear of everything inside it, with the middle of its bottom side a whole number of pitches below
+    // the straps, so that a via can reach it from the routing grid.
+    let mut inner = out.bbox().expect("shapes").union(&Rect::new(gx0, bottom, gx1, gb_y + STRAP_WIDTH / 2)).grow(RING_CLEARANCE);
+    let ring_mid = inner.y0 - RING_ACT_WIDTH / 2;
+    inner.y0 -= (ring_mid - s_y).rem_euclid(STRAP_PITCH);
+    let ring = ptap_ring(inner);
     let [ring_bottom, ring_top, _, _] = ring.metal;
 
     // Dummies: each source/drain column down to the ring, each gate pad up to it.

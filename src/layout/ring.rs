@@ -39,7 +39,9 @@ fn tie_ring(inner: Rect) -> (Vec<Shape>, [Rect; 4]) {
     let w = RING_ACT_WIDTH;
     let activ = sides(inner, w);
     let mut shapes: Vec<Shape> = activ.iter().map(|&r| Shape { layer: ACTIV, rect: r }).collect();
-    shapes.extend(activ.iter().map(|&r| Shape { layer: METAL1, rect: r }));
+    // Metal1 is as wide as a via's Metal1 pad, so that a via on the ring leaves no notch.
+    let metal = sides(inner.grow(-(M1_PAD - w) / 2), M1_PAD);
+    shapes.extend(metal.iter().map(|&r| Shape { layer: METAL1, rect: r }));
     let o = inner.grow(w);
     let c = CNT_ACT_ENC;
     // Bottom and top run corner to corner; left and right stop a contact space short of them.
@@ -53,7 +55,7 @@ fn tie_ring(inner: Rect) -> (Vec<Shape>, [Rect; 4]) {
             shapes.push(Shape { layer: CONT, rect: Rect::new(x, y, x + CNT_SIZE, y + CNT_SIZE) });
         }
     }
-    (shapes, activ)
+    (shapes, metal)
 }
 
 /// A ptap ring: substrate ties in pSD around `inner`.

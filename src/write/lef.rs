@@ -18,8 +18,8 @@ fn on_layer(name: &str, rects: Vec<&Rect>) -> LefLayerGeometries {
     LefLayerGeometries { layer_name: name.to_string(), geometries: rects.into_iter().map(rect).collect(), ..Default::default() }
 }
 
-/// The abstract of the top cell, whose bounding box must start at the origin. Only the top cell's own
-/// shapes are read: the layout is flat at this level.
+/// The abstract of the top cell, whose bounding box must start at the origin. Metal of subcells is flattened
+/// into the obstructions.
 pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> {
     let top = layout.top();
     let bbox = layout.flat_bbox(top).ok_or("the top cell is empty")?;
@@ -46,8 +46,8 @@ pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> 
     }
     for metal in [METAL1, METAL2, METAL3] {
         let pinned: Vec<&Rect> = top.pins.iter().filter(|p| p.layer == metal).map(|p| &p.rect).collect();
-        let rects: Vec<&Rect> =
-            top.shapes.iter().filter(|s| s.layer == metal && !pinned.contains(&&s.rect)).map(|s| &s.rect).collect();
+        let flat = layout.flat_shapes(top);
+        let rects: Vec<&Rect> = flat.iter().filter(|s| s.layer == metal && !pinned.contains(&&s.rect)).map(|s| &s.rect).collect();
         if !rects.is_empty() {
             mac.obs.push(on_layer(metal.name, rects));
         }
