@@ -75,31 +75,35 @@ pub struct ComparatorSizes {
     pub clk2_p: Size,
     pub sign_n: Size,
     pub sign_p: Size,
-    /// Width of the least DAC unit; unit i is 2^i times as wide. Its switch has the same size.
+    /// Width of the least DAC unit; unit i is 2^i times as wide.
     pub dac_unit: Size,
+    /// Each unit's switch: small, so that the branch node sees little of the DAC while the code is 0.
+    pub dac_switch: Size,
     pub dac_sign: Size,
     pub dac_foot: Size,
 }
 
-/// Hand sizes, chosen with ngspice on the schematic: decision time near 500 ps at ss_hot.
+/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision --schematic` at ss_hot: 530 ps there
+/// on the schematic (2026-12-19), against the 700 ps limit, leaving room for the wiring.
 pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     pair: PAIR_DEFAULT,
-    tail: size(1000, 130, 2),
-    latch_n: size(1000, 130, 1),
-    latch_p: size(500, 130, 1),
+    tail: size(2000, 130, 2),
+    latch_n: size(2000, 130, 1),
+    latch_p: size(1000, 130, 1),
     reset_x: size(500, 130, 1),
     reset_b: size(500, 130, 1),
     kick: size(300, 130, 1),
     // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
-    out_n: size(1000, 130, 1),
-    out_p: size(500, 130, 1),
-    clk1_n: size(600, 130, 1),
-    clk1_p: size(1200, 130, 1),
-    clk2_n: size(1500, 130, 1),
-    clk2_p: size(1500, 130, 2),
+    out_n: size(1500, 130, 1),
+    out_p: size(750, 130, 1),
+    clk1_n: size(1200, 130, 1),
+    clk1_p: size(2400, 130, 1),
+    clk2_n: size(1500, 130, 2),
+    clk2_p: size(1500, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
     dac_unit: size(300, 750, 1),
+    dac_switch: size(300, 130, 1),
     dac_sign: size(1000, 130, 1),
     dac_foot: size(2000, 130, 1),
 };
@@ -165,7 +169,7 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
         for bit in 0..5u32 {
             let unit = Size { w_nm: sz.dac_unit.w_nm << bit, ..sz.dac_unit };
             let mid = format!("dac{s}_{bit}");
-            add(&format!("MDS{s}_{bit}"), n, unit, [side.b, &format!("trim{bit}"), &mid, "vss"])?;
+            add(&format!("MDS{s}_{bit}"), n, sz.dac_switch, [side.b, &format!("trim{bit}"), &mid, "vss"])?;
             add(&format!("MDU{s}_{bit}"), n, unit, [&mid, side.reference, side.dac, "vss"])?;
         }
         add(&format!("MDG{s}"), n, sz.dac_sign, [side.dac, side.sign, "dac_foot", "vss"])?;

@@ -2,6 +2,8 @@
 * Needs the parameters vdd, fclk, cload, vcm and vod. Trim code 0; reference difference 0.
 * Each trial is one transient of one clock period: reset for the first half, evaluation for the second.
 * A bisection of vd over +-20 mV finds the trip point; two timed trials follow at trip + vod and trip - vod.
+* A trial that leaves both outputs low is undecided: its vd is taken as the trip point (a symmetric schematic
+* is exactly metastable at vd = 0).
 * The decision time runs from the clock's rising 50 % crossing to the right output's last rising 50 % crossing,
 * since a common-mode move may first lift both outputs; the wrong output must stay below 0.2 vdd throughout.
 * Prints tdec_ps (worse sign, ps), trip_mv and cycles. A run that fails a check prints no tdec_ps.
@@ -49,6 +51,7 @@ let t_end = 0
 let up_p = 0
 let up_n = 0
 let trip = 0
+let metastable = 0
 let tdec = 0
 let td = 0
 let t_clk = 0
@@ -77,9 +80,17 @@ while ok gt 0 and hi - lo gt resolution
   meas tran m_vn find v(outn) at=$&t_read > /dev/null
   let up_p = m_vp gt vhalf
   let up_n = m_vn gt vhalf
-  if up_p + up_n ne 1
-    echo "decision: a trial at vd $&vd V gave both outputs or neither high; no figure"
+  if up_p + up_n gt 1
+    echo "decision: a trial at vd $&vd V gave both outputs high; no figure"
     let ok = 0
+    break
+  end
+  * Neither output high: the comparator is still undecided at this vd, which is the trip point to within
+  * the search's resolution. The timed trials then show whether it decides at all.
+  if up_p + up_n lt 1
+    let metastable = 1
+    let lo = vd
+    let hi = vd
     break
   end
   if up_p gt 0
@@ -93,7 +104,7 @@ end
 
 * Convergence: both ends of the bracket are held by decisions, not by the window's edges.
 if ok gt 0
-  if n_low gt 0 and n_high gt 0
+  if n_low gt 0 and n_high gt 0 or metastable gt 0
     let trip = (lo + hi) / 2
     let trip_mv = 1000 * trip
     print trip_mv

@@ -18,6 +18,8 @@ use crate::device::{Design, Device};
 const STRIP_GAP: i64 = 400;
 /// Space between two rows' outlines.
 const ROW_GAP: i64 = 500;
+/// Nets of the middle whose wiring is drawn with its mirror image.
+const SELF_MIRRORED: [&str; 10] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "trim0", "trim1", "trim2", "trim3"];
 /// Routings tried, each with the nets that failed before moved to the front.
 const ROUTING_ROUNDS: usize = 12;
 
@@ -35,6 +37,10 @@ fn to_side2(net: &str) -> String {
         if net == two {
             return one.to_string();
         }
+    }
+    // The middle node of each DAC bit is named after its side's DAC foot: dac1_I and dac2_I.
+    if let Some(bit) = net.strip_prefix(&format!("{}_", a.dac)) {
+        return format!("{}_{bit}", b.dac);
     }
     match net {
         "tail_in" => "tail_ref".into(),
@@ -55,24 +61,43 @@ fn single(d: &Device) -> StripSpec {
         l: d.l_nm,
         gates: vec![(d.gate.clone(), Side::Top); n],
         diffs: (0..=n).map(|j| Some(if j % 2 == 0 { d.source.clone() } else { d.drain.clone() })).collect(),
+        flip: false,
     }
 }
 
-/// A DAC bit: the switch (top gate) and the unit (bottom gate) in series on one strip.
-fn stack(switch: &Device, unit: &Device) -> StripSpec {
-    StripSpec {
-        model: switch.model,
-        w: switch.w_nm,
-        l: switch.l_nm,
-        gates: vec![(switch.gate.clone(), Side::Top), (unit.gate.clone(), Side::Bottom)],
-        diffs: vec![Some(switch.drain.clone()), None, Some(unit.source.clone())],
-    }
+/// As `single`, drawn with its gate pad at the right end (next to the middle on side 1).
+fn flipped(d: &Device) -> StripSpec {
+    StripSpec { flip: true, ..single(d) }
 }
 
-/// One row: strips in the middle, then side-1 strips leftwards with their side-2 mirror images.
+/// A strip placed left of the middle with its mirror image right of it.
+#[derive(Clone)]
+enum Entry {
+    /// A side-1 device; its image is the side-2 device.
+    Side(StripSpec),
+    /// Half of a middle device; its image is the other half, so that the device is its own mirror image.
+    Split(StripSpec),
+}
+
+/// One row: strips on the axis, then pairs of mirror images outwards.
 struct RowPlan {
     centre: Vec<StripSpec>,
-    sides: Vec<StripSpec>,
+    sides: Vec<Entry>,
+}
+
+/// Half of a device: half its fingers, or one finger of half its width.
+fn half(d: &Device) -> Result<StripSpec, String> {
+    let mut spec = single(d);
+    if d.fingers % 2 == 0 {
+        let n = d.fingers as usize / 2;
+        spec.gates.truncate(n);
+        spec.diffs.truncate(n + 1);
+    } else if d.fingers == 1 && (d.w_nm / 2) % crate::device::GRID_NM == 0 {
+        spec.w = d.w_nm / 2;
+    } else {
+        return Err(format!("device {} cannot be split into two mirror-image halves", d.name));
+    }
+    Ok(spec)
 }
 
 /// Draws a strip whose outline starts at or right of `left` (x0 = Activ's left edge is searched, since the
@@ -90,6 +115,10 @@ fn strip_from(spec: &StripSpec, left: i64, row_y: i64) -> Result<Strip, String> 
 
 /// Draws a strip whose outline ends at or left of `right`.
 fn strip_to(spec: &StripSpec, right: i64, row_y: i64) -> Result<Strip, String> {
+    if spec.flip {
+        // The mirror image of a strip that starts right of -right.
+        return Ok(strip_from(&StripSpec { flip: false, ..spec.clone() }, -right, row_y)?.mirrored());
+    }
     let mut x0 = right;
     loop {
         let s = strip(spec, x0, row_y)?;
@@ -115,10 +144,14 @@ fn place_row(plan: &RowPlan, row_y: i64) -> Result<Vec<Strip>, String> {
         left_edge = middle[0].outline.x0.min(-middle.last().unwrap().outline.x1) - STRIP_GAP;
     }
     let mut out = middle;
-    for s in &plan.sides {
-        let one = strip_to(s, left_edge, row_y)?;
+    for entry in &plan.sides {
+        let (spec, rename) = match entry {
+            Entry::Side(s) => (s, true),
+            Entry::Split(s) => (s, false),
+        };
+        let one = strip_to(spec, left_edge, row_y)?;
         left_edge = one.outline.x0 - STRIP_GAP;
-        let two = one.mirrored().renamed(to_side2);
+        let two = if rename { one.mirrored().renamed(to_side2) } else { one.mirrored() };
         out.push(one);
         out.push(two);
     }
@@ -166,31 +199,47 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     let d = |name: &str| dev(design, name);
 
     // Rows, bottom to top.
-    let mut dac_bits = Vec::new();
+    let mut units = Vec::new();
+    let mut switches = Vec::new();
     for bit in 0..5 {
-        dac_bits.push(stack(d(&format!("MDS1_{bit}"))?, d(&format!("MDU1_{bit}"))?));
+        units.push(single(d(&format!("MDU1_{bit}"))?));
+        switches.push(single(d(&format!("MDS1_{bit}"))?));
     }
+    use Entry::{Side as S, Split as H};
     let rows: Vec<(&str, RowPlan)> = vec![
-        ("dac_lo", RowPlan { centre: vec![], sides: dac_bits[..3].to_vec() }),
-        ("dac_hi", RowPlan { centre: vec![single(d("MDF")?)], sides: [vec![single(d("MDG1")?)], dac_bits[3..].to_vec()].concat() }),
+        ("dac_lo", RowPlan { centre: vec![], sides: units[..3].iter().cloned().map(S).collect() }),
         (
-            "tails",
+            "dac_hi",
             RowPlan {
-                centre: vec![single(d("MC1N")?), single(d("MC2N")?), single(d("MSN")?)],
-                sides: vec![single(d("MTI")?), single(d("MO1N")?)],
+                centre: vec![],
+                sides: [vec![H(half(d("MDF")?)?), S(single(d("MDG1")?))], units[3..].iter().cloned().map(S).collect()].concat(),
             },
         ),
-        ("latch_n", RowPlan { centre: vec![], sides: vec![single(d("ML1N")?)] }),
+        ("dac_sw", RowPlan { centre: vec![], sides: switches.into_iter().map(S).collect() }),
+        ("tails", RowPlan { centre: vec![], sides: vec![S(single(d("MTI")?))] }),
+        // The latch NMOS with the NMOS of the clock buffer, the sign inverter and the output inverters, which
+        // keeps the latch and output nodes short. Devices whose gate is the other side's latch node are
+        // flipped, so that the cross-coupling meets near the middle.
+        (
+            "latch_n",
+            RowPlan {
+                centre: vec![single(d("MSN")?)],
+                sides: vec![S(flipped(d("ML1N")?)), S(single(d("MO1N")?)), H(half(d("MC2N")?)?), H(half(d("MC1N")?)?)],
+            },
+        ),
         (
             "pmos_1",
             RowPlan {
                 centre: vec![],
-                sides: vec![single(d("ML1P")?), single(d("MRX1")?), single(d("MRB1")?), single(d("MK1")?)],
+                sides: vec![S(flipped(d("ML1P")?)), S(flipped(d("MK1")?)), S(single(d("MRX1")?)), S(single(d("MRB1")?))],
             },
         ),
         (
             "pmos_2",
-            RowPlan { centre: vec![single(d("MC1P")?), single(d("MC2P")?), single(d("MSP")?)], sides: vec![single(d("MO1P")?)] },
+            RowPlan {
+                centre: vec![single(d("MSP")?)],
+                sides: vec![H(half(d("MC1P")?)?), H(half(d("MC2P")?)?), S(single(d("MO1P")?))],
+            },
         ),
     ];
     let plan = |name: &str| &rows.iter().find(|(n, _)| *n == name).unwrap().1;
@@ -211,8 +260,8 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     // Bottom tie, then the DAC row; `cursor` is the top of what is placed so far.
     let tie_y0 = 0;
     let mut cursor = tie_y0 + RING_ACT_WIDTH / 2 + RING_PSD_EXT;
-    let mut tie_rows = vec![tie_y0];
-    for name in ["dac_lo", "dac_hi", "tails"] {
+    let tie_rows = vec![tie_y0];
+    for name in ["dac_lo", "dac_hi", "dac_sw", "tails"] {
         let (lo, _) = row_extent(plan(name))?;
         let row_y = ceil_to(cursor + ROW_GAP - lo, PITCH);
         let placed = place_row(plan(name), row_y)?;
@@ -235,16 +284,14 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
         cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
         strips.extend(placed);
     }
-    let tie_y1 = ceil_to(cursor + ROW_GAP + RING_ACT_WIDTH / 2 + RING_PSD_EXT, PITCH);
-    tie_rows.push(tie_y1);
-    cursor = tie_y1 + RING_ACT_WIDTH / 2 + RING_PSD_EXT;
-    // The NWell ring's bottom side: NW.f from the tie, then the ring's Activ on a grid row.
-    let ring_mid = ceil_to(cursor + NW_TIE_ENC + NW_TO_NACT + RING_ACT_WIDTH / 2 + 300, PITCH);
+    // The NWell ring's bottom side: NW.d from the latch row's Activ, NW.e, then the ring's Activ on a grid row.
+    // The latch row needs no tie of its own: the pairs' rings lie within LU.b of it.
+    let ring_mid = ceil_to(cursor + NW_TO_NACT + NW_TIE_ENC + RING_ACT_WIDTH / 2, PITCH);
     cursor = ring_mid + RING_ACT_WIDTH / 2;
     let mut pmos = Vec::new();
     for name in ["pmos_1", "pmos_2"] {
         let (lo, _) = row_extent(plan(name))?;
-        let row_y = ceil_to(cursor + RING_CLEARANCE + ROW_GAP - lo, PITCH);
+        let row_y = ceil_to(cursor + RING_CLEARANCE - lo, PITCH);
         let placed = place_row(plan(name), row_y)?;
         cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
         pmos.extend(placed);
@@ -258,8 +305,8 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
         body = body.union(&pair_box.shift(*x, *y));
     }
     let half = ceil_to(body.x1.max(-body.x0) + ROW_GAP, PITCH);
-    let ring_half = ceil_to(pmos_box.x1.max(-pmos_box.x0) + RING_CLEARANCE + ROW_GAP, PITCH);
-    let ring_inner = Rect::new(-ring_half, ring_mid + RING_ACT_WIDTH / 2, ring_half, pmos_box.y1 + RING_CLEARANCE + ROW_GAP);
+    let ring_half = ceil_to(pmos_box.x1.max(-pmos_box.x0) + RING_CLEARANCE, PITCH);
+    let ring_inner = Rect::new(-ring_half, ring_mid + RING_ACT_WIDTH / 2, ring_half, pmos_box.y1 + RING_CLEARANCE);
     let nring = ntap_ring(ring_inner);
     cell.add_all(nring.shapes.iter().cloned());
     add_terminal("vdd", sites_along(&nring.metal[0]));
@@ -297,13 +344,16 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     // Ports on Metal3 at the bottom and top edges.
     let bottom_row = -2 * PITCH;
     let top_row = ceil_to(nring.outer.y1 + 2 * PITCH, PITCH);
-    let bottom_ports = ["trim_neg", "trim4", "trim3", "trim2", "trim1", "trim0", "refp", "inn", "vss", "clk", "inp", "refn"];
-    let top_ports = ["outn", "vdd", "outp"];
-    for (ports, y, step) in [(&bottom_ports[..], bottom_row, 2 * PITCH), (&top_ports[..], top_row, 4 * PITCH)] {
-        let x0 = -(ports.len() as i64 - 1) * step / 2;
-        for (k, p) in ports.iter().enumerate() {
-            let x = ceil_to(x0 + k as i64 * step, PITCH);
-            add_terminal(p, vec![Candidate { level: Level::M3, x, y, via1: false }]);
+    // Matched inputs at mirror-image places.
+    // The clock and the supply enter on the axis; matched ports lie at mirror-image places (in pitches).
+    let bottom_ports = [
+        ("clk", 0), ("inn", -2), ("inp", 2), ("refp", -4), ("refn", 4), ("trim0", -6), ("trim_neg", 6),
+        ("trim2", -8), ("trim1", 8), ("trim4", -10), ("trim3", 10), ("vss", -12),
+    ];
+    let top_ports = [("vdd", 0), ("outn", -4), ("outp", 4)];
+    for (ports, y) in [(&bottom_ports[..], bottom_row), (&top_ports[..], top_row)] {
+        for (p, k) in ports {
+            add_terminal(p, vec![Candidate { level: Level::M3, x: k * PITCH, y, via1: false }]);
         }
     }
     for port in &top.ports {
@@ -313,15 +363,30 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     }
 
     // Route: branch and latch nodes first, supplies last.
-    let first = ["b1", "b2", "x1", "x2", "tail_in", "tail_ref", "ck", "clkb", "dac1", "dac2", "dac_foot"];
+    // The supplies and the clock nets first, since each is its own mirror image and any asymmetry of theirs
+    // couples into the matched nodes; then the matched nodes.
+    let first = ["vss", "vdd", "clk", "clkb", "ck", "x1", "x2", "b1", "b2", "outn", "outp", "tail_in", "tail_ref", "dac1", "dac2", "dac_foot"];
     let mut order: Vec<String> = first.iter().map(|s| s.to_string()).filter(|n| terminals.contains_key(n)).collect();
-    order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str()) && *n != "vdd" && *n != "vss").cloned());
-    order.extend(["vss".to_string(), "vdd".to_string()]);
+    order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str())).cloned());
     let area = Rect::new(-half - 2 * PITCH, bottom_row - PITCH, half + 2 * PITCH, top_row + PITCH);
     // A net that fails is moved to the front and the whole routing done again, a bounded number of times.
     let mut routed = router::Routed::default();
     for _ in 0..ROUTING_ROUNDS {
-        let nets: Vec<router::Net> = order.iter().map(|n| router::Net { name: n.clone(), terminals: terminals[n].clone() }).collect();
+        let nets: Vec<router::Net> = order
+            .iter()
+            .map(|n| {
+                // A net of one side mirrors its partner on the other; a net of the middle mirrors itself.
+                let partner = to_side2(n);
+                let symmetry = if partner != *n && terminals.contains_key(&partner) {
+                    router::Symmetry::Mirror { partner }
+                } else if SELF_MIRRORED.contains(&n.as_str()) {
+                    router::Symmetry::SelfMirror
+                } else {
+                    router::Symmetry::None
+                };
+                router::Net { name: n.clone(), terminals: terminals[n].clone(), symmetry }
+            })
+            .collect();
         routed = router::route(area, &obstacles, &nets)?;
         if routed.failed.is_empty() {
             break;
@@ -332,6 +397,20 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     }
     for (_, shape) in &routed.shapes {
         cell.add(shape.layer, shape.rect);
+    }
+    if std::env::var_os("RENVIK_DEBUG_ROUTES").is_some() {
+        let mut length: BTreeMap<&str, i64> = BTreeMap::new();
+        for (net, shape) in &routed.shapes {
+            *length.entry(net.as_str()).or_default() += shape.rect.width().max(shape.rect.height());
+        }
+        eprintln!("{length:?}");
+        for (net, shape) in &routed.shapes {
+            if let Some(want) = std::env::var_os("RENVIK_DEBUG_NET") {
+                if want.to_string_lossy().split(',').any(|w| w == net) {
+                    eprintln!("ROUTE {net} {} {} {} {} {}", shape.layer.name, shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1);
+                }
+            }
+        }
     }
     for port in &top.ports {
         let Some(chosen) = routed.chosen.get(port.as_str()) else { continue };

@@ -4,6 +4,10 @@
 //! The grid's pitch holds a via pad and Mn.b beside a pad or a wire, so that any two nodes of different nets are
 //! clear of each other. A terminal is a set of candidate nodes, of which one is used. A Via1 pin takes no Via2
 //! on its own node, so that its Metal2 always leaves sideways and meets Mn.d.
+//!
+//! Symmetry: matched nets are routed as mirror images about x = 0, so that they see the same wiring and the
+//! same neighbours. The first of a pair keeps to nodes whose mirror image the second can take; the second
+//! takes that image and mends it only where it must. A net of the middle is drawn with its own mirror image.
 
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BinaryHeap, HashMap, HashSet};
@@ -16,8 +20,13 @@ use super::tech::*;
 pub const PITCH: i64 = 500;
 /// Width of a routed wire: Mn.a.
 pub const WIRE: i64 = MN_WIDTH;
-/// Cost of a Via2 against one step along a track.
-const VIA_COST: u32 = 3;
+/// Cost of one step along a track, and of one Via2.
+const STEP_COST: u32 = 10;
+const VIA_COST: u32 = 30;
+/// Extra cost of a node on the axis for the first net of a pair whose nets must cross it, and of a node
+/// whose mirror image the other net of the pair, or a net of the middle itself, could not take.
+const AXIS_COST: u32 = 200;
+const ASYMMETRY_COST: u32 = 100;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Level {
@@ -43,10 +52,21 @@ pub struct Candidate {
     pub via1: bool,
 }
 
+/// How a net's wiring mirrors about x = 0.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Symmetry {
+    None,
+    /// The mirror image of `partner`, which is routed next to it.
+    Mirror { partner: String },
+    /// Its own mirror image.
+    SelfMirror,
+}
+
 #[derive(Debug, Clone)]
 pub struct Net {
     pub name: String,
     pub terminals: Vec<Vec<Candidate>>,
+    pub symmetry: Symmetry,
 }
 
 /// Metal already drawn: no other net's wire may come near it.
@@ -63,11 +83,16 @@ pub struct Routed {
     pub shapes: Vec<(String, Shape)>,
     /// The candidate used for each terminal of each net, in the order given.
     pub chosen: BTreeMap<String, Vec<Candidate>>,
-    /// Nets that could not be routed whole, with the reason; their wires so far are drawn.
+    /// Nets that could not be routed whole, with the reason; their wiring so far is drawn.
     pub failed: Vec<String>,
 }
 
 type Node = (Level, i64, i64);
+type Edge = (Node, Node);
+
+fn mirrored(n: &Node) -> Node {
+    (n.0, -n.1, n.2)
+}
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Owner {
@@ -82,6 +107,8 @@ struct Grid {
     j0: i64,
     j1: i64,
     owner: HashMap<Node, Owner>,
+    /// The owners that drawn metal gives, before any terminal is claimed: what a freed node returns to.
+    drawn: HashMap<Node, Owner>,
 }
 
 impl Grid {
@@ -94,8 +121,7 @@ impl Grid {
     }
 
     fn claim(&mut self, n: Node, net: Option<usize>) {
-        let now = self.get(&n);
-        let next = match (now, net) {
+        let next = match (self.get(&n), net) {
             (Owner::Blocked, _) | (_, None) => Owner::Blocked,
             (Owner::Free, Some(k)) => Owner::Net(k),
             (Owner::Net(m), Some(k)) if m == k => Owner::Net(k),
@@ -113,7 +139,18 @@ fn node_of(c: &Candidate) -> Node {
     (c.level, c.x / PITCH, c.y / PITCH)
 }
 
-/// Routes the nets in the order given, inside `area`. An unroutable terminal is an error that names it.
+/// What symmetry asks of one net's search.
+enum Plan {
+    Free,
+    /// Keep to nodes whose mirror image the partner (an index) can take; `cross` lets the net use the axis.
+    Lead { partner: usize, cross: bool },
+    /// Start from this wiring (the partner's, mirrored) and mend it.
+    Follow(Vec<Edge>),
+    /// Keep to nodes whose mirror image this net can take; draw each path with its mirror image.
+    SelfMirror,
+}
+
+/// Routes the nets in the order given, inside `area`. Nets that cannot be finished are listed in `failed`.
 pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed, String> {
     let mut grid = Grid {
         i0: area.x0.div_euclid(PITCH) + 1,
@@ -121,6 +158,7 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
         j0: area.y0.div_euclid(PITCH) + 1,
         j1: area.y1.div_euclid(PITCH) - 1,
         owner: HashMap::new(),
+        drawn: HashMap::new(),
     };
     let index: HashMap<&str, usize> = nets.iter().enumerate().map(|(k, n)| (n.name.as_str(), k)).collect();
     // A node is near a shape when its pad, grown by Mn.b, meets the shape.
@@ -138,25 +176,38 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
             }
         }
     }
+    grid.drawn = grid.owner.clone();
     for (k, net) in nets.iter().enumerate() {
         for c in net.terminals.iter().flatten() {
             if c.x % PITCH != 0 || c.y % PITCH != 0 {
                 return Err(format!("net {}: a terminal's node ({}, {}) is off the grid", net.name, c.x, c.y));
             }
-            let before = grid.get(&node_of(c));
             grid.claim(node_of(c), Some(k));
-            if grid.get(&node_of(c)) == Owner::Blocked && before != Owner::Blocked {
-                let other = match before { Owner::Net(m) => nets[m].name.clone(), _ => "?".into() };
-                eprintln!("DEBUG node ({}, {}) {:?} of {} also {}", c.x, c.y, c.level, net.name, other);
-            }
         }
     }
 
     let mut out = Routed::default();
+    let mut wiring: HashMap<String, Vec<Edge>> = HashMap::new();
     for (k, net) in nets.iter().enumerate() {
-        match route_net(&mut grid, k, net, &mut out) {
-            Ok(chosen) => {
+        let plan = match &net.symmetry {
+            Symmetry::None => Plan::Free,
+            Symmetry::SelfMirror => Plan::SelfMirror,
+            Symmetry::Mirror { partner } => match wiring.get(partner) {
+                Some(edges) => Plan::Follow(edges.iter().map(|(a, b)| (mirrored(a), mirrored(b))).collect()),
+                None => match index.get(partner.as_str()) {
+                    Some(&p) => {
+                        let cross = net.terminals.iter().flatten().any(|c| c.x > 0) && net.terminals.iter().flatten().any(|c| c.x < 0)
+                            && !net.terminals.iter().any(|t| t.iter().any(|c| c.x < 0) && t.iter().any(|c| c.x > 0));
+                        Plan::Lead { partner: p, cross }
+                    }
+                    None => Plan::Free,
+                },
+            },
+        };
+        match route_net(&mut grid, k, net, &plan, &mut out) {
+            Ok((chosen, edges)) => {
                 out.chosen.insert(net.name.clone(), chosen);
+                wiring.insert(net.name.clone(), edges);
             }
             Err(e) => out.failed.push(e),
         }
@@ -164,47 +215,105 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
     Ok(out)
 }
 
-fn route_net(grid: &mut Grid, k: usize, net: &Net, out: &mut Routed) -> Result<Vec<Candidate>, String> {
+/// Routes one net; returns the candidates used and its wiring.
+fn route_net(grid: &mut Grid, k: usize, net: &Net, plan: &Plan, out: &mut Routed) -> Result<(Vec<Candidate>, Vec<Edge>), String> {
     let no_via2: HashSet<(i64, i64)> =
         net.terminals.iter().flatten().filter(|c| c.via1 || c.level == Level::M3).map(|c| (c.x / PITCH, c.y / PITCH)).collect();
+    let own: HashSet<Node> = net.terminals.iter().flatten().map(node_of).collect();
     let usable = |grid: &Grid, c: &Candidate| grid.usable(&node_of(c), k);
-    let first: Vec<Candidate> = net.terminals[0].iter().filter(|c| usable(grid, c)).copied().collect();
-    if first.is_empty() {
-        return Err(format!("net {}: terminal 1 has no free node", net.name));
-    }
-    let mut tree: HashSet<Node> = first.iter().map(node_of).collect();
+    let mut tree: HashSet<Node> = HashSet::new();
+    let mut edges: Vec<Edge> = Vec::new();
     let mut chosen: Vec<Option<Candidate>> = vec![None; net.terminals.len()];
-    if net.terminals.len() == 1 {
-        chosen[0] = Some(first[0]);
-    }
-    let mut edges: Vec<(Node, Node)> = Vec::new();
-    for (t, candidates) in net.terminals.iter().enumerate().skip(1) {
-        let sources: Vec<Candidate> = candidates.iter().filter(|c| usable(grid, c)).copied().collect();
-        if let Some(c) = sources.iter().find(|c| tree.contains(&node_of(c))) {
-            // Already on the tree (a strap that another terminal shares).
-            chosen[t] = Some(*c);
-            continue;
-        }
-        let Some(path) = shortest(grid, k, &sources, &tree, &no_via2) else {
-            let at = sources.first().map(|c| format!(" (near {}, {} nm)", c.x, c.y)).unwrap_or_default();
-            let chosen: Vec<Candidate> = chosen.iter().flatten().copied().collect();
-            draw(net, &chosen, &edges, out);
-            return Err(format!("net {}: terminal {} of {}{at} cannot be reached", net.name, t + 1, net.terminals.len()));
-        };
-        let (start, end) = (path[0], *path.last().unwrap());
-        chosen[t] = sources.iter().find(|c| node_of(c) == start).copied();
-        if chosen[0].is_none() {
-            if let Some(c) = first.iter().find(|c| node_of(c) == end) {
-                chosen[0] = Some(*c);
-                tree = [end].into_iter().collect();
+    // Pieces still to be joined: each terminal's free candidates, and for a follower the pieces of its image.
+    let mut pieces: Vec<(Option<usize>, Vec<Node>)> = Vec::new();
+    if let Plan::Follow(image) = plan {
+        let mut kept: Vec<Edge> = image
+            .iter()
+            .filter(|(a, b)| grid.usable(a, k) && grid.usable(b, k) && (a.0 == b.0 || !no_via2.contains(&(a.1, a.2))))
+            .copied()
+            .collect();
+        // A via whose wire on one side was lost would leave a pad under Mn.d: drop it, and repeat.
+        loop {
+            let wired: HashSet<Node> = kept.iter().filter(|(a, b)| a.0 == b.0).flat_map(|(a, b)| [*a, *b]).collect();
+            let before = kept.len();
+            kept.retain(|(a, b)| a.0 == b.0 || [a, b].iter().all(|n| wired.contains(n) || own.contains(n)));
+            if kept.len() == before {
+                break;
             }
         }
-        for pair in path.windows(2) {
-            edges.push((pair[0], pair[1]));
+        for component in components(&kept) {
+            pieces.push((None, component));
         }
-        for n in &path {
-            grid.claim(*n, Some(k));
-            tree.insert(*n);
+        edges.extend(kept);
+    }
+    for (t, candidates) in net.terminals.iter().enumerate() {
+        pieces.push((Some(t), candidates.iter().filter(|c| usable(grid, c)).map(node_of).collect()));
+    }
+    // The first piece is the tree: a follower's largest piece of image, else the first terminal (undecided
+    // among its candidates until a path reaches one).
+    let mut first_open: Option<usize> = None;
+    if let Some(p) = pieces.iter().position(|(t, _)| t.is_none()) {
+        let (_, nodes) = pieces.remove(p);
+        tree.extend(nodes);
+    } else {
+        let (t, nodes) = pieces.remove(0);
+        if nodes.is_empty() {
+            return Err(format!("net {}: terminal 1 has no free node", net.name));
+        }
+        tree.extend(nodes);
+        first_open = t;
+    }
+    for (t, nodes) in pieces {
+        if let Some(n) = nodes.iter().find(|n| tree.contains(n)) {
+            // Already on the tree: a strap that another terminal shares, or the follower's image.
+            match t {
+                Some(t) => chosen[t] = net.terminals[t].iter().find(|c| node_of(c) == *n).copied(),
+                None => tree.extend(nodes.iter().copied()),
+            }
+            continue;
+        }
+        let Some(path) = shortest(grid, k, &nodes, &tree, &no_via2, plan, &own) else {
+            let what = t.map(|t| format!("terminal {} of {}", t + 1, net.terminals.len())).unwrap_or("a piece of its mirror image".into());
+            let at = nodes.first().map(|n| format!(" (near {}, {} nm)", n.1 * PITCH, n.2 * PITCH)).unwrap_or_default();
+            draw(net, &chosen.iter().flatten().copied().collect::<Vec<_>>(), &edges, out);
+            return Err(format!("net {}: {what}{at} cannot be reached", net.name));
+        };
+        let (start, end) = (path[0], *path.last().unwrap());
+        if let Some(t) = t {
+            chosen[t] = net.terminals[t].iter().find(|c| node_of(c) == start).copied();
+        }
+        if let Some(t0) = first_open.take() {
+            // The first terminal is decided by where the first path met it.
+            chosen[t0] = net.terminals[t0].iter().find(|c| node_of(c) == end).copied();
+            tree = [end].into_iter().collect();
+        }
+        let add = |p: &[Node], grid: &mut Grid, tree: &mut HashSet<Node>, edges: &mut Vec<Edge>| {
+            for w in p.windows(2) {
+                edges.push((w[0], w[1]));
+            }
+            for n in p {
+                grid.claim(*n, Some(k));
+                tree.insert(*n);
+            }
+        };
+        add(&path, grid, &mut tree, &mut edges);
+        if t.is_none() {
+            // A piece of the image joins whole.
+            tree.extend(nodes.iter().copied());
+        }
+        if matches!(plan, Plan::SelfMirror) {
+            // The mirror image of the path, where it is free and ends on the tree.
+            let image: Vec<Node> = path.iter().map(mirrored).collect();
+            let vias_allowed = image.windows(2).all(|w| w[0].0 == w[1].0 || !no_via2.contains(&(w[0].1, w[0].2)));
+            let joined = image.last().is_some_and(|n| tree.contains(n));
+            if image != path && vias_allowed && joined && image.iter().all(|n| grid.usable(n, k)) {
+                add(&image, grid, &mut tree, &mut edges);
+            }
+        }
+    }
+    for (t, c) in chosen.iter_mut().enumerate() {
+        if c.is_none() {
+            *c = net.terminals[t].iter().find(|c| tree.contains(&node_of(c))).copied();
         }
     }
     let chosen: Vec<Candidate> = chosen
@@ -212,26 +321,88 @@ fn route_net(grid: &mut Grid, k: usize, net: &Net, out: &mut Routed) -> Result<V
         .enumerate()
         .map(|(t, c)| c.ok_or_else(|| format!("net {}: terminal {} was not joined", net.name, t + 1)))
         .collect::<Result<_, _>>()?;
-    // Free the candidates that were not used; keep the chosen ones and the wires.
+    for (a, b) in &edges {
+        grid.claim(*a, Some(k));
+        grid.claim(*b, Some(k));
+    }
+    // Free the candidates that were not used; keep the chosen ones and the wiring.
     let kept: HashSet<Node> = chosen.iter().map(node_of).chain(edges.iter().flat_map(|(a, b)| [*a, *b])).collect();
     for c in net.terminals.iter().flatten() {
         let n = node_of(c);
         if !kept.contains(&n) && grid.get(&n) == Owner::Net(k) && !tree.contains(&n) {
-            grid.owner.insert(n, Owner::Free);
+            let drawn = *grid.drawn.get(&n).unwrap_or(&Owner::Free);
+            grid.owner.insert(n, drawn);
         }
     }
     draw(net, &chosen, &edges, out);
-    Ok(chosen)
+    Ok((chosen, edges))
 }
 
-fn shortest(grid: &Grid, k: usize, sources: &[Candidate], tree: &HashSet<Node>, no_via2: &HashSet<(i64, i64)>) -> Option<Vec<Node>> {
+/// The connected pieces of a set of edges, largest first.
+fn components(edges: &[Edge]) -> Vec<Vec<Node>> {
+    let mut adjacent: HashMap<Node, Vec<Node>> = HashMap::new();
+    for (a, b) in edges {
+        adjacent.entry(*a).or_default().push(*b);
+        adjacent.entry(*b).or_default().push(*a);
+    }
+    let mut seen: HashSet<Node> = HashSet::new();
+    let mut out = Vec::new();
+    let mut starts: Vec<Node> = adjacent.keys().copied().collect();
+    starts.sort();
+    for start in starts {
+        if !seen.insert(start) {
+            continue;
+        }
+        let mut piece = vec![start];
+        let mut todo = vec![start];
+        while let Some(n) = todo.pop() {
+            for m in &adjacent[&n] {
+                if seen.insert(*m) {
+                    piece.push(*m);
+                    todo.push(*m);
+                }
+            }
+        }
+        out.push(piece);
+    }
+    out.sort_by_key(|p| Reverse(p.len()));
+    out
+}
+
+fn shortest(
+    grid: &Grid,
+    k: usize,
+    sources: &[Node],
+    tree: &HashSet<Node>,
+    no_via2: &HashSet<(i64, i64)>,
+    plan: &Plan,
+    own: &HashSet<Node>,
+) -> Option<Vec<Node>> {
+    // None: the node may not be entered; Some(extra): its added cost.
+    let admit = |m: &Node| -> Option<u32> {
+        if own.contains(m) {
+            return Some(0);
+        }
+        match plan {
+            Plan::Free | Plan::Follow(_) => Some(0),
+            Plan::Lead { partner, cross } => {
+                if m.1 == 0 {
+                    cross.then_some(AXIS_COST)
+                } else if grid.usable(&mirrored(m), *partner) {
+                    Some(0)
+                } else {
+                    Some(ASYMMETRY_COST)
+                }
+            }
+            Plan::SelfMirror => Some(if grid.usable(&mirrored(m), k) { 0 } else { ASYMMETRY_COST }),
+        }
+    };
     let mut dist: HashMap<Node, u32> = HashMap::new();
     let mut from: HashMap<Node, Node> = HashMap::new();
     let mut heap = BinaryHeap::new();
-    for c in sources {
-        let n = node_of(c);
-        dist.insert(n, 0);
-        heap.push(Reverse((0u32, n)));
+    for n in sources {
+        dist.insert(*n, 0);
+        heap.push(Reverse((0u32, *n)));
     }
     while let Some(Reverse((d, n))) = heap.pop() {
         if d > *dist.get(&n).unwrap_or(&u32::MAX) {
@@ -249,8 +420,8 @@ fn shortest(grid: &Grid, k: usize, sources: &[Candidate], tree: &HashSet<Node>, 
         }
         let (level, i, j) = n;
         let mut next: Vec<(Node, u32)> = match level {
-            Level::M2 => vec![((level, i - 1, j), 1), ((level, i + 1, j), 1)],
-            Level::M3 => vec![((level, i, j - 1), 1), ((level, i, j + 1), 1)],
+            Level::M2 => vec![((level, i - 1, j), STEP_COST), ((level, i + 1, j), STEP_COST)],
+            Level::M3 => vec![((level, i, j - 1), STEP_COST), ((level, i, j + 1), STEP_COST)],
         };
         if !no_via2.contains(&(i, j)) {
             let other = if level == Level::M2 { Level::M3 } else { Level::M2 };
@@ -260,7 +431,8 @@ fn shortest(grid: &Grid, k: usize, sources: &[Candidate], tree: &HashSet<Node>, 
             if !grid.usable(&m, k) {
                 continue;
             }
-            let nd = d + cost;
+            let Some(extra) = admit(&m) else { continue };
+            let nd = d + cost + extra;
             if nd < *dist.get(&m).unwrap_or(&u32::MAX) {
                 dist.insert(m, nd);
                 from.insert(m, n);
@@ -271,7 +443,7 @@ fn shortest(grid: &Grid, k: usize, sources: &[Candidate], tree: &HashSet<Node>, 
     None
 }
 
-fn draw(net: &Net, chosen: &[Candidate], edges: &[(Node, Node)], out: &mut Routed) {
+fn draw(net: &Net, chosen: &[Candidate], edges: &[Edge], out: &mut Routed) {
     let mut push = |shape: Shape| out.shapes.push((net.name.clone(), shape));
     let half = WIRE / 2;
     for (a, b) in edges {

@@ -27,6 +27,9 @@ pub struct StripSpec {
     pub l: i64,
     pub gates: Vec<(String, Side)>,
     pub diffs: Vec<Option<String>>,
+    /// Drawn mirrored, so that the top gate's pad is at the right end: a side-1 device whose gate is the
+    /// other side's net then has its gate pad next to the middle.
+    pub flip: bool,
 }
 
 /// A Metal1 bar that a via may reach at any of `sites` (grid x positions) on grid row `y`.
