@@ -185,7 +185,7 @@ fn nm(um: Decimal) -> i64 {
 }
 
 fn lef_text(layout: &Layout, ports: &[String]) -> String {
-    lef::library(layout, ports).unwrap().to_string().unwrap()
+    lef::text(layout, ports).unwrap()
 }
 
 /// The pair's LEF library as the writer makes it, before it becomes text.
