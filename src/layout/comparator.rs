@@ -238,7 +238,7 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
             "pmos_2",
             RowPlan {
                 centre: vec![single(d("MSP")?)],
-                sides: vec![H(half(d("MC1P")?)?), H(half(d("MC2P")?)?), S(single(d("MO1P")?))],
+                sides: vec![S(single(d("MO1P")?)), H(half(d("MC1P")?)?), H(half(d("MC2P")?)?)],
             },
         ),
     ];
@@ -261,7 +261,7 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     let tie_y0 = 0;
     let mut cursor = tie_y0 + RING_ACT_WIDTH / 2 + RING_PSD_EXT;
     let tie_rows = vec![tie_y0];
-    for name in ["dac_lo", "dac_hi", "dac_sw", "tails"] {
+    for name in ["dac_lo", "dac_hi", "tails"] {
         let (lo, _) = row_extent(plan(name))?;
         let row_y = ceil_to(cursor + ROW_GAP - lo, PITCH);
         let placed = place_row(plan(name), row_y)?;
@@ -276,11 +276,12 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
         pair_origins.push((-pair_axis, y));
         cursor = y + pair_box.y1;
     }
-    // Latch NMOS, a tie, then the PMOS rows.
-    {
-        let (lo, _) = row_extent(plan("latch_n"))?;
+    // The DAC's switches next to the latch, which keeps the branch nodes short (the units stay at the
+    // bottom), then the latch NMOS, then the PMOS rows.
+    for name in ["dac_sw", "latch_n"] {
+        let (lo, _) = row_extent(plan(name))?;
         let row_y = ceil_to(cursor + ROW_GAP - lo, PITCH);
-        let placed = place_row(plan("latch_n"), row_y)?;
+        let placed = place_row(plan(name), row_y)?;
         cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
         strips.extend(placed);
     }
