@@ -10,7 +10,7 @@ SIGNOFF_JOBS ?= 2
 GDS ?= build/comparator/comparator.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all build views renvik cargo-test test signoff-pair lock clean check-guard test-guard test-benches
+.PHONY: all build views renvik cargo-test test signoff-pair signoff-comparator lock clean check-guard test-guard test-benches
 
 all: views
 
@@ -32,6 +32,13 @@ signoff-pair:
 	$(MAKE) build CELL=pair
 	signoff run signoff/pair.toml -j $(SIGNOFF_JOBS)
 
+# SIGNOFF OPEN (exit 0) means that every failing item is on signoff/pending; renvik pending then checks the
+# project's own keys against the run's report.
+signoff-comparator:
+	$(MAKE) build CELL=comparator
+	signoff run signoff/comparator.toml -j $(SIGNOFF_JOBS)
+	$(RENVIK) pending
+
 # The guard-ring rule (architecture section 6) on a built layout; a gap prints `gap` and fails.
 check-guard:
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)
@@ -43,7 +50,7 @@ test-guard:
 test-benches:
 	python3 tests/bench_test.py
 
-test: cargo-test test-guard test-benches signoff-pair
+test: cargo-test test-guard test-benches signoff-pair signoff-comparator
 
 # Copies the lead's locked files; signoff/pending is the project's own, narrowed copy.
 lock:

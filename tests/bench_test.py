@@ -1,4 +1,4 @@
-"""Tests of the decision bench body (tb/decision.inc) on a behavioural comparator.
+"""Tests of the decision and reference bench bodies (tb/decision.inc, tb/reference.inc) on a behavioural comparator.
 
 Run from the project root: python3 tests/bench_test.py
 Each deck in tests/cases/bench/ sets the corner's parameters, includes the behavioural comparator and the bench
@@ -22,8 +22,15 @@ OUTPUT_TAU_S = 1e3 * 20e-15
 DELAY_TOLERANCE_PS = 5.0
 TRIP_TOLERANCE_MV = 0.15
 CYCLE_BUDGET = 30
-# The bisection from 40 mV to 0.15 mV takes 9 trials; 2 timed trials follow.
+# The bisection from 40 mV to 0.15 mV takes at most 9 trials (the first sits 1.37 mV off the middle); 2 timed
+# trials follow.
 CYCLES_OF_A_FULL_RUN = 11
+# The reference bench: three bisections of at most 9 trials each, at reference differences of 0, +100 mV and
+# -100 mV.
+REFERENCE_STEP_MV = 100.0
+REFERENCE_CYCLES_OF_A_FULL_RUN = 27
+# Each trip lies within half the final bracket of the true one, so a difference of two within the whole bracket.
+FOLLOW_TOLERANCE_MV = 2 * TRIP_TOLERANCE_MV
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -117,8 +124,58 @@ def expect_cycles_in_budget(figures, log, transients):
     cycles = one_figure(figures, "cycles")
     if cycles > CYCLE_BUDGET:
         raise AssertionError(f"cycles {cycles:g} over the budget of {CYCLE_BUDGET}")
-    if cycles != transients or cycles != CYCLES_OF_A_FULL_RUN:
+    if cycles != transients or cycles > CYCLES_OF_A_FULL_RUN:
         raise AssertionError(f"cycles {cycles:g}, transients run {transients}, expected {CYCLES_OF_A_FULL_RUN}")
+    return f"cycles {cycles:g} of {CYCLE_BUDGET}"
+
+
+def reference_trips_mv(vos_mv, refgain=1.0, refbend=0.0):
+    """The behavioural comparator's trip points of inp - inn at reference differences 0, +100 mV and -100 mV,
+    and the follow error that the reference bench should print."""
+    trip0, trip_pos, trip_neg = (vos_mv + refgain * dref + refbend * abs(dref)
+                                 for dref in (0.0, REFERENCE_STEP_MV, -REFERENCE_STEP_MV))
+    follow_err = max(abs(trip_pos - trip0 - REFERENCE_STEP_MV), abs(trip_neg - trip0 + REFERENCE_STEP_MV))
+    return trip0, trip_pos, trip_neg, follow_err
+
+
+def expect_follow(vos_mv, refgain=1.0, refbend=0.0):
+    def check(figures, log, transients):
+        want = reference_trips_mv(vos_mv, refgain, refbend)
+        names = ("trip0_mv", "trip_pos_mv", "trip_neg_mv", "follow_err_mv")
+        tolerances = (TRIP_TOLERANCE_MV, TRIP_TOLERANCE_MV, TRIP_TOLERANCE_MV, FOLLOW_TOLERANCE_MV)
+        got = [one_figure(figures, name) for name in names]
+        for name, value, expected, tolerance in zip(names, got, want, tolerances):
+            if abs(value - expected) > tolerance:
+                raise AssertionError(f"{name} {value:.4f}, expected {expected:.4f} within {tolerance}")
+        return ", ".join(f"{name} {value:.4f} (expected {expected:.4f})" for name, value, expected in zip(names, got, want))
+    return check
+
+
+def expect_no_follow(reasons, trips=()):
+    """The reference bench ran to its end (it printed cycles), printed no follow_err_mv, printed just the named
+    trips, and said each reason in a line of its own."""
+    def check(figures, log, transients):
+        if "follow_err_mv" in figures:
+            raise AssertionError(f"follow_err_mv printed: {figures['follow_err_mv']}")
+        one_figure(figures, "cycles")
+        printed = sorted(name for name in figures if name.startswith("trip"))
+        if printed != sorted(trips):
+            raise AssertionError(f"trips printed: {printed}, expected {sorted(trips)}")
+        for reason in reasons:
+            # Only the bench's own lines count: the deck's title, which ngspice echoes, may hold the same words.
+            if not any(line.startswith("reference: ") and reason in line for line in log.splitlines()):
+                raise AssertionError(f"no line of the bench says '{reason}'")
+        return "no follow_err_mv; says " + "; ".join(f"'{reason}'" for reason in reasons)
+    return check
+
+
+def expect_reference_cycles_in_budget(figures, log, transients):
+    cycles = one_figure(figures, "cycles")
+    if cycles > CYCLE_BUDGET:
+        raise AssertionError(f"cycles {cycles:g} over the budget of {CYCLE_BUDGET}")
+    if cycles != transients or cycles > REFERENCE_CYCLES_OF_A_FULL_RUN:
+        raise AssertionError(
+            f"cycles {cycles:g}, transients run {transients}, expected {REFERENCE_CYCLES_OF_A_FULL_RUN}")
     return f"cycles {cycles:g} of {CYCLE_BUDGET}"
 
 
@@ -147,6 +204,39 @@ CHECKS = [
     ("negative vod: the wrong output rises", "negative_vod.sp", expect_no_figure("right output outp did not rise")),
     ("missing comparator subcircuit", "no_comparator.sp", expect_ngspice_error),
     ("missing vod parameter", "no_vod.sp", expect_ngspice_error),
+    ("reference a: known offset 1 mV", "reference_known_offset.sp", expect_follow(1.0)),
+    ("reference d: cycles within the budget", "reference_known_offset.sp", expect_reference_cycles_in_budget),
+    ("reference b: swapped reference pair", "reference_swapped.sp",
+     expect_no_follow(["outside the window"], ("trip0_mv",))),
+    ("reference c: dead reference pair", "reference_dead.sp",
+     expect_no_follow(["outside the window"], ("trip0_mv",))),
+    ("reference e: offset 45 mV", "reference_offset_45mv.sp", expect_no_follow(["outside the window"])),
+    ("reference: offset 19.5 mV, inside the window", "reference_offset_inside.sp", expect_follow(19.5)),
+    ("reference: offset -20.5 mV, just past the window", "reference_offset_past_neg.sp",
+     expect_no_follow(["outside the window"])),
+    ("reference: trip at +100 mV 19.5 mV high, inside", "reference_pos_high_inside.sp", expect_follow(1.0, 1.1, 0.095)),
+    ("reference: trip at +100 mV 20.5 mV high, past", "reference_pos_high_past.sp",
+     expect_no_follow(["outside the window"], ("trip0_mv", "trip_neg_mv"))),
+    ("reference: trip at +100 mV 19.5 mV low, inside", "reference_pos_low_inside.sp", expect_follow(1.0, 0.9, -0.095)),
+    ("reference: trip at +100 mV 20.5 mV low, past", "reference_pos_low_past.sp",
+     expect_no_follow(["outside the window"], ("trip0_mv", "trip_neg_mv"))),
+    ("reference: trip at -100 mV 19.5 mV high, inside", "reference_neg_high_inside.sp", expect_follow(1.0, 0.9, 0.095)),
+    ("reference: trip at -100 mV 20.5 mV high, past", "reference_neg_high_past.sp",
+     expect_no_follow(["outside the window"], ("trip0_mv", "trip_pos_mv"))),
+    ("reference: trip at -100 mV 19.5 mV low, inside", "reference_neg_low_inside.sp", expect_follow(1.0, 1.1, -0.095)),
+    ("reference: trip at -100 mV 20.5 mV low, past", "reference_neg_low_past.sp",
+     expect_no_follow(["outside the window"], ("trip0_mv", "trip_pos_mv"))),
+    ("reference: larger error at +100 mV (-8 mV against +4 mV)", "reference_pos_worse.sp",
+     expect_follow(1.0, 0.94, -0.02)),
+    ("reference: larger error at -100 mV (-8 mV against +4 mV)", "reference_neg_worse.sp",
+     expect_follow(1.0, 1.06, -0.02)),
+    ("reference: transient aborted at 1.5 ns", "reference_cut_short.sp",
+     expect_no_follow(["stopped before its stop time"])),
+    ("reference: both outputs high at the end of evaluation", "reference_both_high.sp",
+     expect_no_follow(["both outputs high"])),
+    ("reference: delay 1000 ps, never decides", "reference_undecided.sp", expect_no_follow(["decided nothing"])),
+    ("reference: missing comparator subcircuit", "reference_no_comparator.sp", expect_ngspice_error),
+    ("reference: missing vcm parameter", "reference_no_vcm.sp", expect_ngspice_error),
 ]
 
 

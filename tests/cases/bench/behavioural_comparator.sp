@@ -5,9 +5,11 @@
 * that filtered ramp.
 * swap = 1 swaps the outputs. glitch = 1 lifts the wrong output to glitch_amp * vdd for glitch_len after the
 * clock edge. glitch_right = 1 lifts the right output the same way before it rises.
+* The reference difference enters vd as refgain * (refp - refn) + refbend * |refp - refn|: refgain -1 swaps the
+* reference pair, refgain 0 kills it, and refbend moves the trip point alike for both signs of the difference.
 * tcrash: each transient aborts at this time (an out-of-range sqrt), as a run cut short does.
 * A test deck sets its parameters after this file's .include, since the last .param wins.
-.param vos=0 tdelay=300p tskew_n=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
+.param vos=0 refgain=1 refbend=0 tdelay=300p tskew_n=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
 * Matched lossless lines give exact delays of the clock.
@@ -18,7 +20,8 @@ Rdn clkdn vss 50
 Tgl clk vss clkg vss Z0=50 TD={glitch_len}
 Rgl clkg vss 50
 * Decision: 1 when outp is the right output. vd is static within a trial.
-Bdec dec vss V = (v(inp) - v(inn) - v(refp) + v(refn) > vos) ? (1 - swap) : swap
+Bdec dec vss V = (v(inp) - v(inn) - refgain * (v(refp) - v(refn)) - refbend * abs(v(refp) - v(refn)) > vos)
++ ? (1 - swap) : swap
 * The glitch pulse: the clock minus the clock delayed by glitch_len, high for glitch_len after the edge.
 Bgl gl vss V = glitch_amp * max(0, v(clk, vss) - v(clkg, vss))
 * The right output follows the delayed clock, and falls with the undelayed clock (reset).
