@@ -1,11 +1,12 @@
-//! Tests of `renvik pending` on the project's copy of the locked list, in temporary project folders.
+//! Tests of `renvik pending` on a copy of the lead's locked list, in temporary project folders.
 
 use std::fs;
 use std::path::PathBuf;
 
 use renvik::pending::{check, condition, Outcome};
 
-const LIST: &str = "signoff/pending";
+/// The lead's locked pending list as it stood when these tests were written (a copy of the locked file).
+const LIST: &str = "tests/fixtures/locked_pending";
 
 /// An empty project folder under the temporary folder, removed when dropped.
 struct Project(PathBuf);
