@@ -35,6 +35,8 @@ setplot const
 let window = 20e-3
 let resolution = 0.15e-3
 let first_skew = 1.37e-3
+let skew_now = first_skew
+let undecided_first = 0
 let vhalf = dec_vdd / 2
 let vglitch = 0.2 * dec_vdd
 let t_read = dec_per - 10e-12
@@ -67,7 +69,7 @@ while ok gt 0 and hi - lo gt resolution
   * The first trial sits 1.37 mV above the window's middle, so that no trial falls on the exact trip point of a
   * symmetric schematic.
   if n_low + n_high + metastable eq 0
-    let vd = vd + first_skew
+    let vd = vd + skew_now
   end
   alterparam dec_vd = $&vd
   reset

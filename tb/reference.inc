@@ -36,6 +36,9 @@ setplot const
 let window = 20e-3
 let resolution = 0.15e-3
 let first_skew = 1.37e-3
+let retry = 0
+let skew_now = first_skew
+let undecided_first = 0
 let dref_step = 100e-3
 let vhalf = ref_vdd / 2
 let t_read = ref_per - 10e-12
@@ -75,6 +78,8 @@ foreach sign 0 1 -1
     let hi = centre + window
     let n_low = 0
     let n_high = 0
+    let undecided_first = 0
+    let skew_now = first_skew
     let metastable = 0
     let found = 0
     alterparam ref_dref = $&dref
@@ -85,7 +90,7 @@ foreach sign 0 1 -1
     * The first trial sits 1.37 mV above the window's middle, so that no trial falls on the exact trip point of a
     * symmetric schematic.
     if n_low + n_high + metastable eq 0
-      let vin = vin + first_skew
+      let vin = vin + skew_now
     end
     alterparam ref_vin = $&vin
     reset
@@ -111,23 +116,32 @@ foreach sign 0 1 -1
     end
     * Neither output high: the comparator is undecided at this input difference, which is the trip point to
     * within the search's resolution, once at least one trial of this search has decided.
-    if up_p + up_n lt 1 and n_low + n_high eq 0
-      echo "reference: at dref $&dref V the first trial decided nothing; no figure"
+    * A first trial that decides nothing is tried once more, 1.37 mV below the middle: the trip point may lie
+    * just at the first one. A comparator that decides neither is dead.
+    if up_p + up_n lt 1 and n_low + n_high eq 0 and undecided_first gt 0
+      echo "reference: at dref $&dref V the first two trials decided nothing; no figure"
       let ok = 0
       break
     end
-    if up_p + up_n lt 1
-      let metastable = 1
-      let lo = vin
-      let hi = vin
-      break
-    end
-    if up_p gt 0
-      let hi = vin
-      let n_high = n_high + 1
+    * (An if chain stands in for continue, which ngspice takes out of the enclosing foreach.)
+    let retry = up_p + up_n lt 1 and n_low + n_high eq 0
+    if retry gt 0
+      let undecided_first = 1
+      let skew_now = -first_skew
     else
-      let lo = vin
-      let n_low = n_low + 1
+      if up_p + up_n lt 1
+        let metastable = 1
+        let lo = vin
+        let hi = vin
+        break
+      end
+      if up_p gt 0
+        let hi = vin
+        let n_high = n_high + 1
+      else
+        let lo = vin
+        let n_low = n_low + 1
+      end
     end
   end
   * Convergence: both ends of the bracket are held by decisions, not by the window's edges.

@@ -20,6 +20,8 @@ const STRIP_GAP: i64 = 400;
 const ROW_GAP: i64 = 500;
 /// Nets of the middle whose wiring is drawn with its mirror image.
 const SELF_MIRRORED: [&str; 10] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "trim0", "trim1", "trim2", "trim3"];
+/// The latch and branch nodes: their wiring sets the decision time and the offset.
+const SENSITIVE: [&str; 4] = ["x1", "x2", "b1", "b2"];
 /// Routings tried, each with the nets that failed before moved to the front.
 const ROUTING_ROUNDS: usize = 12;
 
@@ -366,7 +368,7 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     // Route: branch and latch nodes first, supplies last.
     // The supplies and the clock nets first, since each is its own mirror image and any asymmetry of theirs
     // couples into the matched nodes; then the matched nodes.
-    let first = ["vss", "vdd", "clk", "clkb", "ck", "x1", "x2", "b1", "b2", "outn", "outp", "tail_in", "tail_ref", "dac1", "dac2", "dac_foot"];
+    let first = ["x1", "x2", "b1", "b2", "vss", "vdd", "clk", "clkb", "ck", "outn", "outp", "tail_in", "tail_ref", "dac1", "dac2", "dac_foot"];
     let mut order: Vec<String> = first.iter().map(|s| s.to_string()).filter(|n| terminals.contains_key(n)).collect();
     order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str())).cloned());
     let area = Rect::new(-half - 2 * PITCH, bottom_row - PITCH, half + 2 * PITCH, top_row + PITCH);
@@ -385,7 +387,7 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
                 } else {
                     router::Symmetry::None
                 };
-                router::Net { name: n.clone(), terminals: terminals[n].clone(), symmetry }
+                router::Net { name: n.clone(), terminals: terminals[n].clone(), symmetry, sensitive: SENSITIVE.contains(&n.as_str()) }
             })
             .collect();
         routed = router::route(area, &obstacles, &nets)?;

@@ -27,6 +27,8 @@ const VIA_COST: u32 = 30;
 /// whose mirror image the other net of the pair, or a net of the middle itself, could not take.
 const AXIS_COST: u32 = 200;
 const ASYMMETRY_COST: u32 = 100;
+/// Extra cost of a node on a track beside a sensitive net's wiring, for any other net.
+const BESIDE_SENSITIVE_COST: u32 = 25;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Level {
@@ -67,6 +69,8 @@ pub struct Net {
     pub name: String,
     pub terminals: Vec<Vec<Candidate>>,
     pub symmetry: Symmetry,
+    /// A node whose capacitance matters (a latch or branch node): other nets keep off the tracks beside it.
+    pub sensitive: bool,
 }
 
 /// Metal already drawn: no other net's wire may come near it.
@@ -188,6 +192,7 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
 
     let mut out = Routed::default();
     let mut wiring: HashMap<String, Vec<Edge>> = HashMap::new();
+    let mut sensitive: HashSet<Node> = HashSet::new();
     for (k, net) in nets.iter().enumerate() {
         let plan = match &net.symmetry {
             Symmetry::None => Plan::Free,
@@ -204,8 +209,11 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
                 },
             },
         };
-        match route_net(&mut grid, k, net, &plan, &mut out) {
+        match route_net(&mut grid, k, net, &plan, &sensitive, &mut out) {
             Ok((chosen, edges)) => {
+                if net.sensitive {
+                    sensitive.extend(edges.iter().flat_map(|(a, b)| [*a, *b]));
+                }
                 out.chosen.insert(net.name.clone(), chosen);
                 wiring.insert(net.name.clone(), edges);
             }
@@ -216,7 +224,14 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
 }
 
 /// Routes one net; returns the candidates used and its wiring.
-fn route_net(grid: &mut Grid, k: usize, net: &Net, plan: &Plan, out: &mut Routed) -> Result<(Vec<Candidate>, Vec<Edge>), String> {
+fn route_net(
+    grid: &mut Grid,
+    k: usize,
+    net: &Net,
+    plan: &Plan,
+    sensitive: &HashSet<Node>,
+    out: &mut Routed,
+) -> Result<(Vec<Candidate>, Vec<Edge>), String> {
     let no_via2: HashSet<(i64, i64)> =
         net.terminals.iter().flatten().filter(|c| c.via1 || c.level == Level::M3).map(|c| (c.x / PITCH, c.y / PITCH)).collect();
     let own: HashSet<Node> = net.terminals.iter().flatten().map(node_of).collect();
@@ -272,7 +287,7 @@ fn route_net(grid: &mut Grid, k: usize, net: &Net, plan: &Plan, out: &mut Routed
             }
             continue;
         }
-        let Some(path) = shortest(grid, k, &nodes, &tree, &no_via2, plan, &own) else {
+        let Some(path) = shortest(grid, k, &nodes, &tree, &no_via2, plan, &own, sensitive) else {
             let what = t.map(|t| format!("terminal {} of {}", t + 1, net.terminals.len())).unwrap_or("a piece of its mirror image".into());
             let at = nodes.first().map(|n| format!(" (near {}, {} nm)", n.1 * PITCH, n.2 * PITCH)).unwrap_or_default();
             draw(net, &chosen.iter().flatten().copied().collect::<Vec<_>>(), &edges, out);
@@ -377,7 +392,21 @@ fn shortest(
     no_via2: &HashSet<(i64, i64)>,
     plan: &Plan,
     own: &HashSet<Node>,
+    sensitive: &HashSet<Node>,
 ) -> Option<Vec<Node>> {
+    // Tracks beside a sensitive net: the rows above and below on Metal2, the columns either side on Metal3.
+    let beside = |m: &Node| -> u32 {
+        let (l, i, j) = *m;
+        let near = match l {
+            Level::M2 => [(l, i, j - 1), (l, i, j + 1)],
+            Level::M3 => [(l, i - 1, j), (l, i + 1, j)],
+        };
+        if near.iter().any(|n| sensitive.contains(n) && grid.get(n) != Owner::Net(k)) {
+            BESIDE_SENSITIVE_COST
+        } else {
+            0
+        }
+    };
     // None: the node may not be entered; Some(extra): its added cost.
     let admit = |m: &Node| -> Option<u32> {
         if own.contains(m) {
@@ -432,7 +461,7 @@ fn shortest(
                 continue;
             }
             let Some(extra) = admit(&m) else { continue };
-            let nd = d + cost + extra;
+            let nd = d + cost + extra + beside(&m);
             if nd < *dist.get(&m).unwrap_or(&u32::MAX) {
                 dist.insert(m, nd);
                 from.insert(m, n);
