@@ -83,23 +83,25 @@ pub struct ComparatorSizes {
     pub dac_foot: Size,
 }
 
-/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision --schematic` at ss_hot: 530 ps there
-/// on the schematic (2026-12-19), against the 700 ps limit, leaving room for the wiring.
+/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 677 ps at
+/// ss_hot against the 700 ps limit (2026-12-19). The latch nodes' wiring (about 9 fF each) sets most of it.
 pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
-    pair: PAIR_DEFAULT,
-    tail: size(2000, 130, 2),
-    latch_n: size(2000, 130, 1),
-    latch_p: size(1000, 130, 1),
+    // Each pair device: 4 fingers of 2 um at L 0.25 um, so W L is 2 um2 as in the signed-off pair cell (the same
+    // threshold mismatch) with four times its W/L.
+    pair: PairSize { w_nm: 2000, l_nm: 250, fingers: 4 },
+    tail: size(3000, 130, 2),
+    latch_n: size(2000, 130, 2),
+    latch_p: size(2000, 130, 1),
     reset_x: size(500, 130, 1),
     reset_b: size(500, 130, 1),
     kick: size(300, 130, 1),
     // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
-    clk1_n: size(1200, 130, 1),
-    clk1_p: size(2400, 130, 1),
-    clk2_n: size(1500, 130, 2),
-    clk2_p: size(1500, 130, 4),
+    clk1_n: size(1600, 130, 1),
+    clk1_p: size(3200, 130, 1),
+    clk2_n: size(2000, 130, 2),
+    clk2_p: size(2000, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
     dac_unit: size(300, 750, 1),

@@ -42,7 +42,8 @@ let vglitch = 0.2 * dec_vdd
 let t_read = dec_per - 10e-12
 * A trial must reach the full period, to within 0.1 ps.
 let t_full = dec_per - 0.1e-12
-let t_max = dec_per / 1000
+* A step of at most a 200th of the period: the decision time moved by under 1 ps against a 1000th (tt, 2026-12-19).
+let t_max = dec_per / 200
 let lo = -window
 let hi = window
 let n_low = 0

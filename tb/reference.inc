@@ -44,7 +44,8 @@ let vhalf = ref_vdd / 2
 let t_read = ref_per - 10e-12
 * A trial must reach the full period, to within 0.1 ps.
 let t_full = ref_per - 0.1e-12
-let t_max = ref_per / 1000
+* A step of at most a 100th of the period: the bench reads decisions, not times.
+let t_max = ref_per / 100
 let ok = 1
 let found = 0
 let found_all = 1

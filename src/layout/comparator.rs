@@ -333,10 +333,14 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
             let net = map[pin.net.as_str()];
             let r = pin.rect.shift(*x, *y);
             if pin.layer == METAL2 {
+                // The strap is carried on to the grid nodes just past its ends, with a pad's reach, so that a wire
+                // leaving an end meets the next pad without a notch (Mn.b).
+                let (n0, n1) = (r.x0.div_euclid(PITCH) * PITCH, ceil_to(r.x1, PITCH));
+                let r = Rect::new(n0 - STRAP_WIDTH / 2, r.y0, n1 + STRAP_WIDTH / 2, r.y1);
+                cell.add(METAL2, r);
                 obstacles.push(Obstacle { level: Level::M2, rect: r, net: Some(net.to_string()) });
                 let cy = (r.y0 + r.y1) / 2;
-                let first = ceil_to(r.x0, PITCH);
-                add_terminal(net, (first..=r.x1).step_by(PITCH as usize).map(|cx| Candidate { level: Level::M2, x: cx, y: cy, via1: false }).collect());
+                add_terminal(net, (n0..=n1).step_by(PITCH as usize).map(|cx| Candidate { level: Level::M2, x: cx, y: cy, via1: false }).collect());
             } else {
                 add_terminal(net, sites_along(&r));
             }
