@@ -36,6 +36,7 @@ signoff-pair:
 # project's own keys against the run's report.
 signoff-comparator:
 	$(MAKE) build CELL=comparator
+	$(MAKE) check-guard GDS=build/comparator/comparator.gds
 	signoff run signoff/comparator.toml -j $(SIGNOFF_JOBS)
 	$(RENVIK) pending
 
