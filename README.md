@@ -7,9 +7,13 @@ limits files in `signoff/`.
 
 Built so far:
 - the typed device description (`src/device.rs`) and the typed specification (`src/spec.rs`);
-- the SG13G2 MOS generator, the ptap and ntap guard-ring generators (`src/layout/`);
+- the SG13G2 MOS generator, the ptap and ntap guard-ring generators, routable strips and a grid router
+  (`src/layout/`);
 - the matched NMOS pair `pair`, the subcell of the comparator's input and reference pairs, signed off by
   `signoff run signoff/pair.toml`;
+- the comparator `comparator`, laid out whole from its description, hand-sized, with its decision and reference
+  benches; `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the pending list;
+- the guard-ring rule (`rules/guard_ring.py`, `make check-guard`) and two planted faults (`tests/faults/`);
 - `renvik pending`, the check of Renvik's own keys in `signoff/pending`.
 
 Everything not built or not met yet is listed in `signoff/pending`, a row each, with its reason.
@@ -19,13 +23,16 @@ Everything not built or not met yet is listed in `signoff/pending`, a row each, 
 On a fresh machine of the project's kind, from the repository's root:
 
     make          # builds the views of the default cell (pair): build/pair/, then views/pair/
-    make test     # passes the tests: cargo tests, rule and bench tests, then `signoff run signoff/pair.toml`
+    make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
+                  # then `renvik pending`
 
 `.ci/run` installs what it uses and runs `make test` with an empty HOME.
 
 Other targets:
-- `make build CELL=pair` writes `build/pair/pair.{spice,lef,gds}`; `make views` copies the SPICE and LEF views into
-  `views/pair/`, where they are committed.
+- `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
+  copies the SPICE and LEF views into `views/CELL/`, where they are committed.
+- `make check-guard` runs the guard-ring rule on `build/comparator/comparator.gds` (`GDS=` names another file);
+  `make test-guard` and `make test-benches` run the rule's and the bench bodies' tests.
 - `make lock` copies the lead's locked files (`../shared/lock/`) into the project, all but the pending list.
 
 ## Tools
@@ -75,12 +82,51 @@ The row's band of 3 to 5 mV holds this figure and fails a factor of 2 either way
 `signoff sim signoff/pair.toml pair_match --corner tt` on 2026-12-19 at commit b470db0 gave a sigma of 3.94 mV over
 the 40 samples, on the extracted netlist.
 
+## The comparator
+
+`comparator` is the modified differential pair comparator of architecture section 1, with ports
+`vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0`:
+- input pair (`XIN`) and reference pair (`XREF`), each a `pair` cell on its own clock-switched tail (`MTI`,
+  `MTR`); branch b1 carries inn and refp, b2 carries inp and refn;
+- a cross-coupled latch (`ML1N`, `ML2N`, `ML1P`, `ML2P`) on the branch nodes, reset PMOS on both latch nodes and both
+  branch nodes (`MRX*`, `MRB*`), kickback-path PMOS that feed the losing branch from `vdd` after the decision
+  (`MK*`);
+- a two-inverter clock buffer on `vdd` (`MC*`) and skewed output inverters (`MO*`), whose threshold lies below the
+  latch nodes' common-mode dip;
+- the trim DAC at placeholder sizes: on each side five binary-weighted units (W 0.3 to 4.8 um, L 0.75 um, gates at
+  that side's reference input) behind logic switches on the trim bits, a sign switch, and a clocked foot.
+
+Its hand sizes are in `COMPARATOR_DEFAULT` (`src/comparator.rs`). Its pairs are the `pair` cell at 4 fingers of
+2 um and L 0.25 um a device: W L is 2 um2, as in the signed-off pair cell, with four times its W/L. The
+signed-off `pair` configuration keeps the issue-2 size.
+
+The layout follows architecture section 6 from the bottom: DAC units, tails with the clock buffer's NMOS, input
+pair, reference pair, the DAC's switches, latch NMOS with the output NMOS, then the PMOS rows in one NWell with an
+ntap ring. The DAC's switches sit next to the latch, not at the bottom, to keep the branch nodes short. Every row
+is mirror-symmetric about the vertical axis; devices of the middle are drawn as two mirror-image halves. The
+router (`src/layout/router.rs`) draws matched nets as mirror images and keeps other nets off the tracks beside the
+latch and branch nodes.
+
+Figures of `signoff run signoff/comparator.toml -j 6` on 2026-12-19 at commit f29d340, on the extracted netlist:
+
+| row | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| decision_time (ps) | 544 | 677 | 434 | at most 700 |
+| reference_follow (mV, the project's own row) | 4.26 | 3.26 | 4.10 | at most 10 |
+
+The trip point found by the decision bench at code 0 lay at -2.6 mV (tt), -1.3 mV (ss_hot) and -3.9 mV (ff_cold):
+the layout's systematic offset. The block measures 1081 um2 against the stretch row's 400 um2. Every other row
+is open; `signoff/pending` gives each reason.
+
 ## Repository
 
 As the architecture's repository section gives it:
-- `src/`: `spec.rs`, `device.rs`, `comparator.rs` (topology), `pending.rs`, `layout/` (rules, MOS and ring
-  generators, routing, placement), `write/` (SPICE, GDS, LEF).
+- `src/`: `spec.rs`, `device.rs`, `comparator.rs` (topology and hand sizes), `pending.rs`, `layout/` (rules, MOS
+  and ring generators, routable strips, the grid router, the pair's and the comparator's placement), `write/`
+  (SPICE, GDS, LEF).
+- `rules/`: `guard_ring.py`, the project's layout rule (KLayout Python, run with `$PYTHON_EXE`).
 - `tb/`: bench bodies `BENCH.inc`; `tb/NAME/BENCH.sp`, the thin decks that `signoff` runs for design NAME.
 - `signoff/`: `NAME.toml`, the locked `NAME.limits.toml`, and `pending`.
-- `views/NAME/`: committed small views. `docs/`: the review table. `tests/`: cargo tests, with inputs in
-  `tests/cases/` and files from elsewhere in `tests/fixtures/`.
+- `views/NAME/`: committed small views. `docs/`: the review table. `tests/`: cargo tests, the rule's and the
+  benches' tests, with inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and planted faults in
+  `tests/faults/`.
