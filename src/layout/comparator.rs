@@ -90,7 +90,7 @@ struct RowPlan {
 /// Half of a device: half its fingers, or one finger of half its width.
 fn half(d: &Device) -> Result<StripSpec, String> {
     let mut spec = single(d);
-    if d.fingers % 2 == 0 {
+    if d.fingers.is_multiple_of(2) {
         let n = d.fingers as usize / 2;
         spec.gates.truncate(n);
         spec.diffs.truncate(n + 1);
@@ -263,13 +263,18 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     let tie_y0 = 0;
     let mut cursor = tie_y0 + RING_ACT_WIDTH / 2 + RING_PSD_EXT;
     let tie_rows = vec![tie_y0];
-    for name in ["dac_lo", "dac_hi", "tails"] {
-        let (lo, _) = row_extent(plan(name))?;
-        let row_y = ceil_to(cursor + ROW_GAP - lo, PITCH);
-        let placed = place_row(plan(name), row_y)?;
-        cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
-        strips.extend(placed);
-    }
+    // Rows stacked upwards from `cursor`, each `gap` above the last one's outline.
+    let stack = |names: &[&str], cursor: &mut i64, gap: i64| -> Result<Vec<Strip>, String> {
+        let mut out = Vec::new();
+        for name in names {
+            let (lo, _) = row_extent(plan(name))?;
+            let placed = place_row(plan(name), ceil_to(*cursor + gap - lo, PITCH))?;
+            *cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
+            out.extend(placed);
+        }
+        Ok(out)
+    };
+    strips.extend(stack(&["dac_lo", "dac_hi", "tails"], &mut cursor, ROW_GAP)?);
     // The input pair, then the reference pair.
     let mut pair_origins = Vec::new();
     for _ in 0..2 {
@@ -280,25 +285,12 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     }
     // The DAC's switches next to the latch, which keeps the branch nodes short (the units stay at the
     // bottom), then the latch NMOS, then the PMOS rows.
-    for name in ["dac_sw", "latch_n"] {
-        let (lo, _) = row_extent(plan(name))?;
-        let row_y = ceil_to(cursor + ROW_GAP - lo, PITCH);
-        let placed = place_row(plan(name), row_y)?;
-        cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
-        strips.extend(placed);
-    }
+    strips.extend(stack(&["dac_sw", "latch_n"], &mut cursor, ROW_GAP)?);
     // The NWell ring's bottom side: NW.d from the latch row's Activ, NW.e, then the ring's Activ on a grid row.
     // The latch row needs no tie of its own: the pairs' rings lie within LU.b of it.
     let ring_mid = ceil_to(cursor + NW_TO_NACT + NW_TIE_ENC + RING_ACT_WIDTH / 2, PITCH);
     cursor = ring_mid + RING_ACT_WIDTH / 2;
-    let mut pmos = Vec::new();
-    for name in ["pmos_1", "pmos_2"] {
-        let (lo, _) = row_extent(plan(name))?;
-        let row_y = ceil_to(cursor + RING_CLEARANCE - lo, PITCH);
-        let placed = place_row(plan(name), row_y)?;
-        cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
-        pmos.extend(placed);
-    }
+    let pmos = stack(&["pmos_1", "pmos_2"], &mut cursor, RING_CLEARANCE)?;
     let pmos_box = pmos.iter().map(|s| s.outline).reduce(|a, b| a.union(&b)).unwrap();
     strips.extend(pmos);
 
@@ -404,20 +396,6 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     }
     for (_, shape) in &routed.shapes {
         cell.add(shape.layer, shape.rect);
-    }
-    if std::env::var_os("RENVIK_DEBUG_ROUTES").is_some() {
-        let mut length: BTreeMap<&str, i64> = BTreeMap::new();
-        for (net, shape) in &routed.shapes {
-            *length.entry(net.as_str()).or_default() += shape.rect.width().max(shape.rect.height());
-        }
-        eprintln!("{length:?}");
-        for (net, shape) in &routed.shapes {
-            if let Some(want) = std::env::var_os("RENVIK_DEBUG_NET") {
-                if want.to_string_lossy().split(',').any(|w| w == net) {
-                    eprintln!("ROUTE {net} {} {} {} {} {}", shape.layer.name, shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1);
-                }
-            }
-        }
     }
     for port in &top.ports {
         let Some(chosen) = routed.chosen.get(port.as_str()) else { continue };

@@ -26,7 +26,7 @@ pub fn pair_layout(cell: &Cell) -> LayoutCell {
     assert!(a.fingers % 2 == 0, "common-centroid needs an even finger count");
     let (w, l, n) = (a.w_nm, a.l_nm, a.fingers as usize * 2);
     // Finger k belongs to A when it is in the outer quarters of each group of four: A B B A A B B A ...
-    let owner = |k: usize| -> &Device { if k % 4 == 0 || k % 4 == 3 { a } else { b } };
+    let owner = |k: usize| -> &Device { if k.is_multiple_of(4) || k % 4 == 3 { a } else { b } };
 
     let main = strip(a.model, w, l, n);
     let dummy = strip(a.model, w, l, 1);
