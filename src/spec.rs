@@ -560,9 +560,11 @@ pub fn render_table(spec: &Spec) -> String {
         .map(String::from)
         .to_vec()];
     for row in &spec.rows {
-        let mut conditions = vec![match &row.corners {
-            Some(names) => format!("at {}", names.join(", ")),
-            None => "every corner".to_string(),
+        // Mismatch samples are drawn at the typical corner (signoff help spec: samples).
+        let mut conditions = vec![match (&row.corners, row.samples) {
+            (Some(names), _) => format!("at {}", names.join(", ")),
+            (None, Some(_)) => "at the typical corner".to_string(),
+            (None, None) => "every corner".to_string(),
         }];
         if let Some(statistic) = &row.statistic {
             conditions.push(format!("statistic {statistic}"));
