@@ -1,7 +1,8 @@
 //! The comparator's floor plan and routing (architecture section 6): mirror-symmetric about x = 0, rows from
-//! the bottom: DAC; tails, clock buffer and output inverters' NMOS; input pair; reference pair; latch NMOS; then the
-//! PMOS rows in one NWell with an ntap ring. Side 1 (b1, x1, outn) lies left, side 2 its mirror image on the right.
-//! Metal1 is local; Metal2 runs horizontally and Metal3 vertically, placed by the grid router.
+//! the bottom: a substrate tie; the DAC's units, sign switches and foot; the tails; input pair; reference pair;
+//! the DAC's switches; latch NMOS with the clock buffer's, sign inverter's and output inverters' NMOS; then the
+//! PMOS rows in one NWell with an ntap ring. Side 1 (b1, x1, outn) lies left, side 2 its mirror image on the
+//! right. Metal1 is local; Metal2 runs horizontally and Metal3 vertically, placed by the grid router.
 
 use std::collections::BTreeMap;
 
@@ -250,7 +251,7 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     let pair = pair_layout(pair_cell);
     let pair_box = pair.bbox().ok_or("empty pair")?;
     let pair_axis = pair_box.x0 + pair_box.width() / 2;
-    // The pair's straps lie on its own grid rows offset by `pair_phase`.
+    // The pair's straps lie a whole number of pitches apart; one of them sets the pair's height on the grid.
     let strap_y = pair.pins.iter().find(|p| p.layer == METAL2).ok_or("pair without straps")?.rect.centre().1;
 
     let mut cell = LayoutCell::new(&top.name);
