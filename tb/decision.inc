@@ -2,8 +2,8 @@
 * Needs the parameters vdd, fclk, cload, vcm and vod. Trim code 0; reference difference 0.
 * Each trial is one transient of one clock period: reset for the first half, evaluation for the second.
 * A bisection of vd over +-20 mV finds the trip point; two timed trials follow at trip + vod and trip - vod.
-* A trial that leaves both outputs low is undecided: after at least one decided trial, its vd is taken as the
-* trip point. The first trial sits 1.37 mV above the middle of the window.
+* A trial that leaves both outputs low is undecided: its vd is taken as the trip point, and the timed trials
+* then show whether the comparator decides at all. The first trial sits 1.37 mV above the middle of the window.
 * The decision time runs from the clock's rising 50 % crossing to the right output's last rising 50 % crossing,
 * since a common-mode move may first lift both outputs; the wrong output must stay below 0.2 vdd throughout.
 * Prints tdec_ps (worse sign, ps), trip_mv and cycles. A run that fails a check prints no tdec_ps.
@@ -36,7 +36,6 @@ let window = 20e-3
 let resolution = 0.15e-3
 let first_skew = 1.37e-3
 let skew_now = first_skew
-let undecided_first = 0
 let vhalf = dec_vdd / 2
 let vglitch = 0.2 * dec_vdd
 let t_read = dec_per - 10e-12
