@@ -124,7 +124,7 @@ foreach sign 0 1 -1
       let ok = 0
       break
     end
-    * (An if chain stands in for continue, which ngspice takes out of the enclosing foreach.)
+    * (An if chain stands in for continue: in a probe, continue here did not go on with this while loop.)
     let retry = up_p + up_n lt 1 and n_low + n_high eq 0
     if retry gt 0
       let undecided_first = 1
