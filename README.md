@@ -101,9 +101,9 @@ Its hand sizes are in `COMPARATOR_DEFAULT` (`src/comparator.rs`). Its pairs are 
 2 um and L 0.25 um a device: W L is 2 um2, as in the signed-off pair cell, with four times its W/L. The
 signed-off `pair` configuration keeps the issue-2 size.
 
-The layout follows architecture section 6 from the bottom: DAC units, tails with the clock buffer's NMOS, input
-pair, reference pair, the DAC's switches, latch NMOS with the output NMOS, then the PMOS rows in one NWell with an
-ntap ring. The DAC's switches sit next to the latch, not at the bottom, to keep the branch nodes short. Every row
+The layout follows architecture section 6 from the bottom: a substrate tie, the DAC's units with its sign
+switches and foot, the tails, input pair, reference pair, the DAC's switches, the latch NMOS with the NMOS of the
+clock buffer, the sign inverter and the output inverters, then the PMOS rows in one NWell with an ntap ring. The DAC's switches sit next to the latch, not at the bottom, to keep the branch nodes short. Every row
 is mirror-symmetric about the vertical axis; devices of the middle are drawn as two mirror-image halves. The
 router (`src/layout/router.rs`) draws matched nets as mirror images and keeps other nets off the tracks beside the
 latch and branch nodes.
