@@ -182,3 +182,51 @@ fn missing_file_fails() {
     let message = Spec::read(path).unwrap_err().to_string();
     assert_names(&message, path, None, &["cannot read"]);
 }
+
+#[test]
+fn limit_not_finite_fails() {
+    let text = locked();
+    let (path, message) = fails("nan", &text.replacen("max = 700", "max = nan", 1));
+    let line = line_of(&text, "max = 700");
+    assert_names(&message, &path, Some(line), &["row `decision_time`", "not a finite number"]);
+}
+
+#[test]
+fn row_naming_unknown_corner_fails() {
+    let text = locked();
+    let (path, message) = fails("unknown_corner", &text.replacen("corners = [\"tt\"]", "corners = [\"nokit_hot\"]", 1));
+    let line = line_of(&text, "corners = [\"tt\"]");
+    assert_names(&message, &path, Some(line), &["row `energy`", "corner `nokit_hot`"]);
+}
+
+#[test]
+fn corner_named_twice_fails() {
+    let text = locked();
+    let (path, message) = fails("corner_twice", &text.replacen("name = \"ff_cold\"", "name = \"tt\"", 1));
+    let line = line_of(&text, "name = \"ff_cold\"");
+    assert_names(&message, &path, Some(line), &["corner `tt` is named twice"]);
+}
+
+#[test]
+fn no_corner_fails() {
+    let text = locked();
+    let (start, end) = (text.find("[[corner]]").unwrap(), text.find("[[spec]]").unwrap());
+    let (path, message) = fails("no_corner", &format!("{}{}", &text[..start], &text[end..]));
+    assert_names(&message, &path, None, &["no [[corner]]"]);
+}
+
+#[test]
+fn min_and_max_on_one_row_fails() {
+    let text = locked();
+    let (path, message) = fails("min_and_max", &text.replacen("max = 700", "max = 700\nmin = 0", 1));
+    assert!(message.starts_with(&format!("{}:", path.display())), "{message}");
+    assert!(message.contains("decision_time") && message.contains("min"), "{message}");
+}
+
+#[test]
+fn row_without_figure_fails() {
+    let text = locked();
+    let (path, message) = fails("no_figure", &text.replacen("figure = \"decision.tdec_ps\"\n", "", 1));
+    assert!(message.starts_with(&format!("{}:", path.display())), "{message}");
+    assert!(message.contains("decision_time") && message.contains("figure"), "{message}");
+}

@@ -14,7 +14,7 @@ made on 2026-12-19 at commit f29d340 unless the row says otherwise.
 | R4 | Current after the decision is missing from the energy model. | The kickback-path PMOS (`MK1`, `MK2`) draw the losing branch's current from `vdd` after the decision. The energy model and bench are not built yet. | open |
 | R5 | One deck per bench cannot serve both designs. | Thin decks include the bench bodies: `tb/pair/pair_match.sp`, `tb/comparator/decision.sp`, `tb/comparator/reference.sp`. `tb/comparator_le200/` does not exist yet. | open until the variant exists |
 | R6 | report.json holds one worst figure a row. | `renvik check-prediction` is not written yet (`renvik:prediction:*`). | open |
-| R7 | The CPU budget was priced on the schematic, in cycles. | The extracted comparator holds 76 devices (59 `sg13_lv_nmos`, 17 `sg13_lv_pmos`, the pairs' four dummies among them), 562 resistors and 1267 capacitors (`build/signoff/comparator/netlists/comparator.spice` of `signoff run signoff/comparator.toml`). One decision run at tt took 33 CPU-seconds for 11 cycles, 3.0 s a cycle (ngspice on one thread, step at most a 200th of the period). That is 16 to 20 times the review's 0.15 to 0.19 s a cycle: the RC extraction, not the device count, sets the cost. The full `signoff run signoff/comparator.toml -j 6` took 2 min 23 s wall and 13.6 CPU-minutes, faults included. | open: the budgets of the benches still to come must be priced at about 3 s a cycle, or the extraction thinned |
+| R7 | The CPU budget was priced on the schematic, in cycles. | The extracted comparator holds 76 devices (59 `sg13_lv_nmos`, 17 `sg13_lv_pmos`, the pairs' four dummies among them), 562 resistors and 1267 capacitors (`build/signoff/comparator/netlists/comparator.spice` of `signoff run signoff/comparator.toml`). One decision run at tt took 33 CPU-seconds for 11 cycles (`ngspice -b run.sp` in signoff's run folder `build/signoff/comparator/spec/decision/tt_vod_0.002/`, timed with `/usr/bin/time`), 3.0 s a cycle (ngspice on one thread, step at most a 200th of the period). That is 16 to 20 times the review's 0.15 to 0.19 s a cycle: the RC extraction, not the device count, sets the cost. The full `signoff run signoff/comparator.toml -j 6` took 2 min 23 s wall and 13.6 CPU-minutes, faults included. | open: the budgets of the benches still to come must be priced at about 3 s a cycle, or the extraction thinned |
 | R8 | A search that stops at its budget prints a figure whether or not it converged. | The decision and reference benches print no figure without a bracketed trip point, a full-length run and a decision at both ends of the bracket (`tests/bench_test.py`: a 45 mV offset, a cut run, an output that never rises, both outputs high, swapped outputs). The offset and trim benches are not built yet. | open until those benches exist |
 | R9 | A listed own key never fails. | `renvik pending` fails on a stale listed key and on an unlisted miss (`tests/pending.rs`); `make test` runs it after `signoff run signoff/comparator.toml`. | covered |
 | R10 | The noise bench overruns the run limit. | The noise bench is not built yet (a stretch row). | open |
