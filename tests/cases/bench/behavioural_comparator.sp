@@ -1,38 +1,75 @@
 * Behavioural comparator for the bench tests: the ports of the comparator, ideal elements only.
-* outp rises tdelay after the clock when vd > vos (outn, tdelay + tskew_n after it, otherwise); both fall in reset.
-* Each output is a B-source that follows the delayed clock's ramp (the bench's 20 ps edge), filtered by 1 kOhm and
-* 20 fF (20 ps), then buffered, so the edge does not depend on the bench's load. The tests compute the 50 % point of
-* that filtered ramp.
-* swap = 1 swaps the outputs. glitch = 1 lifts the wrong output to glitch_amp * vdd for glitch_len after the
-* clock edge. glitch_right = 1 lifts the right output the same way before it rises.
-* The reference difference enters vd as refgain * (refp - refn) + refbend * |refp - refn|: refgain -1 swaps the
-* reference pair, refgain 0 kills it, and refbend moves the trip point alike for both signs of the difference.
-* tcrash: each transient aborts at this time (an out-of-range sqrt), as a run cut short does.
+* It regenerates like a latch, so it runs one decision after another in a continuous transient. During reset
+* (clock low) node h tracks the input difference less the trip point; at the clock's rising 50 % point it holds,
+* and the side that h favours rises tdelay + tau ln(1 mV / |h|) later (outn tskew_n later still): 300 ps at 1 mV,
+* later near the trip point, never within evaluation when |h| is a few nanovolts. Each output is a 20 ps linear ramp
+* from that instant, filtered by 1 kOhm and 20 fF and buffered, and falls with the clock. The tests compute its
+* 50 % point.
+* The trip point: vos, plus refgain * (refp - refn) + refbend * |refp - refn| (refgain -1 swaps the reference pair,
+* 0 kills it), plus lsb * k for the signed trim code k of the pins (carry adds to the step from 15 to 16 and from
+* -16 to -15), less mem / 2 after an outp decision and plus mem / 2 after an outn decision (mem > 0 repeats the
+* last decision, as a latch that has not finished its reset does). vos_late is added from time t_late on.
+* deadband: within it of the trip point the comparator decides nothing. swap = 1 swaps the outputs. glitch = 1
+* lifts the wrong output to glitch_amp * vdd for glitch_len after the clock edge; glitch_right = 1 lifts the right
+* output the same way before it rises.
+* tcrash: the transient aborts at this time (an out-of-range sqrt), as a run cut short does.
 * A test deck sets its parameters after this file's .include, since the last .param wins.
-.param vos=0 refgain=1 refbend=0 tdelay=300p tskew_n=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
+.param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tskew_n=0 mem=0 deadband=0 lsb=0 carry=0
++ vos_late=0 t_late=1 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
-* Matched lossless lines give exact delays of the clock.
-Tdp clk vss clkdp vss Z0=50 TD={tdelay}
-Rdp clkdp vss 50
-Tdn clk vss clkdn vss Z0=50 TD={tdelay + tskew_n}
-Rdn clkdn vss 50
+* Clock phase: g is 0 in reset and 1 in evaluation; track is 1 only while the clock is below 1 % of vdd.
+Bg g vss V = max(0, min(1, v(clk, vss) / v(vdd, vss)))
+Btrack track vss V = max(0, 1 - v(clk, vss) / (0.01 * v(vdd, vss)))
+
+* Signed trim code of the pins
+Bcode code vss V = (1 - 2 * (v(trim_neg, vss) > v(vdd, vss) / 2)) * (16 * (v(trim4, vss) > v(vdd, vss) / 2)
++ + 8 * (v(trim3, vss) > v(vdd, vss) / 2) + 4 * (v(trim2, vss) > v(vdd, vss) / 2)
++ + 2 * (v(trim1, vss) > v(vdd, vss) / 2) + (v(trim0, vss) > v(vdd, vss) / 2))
+
+* Input difference less the trip point
+Bin vin vss V = v(inp) - v(inn) - refgain * (v(refp) - v(refn)) - refbend * abs(v(refp) - v(refn)) - vos
++ - (time >= t_late ? vos_late : 0) - lsb * v(code, vss) - carry * sgn(v(code, vss)) * (abs(v(code, vss)) > 15.5)
++ + mem / 2 * v(prev, vss)
+
+* Hold: tracks in reset with 50 ps, holds through evaluation
+Ch h vss 1
+Rh h vss 1e12
+Bh vss h I = (v(vin, vss) - v(h, vss)) / 50p * v(track)
+
+* Time since the clock's 50 % point, in ns, reset to zero in reset
+Ce elapsed vss 1
+Re elapsed vss 1e12
+Be vss elapsed I = 1e9 * v(g) - v(elapsed, vss) / 50p * v(track)
+
+* The two sides' decisions: a 20 ps ramp from the decision instant
+Brp rp vss V = (abs(v(h, vss)) > deadband) * (v(h, vss) > 0)
++ * max(0, min(1, (1e-9 * v(elapsed, vss) - tdelay - tau * ln(1m / max(abs(v(h, vss)), 1e-15))) / 20p))
+Brn rn vss V = (abs(v(h, vss)) > deadband) * (v(h, vss) < 0)
++ * max(0, min(1, (1e-9 * v(elapsed, vss) - tdelay - tskew_n - tau * ln(1m / max(abs(v(h, vss)), 1e-15))) / 20p))
+
+* Last decision: follows the decisions during evaluation, holds through reset
+Cprev prev vss 1
+Rprev prev vss 1e12
+Bprev vss prev I = (v(rp, vss) - v(rn, vss) - v(prev, vss)) / 20p * v(g)
+
+* Glitch pulse: the clock less the clock delayed by glitch_len
 Tgl clk vss clkg vss Z0=50 TD={glitch_len}
 Rgl clkg vss 50
-* Decision: 1 when outp is the right output. vd is static within a trial.
-Bdec dec vss V = (v(inp) - v(inn) - refgain * (v(refp) - v(refn)) - refbend * abs(v(refp) - v(refn)) > vos)
-+ ? (1 - swap) : swap
-* The glitch pulse: the clock minus the clock delayed by glitch_len, high for glitch_len after the edge.
 Bgl gl vss V = glitch_amp * max(0, v(clk, vss) - v(clkg, vss))
-* The right output follows the delayed clock, and falls with the undelayed clock (reset).
-Bp drvp vss V = v(dec) * min(v(clkdp, vss), v(clk, vss)) + v(gl) * (glitch * (1 - v(dec)) + glitch_right * v(dec))
-Bn drvn vss V = (1 - v(dec)) * min(v(clkdn, vss), v(clk, vss)) + v(gl) * (glitch * v(dec) + glitch_right * (1 - v(dec)))
+
+* Outputs, cut by the clock
+Bp drvp vss V = v(vdd, vss) * v(g) * ((1 - swap) * v(rp, vss) + swap * v(rn, vss))
++ + v(gl) * (glitch * (v(h, vss) <= 0) + glitch_right * (v(h, vss) > 0))
+Bn drvn vss V = v(vdd, vss) * v(g) * ((1 - swap) * v(rn, vss) + swap * v(rp, vss))
++ + v(gl) * (glitch * (v(h, vss) > 0) + glitch_right * (v(h, vss) <= 0))
 Rp drvp fp 1k
 Cp fp vss 20f
 Rn drvn fn 1k
 Cn fn vss 20f
 Ep outp vss fp vss 1
 En outn vss fn vss 1
+
 Bcrash crash vss V = time > tcrash ? sqrt(-1 - v(crash, vss)) : 0
 Rcrash crash vss 1k
 .ends comparator

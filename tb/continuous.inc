@@ -1,0 +1,518 @@
+* continuous: runs a latched comparator (ports vdd vss clk inp inn refp refn outp outn trim_neg trim4..trim0) as a
+* converter does, one decision after another in one transient, and carries out a bench's plan. A bench body sets
+* its plan in a control block of its own, then includes this file; a control block after the include turns the
+* results into figures.
+* Needs the parameters vdd, fclk, cload and vcm. Each period is reset (clock low) then evaluation (clock high). The
+* transient stops 50 ps after each falling clock edge; the script reads the decision of the evaluation just past,
+* sets the sources for the next cycle, and resumes. Nothing starts from an operating point but the first cycle.
+*
+* The input difference is v(start) + v(integ): a source that the script sets, plus the integrator of the offset
+* loop (thesis section 3.3.5, Figure 3-8, with the switch-resistor stages of Figure 5-14). A sample at the end of
+* each evaluation holds the decision, so a slow decision still gives a whole step; a buffer turns it into +1 V or
+* -1 V; seven stages of two equal resistors, each shorted by a switch until the loop opens it, halve it in turn;
+* and the integrator, an ideal 1 F capacitor fed by a controlled current, integrates it with negative feedback
+* during the following reset, between 200 ps after the falling clock edge and 200 ps before the rising one. The
+* script enables the integrator and opens the stages at fixed cycle counts of a loop.
+*
+* The plan, vectors of one entry an item, in the const plot (compose needs a negative value in parentheses):
+*   item_kind    0: a search for the trip point, by bisection; 1: one cycle at a given input difference;
+*                2: the integrator loop; 3: a slow ramp; -1 ends the plan (ngspice cannot index a vector of
+*                one entry, so every plan has at least two)
+*   item_cond    +1 or -1: every trial of a search (or the cycle) follows a full-scale decision of that sign; 0: none
+*   item_centre  middle of a search window or ramp, a cycle's input difference, or a loop's starting point (V)
+*   item_base    index of an earlier item whose result is added to item_centre, or -1
+*   item_base2   a second such index (the two results are averaged), or -1
+*   item_half    half a search window or ramp (V)
+*   item_trials  trials of a search
+*   item_dref    refp - refn (V)
+*   item_code    signed trim code, -31 to 31
+* and t_max, the transient's maximum step. Results, per item: item_trip (a search's or a ramp's trip point, a loop's
+* figure, V), item_vd (a cycle's input difference), item_cycle (the index of the cycle that carried it, from 0),
+* item_dec (its decision: 1 outp, -1 outn, 0 neither output high); ok is 0 after any failed check, with a line
+* that says why. Prints cycles.
+*
+* A search converges when decisions of both signs hold the ends of its final bracket. A trial that decides nothing
+* lies within microvolts of the trip point, or in a dead band: two more trials, item_half / 2^item_trials below and
+* above it, must decide outn and outp, and it is then the trip point. The loop runs 13 cycles from
+* 1.3125 mV above its given point: four steps of 16 mV, then 8, 4, 2, 1, 0.5, 0.25, 0.125 and 0.125 mV, so the
+* fine steps add up to a coarse step; its figure is the input difference held during its last evaluation. It
+* converges when decisions of both signs bracket that figure within 0.25 mV and no held value lies more than
+* 64 mV from its start. A ramp runs from
+* item_half below its middle to item_half above it in steps of 0.1 mV; its trip point is the middle of its highest
+* outn and lowest outp decisions, and it must show both. Loop and ramp cycles that decide nothing count as neither
+* sign; the loop's buffer takes them as outn. A conditioning decision of the wrong sign, both outputs high, or a
+* transient that stops early ends the run with ok = 0.
+.csparam cont_per = {1 / fclk}
+.csparam cont_vdd = {vdd}
+.csparam cont_vcm = {vcm}
+* A loop's coarse step over the integral of the gate's pulse
+.param cont_gain = {16m / (0.5 / fclk - 400p)}
+
+Vdd vdd 0 {vdd}
+* 20 ps edges: the rising 50 % point is at half the period and the falling one at the period.
+Vclk clk 0 PULSE(0 {vdd} {0.5 / fclk - 10p} 20p 20p {0.5 / fclk - 20p} {1 / fclk})
+Vcm cm 0 dc {vcm}
+Vstart start 0 dc 0
+Esum diff start integ 0 1
+Einp inp cm diff 0 0.5
+Einn inn cm diff 0 -0.5
+Vrefp refp 0 dc {vcm}
+Vrefn refn 0 dc {vcm}
+Vtrimneg trim_neg 0 dc 0
+Vtrim4 trim4 0 dc 0
+Vtrim3 trim3 0 dc 0
+Vtrim2 trim2 0 dc 0
+Vtrim1 trim1 0 dc 0
+Vtrim0 trim0 0 dc 0
+Cloadp outp 0 {cload}
+Cloadn outn 0 {cload}
+
+* Sampled decision, 15 to 65 ps before the falling clock edge
+Vsample sample 0 PULSE(0 1 {1 / fclk - 70p} 5p 5p 45p {1 / fclk})
+Edecision decision 0 outp outn 1
+Chold hold 0 1
+Rhold hold 0 1e12
+Bhold 0 hold I = (v(decision) - v(hold)) / 5p * v(sample)
+Bbuffer stage0 0 V = v(hold) > 0 ? 1 : -1
+
+* Attenuation stages
+.model cont_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
+Vstage1 control1 0 dc 1
+Vstage2 control2 0 dc 1
+Vstage3 control3 0 dc 1
+Vstage4 control4 0 dc 1
+Vstage5 control5 0 dc 1
+Vstage6 control6 0 dc 1
+Vstage7 control7 0 dc 1
+Rseries1 stage0 divided1 1k
+Sshort1 stage0 divided1 control1 0 cont_switch
+Rshunt1 divided1 0 1k
+Ebuffer1 stage1 0 divided1 0 1
+Rseries2 stage1 divided2 1k
+Sshort2 stage1 divided2 control2 0 cont_switch
+Rshunt2 divided2 0 1k
+Ebuffer2 stage2 0 divided2 0 1
+Rseries3 stage2 divided3 1k
+Sshort3 stage2 divided3 control3 0 cont_switch
+Rshunt3 divided3 0 1k
+Ebuffer3 stage3 0 divided3 0 1
+Rseries4 stage3 divided4 1k
+Sshort4 stage3 divided4 control4 0 cont_switch
+Rshunt4 divided4 0 1k
+Ebuffer4 stage4 0 divided4 0 1
+Rseries5 stage4 divided5 1k
+Sshort5 stage4 divided5 control5 0 cont_switch
+Rshunt5 divided5 0 1k
+Ebuffer5 stage5 0 divided5 0 1
+Rseries6 stage5 divided6 1k
+Sshort6 stage5 divided6 control6 0 cont_switch
+Rshunt6 divided6 0 1k
+Ebuffer6 stage6 0 divided6 0 1
+Rseries7 stage6 divided7 1k
+Sshort7 stage6 divided7 control7 0 cont_switch
+Rshunt7 divided7 0 1k
+Ebuffer7 stage7 0 divided7 0 1
+
+* Integrator, enabled by the script, gated to the middle of each reset
+Venable enable 0 dc 0
+Vgate gate 0 PULSE(0 1 200p 10p 10p {0.5 / fclk - 410p} {1 / fclk})
+Cinteg integ 0 1
+Rinteg integ 0 1e15
+Binteg 0 integ I = -cont_gain * v(stage7) * v(gate) * v(enable)
+
+.control
+* Comparisons are written gt, lt and eq: in a let line, > would redirect the output to a file.
+* Every vector of the engine lives in the const plot, so that a let made while the transient's plot is current
+* changes it there.
+setplot const
+save v(clk) v(outp) v(outn) v(inp) v(inn) v(diff) v(integ)
+let full_scale = 32e-3
+let vhalf = cont_vdd / 2
+let t_change = 50e-12
+let t_before_edge = 10e-12
+let t_held = 15e-12
+* The first trial of a search sits this fraction of the half window above its middle, so that no trial falls
+* on the exact trip point of a symmetric schematic.
+let first_skew = 0.0857
+let loop_cycles = 13
+let loop_coarse = 4
+let loop_reach = 64e-3
+let loop_bracket = 0.25e-3
+* A loop starts 10.5 of its finest steps above its given point, so that its points fall halfway between multiples
+* of that step and never on the exact trip point of a symmetric schematic.
+let loop_skew = 1.3125e-3
+let ramp_step = 0.1e-3
+let tiny = 1e-9
+let n_items = 0
+while item_kind[n_items] ge 0
+  let n_items = n_items + 1
+end
+let item_trip = item_kind * 0
+let item_vd = item_kind * 0
+let item_cycle = item_kind * 0 - 1
+let item_dec = item_kind * 0
+let ok = 1
+let cycles = 0
+
+* Cycles of the whole plan
+let n_total = 0
+let i = 0
+while i lt n_items
+  let per_trial = 1 + (item_cond[i] ne 0)
+  if item_kind[i] eq 0
+    let n_total = n_total + per_trial * item_trials[i]
+  end
+  if item_kind[i] eq 1
+    let n_total = n_total + per_trial
+  end
+  if item_kind[i] eq 2
+    let n_total = n_total + loop_cycles
+  end
+  if item_kind[i] eq 3
+    let n_total = n_total + 1 + floor(2 * item_half[i] / ramp_step + 0.5)
+  end
+  let i = i + 1
+end
+* Two confirming trials of a search may follow its last one.
+let t_final = (n_total + 5) * cont_per
+
+let item = 0
+let entered = 0
+let phase = 0
+let trial = 0
+let count = 0
+let n_ramp = 0
+let centre = 0
+let lo = 0
+let hi = 0
+let n_lo = 0
+let n_hi = 0
+let vd = 0
+let set_vd = 0
+let want = 0
+let dec = 0
+let held = 0
+let integ_now = 0
+let enable_next = 0
+let open_stages = 0
+let stage = 0
+let code = 0
+let magnitude = 0
+let bit = 0
+let t_stop = 0
+let t_end = 0
+let t_read = 0
+let v_start = 0
+let v_refp = 0
+let v_refn = 0
+let v_neg = 0
+let v_b4 = 0
+let v_b3 = 0
+let v_b2 = 0
+let v_b1 = 0
+let v_b0 = 0
+let v_stage = 0
+let up_p = 0
+let up_n = 0
+let loop_held = vector(13) * 0
+let loop_dec = vector(13) * 0
+let ramp_top_n = 0
+let ramp_bottom_p = 0
+let seen_n = 0
+let seen_p = 0
+let far = 0
+let found = 0
+let k = 0
+let m = 0
+let kind = 0
+let confirm = 0
+let margin = 0
+let undecided_at = 0
+
+while ok gt 0 and item lt n_items
+  * An item's middle, from its base
+  if entered eq 0
+    let centre = item_centre[item]
+    if item_base[item] ge 0 and item_base2[item] ge 0
+      let centre = centre + (item_trip[item_base[item]] + item_trip[item_base2[item]]) / 2
+    end
+    if item_base[item] ge 0 and item_base2[item] lt 0
+      let centre = centre + item_trip[item_base[item]]
+    end
+    let lo = centre - item_half[item]
+    let hi = centre + item_half[item]
+    let n_lo = 0
+    let n_hi = 0
+    let trial = 0
+    let confirm = 0
+    let margin = item_half[item]
+    let k = 0
+    while k lt item_trials[item]
+      let margin = margin / 2
+      let k = k + 1
+    end
+    let count = 0
+    let phase = 0
+    let n_ramp = 1 + floor(2 * item_half[item] / ramp_step + 0.5)
+    let seen_n = 0
+    let seen_p = 0
+    let entered = 1
+  end
+
+  * This cycle's input difference, and the decision it must give (0: any)
+  let want = 0
+  let set_vd = 1
+  if phase eq 0 and item_cond[item] ne 0
+    let vd = centre + item_cond[item] * full_scale
+    let want = item_cond[item]
+  else
+    if item_kind[item] eq 0
+      let vd = (lo + hi) / 2
+      if trial eq 0
+        let vd = vd + first_skew * item_half[item]
+      end
+      if confirm eq 1
+        let vd = undecided_at - margin
+      end
+      if confirm eq 2
+        let vd = undecided_at + margin
+      end
+    end
+    if item_kind[item] eq 1
+      let vd = centre
+    end
+    if item_kind[item] eq 2
+      * The loop sets its own input after its first cycle.
+      let vd = centre + loop_skew
+      let set_vd = count eq 0
+    end
+    if item_kind[item] eq 3
+      let vd = lo + count * ramp_step
+    end
+  end
+
+  * Sources
+  if set_vd gt 0
+    let v_start = vd - integ_now
+    alter Vstart dc = $&v_start
+  end
+  let v_refp = cont_vcm + item_dref[item] / 2
+  let v_refn = cont_vcm - item_dref[item] / 2
+  let code = item_code[item]
+  let v_neg = cont_vdd * (code lt 0)
+  let magnitude = abs(code)
+  let bit = floor(magnitude / 16)
+  let v_b4 = cont_vdd * bit
+  let magnitude = magnitude - 16 * bit
+  let bit = floor(magnitude / 8)
+  let v_b3 = cont_vdd * bit
+  let magnitude = magnitude - 8 * bit
+  let bit = floor(magnitude / 4)
+  let v_b2 = cont_vdd * bit
+  let magnitude = magnitude - 4 * bit
+  let bit = floor(magnitude / 2)
+  let v_b1 = cont_vdd * bit
+  let v_b0 = cont_vdd * (magnitude - 2 * bit)
+  alter Vrefp dc = $&v_refp
+  alter Vrefn dc = $&v_refn
+  alter Vtrimneg dc = $&v_neg
+  alter Vtrim4 dc = $&v_b4
+  alter Vtrim3 dc = $&v_b3
+  alter Vtrim2 dc = $&v_b2
+  alter Vtrim1 dc = $&v_b1
+  alter Vtrim0 dc = $&v_b0
+
+  * One cycle, to just past the next falling clock edge
+  let t_stop = (cycles + 1) * cont_per + t_change
+  delete all
+  stop when time > $&t_stop
+  if cycles eq 0
+    tran $&t_max $&t_final 0 $&t_max
+  else
+    resume
+  end
+  let t_end = time[length(time) - 1]
+  if t_end lt t_stop
+    echo "continuous: the transient stopped before its stop time, in cycle $&cycles; no figure"
+    let ok = 0
+    break
+  end
+
+  * The decision and the input held at the end of the evaluation
+  let t_read = (cycles + 1) * cont_per - t_before_edge
+  let up_p = -1
+  let up_n = -1
+  meas tran cont_vp find v(outp) at=$&t_read > /dev/null
+  meas tran cont_vn find v(outn) at=$&t_read > /dev/null
+  let t_read = (cycles + 1) * cont_per - t_held
+  meas tran cont_held find v(diff) at=$&t_read > /dev/null
+  let held = cont_held
+  let integ_now = v(integ)[length(time) - 1]
+  let up_p = cont_vp gt vhalf
+  let up_n = cont_vn gt vhalf
+  let cycles = cycles + 1
+  if up_p + up_n gt 1
+    echo "continuous: the cycle at vd $&held V gave both outputs high; no figure"
+    let ok = 0
+    break
+  end
+  let dec = up_p - up_n
+  let kind = item_kind[item]
+  let enable_next = 0
+  let open_stages = 0
+
+  * Judge the cycle
+  if want ne 0
+    if dec ne want
+      echo "continuous: the full-scale cycle at vd $&held V did not decide as its sign; no figure"
+      let ok = 0
+      break
+    end
+    let phase = 1
+  else
+    * A cycle
+    if kind eq 1
+      let item_vd[item] = held
+      let item_cycle[item] = cycles - 1
+      let item_dec[item] = dec
+      let item = item + 1
+      let entered = 0
+    end
+
+    * A search's confirming trials
+    if kind eq 0 and confirm gt 0
+      if dec eq 0
+        echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
+        let ok = 0
+        break
+      end
+      if dec ne 2 * confirm - 3
+        echo "continuous: a trial at vd $&held V decided against the trial at $&undecided_at V that decided nothing; no figure"
+        let ok = 0
+        break
+      end
+      let phase = 0
+      let confirm = confirm + 1
+      if confirm gt 2
+        let item_trip[item] = undecided_at
+        let item = item + 1
+        let entered = 0
+      end
+      let kind = -1
+    end
+
+    * A search trial
+    if kind eq 0 and dec eq 0
+      let undecided_at = vd
+      let confirm = 1
+      let phase = 0
+      let kind = -1
+    end
+    if kind eq 0
+      if dec gt 0
+        let hi = vd
+        let n_hi = n_hi + 1
+      else
+        let lo = vd
+        let n_lo = n_lo + 1
+      end
+      let trial = trial + 1
+      let phase = 0
+      if trial ge item_trials[item]
+        if n_lo eq 0 or n_hi eq 0
+          echo "continuous: every trial of a search about $&centre V decided the same way, so the trip point lies outside its window; no figure"
+          let ok = 0
+          break
+        end
+        let item_trip[item] = (lo + hi) / 2
+        let item = item + 1
+        let entered = 0
+      end
+    end
+
+    * A loop cycle: the step after it, or the loop's judgement
+    if kind eq 2
+      let loop_held[count] = held
+      let loop_dec[count] = dec
+      let count = count + 1
+      if count lt loop_cycles
+        let enable_next = 1
+        let open_stages = count - loop_coarse
+        if open_stages lt 0
+          let open_stages = 0
+        end
+        if open_stages gt 7
+          let open_stages = 7
+        end
+      else
+        let far = 0
+        let found = 0
+        let k = 0
+        while k lt loop_cycles
+          if abs(loop_held[k] - centre - loop_skew) gt loop_reach + tiny
+            let far = 1
+          end
+          let m = 0
+          while m lt loop_cycles
+            if loop_dec[k] lt 0 and loop_dec[m] gt 0 and loop_held[k] le held + tiny and loop_held[m] ge held - tiny
+              if loop_held[m] - loop_held[k] le loop_bracket + tiny
+                let found = 1
+              end
+            end
+            let m = m + 1
+          end
+          let k = k + 1
+        end
+        if far gt 0
+          echo "continuous: the loop started at $&centre V reached the end of its range; no figure"
+          let ok = 0
+          break
+        end
+        if found eq 0
+          echo "continuous: no decisions of both signs bracket the loop's figure $&held V within 0.25 mV; no figure"
+          let ok = 0
+          break
+        end
+        let item_trip[item] = held
+        let item_cycle[item] = cycles - 1
+        let item = item + 1
+        let entered = 0
+      end
+    end
+
+    * A ramp point
+    if kind eq 3
+      if dec lt 0 and (seen_n eq 0 or held gt ramp_top_n)
+        let ramp_top_n = held
+        let seen_n = 1
+      end
+      if dec gt 0 and (seen_p eq 0 or held lt ramp_bottom_p)
+        let ramp_bottom_p = held
+        let seen_p = 1
+      end
+      let count = count + 1
+      if count ge n_ramp
+        if seen_n eq 0 or seen_p eq 0
+          echo "continuous: the ramp about $&centre V did not show both decisions; no figure"
+          let ok = 0
+          break
+        end
+        let item_trip[item] = (ramp_top_n + ramp_bottom_p) / 2
+        let item = item + 1
+        let entered = 0
+      end
+    end
+  end
+
+  * The integrator during the coming reset
+  alter Venable dc = $&enable_next
+  let stage = 1
+  while stage le 7
+    let v_stage = stage gt open_stages
+    alter Vstage$&stage dc = $&v_stage
+    let stage = stage + 1
+  end
+end
+
+print cycles
+.endc

@@ -1,11 +1,0 @@
-* decision bench on the behavioural comparator: wrong output pulses to 0.6 vdd for 100 ps after the clock edge
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.include behavioural_comparator.sp
-.param vdd=1.2 fclk=5e8 cload=1e-14 vcm=0.6 vod=0.002
-.param vos=1m tdelay=300p glitch=1
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/decision.inc
-.end

@@ -1,11 +1,0 @@
-* reference bench on the behavioural comparator: trip at -100 mV 19.5 mV above its expected point, at +100 mV 0.5 mV
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.include behavioural_comparator.sp
-.param vdd=1.2 fclk=5e8 cload=1e-14 vcm=0.6
-.param vos=1m refgain=0.9 refbend=0.095 tdelay=300p
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/reference.inc
-.end

@@ -1,11 +1,0 @@
-* reference bench on the behavioural comparator: errors +4 mV at +100 mV and -8 mV at -100 mV
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.include behavioural_comparator.sp
-.param vdd=1.2 fclk=5e8 cload=1e-14 vcm=0.6
-.param vos=1m refgain=1.06 refbend=-0.02 tdelay=300p
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/reference.inc
-.end

@@ -1,9 +1,0 @@
-* reference bench on the behavioural comparator: no comparator subcircuit
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.param vdd=1.2 fclk=5e8 cload=1e-14 vcm=0.6
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/reference.inc
-.end

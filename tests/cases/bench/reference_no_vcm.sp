@@ -1,11 +1,0 @@
-* reference bench on the behavioural comparator: no vcm parameter
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.include behavioural_comparator.sp
-.param vdd=1.2 fclk=5e8 cload=1e-14
-.param vos=1m tdelay=300p
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/reference.inc
-.end

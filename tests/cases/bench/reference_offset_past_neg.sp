@@ -1,11 +1,0 @@
-* reference bench on the behavioural comparator: offset -20.5 mV, just past the window at dref 0
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.include behavioural_comparator.sp
-.param vdd=1.2 fclk=5e8 cload=1e-14 vcm=0.6
-.param vos=-20.5m tdelay=300p
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/reference.inc
-.end

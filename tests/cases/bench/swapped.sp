@@ -1,11 +1,0 @@
-* decision bench on the behavioural comparator: outputs swapped
-.control
-set num_threads=1
-set rndseed=1
-.endc
-.include behavioural_comparator.sp
-.param vdd=1.2 fclk=5e8 cload=1e-14 vcm=0.6 vod=0.002
-.param vos=1m tdelay=300p swap=1
-XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
-.include ../../../tb/decision.inc
-.end
