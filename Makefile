@@ -40,7 +40,7 @@ signoff-comparator:
 	signoff run signoff/comparator.toml -j $(SIGNOFF_JOBS)
 	$(RENVIK) pending
 
-# The guard-ring rule (architecture section 6) on a built layout; a gap prints `gap` and fails.
+# The guard-ring rule (architecture section 6) on a built layout; a gap fails with the rule's gap verdict line.
 check-guard:
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)
 

@@ -5,14 +5,20 @@ Usage: $PYTHON_EXE rules/guard_ring.py FILE.gds
 
 A pair subcell is a cell whose name starts with "pair". A device is a gate region: GatPoly AND Activ. The ring is
 the merged Activ that does not touch a gate region. Each pair cell is checked in its own coordinates, with only its
-own hierarchy flattened. The rule prints one line per pair cell. It exits 0 when every ring is closed, 1 when a ring
-fails and 2 when the check cannot run (missing or garbled file, no pair cell, no ring, no gate).
+own hierarchy flattened. The rule prints one line per pair cell, and a last line that starts with GAP_VERDICT when a
+ring has a gap. It exits 0 when every ring is closed, 1 when a ring fails and 2 when the check cannot run (missing or
+garbled file, no pair cell, no ring, no gate, an unexpected exception).
 """
 
 import os
 import sys
+import traceback
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"guard_ring: error: the klayout module cannot be imported ({error}); no verdict")
+    sys.exit(2)
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -22,6 +28,9 @@ PSD = (14, 0)
 
 # Largest gap between consecutive ring contacts, along the ring's centre line.
 CONT_GAP_MAX_UM = 0.5
+
+# The start of the verdict line for a gap, which no other line prints.
+GAP_VERDICT = "guard_ring: verdict: gap in the guard ring of"
 
 # Every GDS stream opens with a HEADER record: length 6, record type 0x00, data type 0x02.
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -65,6 +74,7 @@ class PairCheck:
         self.cont = layer_region(layout, cell, CONT)
         self.psd = layer_region(layout, cell, PSD)
         self.metal1 = layer_region(layout, cell, METAL1)
+        self.gap_layers = []
 
     def at(self, x, y):
         return f"({x * self.dbu:.4f}, {y * self.dbu:.4f}) um"
@@ -121,6 +131,7 @@ class PairCheck:
             gaps = gap_pieces(candidates, *frame)
             if gaps:
                 more = f" (first of {len(gaps)} gaps)" if len(gaps) > 1 else ""
+                self.gap_layers.append(layer)
                 return None, [f"{layer} gap at {self.centre_of(gaps[0])}{more}"]
         outside = sorted(self.gates - candidates.hulls(), key=bottom_left)
         if outside:
@@ -154,6 +165,7 @@ class PairCheck:
             start, end = widest_gap(intervals, walk.length)
             if end - start > CONT_GAP_MAX_UM / self.dbu:
                 x, y = walk.point((start + end) / 2)
+                self.gap_layers.append("Cont")
                 findings.append(f"Cont gap of {(end - start) * self.dbu:.4f} um at {self.at(x, y)}")
         return findings
 
@@ -295,9 +307,11 @@ def main(argv):
         print(f"guard_ring: error: {path}: no pair cell (no cell name starts with 'pair')")
         return 2
     status = 0
+    open_rings = []
     for cell in cells:
+        check = PairCheck(layout, cell)
         try:
-            passed, line = PairCheck(layout, cell).run()
+            passed, line = check.run()
         except CannotCheck as error:
             print(f"{cell.name}: error: {error}")
             status = 2
@@ -305,8 +319,25 @@ def main(argv):
         print(line)
         if not passed:
             status = max(status, 1)
+        if check.gap_layers:
+            open_rings.append(f"{cell.name} ({', '.join(check.gap_layers)})")
+    if open_rings:
+        print(f"{GAP_VERDICT} {'; '.join(open_rings)}")
     return status
 
 
+def run(argv):
+    """main, with an unexpected exception turned into exit 2 and a line that names no function or layer."""
+    try:
+        return main(argv)
+    except Exception as error:
+        # Only the exception's type and line number are printed, because a message or a traceback can hold
+        # the names of this rule's functions, and a fault that looks for a gap must not match a crash.
+        own = [frame for frame in traceback.extract_tb(error.__traceback__) if frame.filename == __file__]
+        where = f" at line {own[-1].lineno} of the rule" if own else ""
+        print(f"guard_ring: error: the rule crashed ({type(error).__name__}{where}); no verdict")
+        return 2
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(run(sys.argv))

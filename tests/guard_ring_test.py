@@ -29,6 +29,21 @@ GATE_XS = (1500, 2300, 3100, 3900)
 CUT_X = 2500
 CUT_NM = 5
 
+# The start of the rule's verdict line for a gap; the fault guard_ring_gap in signoff/comparator.toml says it.
+GAP_VERDICT = "guard_ring: verdict: gap in the guard ring of"
+
+# Runs the rule with gap_pieces replaced by a function that raises, as a crash inside the gap search would.
+CRASH_RUNNER = """
+import importlib.util, sys
+spec = importlib.util.spec_from_file_location("guard_ring", sys.argv[1])
+rule = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rule)
+def crash(*args):
+    raise ValueError("gap_pieces: a crash planted by the test")
+rule.gap_pieces = crash
+sys.exit(rule.run(["guard_ring.py", sys.argv[2]]))
+"""
+
 
 def sides(inner, width):
     outer = inner.enlarged(width, width)
@@ -135,8 +150,9 @@ def write_two_pairs(folder, broken):
     return path
 
 
-def run_rule(path):
-    done = subprocess.run([sys.executable, RULE, path], capture_output=True, text=True)
+def run_rule(path, runner=None):
+    command = [sys.executable, RULE, path] if runner is None else [sys.executable, "-c", runner, RULE, path]
+    done = subprocess.run(command, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
@@ -172,6 +188,7 @@ def case_gap_across_whole_ring_fails(folder):
         f"Activ gap at {um(centre_x, -RING_WIDTH / 2)}",
         f"pSD gap at {um(centre_x, -(RING_WIDTH + 2 * PSD_EXT) / 2 + PSD_EXT)}",
         f"Metal1 gap at {um(centre_x, -RING_WIDTH / 2)}",
+        f"{GAP_VERDICT} pair (Activ, pSD, Metal1)",
     ], ["ring closed"])
 
 
@@ -180,7 +197,7 @@ def case_activ_gap_under_whole_metal1_fails(folder):
     # Left-side contacts sit at y = 230 + 340 k; y = 1600 lies between two of them.
     cut(layers, db.Box(-1000, 1600, 500, 1600 + CUT_NM), (ACTIV,))
     status, output = run_rule(write_pair(folder, layers))
-    return expect(status, output, 1, [f"Activ gap at {um(-RING_WIDTH / 2, 1600 + CUT_NM / 2)}"],
+    return expect(status, output, 1, [f"Activ gap at {um(-RING_WIDTH / 2, 1600 + CUT_NM / 2)}", f"{GAP_VERDICT} pair (Activ)"],
                   ["Metal1 gap", "pSD gap", "Cont gap", "ring closed"])
 
 
@@ -194,7 +211,11 @@ def case_two_pairs_second_broken(folder):
 
 def two_pairs(folder, broken, whole):
     status, output = run_rule(write_two_pairs(folder, broken))
-    problems = expect(status, output, 1, [f"{broken}: ring fails: Activ gap", f"{whole}: ring closed"])
+    problems = expect(status, output, 1, [
+        f"{broken}: ring fails: Activ gap",
+        f"{whole}: ring closed",
+        f"{GAP_VERDICT} {broken} (Activ, pSD, Metal1)",
+    ])
     failing = [line for line in output.splitlines() if "gap" in line or "fails" in line]
     problems += [f"a failure line names {whole}: {line}" for line in failing if whole in line]
     return problems
@@ -202,7 +223,7 @@ def two_pairs(folder, broken, whole):
 
 def case_two_closed_pairs_pass(folder):
     status, output = run_rule(write_two_pairs(folder, broken=None))
-    return expect(status, output, 0, ["pair_in: ring closed", "pair_ref: ring closed"], ["fails"])
+    return expect(status, output, 0, ["pair_in: ring closed", "pair_ref: ring closed"], ["fails", GAP_VERDICT])
 
 
 def left_contacts(gaps):
@@ -223,7 +244,10 @@ def case_contact_gap_at_limit_passes(folder):
 def case_contact_gap_past_limit_fails(folder):
     status, output = run_rule(write_pair(folder, pair_layers(left_contacts([PITCH - CNT_SIZE, 505]))))
     top_of_gap = 230 + 2 * CNT_SIZE + CNT_SPACE + 505
-    return expect(status, output, 1, [f"Cont gap of 0.5050 um at {um(-RING_WIDTH / 2, top_of_gap - 505 / 2)}"])
+    return expect(status, output, 1, [
+        f"Cont gap of 0.5050 um at {um(-RING_WIDTH / 2, top_of_gap - 505 / 2)}",
+        f"{GAP_VERDICT} pair (Cont)",
+    ])
 
 
 def case_widest_contact_gap_named_smaller_first(folder):
@@ -251,7 +275,7 @@ def case_psd_flush_with_activ_passes(folder):
 def case_psd_short_of_activ_fails(folder):
     layers = psd_right_outer_edge(pair_layers(), INNER.right + RING_WIDTH - CUT_NM)
     status, output = run_rule(write_pair(folder, layers))
-    return expect(status, output, 1, ["pSD does not cover the Activ ring"], ["pSD gap"])
+    return expect(status, output, 1, ["pSD does not cover the Activ ring"], ["pSD gap", GAP_VERDICT])
 
 
 def metal1_bottom_outer_edge(layers, y):
@@ -268,7 +292,7 @@ def case_metal1_flush_with_contacts_passes(folder):
 def case_metal1_short_of_contacts_fails(folder):
     layers = metal1_bottom_outer_edge(pair_layers(), -RING_WIDTH + CNT_ENC + CUT_NM)
     status, output = run_rule(write_pair(folder, layers))
-    return expect(status, output, 1, ["Metal1 ring does not cover the contact"], ["Metal1 gap"])
+    return expect(status, output, 1, ["Metal1 ring does not cover the contact"], ["Metal1 gap", GAP_VERDICT])
 
 
 def case_top_side_missing_fails(folder):
@@ -284,7 +308,7 @@ def case_gate_outside_ring_fails(folder):
     layers[ACTIV].insert(db.Box(7000, 1000, 8000, 2000))
     layers[GATPOLY].insert(db.Box(7400, 820, 7550, 2180))
     status, output = run_rule(write_pair(folder, layers))
-    return expect(status, output, 1, [f"Activ ring does not enclose the gate at {um(7475, 1500)}"])
+    return expect(status, output, 1, [f"Activ ring does not enclose the gate at {um(7475, 1500)}"], [GAP_VERDICT])
 
 
 def case_tie_inside_ring_is_no_part_of_it(folder):
@@ -307,7 +331,7 @@ def case_garbled_gds_fails(folder):
     with open(path, "wb") as stream:
         stream.write(random.Random(1).randbytes(4096))
     status, output = run_rule(path)
-    return expect(status, output, 2, ["not a GDS file"], ["ring closed"])
+    return expect(status, output, 2, ["not a GDS file"], ["ring closed", "gap"])
 
 
 def case_garbled_after_gds_header_fails(folder):
@@ -315,7 +339,7 @@ def case_garbled_after_gds_header_fails(folder):
     with open(path, "wb") as stream:
         stream.write(b"\x00\x06\x00\x02\x02\x58" + random.Random(2).randbytes(4096))
     status, output = run_rule(path)
-    return expect(status, output, 2, ["unreadable GDS"], ["ring closed"])
+    return expect(status, output, 2, ["unreadable GDS"], ["ring closed", "gap"])
 
 
 def case_truncated_gds_fails(folder):
@@ -349,6 +373,16 @@ def case_pair_without_gate_fails(folder):
     layout.write(path)
     status, output = run_rule(path)
     return expect(status, output, 2, ["pair: error: no gate"], ["ring closed"])
+
+
+def case_crash_in_gap_search_exits_2_without_gap(folder):
+    layers = pair_layers()
+    cut(layers, bottom_cut(), (ACTIV, PSD, METAL1, CONT))
+    status, output = run_rule(write_pair(folder, layers), runner=CRASH_RUNNER)
+    problems = expect(status, output, 2, ["guard_ring: error: the rule crashed (ValueError at line "], ["ring closed"])
+    if "gap" in output.lower():
+        problems.append("'gap' in output: " + output.strip().replace("\n", " | "))
+    return problems
 
 
 CASES = [(name[len("case_"):], case) for name, case in list(globals().items()) if name.startswith("case_")]
