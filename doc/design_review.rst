@@ -1,0 +1,297 @@
+Design review table
+===================
+
+Each finding of the design reviews of the architecture and each case of the second review of the plan (issue 5),
+with its fix and the test or run that covers it, or 'open' with the issue that will cover it. Issue numbers are
+those of the project's issue list. Runs named here were made on 2026-12-19 at commit f29d340 unless the row says
+otherwise.
+
+Severity is high when a row passes or fails wrongly or a block misbehaves, medium when a figure is off or a budget
+is blown, and low for a gap in the process.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 27 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - state
+   * - R1
+     - A trim unit with its gate at a logic level draws 18 uA (W 0.15 um, L 1 um), a 34 mV step against the
+       1.5 mV that the residual row needs.
+     - high
+     - Unit current ``gm_in * lsb``. The units are drawn short (L 0.75 um) with their gates at the reference inputs,
+       behind a logic switch (``MDU*``, ``MDS*`` in ``src/comparator.rs``), at placeholder sizes.
+     - No trim figure yet.
+     - open, issue 8
+   * - R2
+     - Calibration from the predicted step leaves 2.8 mV on a sample of 18 mV offset whose step is predicted
+       15 % high.
+     - high
+     - Per sample, loops at code 0 and at full scale, interpolation and one confirming loop.
+     - Calibration not built (``comparator:spec:residual``).
+     - open, issue 8
+   * - R3
+     - An ideal clock source gets its charge back: 9.2 fJ read against 43 fJ drawn.
+     - medium
+     - The block holds its clock buffer on ``vdd`` (``MC1N``, ``MC1P``, ``MC2N``, ``MC2P``). The energy
+       bench is to count the charge through ``clk``.
+     - Energy bench not built (``comparator:spec:energy``).
+     - open, issue 10
+   * - R4
+     - Current after the decision is missing from the energy model: 204 fJ predicted as 0.
+     - medium
+     - The kickback-path PMOS (``MK1``, ``MK2``) draw the losing branch's current from ``vdd``, so the bench sees it.
+       The model is to count it.
+     - Energy model and bench not built.
+     - open, issue 10
+   * - R5
+     - One deck per bench cannot serve both designs, because signoff finds the cell by name.
+     - low
+     - Thin decks ``tb/NAME/BENCH.sp`` include the bodies ``tb/BENCH.inc``.
+     - ``tb/pair/pair_match.sp``, ``tb/comparator/decision.sp``, ``tb/comparator/reference.sp``. No
+       ``tb/comparator_le200/`` yet.
+     - open until the variant exists, no issue yet
+   * - R6
+     - report.json holds one worst figure a row, so a per-corner prediction fails falsely (34 % at tt) and
+       ff_cold is never compared.
+     - high
+     - Read ``spec/values.csv`` and fail on a missing file, row or corner.
+     - ``renvik check-prediction`` not written (``renvik:prediction:*``).
+     - open, no issue yet
+   * - R7
+     - The CPU budget was priced on the 14-device schematic, in cycles.
+     - medium
+     - Budgets in CPU-minutes from measured costs.
+     - The extracted comparator holds 76 devices, 562 resistors and 1267 capacitors. One decision run at tt took
+       33 CPU-seconds for 11 cycles, 3.0 s a cycle, 16 to 20 times the review's figure (``ngspice -b run.sp`` in
+       signoff's run folder, timed with ``/usr/bin/time``). The whole ``signoff run signoff/comparator.toml -j 6``
+       took 2 min 23 s wall and 13.6 CPU-minutes, faults included.
+     - open, carried on by R20
+   * - R8
+     - A search that stops at its budget prints a figure whether or not it converged (a -0.3 mV carry step reads
+       +2.4 mV).
+     - high
+     - Every search ends with a convergence test and prints nothing when it fails.
+     - The decision and reference benches print no figure without a bracketed trip point, a full-length run and a
+       decision at both ends (``tests/bench_test.py``: a 45 mV offset, a cut run, an output that never rises, both
+       outputs high, swapped outputs). An undecided first trial was still taken as the trip point, case (b) of the
+       last table.
+     - open, issues 7 (offset benches) and 8 (trim bench)
+   * - R9
+     - A listed own key never fails, so a met own row can later be missed silently.
+     - high
+     - ``renvik pending`` maps each own key to one condition and fails on a stale row and on an unlisted miss.
+     - ``tests/pending.rs``. ``make test`` runs ``renvik pending`` after ``signoff run signoff/comparator.toml``.
+     - covered
+   * - R10
+     - The noise bench as planned takes 48 to 88 minutes and 10 to 13 GB a run, over signoff's limits.
+     - medium
+     - 5 inputs by 50 decisions a corner, few saved vectors, no figure unless the run reached its stop time.
+     - Noise bench not built (``renvik:stretch:noise``).
+     - open, no issue yet
+   * - R11
+     - Release 2 had no budget share (a 43-run ramp of flash3 costs about 183 CPU-minutes).
+     - medium
+     - About 15 CPU-minutes a release-2 block.
+     - Release 2 not started (``comparator_ti4:design``, ``flash3:*``).
+     - open, no issue yet
+   * - R12
+     - Two full sign-off runs of the variant take about three hours on 2 cores.
+     - low
+     - Iterate with ``signoff sim`` and ``--only``, one full run an issue.
+     - The variant is not sized. Issue 3 iterated with ``signoff run signoff/comparator.toml --only drc,lvs,pex``
+       and ``signoff sim signoff/comparator.toml decision``.
+     - open until the variant exists, no issue yet
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 27 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - state
+   * - R13
+     - The calibration formula had the wrong sign: vos0 = +10 mV and vfs = -30 mV give k = +8, away from zero.
+     - high
+     - ``k = kfs vos0 / (vos0 - vfs)`` with kfs = -31 when vos0 > 0, else +31. Bench tests at both signs of vos0.
+     - Calibration not built.
+     - open, issue 8
+   * - R14
+     - The comparator remembers its last decision: 1.9 mV at tt and 11.9 mV at ss_hot on the extracted first
+       layout. A +2 mV overdrive after an outn decision decides wrongly while ``decision_time`` passes, because
+       every bench started from rest.
+     - high
+     - Continuous benches, timed trials after a full-scale decision of the opposite sign, the own row ``memory`` at
+       most 0.3 mV, reset and equalisation sized for ss_hot with the extracted wiring.
+     - covered by the memory, offset and offset_xcheck benches and their tests (tests/bench_test.py); figures to follow
+     - issue 7
+   * - R15
+     - Energy measured at code 0, where the DAC is idle: 420 to 425 fJ at code 0 against 531 to 536 fJ at +-31
+       (tt).
+     - medium
+     - The energy bench runs codes 0, +31 and -31 and prints the worst. Each side's magnitude switches are gated by
+       its sign bit, and the model counts the DAC at full scale.
+     - DAC sizing and sign gating not built. Energy bench not built.
+     - open, issues 8 (sizing) and 10 (energy)
+   * - R16
+     - The full-scale loop could not reach the full-scale point of a compliant DAC (vfs about -68 mV, outside the
+       loop's +-64 mV), so the sample gets no residual.
+     - high
+     - The full-scale loop starts at vos0 plus the predicted move. Bench test with the point 75 mV from vos0 and the
+       prediction 20 mV off.
+     - Calibration not built.
+     - open, issue 8
+   * - R17
+     - A trip point at +15.95 mV falls between the coarse and fine phases of the loop and gets no figure, so about
+       one seed set in six loses a sample.
+     - high
+     - The smallest step repeats once so that the fine steps add up to a coarse step, and convergence is judged
+       over the whole loop. Bench tests at 15.95 and 16.0 mV.
+     - covered by the memory, offset and offset_xcheck benches and their tests (tests/bench_test.py); figures to follow
+     - issue 7
+   * - R18
+     - Predictions left out wiring: 39 % low on decision time. 60 fF of switched wiring costs 60 to 70 fJ, half of
+       ``comparator_le200``'s energy limit.
+     - medium
+     - Every predicted capacitance includes its net's wiring. ``comparator_le200`` gets at most 30 fF of switched
+       wiring.
+     - Wiring targets and the per-net wiring report not built. The prediction check is not written
+       (``renvik:prediction:*``).
+     - open, issue 9 (wiring), no issue yet for the prediction
+   * - R19
+     - The energy and kickback benches applied +-2 mV about zero, not about the trip point: with the trip at
+       -2.61 mV (tt) every decision goes to outp.
+     - high
+     - Each bench finds the trip point first and applies +-vod about it, with no figure unless the decisions take
+       both signs.
+     - Energy and kickback benches not built.
+     - open, issue 10
+   * - R20
+     - A cycle of the extracted comparator cost 3.0 s, so 40 samples of a 120-cycle offset bench would take
+       4 CPU-hours.
+     - medium
+     - KLU, continuous transients, a step of at most a hundredth of the period, loops of 12 to 14 cycles, a compact
+       floor plan with a wiring budget.
+     - covered by the memory, offset and offset_xcheck benches and their tests (tests/bench_test.py); figures to follow
+
+       The floor plan and its wiring budget are not built.
+     - issue 7, floor plan open, issue 9
+
+Second review of the plan (issue 5)
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 27 8
+
+   * - case
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - state
+   * - 1
+     - A common-mode dip lifts both outputs before the latch decides, and a bench that times the first crossing
+       reports a false early decision.
+     - high
+     - The decision bench times the right output's last rising 50 % crossing and prints no figure when the wrong
+       output passes 0.2 vdd. The output inverters are skewed (NMOS 1.5 um, PMOS 0.75 um) so that they switch
+       below the latch nodes' dip.
+     - ``tests/bench_test.py``: glitches to 0.19, 0.21 and 0.6 vdd, a right output that glitches first.
+       ``signoff run signoff/comparator.toml`` met ``decision_time`` at all three corners with the check in force,
+       from rest (see R14).
+     - fixed
+   * - 2
+     - Long-channel or stacked trim units cannot set their current within one evaluation, so they act as a
+       capacitance.
+     - high
+     - Short units at reduced gate bias, the step sized from the charge drawn during integration, and a run with
+       each channel split into segments.
+     - The units are drawn short (L 0.75 um) with their gates at the reference inputs. Sizing and the split-channel
+       run are not done (``comparator:spec:trim_range``).
+     - open, issue 8
+   * - 3
+     - No row applies a reference difference, so a swapped or dead reference pair passes every row.
+     - high
+     - The project's bench ``reference`` and row ``reference_follow``: the trip point must move by 100 mV within 10 mV
+       when refp - refn goes to +100 mV and to -100 mV.
+     - Met at all three corners, largest error 4.26 mV at tt. A swapped and a dead reference give no figure on the
+       behavioural comparator (``tests/bench_test.py``).
+     - fixed
+   * - 4
+     - The Verilog-A model has both trim pins and a ``code`` parameter, and a model that ignores the pins breaks a
+       user's calibration loop.
+     - high
+     - Decode the signed code from the trim pins, no parameter. Compare the trip point with the transistor level at
+       one positive and one negative code.
+     - The rule is in the reason of ``renvik:view:veriloga``. The model is not written.
+     - open, no issue yet
+
+Tests that could not fail (issue 7, part 11)
+--------------------------------------------
+
+Each case was found by reading the tests and probing them on scratch copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 27 8
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - \(a)
+     - The behavioural comparator's delay did not depend on overdrive, so halving or doubling ``vod`` in the
+       decision body passed every check.
+     - high
+     - Delay ``tdelay + tau ln(1 mV / |vd - vos|)`` with tau near 100 ps, and the delay expected at 2 mV.
+     - mended in the rebuilt benches (tests/bench_test.py)
+     - issue 7
+   * - \(b)
+     - A first trial that decided nothing was taken as the trip point: a model undecided within 1 mV of
+       vos = 0.5 mV gave ``trip_mv`` 1.37 and a ``tdec_ps``.
+     - high
+     - A dead-band case that must give no figure.
+     - mended in the rebuilt benches (tests/bench_test.py)
+     - issue 7
+   * - \(c)
+     - The fault ``guard_ring_gap`` said only "gap", so any failing run whose output held the word passed it, a
+       Python traceback through ``gap_pieces`` included. ``renvik:rule:guard_ring`` asked only that the rule file
+       exist.
+     - high
+     - The rule exits 2 on an unexpected exception with a line that names no function, and prints a verdict line
+       of its own for a gap, which the fault now says. ``renvik:rule:guard_ring`` runs the rule on
+       ``build/comparator/comparator.gds``, so a missing GDS or a crash is a miss.
+     - ``tests/guard_ring_test.py``: ``crash_in_gap_search_exits_2_without_gap``, the garbled-GDS cases (no 'gap' in
+       their output), the gap cases (the verdict line).
+       ``tests/pending.rs``: ``guard_ring_rule_runs_the_rule_on_the_gds``.
+     - mended
+   * - \(d)
+     - Two tests of the specification reader looked for "min" and "figure" in a message that begins with a file
+       path holding those words.
+     - low
+     - The words are looked for only in the text after the path and line, the two tests assert the message's
+       whole wording and its line, and the temporary files' names hold none of the words.
+     - ``tests/spec.rs``: ``min_and_max_on_one_row_fails``, ``row_without_figure_fails``.
+     - mended
+   * - \(e)
+     - Two GDS tests called only gds21's reader, which Renvik does not use.
+     - low
+     - Both now call Renvik's writer (``src/write/gds.rs``), which must fail with an error that names the path.
+     - ``tests/views.rs``: ``gds_writer_fails_in_missing_folder``, ``gds_writer_fails_on_a_folder_of_the_same_name``.
+     - mended

@@ -128,6 +128,6 @@ As the architecture's repository section gives it:
 - `rules/`: `guard_ring.py`, the project's layout rule (KLayout Python, run with `$PYTHON_EXE`).
 - `tb/`: bench bodies `BENCH.inc`; `tb/NAME/BENCH.sp`, the thin decks that `signoff` runs for design NAME.
 - `signoff/`: `NAME.toml`, the locked `NAME.limits.toml`, and `pending`.
-- `views/NAME/`: committed small views. `docs/`: the review table. `tests/`: cargo tests, the rule's and the
-  benches' tests, with inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and planted faults in
-  `tests/faults/`.
+- `views/NAME/`: committed small views. `doc/`: the review table (`design_review.rst`). `tests/`: cargo tests,
+  the rule's and the benches' tests, with inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and
+  planted faults in `tests/faults/`.
