@@ -5,7 +5,7 @@ CELL ?= pair
 # The cargo target folder lies outside the project, since each planted fault copies the project.
 export CARGO_TARGET_DIR ?= $(abspath $(CURDIR)/../renvik-target)
 RENVIK := $(CARGO_TARGET_DIR)/release/renvik
-SIGNOFF_JOBS ?= 2
+SIGNOFF_JOBS ?= $(shell nproc)
 
 GDS ?= build/comparator/comparator.gds
 PYTHON_EXE ?= python3

@@ -34,6 +34,7 @@ Other targets:
   copies the SPICE and LEF views into `views/CELL/`, where they are committed.
 - `make check-guard` runs the guard-ring rule on `build/comparator/comparator.gds` (`GDS=` names another file);
   `make test-guard` and `make test-benches` run the rule's and the bench bodies' tests.
+- `SIGNOFF_JOBS` sets `-j` of `signoff run`, by default the machine's core count (`nproc`).
 - `make lock` copies the lead's locked files (`../shared/lock/`) into the project, all but the pending list.
 
 ## Tools
