@@ -81,8 +81,10 @@ Hand calculation of `mismatch_sigma`, from the kit's mismatch library (`sg13g2_m
 - Together: sigma(dVGS) = sqrt(3.90^2 + 0.60^2) = 3.95 mV, which is 3.9 mV to two figures.
 
 The row's band of 3 to 5 mV holds this figure and fails a factor of 2 either way (1.97 mV or 7.9 mV). A run of
-`signoff sim signoff/pair.toml pair_match --corner tt` on 2026-12-19 at commit b470db0 gave a sigma of 3.94 mV over
-the 40 samples, on the extracted netlist.
+`make build CELL=pair && signoff sim signoff/pair.toml pair_match --corner tt` on 2026-12-20 at commit 07fc5f3 gave
+a sigma of 4.53 mV over the 40 samples, on the extracted netlist. That is 15 % above the hand calculation. Forty
+samples give a sigma only to about 11 % (one standard error, 1 / sqrt(2 x 39)), so the two differ by about 1.3
+standard errors. The calculation stands as written.
 
 ## The comparator
 
