@@ -68,14 +68,14 @@ fn fails(case: &str, text: &str) -> (PathBuf, String) {
     (path, message)
 }
 
-/// The message starts with the file and the line, and holds every word.
+/// The message starts with the file and the line, and the text after them holds every word.
 fn assert_names(message: &str, path: &Path, line: Option<usize>, words: &[&str]) {
     let place = match line {
         Some(line) => format!("{}:{line}: ", path.display()),
         None => format!("{}: ", path.display()),
     };
-    assert!(message.starts_with(&place), "{message}");
-    assert!(words.iter().all(|w| message.contains(w)), "{message}");
+    let text = message.strip_prefix(&place).unwrap_or_else(|| panic!("{message}"));
+    assert!(words.iter().all(|w| text.contains(w)), "{message}");
 }
 
 #[test]
@@ -218,15 +218,15 @@ fn no_corner_fails() {
 #[test]
 fn min_and_max_on_one_row_fails() {
     let text = locked();
-    let (path, message) = fails("min_and_max", &text.replacen("max = 700", "max = 700\nmin = 0", 1));
-    assert!(message.starts_with(&format!("{}:", path.display())), "{message}");
-    assert!(message.contains("decision_time") && message.contains("min"), "{message}");
+    let (path, message) = fails("both_sides", &text.replacen("max = 700", "max = 700\nmin = 0", 1));
+    let line = line_of(&text, "max = 700");
+    assert_names(&message, &path, Some(line), &["row `decision_time` has a limit `min and max`, expected only `max`"]);
 }
 
 #[test]
 fn row_without_figure_fails() {
     let text = locked();
-    let (path, message) = fails("no_figure", &text.replacen("figure = \"decision.tdec_ps\"\n", "", 1));
-    assert!(message.starts_with(&format!("{}:", path.display())), "{message}");
-    assert!(message.contains("decision_time") && message.contains("figure"), "{message}");
+    let (path, message) = fails("bare_row", &text.replacen("figure = \"decision.tdec_ps\"\n", "", 1));
+    let line = line_of(&text, "[[spec]]\nname = \"decision_time\"");
+    assert_names(&message, &path, Some(line), &["row `decision_time` has no `figure`"]);
 }
