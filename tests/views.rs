@@ -360,23 +360,23 @@ fn gds_coordinates_are_on_5_nm_grid_for_odd_length() {
 }
 
 #[test]
-fn gds_reader_fails_on_garbled_file() {
-    let scratch = Scratch::new("garbled");
-    let path = scratch.path("garbled.gds");
-    fs::write(
-        &path,
-        [
-            0x00, 0x1c, 0x02, 0x07, 0x9e, 0x41, 0xff, 0x03, 0x5a, 0xc4, 0x10,
-        ],
-    )
-    .unwrap();
-    assert!(GdsLibrary::open(&path).is_err());
+fn gds_writer_fails_in_missing_folder() {
+    let scratch = Scratch::new("missing-folder");
+    let path = scratch.path("absent").join("pair.gds");
+    let error = write_gds(&layout_of(&design()), &path).unwrap_err();
+    let place = format!("{}: ", path.display());
+    assert!(error.starts_with(&place) && error.len() > place.len(), "{error}");
+    assert!(!path.exists());
 }
 
 #[test]
-fn gds_reader_fails_on_missing_file() {
-    let scratch = Scratch::new("missing");
-    assert!(GdsLibrary::open(scratch.path("absent.gds")).is_err());
+fn gds_writer_fails_on_a_folder_of_the_same_name() {
+    let scratch = Scratch::new("folder");
+    let path = scratch.path("pair.gds");
+    fs::create_dir_all(&path).unwrap();
+    let error = write_gds(&layout_of(&design()), &path).unwrap_err();
+    let place = format!("{}: ", path.display());
+    assert!(error.starts_with(&place) && error.len() > place.len(), "{error}");
 }
 
 // LEF.
