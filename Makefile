@@ -38,7 +38,7 @@ signoff-comparator:
 	$(MAKE) build CELL=comparator
 	$(MAKE) check-guard GDS=build/comparator/comparator.gds
 	signoff run signoff/comparator.toml -j $(SIGNOFF_JOBS)
-	$(RENVIK) pending
+	PYTHON_EXE=$(PYTHON_EXE) $(RENVIK) pending
 
 # The guard-ring rule (architecture section 6) on a built layout; a gap fails with the rule's gap verdict line.
 check-guard:

@@ -1,7 +1,7 @@
 //! `renvik pending`: holds Renvik's own keys in the pending list against their conditions.
 //!
 //! The list has one row a line, `KEY  reason words`, with `#` comments and blank lines. A key is
-//! `NAME:CHECK[:ITEM]`. Keys under a signoff configuration (`comparator`, `comparator_le200`) are
+//! `NAME:CHECK[:ITEM]` and its reason has at least [`REASON_WORDS`] words, as signoff asks. Keys under a signoff configuration (`comparator`, `comparator_le200`) are
 //! signoff's, which judges them itself. Keys under `renvik`, `comparator_ti4` and `flash3` are
 //! Renvik's own; each has one condition in [`CONDITIONS`].
 //!
@@ -11,6 +11,7 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
+use std::process::Command;
 
 use serde_json::Value;
 
@@ -30,10 +31,12 @@ pub const CONDITIONS: &[(&str, Condition)] = &[
         exists(root, "build/comparator/comparator.osdi")
     }),
     ("renvik:view:datasheet", |root| {
-        exists(root, "docs/datasheets/comparator.md")?;
-        exists(root, "docs/datasheets/comparator_le200.md")
+        exists(root, "doc/datasheets/comparator.md")?;
+        exists(root, "doc/datasheets/comparator_le200.md")
     }),
-    ("renvik:study:worst_case", |root| exists(root, "docs/studies/worst_case.md")),
+    ("renvik:study:worst_case", |root| exists(root, "doc/studies/worst_case.md")),
+    ("renvik:stretch:noise", |root| bench(root, "signoff/comparator.toml", "noise")),
+    ("renvik:stretch:area", |root| area(root, "comparator", AREA_MAX_UM2)),
     ("renvik:fault:trim_msb_open", |root| fault(root, "trim_msb_open")),
     ("renvik:fault:tail_length_doubled", |root| fault(root, "tail_length_doubled")),
     ("renvik:fault:latch_output_short", |root| fault(root, "latch_output_short")),
@@ -54,6 +57,12 @@ const GMID_CORNERS: &[&str] = &["tt", "ss", "ff"];
 const GMID_COLUMNS: &[&str] = &["vgs", "vds", "l", "id_w", "gm_id", "gds_id", "cgg_w", "cgd_w", "cdd_w"];
 const AVT_NUMBERS: &[&str] = &["nmos.avt_mv_um", "nmos.abeta_pct_um", "pmos.avt_mv_um", "pmos.abeta_pct_um"];
 const FLASH3_NETLIST: &str = "views/flash3/flash3.spice";
+const GUARD_RING_RULE: &str = "rules/guard_ring.py";
+const COMPARATOR_GDS: &str = "build/comparator/comparator.gds";
+/// The stretch row's area, in um2.
+const AREA_MAX_UM2: f64 = 400.0;
+/// Fewest words in a reason.
+pub const REASON_WORDS: usize = 3;
 
 /// The condition of an own key, if Renvik knows the key.
 pub fn condition(key: &str) -> Option<Condition> {
@@ -91,6 +100,8 @@ pub fn parse(text: &str) -> Result<Vec<Row>, Vec<String>> {
             errors.push(format!("line {number}: {key} is not a key of the form NAME:CHECK[:ITEM]"));
         } else if reason.trim().is_empty() {
             errors.push(format!("line {number}: {key} has no reason"));
+        } else if reason.split_whitespace().count() < REASON_WORDS {
+            errors.push(format!("line {number}: {key} has a reason of fewer than {REASON_WORDS} words"));
         } else if let Some(first) = rows.iter().find(|row| row.key == key) {
             errors.push(format!("line {number}: {key} is listed twice (also line {})", first.line));
         } else {
@@ -250,23 +261,67 @@ fn prediction(root: &Path, config: &str) -> Result<(), String> {
     }
 }
 
+/// The guard-ring rule passes on the built comparator, and signoff's faults check catches its planted gap.
 fn guard_ring_rule(root: &Path) -> Result<(), String> {
-    exists(root, "rules/guard_ring.py")?;
+    exists(root, GUARD_RING_RULE)?;
+    exists(root, COMPARATOR_GDS)?;
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".to_string());
+    let run = Command::new(&python)
+        .args([GUARD_RING_RULE, COMPARATOR_GDS])
+        .current_dir(root)
+        .output()
+        .map_err(|e| format!("{python} can't run {GUARD_RING_RULE}: {e}"))?;
+    if !run.status.success() {
+        let output = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+        let last = output.lines().rev().find(|line| !line.trim().is_empty()).unwrap_or("no output");
+        return Err(format!("{GUARD_RING_RULE} {COMPARATOR_GDS} ends with {}: {last}", run.status));
+    }
     report_item(root, "comparator", "faults", "guard_ring_gap")
+}
+
+/// The configuration at `path`, read as TOML.
+fn config(root: &Path, path: &str) -> Result<toml::Table, String> {
+    read(root, path)?.parse().map_err(|e| format!("{path} is not TOML: {e}"))
+}
+
+/// The configuration holds an entry of the array `table` (`[[table]]`) named `name`.
+fn entry(config: &toml::Table, table: &str, name: &str) -> bool {
+    config
+        .get(table)
+        .and_then(toml::Value::as_array)
+        .is_some_and(|entries| entries.iter().any(|e| e.get("name").and_then(toml::Value::as_str) == Some(name)))
 }
 
 /// signoff/comparator.toml plants the fault `name`, and signoff's faults check catches it.
 fn fault(root: &Path, name: &str) -> Result<(), String> {
     let path = "signoff/comparator.toml";
-    let config: toml::Table = read(root, path)?.parse().map_err(|e| format!("{path} is not TOML: {e}"))?;
-    let planted = config
-        .get("fault")
-        .and_then(toml::Value::as_array)
-        .is_some_and(|faults| faults.iter().any(|f| f.get("name").and_then(toml::Value::as_str) == Some(name)));
-    if !planted {
+    if !entry(&config(root, path)?, "fault", name) {
         return Err(format!("{path} has no [[fault]] named {name}"));
     }
     report_item(root, "comparator", "faults", name)
+}
+
+/// The configuration at `path` runs a bench named `name`.
+fn bench(root: &Path, path: &str, name: &str) -> Result<(), String> {
+    if entry(&config(root, path)?, "bench", name) { Ok(()) } else { Err(format!("{path} has no [[bench]] named {name}")) }
+}
+
+/// signoff's figure `CELL.area_um2` of `cell` is a positive number of at most `max` um2.
+fn area(root: &Path, cell: &str, max: f64) -> Result<(), String> {
+    let path = format!("build/signoff/{cell}/report.json");
+    let name = format!("{cell}.area_um2");
+    let figure = json(root, &path)?
+        .get("figures")
+        .and_then(|figures| figures.get(&name))
+        .and_then(Value::as_f64)
+        .ok_or(format!("{path} has no figure {name}"))?;
+    if figure <= 0.0 {
+        Err(format!("{path}: {name} is {figure}, not an area"))
+    } else if figure > max {
+        Err(format!("{name} is {figure} um2, above {max} um2"))
+    } else {
+        Ok(())
+    }
 }
 
 /// The netlist holds a `.subckt NAME` line.

@@ -5,8 +5,11 @@ use std::path::PathBuf;
 
 use renvik::pending::{check, condition, Outcome};
 
-/// The lead's locked pending list as it stood when these tests were written (a copy of the locked file).
+/// The lead's locked pending list (a copy of the locked file).
 const LIST: &str = "tests/fixtures/locked_pending";
+
+/// Own keys that the locked list no longer holds, since they are met in the project. An empty project misses them.
+const MET_IN_PROJECT: &[&str] = &["renvik:rule:guard_ring", "renvik:fault:latch_output_short", "renvik:fault:guard_ring_gap"];
 
 /// An empty project folder under the temporary folder, removed when dropped.
 struct Project(PathBuf);
@@ -47,11 +50,17 @@ fn locked() -> String {
     fs::read_to_string(LIST).unwrap()
 }
 
-/// The locked list without the row of `key`.
+/// The locked list with a row for each key of [`MET_IN_PROJECT`]: every own key of an empty project is listed.
+fn listed() -> String {
+    let rows: String = MET_IN_PROJECT.iter().map(|key| format!("{key}  not met in this test project\n")).collect();
+    locked() + &rows
+}
+
+/// [`listed`] without the row of `key`.
 fn without(key: &str) -> String {
-    let list = locked();
+    let list = listed();
     let kept: Vec<&str> = list.lines().filter(|l| l.split_whitespace().next() != Some(key)).collect();
-    assert_eq!(kept.len() + 1, list.lines().count(), "{key} is a row of the locked list");
+    assert_eq!(kept.len() + 1, list.lines().count(), "{key} is a row of the list");
     kept.join("\n")
 }
 
@@ -61,21 +70,30 @@ fn says(outcome: &Outcome, text: &str) -> (u8, bool) {
 }
 
 #[test]
-fn locked_list_on_empty_project_passes() {
-    let outcome = Project::new("empty").check(&locked());
+fn locked_list_on_empty_project_misses_the_keys_met_since() {
+    let outcome = Project::new("locked").check(&locked());
+    assert_eq!((outcome.code, outcome.lines.len()), (1, MET_IN_PROJECT.len()), "{:?}", outcome.lines);
+    for (line, key) in outcome.lines.iter().zip(MET_IN_PROJECT) {
+        assert!(line.starts_with(&format!("unlisted miss {key}: ")), "{line}");
+    }
+}
+
+#[test]
+fn listed_empty_project_passes() {
+    let outcome = Project::new("empty").check(&listed());
     assert_eq!(outcome.code, 0, "{:?}", outcome.lines);
-    assert_eq!(outcome.lines.iter().filter(|l| l.starts_with("open ")).count(), 17);
+    assert_eq!(outcome.lines.iter().filter(|l| l.starts_with("open ")).count(), 19);
     assert_eq!(
         outcome.lines.last().unwrap(),
-        "renvik pending: 17 own keys, 17 open, all listed; 27 keys left to signoff"
+        "renvik pending: 19 own keys, 19 open, all listed; 22 keys left to signoff"
     );
 }
 
 #[test]
 fn stale_row_fails() {
     let project = Project::new("stale");
-    project.write("docs/studies/worst_case.md", "# Worst case\n");
-    let outcome = project.check(&locked());
+    project.write("doc/studies/worst_case.md", "# Worst case\n");
+    let outcome = project.check(&listed());
     assert_eq!(says(&outcome, "stale row renvik:study:worst_case"), (1, true));
 }
 
@@ -87,14 +105,14 @@ fn unlisted_miss_fails() {
 
 #[test]
 fn unknown_own_key_fails() {
-    let list = locked() + "renvik:view:nokit_symbol  a symbol of no kit\n";
+    let list = listed() + "renvik:view:nokit_symbol  a symbol of no kit\n";
     let outcome = Project::new("unknown").check(&list);
     assert_eq!(says(&outcome, "renvik:view:nokit_symbol is a key that renvik does not know"), (2, true));
 }
 
 #[test]
 fn unknown_name_fails() {
-    let list = locked() + "nokit:drc  a configuration of no kit\n";
+    let list = listed() + "nokit:drc  a configuration of no kit\n";
     assert_eq!(says(&Project::new("name").check(&list), "nokit:drc"), (2, true));
 }
 
@@ -114,7 +132,7 @@ fn key_of_wrong_form_fails() {
 
 #[test]
 fn key_listed_twice_fails() {
-    let list = locked() + "renvik:view:symbol  the symbol again\n";
+    let list = listed() + "renvik:view:symbol  the symbol again\n";
     assert_eq!(says(&Project::new("twice").check(&list), "listed twice"), (2, true));
 }
 
@@ -140,14 +158,14 @@ const GAP: &str = "renvik:fault:guard_ring_gap";
 
 #[test]
 fn fault_met_listed_is_stale_and_unlisted_is_met() {
-    assert_eq!(says(&faulted("met-listed", "pass").check(&locked()), &format!("stale row {GAP}")), (1, true));
+    assert_eq!(says(&faulted("met-listed", "pass").check(&listed()), &format!("stale row {GAP}")), (1, true));
     assert_eq!(says(&faulted("met-unlisted", "pass").check(&without(GAP)), &format!("met {GAP}")), (0, true));
 }
 
 #[test]
 fn fault_unmet_listed_is_open_and_unlisted_is_a_miss() {
-    let listed = faulted("unmet-listed", "fail").check(&locked());
-    assert_eq!(says(&listed, &format!("open {GAP}: build/signoff/comparator/report.json: the faults item")), (0, true));
+    let open = faulted("unmet-listed", "fail").check(&listed());
+    assert_eq!(says(&open, &format!("open {GAP}: build/signoff/comparator/report.json: the faults item")), (0, true));
     assert_eq!(says(&faulted("unmet-unlisted", "fail").check(&without(GAP)), &format!("unlisted miss {GAP}")), (1, true));
 }
 
@@ -162,17 +180,96 @@ fn fault_needs_its_fault_entry() {
 fn report_not_json_leaves_faults_unmet() {
     let project = faulted("garbled", "pass");
     project.write("build/signoff/comparator/report.json", "{\"checks\": ");
-    let outcome = project.check(&locked());
+    let outcome = project.check(&listed());
     assert_eq!(says(&outcome, &format!("open {GAP}: build/signoff/comparator/report.json is not JSON")), (0, true));
     assert!(project.condition("renvik:rule:guard_ring").is_err());
 }
 
+const RULE: &str = "renvik:rule:guard_ring";
+
+/// A stand-in for the guard-ring rule that prints `line` and exits with `code`.
+fn rule_stub(project: &Project, line: &str, code: u8) {
+    project.write("rules/guard_ring.py", &format!("import sys\nprint({line:?})\nsys.exit({code})\n"));
+}
+
 #[test]
-fn guard_ring_rule_needs_rule_and_caught_fault() {
+fn guard_ring_rule_runs_the_rule_on_the_gds() {
     let project = faulted("rule", "pass");
-    assert!(project.condition("renvik:rule:guard_ring").is_err());
-    project.write("rules/guard_ring.py", "# The guard-ring rule.\n");
-    assert_eq!(project.condition("renvik:rule:guard_ring"), Ok(()));
+    assert!(project.condition(RULE).unwrap_err().contains("rules/guard_ring.py does not exist"));
+    rule_stub(&project, "pair: ring closed", 0);
+    assert!(project.condition(RULE).unwrap_err().contains("build/comparator/comparator.gds does not exist"));
+    project.write("build/comparator/comparator.gds", "a stand-in; the stub rule does not read it\n");
+    assert_eq!(project.condition(RULE), Ok(()));
+
+    rule_stub(&project, "guard_ring: verdict: gap in the guard ring of pair (Activ)", 1);
+    let gap = project.condition(RULE).unwrap_err();
+    assert!(gap.contains("exit status: 1") && gap.ends_with("gap in the guard ring of pair (Activ)"), "{gap}");
+    rule_stub(&project, "guard_ring: error: the rule crashed (ValueError at line 7 of the rule); no verdict", 2);
+    assert!(project.condition(RULE).unwrap_err().contains("exit status: 2"));
+    project.write("rules/guard_ring.py", "raise RuntimeError('a crash before any verdict')\n");
+    assert!(project.condition(RULE).unwrap_err().contains("exit status: 1"));
+}
+
+#[test]
+fn guard_ring_rule_needs_the_caught_fault() {
+    let project = faulted("rule-fault", "fail");
+    rule_stub(&project, "pair: ring closed", 0);
+    project.write("build/comparator/comparator.gds", "a stand-in; the stub rule does not read it\n");
+    assert!(project.condition(RULE).unwrap_err().contains("the faults item guard_ring_gap is fail"));
+}
+
+#[test]
+fn guard_ring_rule_fails_on_a_file_that_is_not_gds() {
+    let project = faulted("rule-real", "pass");
+    project.write("rules/guard_ring.py", &fs::read_to_string("rules/guard_ring.py").unwrap());
+    project.write("build/comparator/comparator.gds", "not a GDS stream\n");
+    let error = project.condition(RULE).unwrap_err();
+    assert!(error.contains("exit status: 2") && !error.contains("gap"), "{error}");
+}
+
+#[test]
+fn reason_of_two_words_fails_and_of_three_passes() {
+    let two = without("renvik:view:symbol") + "\nrenvik:view:symbol  not written\n";
+    let outcome = Project::new("two-words").check(&two);
+    assert_eq!(says(&outcome, "renvik:view:symbol has a reason of fewer than 3 words"), (2, true));
+    let signoff_two = without("comparator:spec:energy") + "\ncomparator:spec:energy  not built\n";
+    assert_eq!(Project::new("two-words-signoff").check(&signoff_two).code, 2);
+    let three = without("renvik:view:symbol") + "\nrenvik:view:symbol  not written yet\n";
+    assert_eq!(Project::new("three-words").check(&three).code, 0);
+}
+
+#[test]
+fn noise_needs_a_bench_named_noise() {
+    const KEY: &str = "renvik:stretch:noise";
+    let project = Project::new("noise");
+    assert!(project.condition(KEY).unwrap_err().contains("signoff/comparator.toml does not exist"));
+    project.write("signoff/comparator.toml", "[[bench]]\nname = \"noise_floor\"\n[[spec]]\nname = \"noise\"\n");
+    assert!(project.condition(KEY).unwrap_err().contains("no [[bench]] named noise"));
+    project.write("signoff/comparator.toml", "[[bench]]\nname = \"decision\"\n[[bench]]\nname = \"noise\"\n");
+    assert_eq!(project.condition(KEY), Ok(()));
+    project.write("signoff/comparator.toml", "[[bench]\nname = \"noise\"\n");
+    assert!(project.condition(KEY).unwrap_err().contains("is not TOML"));
+}
+
+/// A project whose signoff report of the comparator holds `figures` (JSON members).
+fn area_project(name: &str, figures: &str) -> Project {
+    let project = Project::new(name);
+    project.write("build/signoff/comparator/report.json", &format!(r#"{{"figures": {{{figures}}}, "checks": {{}}}}"#));
+    project
+}
+
+#[test]
+fn area_is_a_miss_above_400_um2() {
+    const KEY: &str = "renvik:stretch:area";
+    assert_eq!(area_project("area-at", r#""comparator.area_um2": 400.0"#).condition(KEY), Ok(()));
+    let past = area_project("area-past", r#""comparator.area_um2": 400.01"#).condition(KEY).unwrap_err();
+    assert_eq!(past, "comparator.area_um2 is 400.01 um2, above 400 um2");
+    let other = area_project("area-other", r#""comparator.wiring_fF": 242.4, "pair.area_um2": 50"#);
+    assert!(other.condition(KEY).unwrap_err().ends_with("has no figure comparator.area_um2"));
+    let text = area_project("area-text", r#""comparator.area_um2": "350""#);
+    assert!(text.condition(KEY).unwrap_err().ends_with("has no figure comparator.area_um2"));
+    assert!(area_project("area-zero", r#""comparator.area_um2": 0"#).condition(KEY).unwrap_err().contains("not an area"));
+    assert!(Project::new("area-missing").condition(KEY).unwrap_err().contains("report.json does not exist"));
 }
 
 const HEADER: &str = "vgs,vds,l,id_w,gm_id,gds_id,cgg_w,cgd_w,cdd_w\n";
