@@ -1,9 +1,9 @@
 //! `renvik pending`: holds Renvik's own keys in the pending list against their conditions.
 //!
 //! The list has one row a line, `KEY  reason words`, with `#` comments and blank lines. A key is
-//! `NAME:CHECK[:ITEM]` and its reason has at least [`REASON_WORDS`] words, as signoff asks. Keys under a signoff configuration (`comparator`, `comparator_le200`) are
-//! signoff's, which judges them itself. Keys under `renvik`, `comparator_ti4` and `flash3` are
-//! Renvik's own; each has one condition in [`CONDITIONS`].
+//! `NAME:CHECK[:ITEM]`, and its reason has at least [`REASON_WORDS`] words, as signoff asks. Keys under a
+//! signoff configuration (`comparator`, `comparator_le200`) are signoff's, which judges them itself. Keys
+//! under `renvik`, `comparator_ti4` and `flash3` are Renvik's own; each has one condition in [`CONDITIONS`].
 //!
 //! Exit codes: 0 when every unmet own condition is listed and every listed own key is unmet; 1 on an
 //! unlisted miss or a stale row; 2 when the check can't run (missing list, garbled line, unknown key).
