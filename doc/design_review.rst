@@ -279,7 +279,8 @@ Each case was found by reading the tests and probing them on scratch copies.
        ``build/comparator/comparator.gds``, so a missing GDS or a crash is a miss.
      - ``tests/guard_ring_test.py``: ``crash_in_gap_search_exits_2_without_gap``, the garbled-GDS cases (no 'gap' in
        their output), the gap cases (the verdict line).
-       ``tests/pending.rs``: ``guard_ring_rule_runs_the_rule_on_the_gds``.
+       ``tests/pending.rs``: ``guard_ring_rule_runs_the_rule_on_the_gds``,
+       ``guard_ring_rule_fails_on_a_file_that_is_not_gds``.
      - mended
    * - \(d)
      - Two tests of the specification reader looked for "min" and "figure" in a message that begins with a file
