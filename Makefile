@@ -5,7 +5,7 @@ CELL ?= pair
 # The cargo target folder lies outside the project, since each planted fault copies the project.
 export CARGO_TARGET_DIR ?= $(abspath $(CURDIR)/../renvik-target)
 RENVIK := $(CARGO_TARGET_DIR)/release/renvik
-SIGNOFF_JOBS ?= 2
+SIGNOFF_JOBS ?= $(shell nproc)
 
 GDS ?= build/comparator/comparator.gds
 PYTHON_EXE ?= python3
@@ -38,9 +38,9 @@ signoff-comparator:
 	$(MAKE) build CELL=comparator
 	$(MAKE) check-guard GDS=build/comparator/comparator.gds
 	signoff run signoff/comparator.toml -j $(SIGNOFF_JOBS)
-	$(RENVIK) pending
+	PYTHON_EXE=$(PYTHON_EXE) $(RENVIK) pending
 
-# The guard-ring rule (architecture section 6) on a built layout; a gap prints `gap` and fails.
+# The guard-ring rule (architecture section 6) on a built layout; a gap fails with the rule's gap verdict line.
 check-guard:
 	$(PYTHON_EXE) rules/guard_ring.py $(GDS)
 

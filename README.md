@@ -34,6 +34,7 @@ Other targets:
   copies the SPICE and LEF views into `views/CELL/`, where they are committed.
 - `make check-guard` runs the guard-ring rule on `build/comparator/comparator.gds` (`GDS=` names another file);
   `make test-guard` and `make test-benches` run the rule's and the bench bodies' tests.
+- `SIGNOFF_JOBS` sets `-j` of `signoff run`, by default the machine's core count (`nproc`).
 - `make lock` copies the lead's locked files (`../shared/lock/`) into the project, all but the pending list.
 
 ## Tools
@@ -80,8 +81,10 @@ Hand calculation of `mismatch_sigma`, from the kit's mismatch library (`sg13g2_m
 - Together: sigma(dVGS) = sqrt(3.90^2 + 0.60^2) = 3.95 mV, which is 3.9 mV to two figures.
 
 The row's band of 3 to 5 mV holds this figure and fails a factor of 2 either way (1.97 mV or 7.9 mV). A run of
-`signoff sim signoff/pair.toml pair_match --corner tt` on 2026-12-19 at commit b470db0 gave a sigma of 3.94 mV over
-the 40 samples, on the extracted netlist.
+`make build CELL=pair && signoff sim signoff/pair.toml pair_match --corner tt` on 2026-12-20 at commit 07fc5f3 gave
+a sigma of 4.53 mV over the 40 samples, on the extracted netlist. That is 15 % above the hand calculation. Forty
+samples give a sigma only to about 11 % (one standard error, 1 / sqrt(2 x 39)), so the two differ by about 1.3
+standard errors. The calculation stands as written.
 
 ## The comparator
 
@@ -128,6 +131,6 @@ As the architecture's repository section gives it:
 - `rules/`: `guard_ring.py`, the project's layout rule (KLayout Python, run with `$PYTHON_EXE`).
 - `tb/`: bench bodies `BENCH.inc`; `tb/NAME/BENCH.sp`, the thin decks that `signoff` runs for design NAME.
 - `signoff/`: `NAME.toml`, the locked `NAME.limits.toml`, and `pending`.
-- `views/NAME/`: committed small views. `docs/`: the review table. `tests/`: cargo tests, the rule's and the
-  benches' tests, with inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and planted faults in
-  `tests/faults/`.
+- `views/NAME/`: committed small views. `doc/`: the review table (`design_review.rst`). `tests/`: cargo tests,
+  the rule's and the benches' tests, with inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and
+  planted faults in `tests/faults/`.
