@@ -6,13 +6,13 @@
 * transient stops 50 ps after each falling clock edge; the script reads the decision of the evaluation just past,
 * sets the sources for the next cycle, and resumes. Nothing starts from an operating point but the first cycle.
 *
-* The input difference is v(start) + v(integ): a source that the script sets, plus the integrator of the offset
-* loop (thesis section 3.3.5, Figure 3-8, with the switch-resistor stages of Figure 5-14). A sample at the end of
-* each evaluation holds the decision, so a slow decision still gives a whole step; a buffer turns it into +1 V or
-* -1 V; seven stages of two equal resistors, each shorted by a switch until the loop opens it, halve it in turn;
-* and the integrator, an ideal 1 F capacitor fed by a controlled current, integrates it with negative feedback
-* during the following reset, between 200 ps after the falling clock edge and 200 ps before the rising one. The
-* script enables the integrator and opens the stages at fixed cycle counts of a loop.
+* The offset loop is the thesis's integrator feedback bench (section 3.3.5, Figure 3-8, with the switch-resistor
+* stages of Figure 5-14), done in the script: the decision sampled at the end of each evaluation, taken as +1 for
+* outp and -1 otherwise, moves the input difference against itself by the loop's step during the next reset. The
+* steps are 16 mV for four cycles, then each half the one before down to 0.125 mV, which repeats once, as the
+* attenuation stages switched at fixed cycle counts give them. The script does the stages' and the integrator's
+* arithmetic because ngspice's KLU solver made no progress on a transient of the extracted comparator whose inputs
+* a controlled source drove (VCVS, VCCS or B-source), while sources changed by alter run at full speed.
 *
 * The plan, vectors of one entry an item, in the const plot (compose needs a negative value in parentheses):
 *   item_kind    0: a search for the trip point, by bisection; 1: one cycle at a given input difference;
@@ -33,29 +33,22 @@
 *
 * A search converges when decisions of both signs hold the ends of its final bracket. A trial that decides nothing
 * lies within microvolts of the trip point, or in a dead band: two more trials, item_half / 2^item_trials below and
-* above it, must decide outn and outp, and it is then the trip point. The loop runs 13 cycles from
-* 1.3125 mV above its given point: four steps of 16 mV, then 8, 4, 2, 1, 0.5, 0.25, 0.125 and 0.125 mV, so the
-* fine steps add up to a coarse step; its figure is the input difference held during its last evaluation. It
-* converges when decisions of both signs bracket that figure within 0.25 mV and no held value lies more than
-* 64 mV from its start. A ramp runs from
-* item_half below its middle to item_half above it in steps of 0.1 mV; its trip point is the middle of its highest
-* outn and lowest outp decisions, and it must show both. Loop and ramp cycles that decide nothing count as neither
-* sign; the loop's buffer takes them as outn. A conditioning decision of the wrong sign, both outputs high, or a
-* transient that stops early ends the run with ok = 0.
+* above it, must decide outn and outp, and it is then the trip point.
+* The loop runs 13 cycles from 1.3125 mV above its given point, and its figure is the input difference held during
+* its last evaluation. It converges when decisions of both signs bracket that figure within 0.25 mV and no held
+* value lies more than 64 mV from its start. A ramp runs from item_half below its middle to item_half above it in
+* steps of 0.1 mV; its trip point is the middle of its highest outn and lowest outp decisions, and it must show both.
+* Loop and ramp cycles that decide nothing count as neither sign (the loop steps them as outn). A conditioning
+* decision of the wrong sign, both outputs high, or a transient that stops early ends the run with ok = 0.
 .csparam cont_per = {1 / fclk}
 .csparam cont_vdd = {vdd}
 .csparam cont_vcm = {vcm}
-* A loop's coarse step over the integral of the gate's pulse
-.param cont_gain = {16m / (0.5 / fclk - 400p)}
 
 Vdd vdd 0 {vdd}
 * 20 ps edges: the rising 50 % point is at half the period and the falling one at the period.
 Vclk clk 0 PULSE(0 {vdd} {0.5 / fclk - 10p} 20p 20p {0.5 / fclk - 20p} {1 / fclk})
-Vcm cm 0 dc {vcm}
-Vstart start 0 dc 0
-Esum diff start integ 0 1
-Einp inp cm diff 0 0.5
-Einn inn cm diff 0 -0.5
+Vinp inp 0 dc {vcm}
+Vinn inn 0 dc {vcm}
 Vrefp refp 0 dc {vcm}
 Vrefn refn 0 dc {vcm}
 Vtrimneg trim_neg 0 dc 0
@@ -67,76 +60,23 @@ Vtrim0 trim0 0 dc 0
 Cloadp outp 0 {cload}
 Cloadn outn 0 {cload}
 
-* Sampled decision, 15 to 65 ps before the falling clock edge
-Vsample sample 0 PULSE(0 1 {1 / fclk - 70p} 5p 5p 45p {1 / fclk})
-Edecision decision 0 outp outn 1
-Chold hold 0 1
-Rhold hold 0 1e12
-Bhold 0 hold I = (v(decision) - v(hold)) / 5p * v(sample)
-Bbuffer stage0 0 V = v(hold) > 0 ? 1 : -1
-
-* Attenuation stages
-.model cont_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
-Vstage1 control1 0 dc 1
-Vstage2 control2 0 dc 1
-Vstage3 control3 0 dc 1
-Vstage4 control4 0 dc 1
-Vstage5 control5 0 dc 1
-Vstage6 control6 0 dc 1
-Vstage7 control7 0 dc 1
-Rseries1 stage0 divided1 1k
-Sshort1 stage0 divided1 control1 0 cont_switch
-Rshunt1 divided1 0 1k
-Ebuffer1 stage1 0 divided1 0 1
-Rseries2 stage1 divided2 1k
-Sshort2 stage1 divided2 control2 0 cont_switch
-Rshunt2 divided2 0 1k
-Ebuffer2 stage2 0 divided2 0 1
-Rseries3 stage2 divided3 1k
-Sshort3 stage2 divided3 control3 0 cont_switch
-Rshunt3 divided3 0 1k
-Ebuffer3 stage3 0 divided3 0 1
-Rseries4 stage3 divided4 1k
-Sshort4 stage3 divided4 control4 0 cont_switch
-Rshunt4 divided4 0 1k
-Ebuffer4 stage4 0 divided4 0 1
-Rseries5 stage4 divided5 1k
-Sshort5 stage4 divided5 control5 0 cont_switch
-Rshunt5 divided5 0 1k
-Ebuffer5 stage5 0 divided5 0 1
-Rseries6 stage5 divided6 1k
-Sshort6 stage5 divided6 control6 0 cont_switch
-Rshunt6 divided6 0 1k
-Ebuffer6 stage6 0 divided6 0 1
-Rseries7 stage6 divided7 1k
-Sshort7 stage6 divided7 control7 0 cont_switch
-Rshunt7 divided7 0 1k
-Ebuffer7 stage7 0 divided7 0 1
-
-* Integrator, enabled by the script, gated to the middle of each reset
-Venable enable 0 dc 0
-Vgate gate 0 PULSE(0 1 200p 10p 10p {0.5 / fclk - 410p} {1 / fclk})
-Cinteg integ 0 1
-Rinteg integ 0 1e15
-Binteg 0 integ I = -cont_gain * v(stage7) * v(gate) * v(enable)
-
 .control
 * Comparisons are written gt, lt and eq: in a let line, > would redirect the output to a file.
 * Every vector of the engine lives in the const plot, so that a let made while the transient's plot is current
 * changes it there.
 setplot const
-save v(clk) v(outp) v(outn) v(inp) v(inn) v(diff) v(integ)
+save v(clk) v(outp) v(outn) v(inp) v(inn)
 let full_scale = 32e-3
 let vhalf = cont_vdd / 2
 let t_change = 50e-12
 let t_before_edge = 10e-12
-let t_held = 15e-12
 * The first trial of a search sits this fraction of the half window above its middle, so that no trial falls
 * on the exact trip point of a symmetric schematic.
 let first_skew = 0.0857
 let loop_cycles = 13
 let loop_coarse = 4
 let loop_reach = 64e-3
+let coarse_step = 16e-3
 let loop_bracket = 0.25e-3
 * A loop starts 10.5 of its finest steps above its given point, so that its points fall halfway between multiples
 * of that step and never on the exact trip point of a symmetric schematic.
@@ -188,21 +128,17 @@ let hi = 0
 let n_lo = 0
 let n_hi = 0
 let vd = 0
-let set_vd = 0
 let want = 0
 let dec = 0
 let held = 0
-let integ_now = 0
-let enable_next = 0
-let open_stages = 0
-let stage = 0
 let code = 0
 let magnitude = 0
 let bit = 0
 let t_stop = 0
 let t_end = 0
 let t_read = 0
-let v_start = 0
+let v_inp = 0
+let v_inn = 0
 let v_refp = 0
 let v_refn = 0
 let v_neg = 0
@@ -211,10 +147,11 @@ let v_b3 = 0
 let v_b2 = 0
 let v_b1 = 0
 let v_b0 = 0
-let v_stage = 0
 let up_p = 0
 let up_n = 0
 let loop_held = vector(13) * 0
+let loop_vd = 0
+let loop_step = 0
 let loop_dec = vector(13) * 0
 let ramp_top_n = 0
 let ramp_bottom_p = 0
@@ -261,7 +198,6 @@ while ok gt 0 and item lt n_items
 
   * This cycle's input difference, and the decision it must give (0: any)
   let want = 0
-  let set_vd = 1
   if phase eq 0 and item_cond[item] ne 0
     let vd = centre + item_cond[item] * full_scale
     let want = item_cond[item]
@@ -282,9 +218,10 @@ while ok gt 0 and item lt n_items
       let vd = centre
     end
     if item_kind[item] eq 2
-      * The loop sets its own input after its first cycle.
-      let vd = centre + loop_skew
-      let set_vd = count eq 0
+      let vd = loop_vd
+      if count eq 0
+        let vd = centre + loop_skew
+      end
     end
     if item_kind[item] eq 3
       let vd = lo + count * ramp_step
@@ -292,10 +229,10 @@ while ok gt 0 and item lt n_items
   end
 
   * Sources
-  if set_vd gt 0
-    let v_start = vd - integ_now
-    alter Vstart dc = $&v_start
-  end
+  let v_inp = cont_vcm + vd / 2
+  let v_inn = cont_vcm - vd / 2
+  alter Vinp dc = $&v_inp
+  alter Vinn dc = $&v_inn
   let v_refp = cont_vcm + item_dref[item] / 2
   let v_refn = cont_vcm - item_dref[item] / 2
   let code = item_code[item]
@@ -338,16 +275,13 @@ while ok gt 0 and item lt n_items
     break
   end
 
-  * The decision and the input held at the end of the evaluation
+  * The decision at the end of the evaluation
   let t_read = (cycles + 1) * cont_per - t_before_edge
   let up_p = -1
   let up_n = -1
   meas tran cont_vp find v(outp) at=$&t_read > /dev/null
   meas tran cont_vn find v(outn) at=$&t_read > /dev/null
-  let t_read = (cycles + 1) * cont_per - t_held
-  meas tran cont_held find v(diff) at=$&t_read > /dev/null
-  let held = cont_held
-  let integ_now = v(integ)[length(time) - 1]
+  let held = vd
   let up_p = cont_vp gt vhalf
   let up_n = cont_vn gt vhalf
   let cycles = cycles + 1
@@ -358,8 +292,6 @@ while ok gt 0 and item lt n_items
   end
   let dec = up_p - up_n
   let kind = item_kind[item]
-  let enable_next = 0
-  let open_stages = 0
 
   * Judge the cycle
   if want ne 0
@@ -436,14 +368,13 @@ while ok gt 0 and item lt n_items
       let loop_dec[count] = dec
       let count = count + 1
       if count lt loop_cycles
-        let enable_next = 1
-        let open_stages = count - loop_coarse
-        if open_stages lt 0
-          let open_stages = 0
+        let loop_step = coarse_step
+        let k = loop_coarse
+        while k lt count and k lt loop_cycles - 2
+          let loop_step = loop_step / 2
+          let k = k + 1
         end
-        if open_stages gt 7
-          let open_stages = 7
-        end
+        let loop_vd = vd - loop_step * (2 * (dec gt 0) - 1)
       else
         let far = 0
         let found = 0
@@ -504,14 +435,6 @@ while ok gt 0 and item lt n_items
     end
   end
 
-  * The integrator during the coming reset
-  alter Venable dc = $&enable_next
-  let stage = 1
-  while stage le 7
-    let v_stage = stage gt open_stages
-    alter Vstage$&stage dc = $&v_stage
-    let stage = stage + 1
-  end
 end
 
 print cycles
