@@ -167,6 +167,8 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
     let index: HashMap<&str, usize> = nets.iter().enumerate().map(|(k, n)| (n.name.as_str(), k)).collect();
     // A node is near a shape when its pad, grown by Mn.b, meets the shape.
     let reach = STRAP_WIDTH / 2 + MN_SPACE;
+    // Drawn metal of a sensitive net (a pair's strap) is kept clear like its wiring.
+    let mut sensitive: HashSet<Node> = HashSet::new();
     for ob in obstacles {
         let owner = ob.net.as_deref().and_then(|n| index.get(n).copied());
         if ob.net.is_some() && owner.is_none() {
@@ -176,6 +178,9 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
             for j in (ob.rect.y0 - reach).div_euclid(PITCH)..=(ob.rect.y1 + reach).div_euclid(PITCH) + 1 {
                 if Rect::centred(i * PITCH, j * PITCH, 2 * reach, 2 * reach).overlaps(&ob.rect) {
                     grid.claim((ob.level, i, j), owner);
+                    if owner.is_some_and(|k| nets[k].sensitive) {
+                        sensitive.insert((ob.level, i, j));
+                    }
                 }
             }
         }
@@ -192,7 +197,6 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
 
     let mut out = Routed::default();
     let mut wiring: HashMap<String, Vec<Edge>> = HashMap::new();
-    let mut sensitive: HashSet<Node> = HashSet::new();
     for (k, net) in nets.iter().enumerate() {
         let plan = match &net.symmetry {
             Symmetry::None => Plan::Free,
