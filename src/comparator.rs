@@ -66,6 +66,9 @@ pub struct ComparatorSizes {
     pub latch_p: Size,
     pub reset_x: Size,
     pub reset_b: Size,
+    /// Equalisers between x1 and x2 and between b1 and b2 during reset; the layout draws each as two halves.
+    pub equalise_x: Size,
+    pub equalise_b: Size,
     pub kick: Size,
     pub out_n: Size,
     pub out_p: Size,
@@ -93,12 +96,17 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     latch_n: size(2000, 130, 2),
     latch_p: size(2000, 130, 1),
     reset_x: size(500, 130, 1),
-    reset_b: size(500, 130, 1),
+    // The branch nodes carry both pairs' drains: at 0.5 um their reset left 0.2 mV of memory at ss_hot.
+    reset_b: size(1000, 130, 1),
+    // Two fingers of the narrowest contacted width, one in each mirror-image half.
+    equalise_x: size(300, 130, 2),
+    equalise_b: size(300, 130, 2),
     kick: size(300, 130, 1),
     // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
-    clk1_n: size(1600, 130, 1),
+    // clkb's falling edge starts evaluation and drives the second stage's 12 um of gates.
+    clk1_n: size(1600, 130, 2),
     clk1_p: size(3200, 130, 1),
     clk2_n: size(2000, 130, 2),
     clk2_p: size(2000, 130, 4),
@@ -155,6 +163,9 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
     // DAC foot, clocked.
     add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
+    // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot.
+    add("MEX", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
+    add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
     for (k, side) in SIDES.iter().enumerate() {
         let s = k + 1;
         // Cross-coupled latch, reset and kickback path.

@@ -76,7 +76,7 @@ fn flipped(d: &Device) -> StripSpec {
 /// A strip placed left of the middle with its mirror image right of it.
 #[derive(Clone)]
 enum Entry {
-    /// A side-1 device; its image is the side-2 device.
+    /// A side-1 device, or half of an equaliser between the sides; its image carries the other side's nets.
     Side(StripSpec),
     /// Half of a middle device; its image is the other half, so that the device is its own mirror image.
     Split(StripSpec),
@@ -234,14 +234,20 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
             "pmos_1",
             RowPlan {
                 centre: vec![],
-                sides: vec![S(flipped(d("ML1P")?)), S(flipped(d("MK1")?)), S(single(d("MRX1")?)), S(single(d("MRB1")?))],
+                sides: vec![
+                    S(half(d("MEX")?)?),
+                    S(flipped(d("ML1P")?)),
+                    S(flipped(d("MK1")?)),
+                    S(single(d("MRX1")?)),
+                    S(single(d("MRB1")?)),
+                ],
             },
         ),
         (
             "pmos_2",
             RowPlan {
                 centre: vec![single(d("MSP")?)],
-                sides: vec![S(single(d("MO1P")?)), H(half(d("MC1P")?)?), H(half(d("MC2P")?)?)],
+                sides: vec![S(half(d("MEB")?)?), S(single(d("MO1P")?)), H(half(d("MC1P")?)?), H(half(d("MC2P")?)?)],
             },
         ),
     ];
