@@ -86,8 +86,9 @@ pub struct ComparatorSizes {
     pub dac_foot: Size,
 }
 
-/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 677 ps at
-/// ss_hot against the 700 ps limit (2026-12-19). The latch nodes' wiring (about 9 fF each) sets most of it.
+/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 681 ps at
+/// ss_hot against the 700 ps limit (2026-12-20, commit 083abf0). The latch nodes' wiring (about 13 fF each) and
+/// the clock buffer's delay (about 100 ps at ss_hot) set most of it.
 pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     // Each pair device: 4 fingers of 2 um at L 0.25 um, so W L is 2 um2 as in the signed-off pair cell (the same
     // threshold mismatch) with four times its W/L.
