@@ -34,8 +34,8 @@ FOLLOW_TOLERANCE_MV = 0.6
 SENSE_STEP_MV = 5.0
 
 # Cycles of a full run of each body, and the budgets of architecture section 7 (issue 7 for offset at code 0)
-CYCLES = {"decision": 30, "memory": 26, "reference": 70, "offset": 13, "offset_xcheck": 54, "offset_check": 52}
-BUDGET = {"decision": 30, "memory": 26, "reference": 70, "offset": 14, "offset_xcheck": 60, "offset_check": 60}
+CYCLES = {"latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 13, "offset_xcheck": 54, "offset_check": 52}
+BUDGET = {"latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 14, "offset_xcheck": 60, "offset_check": 60}
 
 # Cases that fail and stay in, each with its cause (README, "Known misses")
 LISTED_MISSES = {
@@ -230,6 +230,29 @@ def expect_offset_check(vos_mv, moved_mv):
     return check
 
 
+def expect_latch_nodes(residue_mv):
+    def check(figures, log):
+        return ", ".join([near(figures, "x_after_outp_mv", residue_mv, 1e-3),
+                          near(figures, "x_after_outn_mv", -residue_mv, 1e-3),
+                          near(figures, "b_after_outp_mv", residue_mv, 1e-3),
+                          near(figures, "b_after_outn_mv", -residue_mv, 1e-3)])
+    return check
+
+
+def latch_nodes_cases():
+    b = "latch_nodes"
+    none = lambda reason: expect_none("x_after_outp_mv", "latch_nodes", reason)
+    return [
+        case("latch_nodes: 25 mV left after each decision", b, {"vos": "1m", "residue": "25m"}, expect_latch_nodes(25.0)),
+        case("latch_nodes: nothing left", b, {"vos": "1m"}, expect_latch_nodes(0.0)),
+        case("latch_nodes: cycles", b, {"vos": "1m"}, expect_cycles(b)),
+        case("latch_nodes: offset 40 mV, the cycles decide alike", b, {"vos": "40m"},
+             none("did not alternate their decisions")),
+        case("latch_nodes: transient aborted at 9 ns", b, {"vos": "1m", "tcrash": "9n"},
+             none("stopped before its stop time")),
+    ]
+
+
 def case(name, body, params, check, **deck):
     return {"name": name, "body": body, "params": params, "check": check, "deck": deck}
 
@@ -412,7 +435,7 @@ def check_cases():
 
 
 def main():
-    cases = decision_cases() + memory_cases() + reference_cases() + offset_cases() + xcheck_cases() + check_cases()
+    cases = latch_nodes_cases() + decision_cases() + memory_cases() + reference_cases() + offset_cases() + xcheck_cases() + check_cases()
     only = sys.argv[1] if len(sys.argv) > 1 else ""
     cases = [c for c in cases if c["name"].startswith(only)]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_TEST_JOBS", "2"))) as pool:

@@ -2,7 +2,7 @@
 * It regenerates like a latch, so it runs one decision after another in a continuous transient. During reset
 * (clock low) node h tracks the input difference less the trip point; at the clock's rising 50 % point it holds,
 * and the side that h favours rises tdelay + tau ln(1 mV / |h|) later (outn tskew_n later still): 300 ps at 1 mV,
-* later near the trip point, never within evaluation when |h| is a few nanovolts. Each output is a 20 ps linear ramp
+* later near the trip point, never within evaluation when |h| is a few nanovolts, and never sooner than tmin. Each output is a 20 ps linear ramp
 * from that instant, filtered by 1 kOhm and 20 fF and buffered, and falls with the clock. The tests compute its
 * 50 % point.
 * The trip point: vos, plus refgain * (refp - refn) + refbend * |refp - refn| (refgain -1 swaps the reference pair,
@@ -12,10 +12,12 @@
 * deadband: within it of the trip point the comparator decides nothing. swap = 1 swaps the outputs. glitch = 1
 * lifts the wrong output to glitch_amp * vdd for glitch_len after the clock edge; glitch_right = 1 lifts the right
 * output the same way before it rises.
+* x1, x2, b1 and b2 stand in for the latch and branch nodes: after an outp decision x1 - x2 and b1 - b2 are
+* +residue, after an outn decision -residue, as when the reset leaves the discharged node low.
 * tcrash: the transient aborts at this time (an out-of-range sqrt), as a run cut short does.
 * A test deck sets its parameters after this file's .include, since the last .param wins.
-.param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tskew_n=0 mem=0 deadband=0 lsb=0 carry=0
-+ vos_late=0 t_late=1 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
+.param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tmin=50p tskew_n=0 mem=0 deadband=0 lsb=0 carry=0
++ vos_late=0 t_late=1 residue=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
 * Clock phase: g is 0 in reset and 1 in evaluation; track is 1 only while the clock is below 1 % of vdd.
@@ -44,14 +46,20 @@ Be vss elapsed I = 1e9 * v(g) - v(elapsed, vss) / 50p * v(track)
 
 * The two sides' decisions: a 20 ps ramp from the decision instant
 Brp rp vss V = (abs(v(h, vss)) > deadband) * (v(h, vss) > 0)
-+ * max(0, min(1, (1e-9 * v(elapsed, vss) - tdelay - tau * ln(1m / max(abs(v(h, vss)), 1e-15))) / 20p))
++ * max(0, min(1, (1e-9 * v(elapsed, vss) - max(tmin, tdelay + tau * ln(1m / max(abs(v(h, vss)), 1e-15)))) / 20p))
 Brn rn vss V = (abs(v(h, vss)) > deadband) * (v(h, vss) < 0)
-+ * max(0, min(1, (1e-9 * v(elapsed, vss) - tdelay - tskew_n - tau * ln(1m / max(abs(v(h, vss)), 1e-15))) / 20p))
++ * max(0, min(1, (1e-9 * v(elapsed, vss) - max(tmin, tdelay + tskew_n + tau * ln(1m / max(abs(v(h, vss)), 1e-15)))) / 20p))
 
-* Last decision: follows the decisions during evaluation, holds through reset
+* Last decision: follows a decision once made, holds through reset
 Cprev prev vss 1
 Rprev prev vss 1e12
-Bprev vss prev I = (v(rp, vss) - v(rn, vss) - v(prev, vss)) / 20p * v(g)
+Bprev vss prev I = (v(rp, vss) - v(rn, vss) - v(prev, vss)) / 20p * v(g) * (v(rp, vss) + v(rn, vss))
+
+* Latch and branch nodes
+Bx1 x1 vss V = v(vdd, vss) / 2 + residue / 2 * v(prev, vss)
+Bx2 x2 vss V = v(vdd, vss) / 2 - residue / 2 * v(prev, vss)
+Bb1 b1 vss V = v(vdd, vss) / 2 + residue / 2 * v(prev, vss)
+Bb2 b2 vss V = v(vdd, vss) / 2 - residue / 2 * v(prev, vss)
 
 * Glitch pulse: the clock less the clock delayed by glitch_len
 Tgl clk vss clkg vss Z0=50 TD={glitch_len}
