@@ -79,11 +79,10 @@ First round
        +2.4 mV).
      - high
      - Every search ends with a convergence test and prints nothing when it fails.
-     - The decision and reference benches print no figure without a bracketed trip point, a full-length run and a
-       decision at both ends (``tests/bench_test.py``: a 45 mV offset, a cut run, an output that never rises, both
-       outputs high, swapped outputs). An undecided first trial was still taken as the trip point, case (b) of the
-       last table.
-     - open, issues 7 (offset benches) and 8 (trim bench)
+     - Every search, loop and ramp of ``tb/continuous.inc`` ends with its convergence test (``tests/bench_test.py``:
+       offsets past each window, a cut run at several points, a dead band, swapped outputs, a loop past its reach,
+       a ramp that misses the trip point).
+     - open, issue 8 (trim bench)
    * - R9
      - A listed own key never fails, so a met own row can later be missed silently.
      - high
@@ -134,10 +133,13 @@ Second round
        layout. A +2 mV overdrive after an outn decision decides wrongly while ``decision_time`` passes, because
        every bench started from rest.
      - high
-     - Continuous benches, timed trials after a full-scale decision of the opposite sign, the own row ``memory`` at
-       most 0.3 mV, reset and equalisation sized for ss_hot with the extracted wiring.
-     - covered by the memory, offset and offset_xcheck benches and their tests (tests/bench_test.py); figures to follow
-     - issue 7
+     - Every bench runs continuously (``tb/continuous.inc``); the decision bench times +vod after an outn and -vod
+       after an outp decision about the middle of the two conditioned trip points; the own row ``memory`` at most
+       0.3 mV. Equalisers ``MEX`` and ``MEB`` during reset, branch-node reset PMOS doubled to 1 um.
+     - ``signoff run signoff/comparator.toml`` at commit 91577ae: memory 0.03 mV (the bench's resolution) at every
+       corner, ``decision_time`` 675 ps at ss_hot. ``tests/bench_test.py``: memory of 0.5 and -0.5 mV read as such,
+       3 mV gives no figure, a decision bench with 4.4 mV of memory gives none and with 3.6 mV gives the known delay.
+     - fixed
    * - R15
      - Energy measured at code 0, where the DAC is idle: 420 to 425 fJ at code 0 against 531 to 536 fJ at +-31
        (tt).
@@ -160,8 +162,10 @@ Second round
      - high
      - The smallest step repeats once so that the fine steps add up to a coarse step, and convergence is judged
        over the whole loop. Bench tests at 15.95 and 16.0 mV.
-     - covered by the memory, offset and offset_xcheck benches and their tests (tests/bench_test.py); figures to follow
-     - issue 7
+     - ``tests/bench_test.py``: offsets 15.95, 16.0 and 17.26 mV (a coarse step above the loop's start, which sits
+       1.3125 mV above zero) give their figure within 0.15 mV; 65.25 and -62.6 mV just inside the loop's reach do,
+       65.5 and -62.8 mV just past it give none.
+     - fixed
    * - R18
      - Predictions left out wiring: 39 % low on decision time. 60 fF of switched wiring costs 60 to 70 fJ, half of
        ``comparator_le200``'s energy limit.
@@ -183,12 +187,13 @@ Second round
      - A cycle of the extracted comparator cost 3.0 s, so 40 samples of a 120-cycle offset bench would take
        4 CPU-hours.
      - medium
-     - KLU, continuous transients, a step of at most a hundredth of the period, loops of 12 to 14 cycles, a compact
+     - KLU, continuous transients, a step of at most a hundredth of the period, loops of 13 cycles, a compact
        floor plan with a wiring budget.
-     - covered by the memory, offset and offset_xcheck benches and their tests (tests/bench_test.py); figures to follow
-
-       The floor plan and its wiring budget are not built.
-     - issue 7, floor plan open, issue 9
+     - ``char/step_study.sh`` at commit 02a6d12: 0.46 s a cycle at a hundredth of the period, 0.95 s at a
+       two-hundredth; trip points within 0.012 mV of an eight-hundredth's. The 40-sample offset run took
+       7.1 CPU-minutes, the 10-sample cross-check 6.0 and the whole sign-off 26.7. The floor plan and its wiring
+       budget are not built.
+     - benches fixed, floor plan open, issue 9
 
 Second review of the plan (issue 5)
 -----------------------------------
@@ -211,8 +216,8 @@ Second review of the plan (issue 5)
        output passes 0.2 vdd. The output inverters are skewed (NMOS 1.5 um, PMOS 0.75 um) so that they switch
        below the latch nodes' dip.
      - ``tests/bench_test.py``: glitches to 0.19, 0.21 and 0.6 vdd, a right output that glitches first.
-       ``signoff run signoff/comparator.toml`` met ``decision_time`` at all three corners with the check in force,
-       from rest (see R14).
+       ``signoff run signoff/comparator.toml`` at commit 91577ae met ``decision_time`` at all three corners in
+       continuous operation with the check in force.
      - fixed
    * - 2
      - Long-channel or stacked trim units cannot set their current within one evaluation, so they act as a
@@ -228,8 +233,8 @@ Second review of the plan (issue 5)
      - high
      - The project's bench ``reference`` and row ``reference_follow``: the trip point must move by 100 mV within 10 mV
        when refp - refn goes to +100 mV and to -100 mV.
-     - Met at all three corners, largest error 4.26 mV at tt. A swapped and a dead reference give no figure on the
-       behavioural comparator (``tests/bench_test.py``).
+     - Met at all three corners in continuous operation, largest error 2.48 mV at ff_cold (commit 91577ae). A
+       swapped and a dead reference give no figure on the behavioural comparator (``tests/bench_test.py``).
      - fixed
    * - 4
      - The Verilog-A model has both trim pins and a ``code`` parameter, and a model that ignores the pins breaks a
@@ -259,16 +264,19 @@ Each case was found by reading the tests and probing them on scratch copies.
      - The behavioural comparator's delay did not depend on overdrive, so halving or doubling ``vod`` in the
        decision body passed every check.
      - high
-     - Delay ``tdelay + tau ln(1 mV / |vd - vos|)`` with tau near 100 ps, and the delay expected at 2 mV.
-     - mended in the rebuilt benches (tests/bench_test.py)
-     - issue 7
+     - Delay ``tdelay + tau ln(1 mV / |vd - vos|)`` with tau 100 ps, and the delay expected at 2 mV about the
+       bench's own trip point.
+     - ``tests/bench_test.py``: every decision case, and ``decision: vod 1 mV is slower than vod 2 mV``.
+     - mended
    * - \(b)
      - A first trial that decided nothing was taken as the trip point: a model undecided within 1 mV of
        vos = 0.5 mV gave ``trip_mv`` 1.37 and a ``tdec_ps``.
      - high
-     - A dead-band case that must give no figure.
-     - mended in the rebuilt benches (tests/bench_test.py)
-     - issue 7
+     - A trial that decides nothing must be confirmed by decisions of both signs just below and above it; a dead
+       band gives no figure.
+     - ``tests/bench_test.py``: the dead-band cases of the decision, memory and offset benches (undecided within
+       1 mV of the trip point).
+     - mended
    * - \(c)
      - The fault ``guard_ring_gap`` said only "gap", so any failing run whose output held the word passed it, a
        Python traceback through ``gap_pieces`` included. ``renvik:rule:guard_ring`` asked only that the rule file

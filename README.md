@@ -11,8 +11,11 @@ Built so far:
   (`src/layout/`);
 - the matched NMOS pair `pair`, the subcell of the comparator's input and reference pairs, signed off by
   `signoff run signoff/pair.toml`;
-- the comparator `comparator`, laid out whole from its description, hand-sized, with its decision and reference
-  benches; `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the pending list;
+- the comparator `comparator`, laid out whole from its description, hand-sized, with a reset that leaves no
+  memory of the last decision; `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the
+  pending list;
+- the benches in continuous operation (`tb/continuous.inc`): memory, decision, reference, the integrator offset
+  loop, its slow-ramp cross-check and its checks, each tested on a behavioural comparator;
 - the guard-ring rule (`rules/guard_ring.py`, `make check-guard`) and two planted faults (`tests/faults/`);
 - `renvik pending`, the check of Renvik's own keys in `signoff/pending`.
 
@@ -93,8 +96,8 @@ standard errors. The calculation stands as written.
 - input pair (`XIN`) and reference pair (`XREF`), each a `pair` cell on its own clock-switched tail (`MTI`,
   `MTR`); branch b1 carries inn and refp, b2 carries inp and refn;
 - a cross-coupled latch (`ML1N`, `ML2N`, `ML1P`, `ML2P`) on the branch nodes, reset PMOS on both latch nodes and both
-  branch nodes (`MRX*`, `MRB*`), kickback-path PMOS that feed the losing branch from `vdd` after the decision
-  (`MK*`);
+  branch nodes (`MRX*`, `MRB*`), equalising PMOS between the latch nodes (`MEX`) and between the branch nodes
+  (`MEB`) during reset, and kickback-path PMOS that feed the losing branch from `vdd` after the decision (`MK*`);
 - a two-inverter clock buffer on `vdd` (`MC*`) and skewed output inverters (`MO*`), whose threshold lies below the
   latch nodes' common-mode dip;
 - the trim DAC at placeholder sizes: on each side five binary-weighted units (W 0.3 to 4.8 um, L 0.75 um, gates at
@@ -106,21 +109,150 @@ signed-off `pair` configuration keeps the issue-2 size.
 
 The layout follows architecture section 6 from the bottom: a substrate tie, the DAC's units with its sign
 switches and foot, the tails, input pair, reference pair, the DAC's switches, the latch NMOS with the NMOS of the
-clock buffer, the sign inverter and the output inverters, then the PMOS rows in one NWell with an ntap ring. The DAC's switches sit next to the latch, not at the bottom, to keep the branch nodes short. Every row
-is mirror-symmetric about the vertical axis; devices of the middle are drawn as two mirror-image halves. The
-router (`src/layout/router.rs`) draws matched nets as mirror images and keeps other nets off the tracks beside the
-latch and branch nodes.
+clock buffer, the sign inverter and the output inverters, then the PMOS rows in one NWell with an ntap ring. The
+DAC's switches sit next to the latch, not at the bottom, to keep the branch nodes short. The equalisers sit on the
+axis, `MEX` in the first PMOS row and `MEB` in the second, each drawn as two mirror-image halves. Every row is
+mirror-symmetric about the vertical axis. The router (`src/layout/router.rs`) draws matched nets as mirror images
+and keeps other nets off the tracks beside the latch and branch nodes and their pair straps.
 
-Figures of `signoff run signoff/comparator.toml -j 6` on 2026-12-19 at commit f29d340, on the extracted netlist:
+### Reset and decision memory
+
+Run one decision after another, the first layout's trip point depended on the decision before it: at ss_hot the
+discharged latch node was still 25 mV below the other when the next evaluation began, so the reset did not finish
+in 1 ns with the extracted wiring. The fix equalises the latch nodes and the branch nodes during reset (`MEX`,
+`MEB`, two fingers of 0.3 um at L 0.13 um each) and doubles the branch-node reset PMOS to 1 um. The equalisers'
+wiring cost about 45 ps of decision time at ss_hot; doubling the first clock inverter's NMOS (`MC1N`, 3.2 um)
+won it back, since `ck` rose 157 ps after `clk` at ss_hot and now rises 104 ps after it.
+
+| corner | latch-node difference before, after outp / outn | after the fix | memory before | after the fix |
+|---|---|---|---|---|
+| tt | +3.54 / -4.13 mV | -1.96 / -1.96 mV | 1.83 mV | 0.03 mV |
+| ss_hot | +24.16 / -25.20 mV | -2.05 / -2.05 mV | 12.06 mV | 0.03 mV |
+| ff_cold | +0.02 / -0.46 mV | -1.83 / -1.83 mV | 0.10 mV | 0.03 mV |
+
+The latch-node difference is v(x1) - v(x2) at the clock's rising 50 % point of the evaluation that follows an
+outp and an outn decision, from the study bench `latch_nodes` (`signoff sim signoff/comparator.toml latch_nodes
+--corner C`, 2026-12-20). Before the fix it ran on the layout of commit 07fc5f3 with the bench files of commit
+02a6d12, after it at commit 02a6d12. The 2 mV left after the fix is the same after either decision: the clock
+edge's kick, not memory. The memory is the `memory` bench's figure: before the fix at commit 07fc5f3 from a scratch copy of
+the bench whose second search covers +-16 mV, since the bench's own +-2 mV window gives no figure at ss_hot, and after it in
+the sign-off run below. 0.03 mV is the bench's resolution, the difference of two brackets of 0.14 mV.
+
+### Benches
+
+Every bench runs the comparator as a converter does, one decision after another in one continuous transient.
+`tb/continuous.inc` holds the sources and the control script that all of them share: the transient stops 50 ps
+after each falling clock edge, the script reads the decision of the evaluation just past, sets the inputs,
+references and trim pins for the next cycle with `alter`, and resumes. A bench body sets a plan of searches,
+cycles, loops and ramps; each search, loop or ramp ends with a convergence test and prints no figure when it fails.
+A trial that decides nothing must be confirmed by decisions of both signs just below and above it, so a dead band
+gives no figure. Each body has its tests on a behavioural comparator of known offset, delay and memory
+(`tests/cases/bench/behavioural_comparator.sp`, `tests/bench_test.py`, `make test-benches`).
+
+| bench | method | prints | cycles |
+|---|---|---|---|
+| `memory` | bisection of the trip point, every trial after a decision at +32 mV (+-16 mV, 8 trials), then after one at -32 mV (+-2 mV about the first, 5 trials) | `memory_mv` | 26 |
+| `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point | `tdec_ps`, `trip_mv` | 30 |
+| `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV | `follow_err_mv` | 70 |
+| `offset` | the integrator loop at code 0 | `vos_mv` | 13 |
+| `offset_xcheck` | the loop, then a ramp from 2 mV below its figure to 2 mV above at 0.1 mV a cycle | `diff_mv` | 54 |
+| `offset_check` | the loop, the two conditioned bisections, and the loop at refp - refn = +5 mV | `loop_bisect_mv`, `sense_err_mv` | 52 |
+| `latch_nodes` (a study) | eight cycles at -32, +32 ... mV; the latch- and branch-node differences at each rising clock edge | `x_after_outp_mv`, `x_after_outn_mv` | 8 |
+
+The integrator loop is the thesis's offset bench (Flash Sharing in a Time-Interleaved Pipeline ADC, section 3.3.5,
+Figure 3-8, with the multi-stage attenuation of Figure 5-14). The decision sampled at the end of each evaluation
+moves the input difference against itself during the next reset: four steps of 16 mV, then 8, 4, 2, 1, 0.5, 0.25,
+0.125 and 0.125 mV, so that the fine steps add up to a coarse step and no trip point near a multiple of 16 mV falls
+between the phases. The loop starts 1.3125 mV above its given point, halfway between multiples of its finest step.
+Its figure is the input difference of the last evaluation; it must be bracketed within 0.25 mV by decisions of both
+signs, and no point may lie more than 64 mV from the start. The control script does the arithmetic of the
+thesis's buffer, switch-resistor stages and integrator. We first built them as ideal elements around the block,
+with a VCVS on each input, but ngspice 45's KLU solver made no progress on a transient of the extracted comparator
+whose inputs any controlled source drove (VCVS, VCCS or B-source), while sources changed by `alter` run at full
+speed.
+
+The project's own rows, in `signoff/comparator.toml`: `memory` (at most 0.3 mV at every corner), `reference_follow`
+(at most 10 mV), and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
+bisections, at most 0.2 mV) and `offset_sense` (the loop's move for refp - refn = +5 mV against +5 mV, at most
+0.3 mV). The last two are the second simulation and the sense check of the offset figure.
+
+### Simulation cost
+
+`char/step_study.sh` runs the `memory` bench at tt through `signoff sim` on the extracted netlist and on the
+schematic, then reruns each deck with other maximum steps on one ngspice thread under KLU. Run on 2026-12-20 at
+commit 02a6d12, first with the bench's own bisection (26 cycles, 0.14 mV), then with the study's finer one (44
+cycles, 0.008 mV):
+
+| netlist | maximum step | s a cycle, 26 cycles | s a cycle, 44 cycles | trip after outp | trip after outn |
+|---|---|---|---|---|---|
+| extracted | 1/800 of the period | 2.82 | 3.84 | +3.4034 mV | +3.3945 mV |
+| extracted | 1/200 | 0.95 | 1.25 | +3.4034 mV | +3.3945 mV |
+| extracted | 1/100 | 0.46 | 0.76 | +3.3962 mV | +3.3831 mV |
+| schematic | 1/800 | 1.01 | 1.11 | -2.4924 mV | -2.4970 mV |
+| schematic | 1/200 | 0.23 | 0.33 | -2.5008 mV | -2.4970 mV |
+| schematic | 1/100 | 0.15 | 0.20 | -2.5517 mV | -2.5479 mV |
+
+On the extracted netlist the trip points at a hundredth of the period lie within 0.012 mV of those at an
+eight-hundredth, so the trip-point benches use a hundredth and the decision bench a two-hundredth. A cycle costs
+more in the finer bisection, whose trials sit close to the trip point and decide late.
+
+### Figures
+
+`signoff run signoff/comparator.toml -j 6` on 2026-12-20 at commit 91577ae, extracted netlist, continuous
+operation (SIGNOFF FAIL only because the met rows were still listed; the project's copy of `signoff/pending` drops
+them):
 
 | row | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| decision_time (ps) | 544 | 677 | 434 | at most 700 |
-| reference_follow (mV, the project's own row) | 4.26 | 3.26 | 4.10 | at most 10 |
+| decision_time (ps) | 543 | 675 | 433 | at most 700 |
+| memory (mV, own row) | 0.03 | 0.03 | 0.03 | at most 0.3 |
+| reference_follow (mV, own row) | 2.02 | 2.02 | 2.48 | at most 10 |
+| offset_sigma (mV, 40 samples) | 6.19 | | | at most 10 |
+| offset_agreement (mV, worst of 10 samples) | 0.15 | | | at most 1 |
+| offset_loop_check (mV, own row) | 0.04 | | | at most 0.2 |
+| offset_sense (mV, own row) | 0.00 | | | at most 0.3 |
 
-The trip point found by the decision bench at code 0 lay at -2.6 mV (tt), -1.3 mV (ss_hot) and -3.9 mV (ff_cold):
-the layout's systematic offset. The block measures 1081 um2 against the stretch row's 400 um2. Every other row
-is open; `signoff/pending` gives each reason.
+The middle of the conditioned trip points at code 0, the layout's systematic offset, lies at +3.34 mV (tt),
++3.57 mV (ss_hot) and +3.22 mV (ff_cold); the offset loop read +3.31 mV at tt against +3.36 mV from the
+bisections. The 40 samples' offsets run from -12.2 to +18.1 mV, mean +2.3 mV. The block measures 1229 um2 against
+the stretch row's 400 um2 and carries 272 fF of extracted wiring. The run took 4 min 32 s on 6 jobs and
+26.7 CPU-minutes (faults included); in separate runs, `signoff sim signoff/comparator.toml offset --corner tt`
+took 7.1 CPU-minutes for its 40 samples and `offset_xcheck` 6.0 for its 10. The trim, residual, energy and kickback
+rows are open; `signoff/pending` gives each reason.
+
+### Hand calculation of offset_sigma
+
+From the kit's mismatch library (`sg13g2_moslv_mismatch.lib`): `delvto_mm` 3.9 mV um for NMOS and 2.2 mV um for
+PMOS, `factuo_mm` 0.5 %, `dl_mm` 2 nm and `dw_mm` 4 nm. Operating point of an input device at the start of
+evaluation (tt, ngspice, gates at 0.6 V, drains at 1.2 V, tail on): ID = 226 uA, gm = 1.81 mS, so ID/gm = 125 mV.
+
+| term | device | sigma of the pair's difference | weight | input-referred |
+|---|---|---|---|---|
+| threshold | input pair, W L = 8 x 0.25 um | 3.9 mV | 1 | 3.90 mV |
+| current factor | input pair | 1.24 % | ID/gm = 125 mV | 1.55 mV |
+| threshold and current factor | reference pair, the same | | 1 | 4.20 mV |
+| threshold | latch NMOS, W L = 4 x 0.13 um | 7.65 mV | 1 / 1.73 | 4.43 mV |
+| threshold | latch PMOS, W L = 2 x 0.13 um | 6.10 mV | 1 / 3.5 | 1.74 mV |
+
+The current-factor difference is sqrt(2) x sqrt(0.354^2 + 0.8^2 + 0.05^2) % (`factuo` over sqrt(W L), 2 nm of
+0.25 um, 4 nm of 8 um), weighted by (VGS - VT)/2 = ID/gm as in the thesis's equation 3-3 (section 3.3.2). The
+reference pair carries the same current as the input pair and pulls the other branch, so it adds its own 4.20 mV.
+The latch terms are referred through the pairs' gain up to the moment each latch device turns on. The latch NMOS,
+whose sources are the branch nodes, turn on when those nodes have fallen by their threshold, 0.43 V (ngspice,
+tt); each branch carries the current of one input and one reference device, 452 uA, so the branch difference
+is gm_in x 0.43 V / 452 uA = 1.73 times the input. The PMOS turn on a further 0.45 V later on the latch nodes,
+about twice that gain again, 3.5. Together sqrt(3.90^2 + 1.55^2 + 4.20^2 + 4.43^2 + 1.74^2) = 7.6 mV, 23 % above
+the 6.19 mV of the sign-off run: within the 35 % that the check allows, and the sign-off figure has a standard
+error of about 11 % over 40 samples.
+
+## Known misses
+
+A test case that fails stays in `tests/bench_test.py` as a listed miss that does not fail CI:
+- `offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV` reads 3.31 mV. A comparator that
+  repeats its last decision is compared, in each loop cycle, against the trip point after that decision, so the
+  loop's halving steps end at one edge of the band between the two conditioned trip points, not in its middle. The
+  same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
+  layout it read 0.03 mV, and `offset_loop_check` put the loop 0.04 mV from the middle.
 
 ## Repository
 
