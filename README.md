@@ -29,8 +29,9 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending`
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-19, at commit c6b2ce7, a run
-of `bash .ci/run` on a fresh clone took 3 min 38 s on this 8-core machine and 4 min 46 s under `taskset -c 0,1`.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit ecbb479, a run
+of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 17 min 42 s and
+29 CPU-minutes; the comparator's sign-off is most of it.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
