@@ -16,24 +16,35 @@
 *
 * The plan, vectors of one entry an item, in the const plot (compose needs a negative value in parentheses):
 *   item_kind    0: a search for the trip point, by bisection; 1: one cycle at a given input difference;
-*                2: the integrator loop; 3: a slow ramp; -1 ends the plan (ngspice cannot index a vector of
-*                one entry, so every plan has at least two)
+*                2: the integrator loop; 3: a slow ramp; 4: the loop at full scale; 5: the loop at the
+*                calibration code; -1 ends the plan (ngspice cannot index a vector of one entry, so every plan has
+*                at least two)
 *   item_cond    +1 or -1: every trial of a search (or the cycle) follows a full-scale decision of that sign; 0: none
 *   item_centre  middle of a search window or ramp, a cycle's input difference, or a loop's starting point (V)
-*   item_base    index of an earlier item whose result is added to item_centre, or -1
+*   item_base    index of an earlier item whose result is added to item_centre, or -1; -2 adds the last
+*                result and the mean step of the results from item item_base2 on, so one odd step misleads one
+*                search
 *   item_base2   a second such index (the two results are averaged), or -1
 *   item_half    half a search window or ramp (V)
 *   item_trials  trials of a search
 *   item_dref    refp - refn (V)
 *   item_code    signed trim code, -31 to 31
-* and t_max, the transient's maximum step. Results, per item: item_trip (a search's or a ramp's trip point, a loop's
+*   item_widen   how far (V) from its middle a search whose decisions all went one way looks once more, on
+*                that side, with one more trial; or 0
+* and t_max, the transient's maximum step, and cycle_budget, the most cycles that the run may take. Results, per item: item_trip (a search's or a ramp's trip point, a loop's
 * figure, V), item_vd (a cycle's input difference), item_cycle (the index of the cycle that carried it, from 0),
 * item_dec (its decision: 1 outp, -1 outn, 0 neither output high); ok is 0 after any failed check, with a line
 * that says why. Prints cycles.
 *
+* The full-scale loop (4) runs at kfs = -31 when the trip point of item_base (vos0) is above zero and +31
+* otherwise, and starts at vos0 moved by item_centre towards kfs: the predicted full-scale move. The calibration
+* loop (5) runs at k = kfs vos0 / (vos0 - vfs), rounded and held within -31 and +31, with vos0 from item_base and
+* vfs from the full-scale loop item_base2, and starts at the point between them that k predicts. Both record their
+* code in item_used_code.
 * A search converges when decisions of both signs hold the ends of its final bracket. A trial that decides nothing
-* lies within microvolts of the trip point, or in a dead band: two more trials, item_half / 2^item_trials below and
-* above it, must decide outn and outp, and it is then the trip point.
+* lies close to the trip point, or in a dead band: the next trials sit item_half / 2^item_trials below and above it.
+* If they decide outn and outp, it is the trip point; if one decides the other way, the search goes on from the
+* bracket that it leaves; if one decides nothing, the run ends with ok = 0.
 * The loop runs 13 cycles from 1.3125 mV above its given point, and its figure is the input difference held during
 * its last evaluation. It converges when decisions of both signs bracket that figure within 0.25 mV and no held
 * value lies more than 64 mV from its start. A ramp runs from item_half below its middle to item_half above it in
@@ -47,8 +58,15 @@
 Vdd vdd 0 {vdd}
 * 20 ps edges: the rising 50 % point is at half the period and the falling one at the period.
 Vclk clk 0 PULSE(0 {vdd} {0.5 / fclk - 10p} 20p 20p {0.5 / fclk - 20p} {1 / fclk})
-Vinp inp 0 dc {vcm}
-Vinn inn 0 dc {vcm}
+* Each input is driven through cont_rsrc and held by cont_chold; a bench that measures kickback sets them after
+* its include, since the last .param wins.
+.param cont_rsrc=1m cont_chold=1a
+Vinp inp_source 0 dc {vcm}
+Vinn inn_source 0 dc {vcm}
+Rsourcep inp_source inp {cont_rsrc}
+Rsourcen inn_source inn {cont_rsrc}
+Choldp inp 0 {cont_chold}
+Choldn inn 0 {cont_chold}
 Vrefp refp 0 dc {vcm}
 Vrefn refn 0 dc {vcm}
 Vtrimneg trim_neg 0 dc 0
@@ -91,11 +109,13 @@ let item_trip = item_kind * 0
 let item_vd = item_kind * 0
 let item_cycle = item_kind * 0 - 1
 let item_dec = item_kind * 0
+let item_used_code = item_code * 1
 let ok = 1
 let cycles = 0
 
 * Cycles of the whole plan
 let n_total = 0
+let n_spare = 0
 let i = 0
 while i lt n_items
   let per_trial = 1 + (item_cond[i] ne 0)
@@ -105,8 +125,11 @@ while i lt n_items
   if item_kind[i] eq 1
     let n_total = n_total + per_trial
   end
-  if item_kind[i] eq 2
+  if item_kind[i] ge 2 and item_kind[i] ne 3
     let n_total = n_total + loop_cycles
+  end
+  if item_kind[i] eq 0 and item_widen[i] gt 0
+    let n_spare = n_spare + per_trial * (item_trials[i] + 1)
   end
   if item_kind[i] eq 3
     let n_total = n_total + 1 + floor(2 * item_half[i] / ramp_step + 0.5)
@@ -114,7 +137,7 @@ while i lt n_items
   let i = i + 1
 end
 * Two confirming trials of a search may follow its last one.
-let t_final = (n_total + 5) * cont_per
+let t_final = (n_total + n_spare + 5) * cont_per
 
 let item = 0
 let entered = 0
@@ -162,6 +185,13 @@ let found = 0
 let k = 0
 let m = 0
 let kind = 0
+let vos0 = 0
+let vfs = 0
+let kfs = 0
+let kcal = 0
+let widened = 0
+let half_now = 0
+let trials_now = 0
 let confirm = 0
 let margin = 0
 let undecided_at = 0
@@ -173,9 +203,39 @@ while ok gt 0 and item lt n_items
     if item_base[item] ge 0 and item_base2[item] ge 0
       let centre = centre + (item_trip[item_base[item]] + item_trip[item_base2[item]]) / 2
     end
-    if item_base[item] ge 0 and item_base2[item] lt 0
+    if item_base[item] ge 0 and item_base2[item] lt 0 and item_kind[item] lt 4
       let centre = centre + item_trip[item_base[item]]
     end
+    if item_base[item] eq -2
+      let centre = centre + item_trip[item - 1] + (item_trip[item - 1] - item_trip[item_base2[item]]) / (item - 1 - item_base2[item])
+    end
+    if item_kind[item] eq 4
+      let vos0 = item_trip[item_base[item]]
+      let item_used_code[item] = 31 - 62 * (vos0 gt 0)
+      let centre = vos0 + item_centre[item] * ((item_used_code[item] gt 0) - (item_used_code[item] lt 0))
+    end
+    if item_kind[item] eq 5
+      let vos0 = item_trip[item_base[item]]
+      let vfs = item_trip[item_base2[item]]
+      let kfs = item_used_code[item_base2[item]]
+      if vos0 eq vfs
+        echo "continuous: the full-scale loop left the trip point at $&vos0 V; no figure"
+        let ok = 0
+        break
+      end
+      let kcal = kfs * vos0 / (vos0 - vfs)
+      let kcal = ((kcal gt 0) - (kcal lt 0)) * floor(abs(kcal) + 0.5)
+      if kcal gt 31
+        let kcal = 31
+      end
+      if kcal lt -31
+        let kcal = -31
+      end
+      let item_used_code[item] = kcal
+      let centre = item_centre[item] + vos0 + (vfs - vos0) * kcal / kfs
+    end
+    let widened = 0
+    let half_now = item_half[item]
     let lo = centre - item_half[item]
     let hi = centre + item_half[item]
     let n_lo = 0
@@ -205,7 +265,7 @@ while ok gt 0 and item lt n_items
     if item_kind[item] eq 0
       let vd = (lo + hi) / 2
       if trial eq 0
-        let vd = vd + first_skew * item_half[item]
+        let vd = vd + first_skew * half_now
       end
       if confirm eq 1
         let vd = undecided_at - margin
@@ -217,7 +277,7 @@ while ok gt 0 and item lt n_items
     if item_kind[item] eq 1
       let vd = centre
     end
-    if item_kind[item] eq 2
+    if item_kind[item] eq 2 or item_kind[item] eq 4 or item_kind[item] eq 5
       let vd = loop_vd
       if count eq 0
         let vd = centre + loop_skew
@@ -235,7 +295,7 @@ while ok gt 0 and item lt n_items
   alter Vinn dc = $&v_inn
   let v_refp = cont_vcm + item_dref[item] / 2
   let v_refn = cont_vcm - item_dref[item] / 2
-  let code = item_code[item]
+  let code = item_used_code[item]
   let v_neg = cont_vdd * (code lt 0)
   let magnitude = abs(code)
   let bit = floor(magnitude / 16)
@@ -260,6 +320,11 @@ while ok gt 0 and item lt n_items
   alter Vtrim0 dc = $&v_b0
 
   * One cycle, to just past the next falling clock edge
+  if cycles ge cycle_budget
+    echo "continuous: the run reached its budget of $&cycle_budget cycles; no figure"
+    let ok = 0
+    break
+  end
   let t_stop = (cycles + 1) * cont_per + t_change
   delete all
   stop when time > $&t_stop
@@ -292,6 +357,9 @@ while ok gt 0 and item lt n_items
   end
   let dec = up_p - up_n
   let kind = item_kind[item]
+  if kind eq 4 or kind eq 5
+    let kind = 2
+  end
 
   * Judge the cycle
   if want ne 0
@@ -311,32 +379,16 @@ while ok gt 0 and item lt n_items
       let entered = 0
     end
 
-    * A search's confirming trials
-    if kind eq 0 and confirm gt 0
-      if dec eq 0
+    * A search trial that decides nothing: the next trials sit just below and just above it
+    if kind eq 0 and dec eq 0
+      if confirm gt 0
         echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
         let ok = 0
         break
       end
-      if dec ne 2 * confirm - 3
-        echo "continuous: a trial at vd $&held V decided against the trial at $&undecided_at V that decided nothing; no figure"
-        let ok = 0
-        break
-      end
-      let phase = 0
-      let confirm = confirm + 1
-      if confirm gt 2
-        let item_trip[item] = undecided_at
-        let item = item + 1
-        let entered = 0
-      end
-      let kind = -1
-    end
-
-    * A search trial
-    if kind eq 0 and dec eq 0
       let undecided_at = vd
       let confirm = 1
+      let trial = trial + 1
       let phase = 0
       let kind = -1
     end
@@ -350,7 +402,36 @@ while ok gt 0 and item lt n_items
       end
       let trial = trial + 1
       let phase = 0
-      if trial ge item_trials[item]
+      if confirm eq 2
+        let confirm = 0
+        if dec gt 0
+          let item_trip[item] = undecided_at
+          let item = item + 1
+          let entered = 0
+          let kind = -1
+        end
+      end
+      if confirm eq 1
+        let confirm = 2 * (dec lt 0)
+      end
+    end
+    if kind eq 0 and confirm eq 0
+      let trials_now = item_trials[item] + widened
+      if trial ge trials_now
+        if (n_lo eq 0 or n_hi eq 0) and widened eq 0 and item_widen[item] gt 0
+          let widened = 1
+          if n_lo eq 0
+            let lo = centre - item_widen[item]
+          end
+          if n_hi eq 0
+            let hi = centre + item_widen[item]
+          end
+          let half_now = (hi - lo) / 2
+          let trial = 0
+          let trials_now = -1
+        end
+      end
+      if trial ge trials_now and trials_now ge 0
         if n_lo eq 0 or n_hi eq 0
           echo "continuous: every trial of a search about $&centre V decided the same way, so the trip point lies outside its window; no figure"
           let ok = 0

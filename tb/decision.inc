@@ -15,6 +15,7 @@ setplot const
 * A step of at most a 200th of the period: the decision time moved by under 1 ps against an 800th
 * (first layout, tt).
 let t_max = cont_per / 200
+let cycle_budget = 30
 compose item_kind values 0 0 1 1 (-1)
 compose item_cond values 1 (-1) (-1) 1 0
 let item_centre = vector(5) * 0
@@ -26,6 +27,7 @@ compose item_half values 16e-3 4e-3 0 0 0
 compose item_trials values 8 5 1 1 0
 compose item_dref values 0 0 0 0 0
 compose item_code values 0 0 0 0 0
+compose item_widen values 0 0 0 0 0
 .endc
 .include continuous.inc
 .control

@@ -10,6 +10,7 @@
 setplot const
 * A step of at most a 100th of the period: the bench reads decisions, not times.
 let t_max = cont_per / 100
+let cycle_budget = 26
 compose item_kind values 0 0 (-1)
 compose item_cond values 1 (-1) 0
 compose item_centre values 0 0 0
@@ -19,6 +20,7 @@ compose item_half values 16e-3 2e-3 0
 compose item_trials values 8 5 0
 compose item_dref values 0 0 0
 compose item_code values 0 0 0
+compose item_widen values 0 0 0
 .endc
 .include continuous.inc
 .control

@@ -10,6 +10,7 @@
 .control
 setplot const
 let t_max = cont_per / 100
+let cycle_budget = 60
 let dref_check = 5e-3
 compose item_kind values 2 0 0 2 (-1)
 compose item_cond values 0 1 (-1) 0 0
@@ -20,6 +21,7 @@ compose item_half values 0 16e-3 2e-3 0 0
 compose item_trials values 0 8 5 0 0
 compose item_dref values 0 0 0 5e-3 0
 compose item_code values 0 0 0 0 0
+compose item_widen values 0 0 0 0 0
 .endc
 .include continuous.inc
 .control

@@ -8,6 +8,7 @@
 .control
 setplot const
 let t_max = cont_per / 100
+let cycle_budget = 60
 compose item_kind values 2 3 (-1)
 compose item_cond values 0 0 0
 compose item_centre values 0 0 0
@@ -17,6 +18,7 @@ compose item_half values 0 2e-3 0
 compose item_trials values 0 0 0
 compose item_dref values 0 0 0
 compose item_code values 0 0 0
+compose item_widen values 0 0 0
 .endc
 .include continuous.inc
 .control

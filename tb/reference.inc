@@ -12,6 +12,7 @@
 setplot const
 * A step of at most a 100th of the period: the bench reads decisions, not times.
 let t_max = cont_per / 100
+let cycle_budget = 70
 let dref_step = 100e-3
 compose item_kind values 0 0 0 0 0 0 (-1)
 compose item_cond values 1 (-1) 1 (-1) 1 (-1) 0
@@ -22,6 +23,7 @@ compose item_half values 16e-3 4e-3 16e-3 4e-3 16e-3 4e-3 0
 compose item_trials values 8 5 6 5 6 5 0
 compose item_dref values 0 0 100e-3 100e-3 (-100e-3) (-100e-3) 0
 compose item_code values 0 0 0 0 0 0 0
+compose item_widen values 0 0 0 0 0 0 0
 .endc
 .include continuous.inc
 .control

@@ -29,13 +29,20 @@ DELAY_TOLERANCE_PS = 5.0
 TRIP_TOLERANCE_MV = 0.15
 MEMORY_TOLERANCE_MV = 0.15
 RAMP_TOLERANCE_MV = 0.06
+# The model's supply charge reads within 1 %, its kick within 5 % of the fine integration.
+ENERGY_TOLERANCE = 0.01
+KICK_TOLERANCE = 0.05
+# The trim bench's trials end within 0.07 mV of each trip point.
+TRIM_TRIP_TOLERANCE_MV = 0.07
 REFERENCE_STEP_MV = 100.0
 FOLLOW_TOLERANCE_MV = 0.6
 SENSE_STEP_MV = 5.0
 
 # Cycles of a full run of each body, and the budgets of architecture section 7 (issue 7 for offset at code 0)
-CYCLES = {"latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 13, "offset_xcheck": 54, "offset_check": 52}
-BUDGET = {"latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 14, "offset_xcheck": 60, "offset_check": 60}
+CYCLES = {"energy": 55, "kickback": 19, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 39, "offset_xcheck": 54,
+          "offset_check": 52, "trim": 383}
+BUDGET = {"energy": 60, "kickback": 20, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 40, "offset_xcheck": 60,
+          "offset_check": 60, "trim": 400}
 
 # Cases that fail and stay in, each with its cause (README, "Known misses")
 LISTED_MISSES = {
@@ -73,12 +80,34 @@ def model_delay_ps(overdrive_mv, tdelay=300e-12, tau=100e-12):
     return 1e12 * (tdelay + tau * math.log(1.0 / abs(overdrive_mv)) + half_point_s())
 
 
-def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True):
+def model_energy_fj(cq_f, cclk_f=0.0, vdd=1.2):
+    """A decision's energy from the model's supply charge and clock-pin load: both charged to vdd once a cycle."""
+    return 1e15 * (cq_f + cclk_f) * vdd * vdd
+
+
+def model_kick_mv(qkick_c, rsrc=500.0, chold=200e-15, vdd=1.2, edge=20e-12, tau_phase=10e-12, steps=20000):
+    """Peak excursion of an input that the model's kick charge leaves through rsrc and chold, by integrating the
+    model's injection current (the phase capacitor's charging current, scaled) in fine time steps."""
+    dt = 10 * (edge + 20 * rsrc * chold) / steps
+    v_phase_cap = v_in = peak = 0.0
+    for n in range(steps):
+        t = n * dt
+        phase = min(1.0, max(0.0, t / edge))
+        current = qkick_c * max(0.0, phase - v_phase_cap) / (1e3 * 10e-15)
+        v_phase_cap += dt * (phase - v_phase_cap) / tau_phase
+        v_in += dt * (-v_in / rsrc - current) / chold
+        peak = max(peak, abs(v_in))
+    return 1e3 * peak
+
+
+def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True, kick=False):
     lines = [f"* {title}", ".control", "set num_threads=1", ".endc"]
     if model:
         lines.append(f".include {MODEL}")
     if corner:
         lines.append(f".param vdd=1.2 fclk={fclk:g} cload=1e-14 vcm=0.6 vod={vod:g}")
+    if kick:
+        lines.append(".param rsrc=500 chold=2e-13")
     else:
         lines.append(".param vdd=1.2 fclk=5e8 cload=1e-14")
     if params:
@@ -87,6 +116,12 @@ def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True)
     lines.append(f".include {os.path.join(BODIES, body + '.inc')}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def model_trip_mv(code, vos_mv, lsb_mv, carry_mv=0.0):
+    """The behavioural comparator's trip point at a signed trim code."""
+    sign = (code > 0) - (code < 0)
+    return vos_mv + lsb_mv * code + carry_mv * sign * (abs(code) > 15)
 
 
 def run(case):
@@ -99,11 +134,13 @@ def run(case):
         start = time.monotonic()
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
         seconds = time.monotonic() - start
-        stray = sorted(set(os.listdir(folder)) - {"deck.sp"})
-    figures = {}
+        curve = os.path.join(folder, "trim_curve.csv")
+        rows = open(curve).read().splitlines() if os.path.exists(curve) else None
+        stray = sorted(set(os.listdir(folder)) - {"deck.sp", "trim_curve.csv"})
+    figures = {"curve": rows} if rows is not None else {}
     for line in done.stdout.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and match.group(1) != "curve":
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures, done.stdout + done.stderr, seconds, stray
 
@@ -162,13 +199,16 @@ def expect_ngspice_error(figures, log):
 
 
 def expect_cycles(body):
+    """The plan's cycle count within the budget. A trial that decides nothing costs two confirming trials and ends
+    its search, so the trim bench, whose behavioural trip points fall on its trials now and then, may differ from
+    its plan within the budget."""
     def check(figures, log):
         cycles = one_figure(figures, "cycles")
         if cycles > BUDGET[body]:
             raise AssertionError(f"cycles {cycles:g} over the budget of {BUDGET[body]}")
-        if cycles != CYCLES[body]:
+        if cycles != CYCLES[body] and body != "trim":
             raise AssertionError(f"cycles {cycles:g}, expected {CYCLES[body]}")
-        return f"cycles {cycles:g} of {BUDGET[body]}"
+        return f"cycles {cycles:g} of {BUDGET[body]} (plan {CYCLES[body]})"
     return check
 
 
@@ -250,6 +290,167 @@ def latch_nodes_cases():
              none("did not alternate their decisions")),
         case("latch_nodes: transient aborted at 9 ns", b, {"vos": "1m", "tcrash": "9n"},
              none("stopped before its stop time")),
+    ]
+
+
+def expect_trim(vos_mv, lsb_mv, carry_mv=0.0):
+    """range_mv, min_step_mv and the 63 trip points of the curve file against the model's."""
+    def check(figures, log):
+        trips = {k: model_trip_mv(k, vos_mv, lsb_mv, carry_mv) for k in range(-31, 32)}
+        want_range = min(trips[31] - trips[0], trips[0] - trips[-31])
+        want_step = min(trips[k + 1] - trips[k] for k in range(-31, 31))
+        rows = figures.get("curve")
+        if rows is None or rows[0] != "code,trip_mv" or len(rows) != 64:
+            raise AssertionError(f"trim_curve.csv holds {0 if rows is None else len(rows)} lines, not a header and 63")
+        for row in rows[1:]:
+            code, trip = row.split(",")
+            if abs(float(trip) - trips[int(code)]) > TRIM_TRIP_TOLERANCE_MV:
+                raise AssertionError(f"code {code}: trip {trip} mV, expected {trips[int(code)]:.4f}")
+        return ", ".join([near(figures, "range_mv", want_range, 2 * TRIM_TRIP_TOLERANCE_MV),
+                          near(figures, "min_step_mv", want_step, 2 * TRIM_TRIP_TOLERANCE_MV),
+                          "63 trip points within %.2f mV" % TRIM_TRIP_TOLERANCE_MV])
+    return check
+
+
+def expect_calibration(vos_mv, lsb_mv, code, carry_mv=0.0):
+    """The code that the sample's own two points give, and the offset left at it."""
+    def check(figures, log):
+        residual = abs(model_trip_mv(code, vos_mv, lsb_mv, carry_mv))
+        return ", ".join([near(figures, "vos_mv", vos_mv, TRIP_TOLERANCE_MV),
+                          near(figures, "code", code, 0),
+                          near(figures, "residual_mv", residual, TRIP_TOLERANCE_MV)])
+    return check
+
+
+def expect_first_loop_stands(figures, log):
+    """A run cut short after the loop at code 0: its figure stands, the calibration's do not."""
+    one_figure(figures, "vos_mv")
+    if "code" in figures or "residual_mv" in figures:
+        raise AssertionError("the calibration printed its figures")
+    said(log, ("continuous: ",), "stopped before its stop time")
+    return "vos_mv printed alone"
+
+
+def expect_dead_dac(vos_mv):
+    """A DAC that does not move the trip point: the code goes to full scale and the whole offset is left."""
+    def check(figures, log):
+        code = one_figure(figures, "code")
+        if abs(code) != 31:
+            raise AssertionError(f"code {code:g}, expected full scale")
+        return near(figures, "residual_mv", abs(vos_mv), TRIP_TOLERANCE_MV)
+    return check
+
+
+def trim_cases():
+    b = "trim"
+    none = lambda reason: expect_none("range_mv", "trim", reason)
+    return [
+        case("trim: 1.713 mV a step, offset 2.37 mV", b, {"vos": "2.37m", "lsb": "1.713m"}, expect_trim(2.37, 1.713)),
+        case("trim: a trip point 3 mV off from rest", b, {"vos": "2.37m", "lsb": "1.713m", "rest": "3m"},
+             expect_trim(2.37, 1.713)),
+        case("trim: cycles within the budget", b, {"vos": "2.37m", "lsb": "1.713m"}, expect_cycles(b)),
+        case("trim: carry step of -0.3 mV reads negative", b, {"vos": "2.37m", "lsb": "1.713m", "carry": "-2.013m"},
+             expect_trim(2.37, 1.713, -2.013)),
+        case("trim: carry step of +0.1 mV reads positive", b, {"vos": "2.37m", "lsb": "1.713m", "carry": "-1.613m"},
+             expect_trim(2.37, 1.713, -1.613)),
+        case("trim: range 39.9 mV", b, {"vos": "2.37m", "lsb": f"{39.9 / 31:.6f}m"}, expect_trim(2.37, 39.9 / 31)),
+        case("trim: range 40.1 mV", b, {"vos": "2.37m", "lsb": f"{40.1 / 31:.6f}m"}, expect_trim(2.37, 40.1 / 31)),
+        case("trim: carry step of 4.5 mV, found in the widened window", b,
+             {"vos": "2.37m", "lsb": "1.713m", "carry": "2.787m"}, expect_trim(2.37, 1.713, 2.787)),
+        case("trim: carry step of 9 mV, past the widened window", b,
+             {"vos": "2.37m", "lsb": "1.713m", "carry": "7.287m"}, none("outside its window")),
+        case("trim: code -31 past the first window", b, {"vos": "-20m", "lsb": "1.713m"}, none("outside its window")),
+        case("trim: transient aborted at 300 ns", b, {"vos": "2.37m", "lsb": "1.713m", "tcrash": "300n"},
+             none("stopped before its stop time")),
+        case("trim: missing comparator subcircuit", b, {}, expect_ngspice_error, model=False),
+    ]
+
+
+def calibration_cases():
+    b = "offset"
+    fs = lambda mv: {"offset_fs_move": f"{mv}m"}
+    none = lambda reason: expect_none("residual_mv", "offset", reason)
+    return [
+        case("offset: calibration at vos0 = +20 mV picks a negative code", b,
+             {"vos": "20m", "lsb": "1.713m", **fs(53)}, expect_calibration(20, 1.713, -12)),
+        case("offset: calibration at vos0 = -20 mV picks a positive code", b,
+             {"vos": "-20m", "lsb": "1.713m", **fs(53)}, expect_calibration(-20, 1.713, 12)),
+        case("offset: cycles of the three loops within the budget", b, {"vos": "20m", "lsb": "1.713m", **fs(53)},
+             expect_cycles(b)),
+        case("offset: full-scale point 75 mV from vos0, prediction 20 mV short", b,
+             {"vos": "10m", "lsb": f"{75 / 31:.6f}m", **fs(55)}, expect_calibration(10, 75 / 31, -4)),
+        case("offset: full-scale point 75 mV from vos0, prediction 20 mV long", b,
+             {"vos": "-10m", "lsb": f"{75 / 31:.6f}m", **fs(95)}, expect_calibration(-10, 75 / 31, 4)),
+        case("offset: offset beyond the trim range clamps the code", b,
+             {"vos": "60m", "lsb": "1.713m", **fs(53)}, expect_calibration(60, 1.713, -31)),
+        case("offset: a carry step at 16 leaves its error in the residual", b,
+             {"vos": "27.3m", "lsb": "1.713m", "carry": "-1.5m", **fs(53)},
+             expect_calibration(27.3, 1.713, -16, -1.5)),
+        case("offset: a DAC that does not move the trip point leaves the whole offset", b,
+             {"vos": "3m", "lsb": "0", **fs(53)}, expect_dead_dac(3.0)),
+        case("offset: transient aborted at 40 ns, in the full-scale loop", b,
+             {"vos": "20m", "lsb": "1.713m", "tcrash": "40n", **fs(53)}, expect_first_loop_stands),
+    ]
+
+
+def expect_energy(e0_fj, e_pos_fj, e_neg_fj):
+    def check(figures, log):
+        return ", ".join([near(figures, "e0_fj", e0_fj, ENERGY_TOLERANCE * e0_fj),
+                          near(figures, "e_pos_fj", e_pos_fj, ENERGY_TOLERANCE * e_pos_fj),
+                          near(figures, "e_neg_fj", e_neg_fj, ENERGY_TOLERANCE * e_neg_fj),
+                          near(figures, "e_fj", max(e0_fj, e_pos_fj, e_neg_fj),
+                               ENERGY_TOLERANCE * max(e0_fj, e_pos_fj, e_neg_fj))])
+    return check
+
+
+def energy_cases():
+    b = "energy"
+    none = lambda reason: expect_none("e_fj", "energy", reason)
+    base = {"vos": "2.37m", "lsb": "1.713m"}
+    e = model_energy_fj(100e-15)
+    return [
+        case("energy: 100 fF of supply charge a cycle", b, {**base, "cq": "100f"}, expect_energy(e, e, e)),
+        case("energy: cycles within the budget", b, {**base, "cq": "100f"}, expect_cycles(b)),
+        case("energy: 5 fF on the clk pin adds its charge", b, {**base, "cq": "100f", "cclk": "5f"},
+             expect_energy(*[model_energy_fj(100e-15, 5e-15)] * 3)),
+        case("energy: code +31 the worst (+20 fF against +10 fF)", b,
+             {**base, "cq": "100f", "cq_pos": "20f", "cq_neg": "10f"},
+             expect_energy(e, model_energy_fj(120e-15), model_energy_fj(110e-15))),
+        case("energy: code -31 the worst (+10 fF against +20 fF)", b,
+             {**base, "cq": "100f", "cq_pos": "10f", "cq_neg": "20f"},
+             expect_energy(e, model_energy_fj(110e-15), model_energy_fj(120e-15))),
+        case("energy: a trip point 3 mV off from rest", b, {**base, "cq": "100f", "rest": "3m"},
+             expect_energy(e, e, e)),
+        case("energy: decisions all of one sign (6 mV of memory)", b, {**base, "cq": "100f", "mem": "6m"},
+             none("did not decide as")),
+        case("energy: a trim range past the full-scale window", b, {"vos": "2.37m", "lsb": "3.2m", "cq": "100f"},
+             none("outside its window")),
+        case("energy: transient aborted at 60 ns", b, {**base, "cq": "100f", "tcrash": "60n"},
+             none("stopped before its stop time")),
+        case("energy: missing vod parameter", b, base, expect_ngspice_error, corner=False),
+    ]
+
+
+def expect_kick(qkick_c):
+    def check(figures, log):
+        return near(figures, "peak_mv", model_kick_mv(qkick_c), KICK_TOLERANCE * model_kick_mv(qkick_c))
+    return check
+
+
+def kickback_cases():
+    b = "kickback"
+    none = lambda reason: expect_none("peak_mv", "kickback", reason)
+    return [
+        case("kickback: 1 fC a rising edge", b, {"vos": "2.37m", "qkick": "1f"}, expect_kick(1e-15), kick=True),
+        case("kickback: 3 fC a rising edge", b, {"vos": "2.37m", "qkick": "3f"}, expect_kick(3e-15), kick=True),
+        case("kickback: cycles within the budget", b, {"vos": "2.37m", "qkick": "1f"}, expect_cycles(b), kick=True),
+        case("kickback: a trip point 3 mV off from rest", b, {"vos": "2.37m", "qkick": "1f", "rest": "3m"},
+             expect_kick(1e-15), kick=True),
+        case("kickback: decisions all of one sign (6 mV of memory)", b, {"vos": "2.37m", "mem": "6m"},
+             none("did not decide as"), kick=True),
+        case("kickback: transient aborted at 30 ns", b, {"vos": "2.37m", "qkick": "1f", "tcrash": "30n"},
+             none("stopped before its stop time"), kick=True),
+        case("kickback: missing rsrc and chold", b, {"vos": "2.37m"}, expect_ngspice_error),
     ]
 
 
@@ -378,27 +579,29 @@ def reference_cases():
 
 
 def offset_cases():
+    """The loop at code 0, on a model without trim: the calibration that follows it refuses to pick a code."""
     b = "offset"
     none = lambda reason: expect_none("vos_mv", "offset", reason)
-    cases = [case(f"offset: {vos:g} mV", b, {"vos": f"{vos}m"}, expect_offset(vos))
+    fs = {"offset_fs_move": "53m"}
+    cases = [case(f"offset: {vos:g} mV", b, {"vos": f"{vos}m", **fs}, expect_offset(vos))
              for vos in (0.0, 3.0, -7.3, 15.95, 16.0, 17.26, 45.0, -45.0, 65.25, -62.6)]
-    return cases + [
-        case("offset: cycles within the budget", b, {"vos": "3m"}, expect_cycles(b)),
-        case("offset: 65.5 mV, past the loop's range", b, {"vos": "65.5m"}, none("reached the end of its range")),
-        case("offset: -62.8 mV, past the loop's range", b, {"vos": "-62.8m"}, none("reached the end of its range")),
-        case("offset: 70 mV, past the loop's range", b, {"vos": "70m"}, none("reached the end of its range")),
+    cases = cases + [
+        case("offset: 65.5 mV, past the loop's range", b, {"vos": "65.5m", **fs}, none("reached the end of its range")),
+        case("offset: -62.8 mV, past the loop's range", b, {"vos": "-62.8m", **fs}, none("reached the end of its range")),
+        case("offset: 70 mV, past the loop's range", b, {"vos": "70m", **fs}, none("reached the end of its range")),
         case("offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV", b,
-             {"vos": "3m", "mem": "0.5m"}, expect_offset(3.0)),
+             {"vos": "3m", "mem": "0.5m", **fs}, expect_offset(3.0)),
         case("offset: memory 0.5 mV at an offset of 0.3 mV gives the middle within 0.15 mV", b,
-             {"vos": "0.3m", "mem": "0.5m"}, expect_offset(0.3)),
+             {"vos": "0.3m", "mem": "0.5m", **fs}, expect_offset(0.3)),
         case("offset: a late decision near the trip point, 870 ps at 0.06 mV", b,
-             {"vos": "3m", "tau": "200p"}, expect_offset(3.0)),
-        case("offset: dead band of 1 mV about the trip point", b, {"vos": "3m", "deadband": "1m"},
+             {"vos": "3m", "tau": "200p", **fs}, expect_offset(3.0)),
+        case("offset: dead band of 1 mV about the trip point", b, {"vos": "3m", "deadband": "1m", **fs},
              none("no decisions of both signs bracket")),
-        case("offset: transient aborted at 20 ns", b, {"vos": "3m", "tcrash": "20n"},
+        case("offset: transient aborted at 20 ns", b, {"vos": "3m", "tcrash": "20n", **fs},
              none("stopped before its stop time")),
-        case("offset: missing comparator subcircuit", b, {}, expect_ngspice_error, model=False),
+        case("offset: missing comparator subcircuit", b, {**fs}, expect_ngspice_error, model=False),
     ]
+    return cases
 
 
 def xcheck_cases():
@@ -435,7 +638,7 @@ def check_cases():
 
 
 def main():
-    cases = latch_nodes_cases() + decision_cases() + memory_cases() + reference_cases() + offset_cases() + xcheck_cases() + check_cases()
+    cases = energy_cases() + kickback_cases() + latch_nodes_cases() + trim_cases() + calibration_cases() + decision_cases() + memory_cases() + reference_cases() + offset_cases() + xcheck_cases() + check_cases()
     only = sys.argv[1] if len(sys.argv) > 1 else ""
     cases = [c for c in cases if c["name"].startswith(only)]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_TEST_JOBS", "2"))) as pool:

@@ -9,15 +9,19 @@
 * 0 kills it), plus lsb * k for the signed trim code k of the pins (carry adds to the step from 15 to 16 and from
 * -16 to -15), less mem / 2 after an outp decision and plus mem / 2 after an outn decision (mem > 0 repeats the
 * last decision, as a latch that has not finished its reset does). vos_late is added from time t_late on.
+* rest: added to the trip point until the first decision, as a latch started from its operating point differs.
 * deadband: within it of the trip point the comparator decides nothing. swap = 1 swaps the outputs. glitch = 1
 * lifts the wrong output to glitch_amp * vdd for glitch_len after the clock edge; glitch_right = 1 lifts the right
 * output the same way before it rises.
 * x1, x2, b1 and b2 stand in for the latch and branch nodes: after an outp decision x1 - x2 and b1 - b2 are
 * +residue, after an outn decision -residue, as when the reset leaves the discharged node low.
+* Supply and clock: on each rising clock edge the block draws cq * vdd from vdd, plus cq_pos or cq_neg times
+* |k| / 31 at a positive or negative trim code; cclk loads the clk pin. qkick leaves each input pin on each rising
+* clock edge, as the input pair's gate charge does.
 * tcrash: the transient aborts at this time (an out-of-range sqrt), as a run cut short does.
 * A test deck sets its parameters after this file's .include, since the last .param wins.
 .param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tmin=50p tskew_n=0 mem=0 deadband=0 lsb=0 carry=0
-+ vos_late=0 t_late=1 residue=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
++ vos_late=0 t_late=1 rest=0 residue=0 cq=0 cq_pos=0 cq_neg=0 cclk=1a qkick=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
 * Clock phase: g is 0 in reset and 1 in evaluation; track is 1 only while the clock is below 1 % of vdd.
@@ -32,7 +36,7 @@ Bcode code vss V = (1 - 2 * (v(trim_neg, vss) > v(vdd, vss) / 2)) * (16 * (v(tri
 * Input difference less the trip point
 Bin vin vss V = v(inp) - v(inn) - refgain * (v(refp) - v(refn)) - refbend * abs(v(refp) - v(refn)) - vos
 + - (time >= t_late ? vos_late : 0) - lsb * v(code, vss) - carry * sgn(v(code, vss)) * (abs(v(code, vss)) > 15.5)
-+ + mem / 2 * v(prev, vss)
++ + mem / 2 * v(prev, vss) - rest * (1 - v(started, vss))
 
 * Hold: tracks in reset with 50 ps, holds through evaluation
 Ch h vss 1
@@ -61,10 +65,28 @@ Bx2 x2 vss V = v(vdd, vss) / 2 - residue / 2 * v(prev, vss)
 Bb1 b1 vss V = v(vdd, vss) / 2 + residue / 2 * v(prev, vss)
 Bb2 b2 vss V = v(vdd, vss) / 2 - residue / 2 * v(prev, vss)
 
-* Glitch pulse: the clock less the clock delayed by glitch_len
-Tgl clk vss clkg vss Z0=50 TD={glitch_len}
+* Supply, clock and kickback charge: a 10 fF capacitor follows the clock phase, from 0 to 1 V, through 1 kOhm, and
+* the currents drawn are its charging current scaled, so that each rising edge draws the set charge. A resistor's
+* current is read, since a capacitor's rings under trapezoidal integration and its positive half would read high.
+Bphase phase vss V = v(g)
+Rphase phase phasecap 1k
+Cphase phasecap vss 10f
+Bsupply vdd vss I = max(0, v(phase, phasecap)) / 10p * v(vdd, vss) * (cq + (cq_pos * (v(code, vss) > 0)
++ + cq_neg * (v(code, vss) < 0)) * abs(v(code, vss)) / 31)
+Cclk clk vss {cclk}
+Bkickp inp vss I = qkick * max(0, v(phase, phasecap)) / 10p
+Bkickn inn vss I = qkick * max(0, v(phase, phasecap)) / 10p
+
+* Started: rises to 1 with the first decision and stays there
+Cstarted started vss 1
+Rstarted started vss 1e12
+Bstarted vss started I = (1 - v(started, vss)) * (v(rp, vss) + v(rn, vss)) * v(g) / 20p
+
+* Glitch pulse: the clock less the clock delayed by glitch_len, from a buffer so that the line does not load clk
+Eclock clockcopy vss clk vss 1
+Tgl clockcopy vss clkg vss Z0=50 TD={glitch_len}
 Rgl clkg vss 50
-Bgl gl vss V = glitch_amp * max(0, v(clk, vss) - v(clkg, vss))
+Bgl gl vss V = glitch_amp * max(0, v(clockcopy, vss) - v(clkg, vss))
 
 * Outputs, cut by the clock
 Bp drvp vss V = v(vdd, vss) * v(g) * ((1 - swap) * v(rp, vss) + swap * v(rn, vss))

@@ -1,0 +1,3 @@
+* energy on the comparator: the bench body is tb/energy.inc; signoff supplies the parameters
+XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator
+.include ../energy.inc
