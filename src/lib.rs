@@ -6,4 +6,5 @@ pub mod device;
 pub mod layout;
 pub mod pending;
 pub mod spec;
+pub mod wiring;
 pub mod write;

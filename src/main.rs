@@ -12,6 +12,7 @@ use renvik::layout::geom::Layout;
 use renvik::layout::pair::pair_layout;
 use renvik::pending;
 use renvik::spec::{render_table, Spec};
+use renvik::wiring;
 use renvik::write::{gds::write_gds, lef, spice::spice};
 
 #[derive(Parser)]
@@ -44,6 +45,8 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Prints each net's wiring capacitance in an extracted netlist, the matched pairs and the totals.
+    Wiring { netlist: PathBuf },
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -86,6 +89,7 @@ fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Spec { file } => Spec::read(&file).map(|s| print!("{}", render_table(&s))).map_err(|e| e.to_string()),
         Command::Build { cell, build: b, draft } => build(&cell, &b, draft),
+        Command::Wiring { netlist } => wiring::read(&netlist).and_then(|w| w.table()).map(|t| print!("{t}")),
         Command::Pending { list, root } => {
             let outcome = pending::check(&list.unwrap_or_else(|| root.join("signoff/pending")), &root);
             for line in &outcome.lines {
