@@ -10,7 +10,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 GDS ?= build/comparator/comparator.gds
 PYTHON_EXE ?= python3
 
-.PHONY: all build views renvik cargo-test test signoff-pair signoff-comparator lock clean check-guard test-guard test-benches
+.PHONY: all build views renvik cargo-test test signoff-pair signoff-comparator lock clean check-guard test-guard test-benches wiring
 
 all: views
 
@@ -51,7 +51,12 @@ test-guard:
 test-benches:
 	python3 tests/bench_test.py
 
+# Each net's wiring in the netlist that the comparator's sign-off extracted; a missing netlist fails.
+wiring: renvik
+	$(RENVIK) wiring build/signoff/comparator/netlists/comparator.spice
+
 test: cargo-test test-guard test-benches signoff-pair signoff-comparator
+	$(MAKE) wiring
 
 # Copies the lead's locked files; signoff/pending is the project's own, narrowed copy.
 lock:
