@@ -44,6 +44,76 @@ pub const COMPARATOR_PORTS: [&str; 15] = [
     "vdd", "vss", "clk", "inp", "inn", "refp", "refn", "outp", "outn", "trim_neg", "trim4", "trim3", "trim2", "trim1", "trim0",
 ];
 
+/// A port's direction, as an abstract view declares it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+/// What a port carries, as an abstract view's use declares it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Usage {
+    Signal,
+    Analog,
+    Clock,
+    Power,
+    Ground,
+}
+
+/// The direction and use of a port.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Role {
+    pub direction: Direction,
+    pub usage: Usage,
+}
+
+const fn role(direction: Direction, usage: Usage) -> Role {
+    Role { direction, usage }
+}
+
+/// The role of every port of the comparator and the pair. The inputs and references carry the analog voltages
+/// that the pairs compare, so they are analog; the trim bits are static logic levels. In the pair, the drains
+/// carry its output current and the common source meets the tail.
+pub const PORT_ROLES: [(&str, Role); 20] = {
+    use Direction::*;
+    use Usage::*;
+    [
+        ("vdd", role(Inout, Power)),
+        ("vss", role(Inout, Ground)),
+        ("clk", role(Input, Clock)),
+        ("inp", role(Input, Analog)),
+        ("inn", role(Input, Analog)),
+        ("refp", role(Input, Analog)),
+        ("refn", role(Input, Analog)),
+        ("outp", role(Output, Signal)),
+        ("outn", role(Output, Signal)),
+        ("trim_neg", role(Input, Signal)),
+        ("trim4", role(Input, Signal)),
+        ("trim3", role(Input, Signal)),
+        ("trim2", role(Input, Signal)),
+        ("trim1", role(Input, Signal)),
+        ("trim0", role(Input, Signal)),
+        ("da", role(Output, Analog)),
+        ("db", role(Output, Analog)),
+        ("ga", role(Input, Analog)),
+        ("gb", role(Input, Analog)),
+        ("s", role(Inout, Analog)),
+    ]
+};
+
+/// Each of `ports` with its role, in order; a port without a role fails.
+pub fn port_roles(ports: &[String]) -> Result<Vec<(String, Role)>, String> {
+    ports
+        .iter()
+        .map(|port| {
+            let found = PORT_ROLES.iter().find(|(name, _)| name == port);
+            found.map(|(_, r)| (port.clone(), *r)).ok_or_else(|| format!("port {port} has no direction and use"))
+        })
+        .collect()
+}
+
 /// One device's size: W of one finger, L and the finger count, in nm.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Size {

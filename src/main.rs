@@ -6,7 +6,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use renvik::comparator::{comparator_design, pair_design, COMPARATOR_DEFAULT, PAIR_DEFAULT};
+use renvik::comparator::{comparator_design, pair_design, port_roles, COMPARATOR_DEFAULT, PAIR_DEFAULT};
 use renvik::layout::comparator::comparator_layout;
 use renvik::layout::geom::Layout;
 use renvik::layout::pair::pair_layout;
@@ -77,7 +77,7 @@ fn build(cell: &str, build: &Path, draft: bool) -> Result<(), String> {
     };
     // Every view is made before any is written, so that an error leaves nothing half written.
     let netlist = spice(&design);
-    let abstract_view = lef::text(&layout, &design.top().ports)?;
+    let abstract_view = lef::text(&layout, &port_roles(&design.top().ports)?)?;
     let dir = build.join(cell);
     fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     write(&dir.join(format!("{cell}.spice")), &netlist)?;

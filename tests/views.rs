@@ -10,7 +10,7 @@ use lef21::{LefGeometry, LefLibrary, LefMacro, LefShape};
 use rust_decimal::prelude::ToPrimitive;
 use rust_decimal::Decimal;
 
-use renvik::comparator::{pair_design, PairSize, PAIR_DEFAULT, PAIR_PORTS};
+use renvik::comparator::{pair_design, port_roles, Direction, PairSize, Role, Usage, PAIR_DEFAULT, PAIR_PORTS};
 use renvik::device::{Design, GRID_NM};
 use renvik::layout::geom::{Layout, Rect};
 use renvik::layout::pair::pair_layout;
@@ -184,14 +184,18 @@ fn nm(um: Decimal) -> i64 {
     nm.to_i64().unwrap()
 }
 
+fn roles(ports: &[String]) -> Vec<(String, Role)> {
+    port_roles(ports).unwrap()
+}
+
 fn lef_text(layout: &Layout, ports: &[String]) -> String {
-    lef::text(layout, ports).unwrap()
+    lef::text(layout, &roles(ports)).unwrap()
 }
 
 /// The pair's LEF library as the writer makes it, before it becomes text.
 fn pair_lef_library() -> LefLibrary {
     let d = design();
-    lef::library(&layout_of(&d), &d.top().ports).unwrap()
+    lef::library(&layout_of(&d), &roles(&d.top().ports)).unwrap()
 }
 
 /// The pair's macro. It is taken from the writer's library, not read back from the text: lef21 cannot read the
@@ -458,7 +462,7 @@ fn lef_text_reads_back_as_written() {
     let path = scratch.path("pair.lef");
     let d = design();
     let layout = Layout { cells: vec![pair_layout(d.top()).at_origin()] };
-    fs::write(&path, renvik::write::lef::text(&layout, &d.top().ports).unwrap()).unwrap();
+    fs::write(&path, renvik::write::lef::text(&layout, &roles(&d.top().ports)).unwrap()).unwrap();
     // lef21 reads only from files.
     let back = LefLibrary::open(&path).unwrap();
     assert_eq!(back, lib);
@@ -469,8 +473,35 @@ fn lef_fails_for_port_without_pin() {
     let d = design();
     let mut ports = d.top().ports.clone();
     ports.push("vdd".into());
-    let err = lef::library(&layout_of(&d), &ports).unwrap_err();
+    let err = lef::library(&layout_of(&d), &roles(&ports)).unwrap_err();
     assert!(err.contains("port vdd"), "{err}");
+}
+
+#[test]
+fn lef_pins_of_pair_have_their_direction_and_use() {
+    let mac = pair_lef();
+    let written: Vec<(&str, String, String)> = mac
+        .pins
+        .iter()
+        .map(|p| (p.name.as_str(), p.direction.as_ref().unwrap().to_string(), p.use_.as_ref().unwrap().to_string()))
+        .collect();
+    let expected = [
+        ("da", "OUTPUT", "ANALOG"),
+        ("db", "OUTPUT", "ANALOG"),
+        ("ga", "INPUT", "ANALOG"),
+        ("gb", "INPUT", "ANALOG"),
+        ("s", "INOUT", "ANALOG"),
+        ("vss", "INOUT", "GROUND"),
+    ];
+    let expected: Vec<(&str, String, String)> = expected.iter().map(|(n, d, u)| (*n, d.to_string(), u.to_string())).collect();
+    assert_eq!(written, expected);
+}
+
+#[test]
+fn port_without_role_fails() {
+    let err = port_roles(&["da".to_string(), "nokit_port".to_string()]).unwrap_err();
+    assert!(err.contains("port nokit_port"), "{err}");
+    assert_eq!(port_roles(&["vdd".to_string()]).unwrap()[0].1, Role { direction: Direction::Inout, usage: Usage::Power });
 }
 
 #[test]

@@ -1,8 +1,13 @@
-//! The LEF view, written with lef21: the top cell's size, each port on its own metal, the other metal as OBS.
+//! The LEF view, written with lef21: the top cell's size, each port on its own metal with its direction and use,
+//! the other metal as OBS.
 
-use lef21::{LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPoint, LefPort, LefShape};
+use lef21::{
+    LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint,
+    LefPort, LefShape,
+};
 use rust_decimal::Decimal;
 
+use crate::comparator::{Direction, Role, Usage};
 use crate::layout::geom::{Layout, Rect};
 use crate::layout::tech::{METAL1, METAL2, METAL3};
 
@@ -18,9 +23,27 @@ fn on_layer(name: &str, rects: Vec<&Rect>) -> LefLayerGeometries {
     LefLayerGeometries { layer_name: name.to_string(), geometries: rects.into_iter().map(rect).collect(), ..Default::default() }
 }
 
+fn direction(d: Direction) -> LefPinDirection {
+    match d {
+        Direction::Input => LefPinDirection::Input,
+        Direction::Output => LefPinDirection::Output { tristate: false },
+        Direction::Inout => LefPinDirection::Inout,
+    }
+}
+
+fn usage(u: Usage) -> LefPinUse {
+    match u {
+        Usage::Signal => LefPinUse::Signal,
+        Usage::Analog => LefPinUse::Analog,
+        Usage::Clock => LefPinUse::Clock,
+        Usage::Power => LefPinUse::Power,
+        Usage::Ground => LefPinUse::Ground,
+    }
+}
+
 /// The abstract of the top cell, whose bounding box must start at the origin. Metal of subcells is flattened
 /// into the obstructions.
-pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> {
+pub fn library(layout: &Layout, ports: &[(String, Role)]) -> Result<LefLibrary, String> {
     let top = layout.top();
     let bbox = layout.flat_bbox(top).ok_or("the top cell is empty")?;
     if (bbox.x0, bbox.y0) != (0, 0) {
@@ -30,7 +53,7 @@ pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> 
     mac.class = Some(LefMacroClass::Block { tp: None });
     mac.origin = Some(LefPoint::new(dec(0), dec(0)));
     mac.size = Some((dec(bbox.x1), dec(bbox.y1)));
-    for port in ports {
+    for (port, role) in ports {
         let pins: Vec<_> = top.pins.iter().filter(|p| &p.net == port).collect();
         if pins.is_empty() {
             return Err(format!("cell {}: port {port} has no pin in the layout", top.name));
@@ -42,7 +65,13 @@ pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> 
                 lef_port.layers.push(on_layer(metal.name, rects));
             }
         }
-        mac.pins.push(LefPin { name: port.clone(), ports: vec![lef_port], ..Default::default() });
+        mac.pins.push(LefPin {
+            name: port.clone(),
+            ports: vec![lef_port],
+            direction: Some(direction(role.direction)),
+            use_: Some(usage(role.usage)),
+            ..Default::default()
+        });
     }
     for metal in [METAL1, METAL2, METAL3] {
         let pinned: Vec<&Rect> = top.pins.iter().filter(|p| p.layer == metal).map(|p| &p.rect).collect();
@@ -60,7 +89,7 @@ pub fn library(layout: &Layout, ports: &[String]) -> Result<LefLibrary, String> 
 
 /// The LEF text. lef21 3.0.0-pre.2 writes `MACRO name ;`, which LEF 5.8 and lef21's own reader refuse, so the
 /// semicolon is taken off that line.
-pub fn text(layout: &Layout, ports: &[String]) -> Result<String, String> {
+pub fn text(layout: &Layout, ports: &[(String, Role)]) -> Result<String, String> {
     let written = library(layout, ports)?.to_string().map_err(|e| e.to_string())?;
     Ok(written.lines().map(|line| fix_macro_line(line) + "\n").collect())
 }

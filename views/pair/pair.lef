@@ -4,36 +4,48 @@ MACRO pair
     ORIGIN 0.000 0.000 ;
     SIZE 7.900 BY 6.505 ;
     PIN da 
+        DIRECTION OUTPUT ; 
+        USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
                 RECT 2.045 1.555 5.855 1.845 ; 
         END 
     END da 
     PIN db 
+        DIRECTION OUTPUT ; 
+        USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
                 RECT 2.045 1.055 5.855 1.345 ; 
         END 
     END db 
     PIN ga 
+        DIRECTION INPUT ; 
+        USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
                 RECT 2.485 5.055 5.415 5.345 ; 
         END 
     END ga 
     PIN gb 
+        DIRECTION INPUT ; 
+        USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
                 RECT 2.485 5.555 5.415 5.845 ; 
         END 
     END gb 
     PIN s 
+        DIRECTION INOUT ; 
+        USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
                 RECT 2.045 2.055 5.855 2.345 ; 
         END 
     END s 
     PIN vss 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
         PORT 
             LAYER Metal1 ;
                 RECT 0.045 0.045 7.855 0.355 ; 
