@@ -2,18 +2,20 @@
 //! the bottom: a substrate tie; the DAC's units, sign switches and foot; the tails; input pair; reference pair;
 //! the DAC's switches; latch NMOS with the clock buffer's, sign inverter's and output inverters' NMOS; then the
 //! PMOS rows in one NWell with an ntap ring. Side 1 (b1, x1, outn) lies left, side 2 its mirror image on the
-//! right. Metal1 is local; Metal2 runs horizontally and Metal3 vertically, placed by the grid router.
+//! right. Metal1 is local; Metal2 runs horizontally and Metal3 vertically, placed by the grid router. The supplies'
+//! pins are Metal3 straps along the bottom (vss) and top (vdd) edges.
 
 use std::collections::BTreeMap;
 
 use super::geom::{Layout, LayoutCell, Pin, Placement, Rect, Shape};
 use super::pair::pair_layout;
 use super::ring::ntap_ring;
+use super::route::{via1, via2};
 use super::router::{self, Candidate, Level, Obstacle, PITCH};
 use super::row::{strip, Side, Strip, StripSpec, Terminal};
 use super::tech::*;
 use crate::comparator::SIDES;
-use crate::device::{Design, Device};
+use crate::device::{Design, Device, GRID_NM};
 
 /// Space between the outlines of two strips in a row, over pSD.b (310 nm) for PMOS implants.
 const STRIP_GAP: i64 = 400;
@@ -25,6 +27,8 @@ const SELF_MIRRORED: [&str; 10] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot"
 const SENSITIVE: [&str; 4] = ["x1", "x2", "b1", "b2"];
 /// Routings tried, each with the nets that failed before moved to the front.
 const ROUTING_ROUNDS: usize = 12;
+/// Width of the supplies' pin straps along the bottom and top edges.
+const SUPPLY_STRAP_WIDTH: i64 = 600;
 
 fn ceil_to(v: i64, step: i64) -> i64 {
     -((-v).div_euclid(step)) * step
@@ -312,8 +316,10 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     let nring = ntap_ring(ring_inner);
     cell.add_all(nring.shapes.iter().cloned());
     add_terminal("vdd", sites_along(&nring.metal[0]));
+    let mut tie_metal = Vec::new();
     for y in &tie_rows {
         let (shapes, act) = tie_row(-half, half, *y);
+        tie_metal.extend(shapes.iter().filter(|s| s.layer == METAL1).map(|s| s.rect));
         cell.add_all(shapes);
         add_terminal("vss", sites_along(&act));
     }
@@ -404,7 +410,35 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     for (_, shape) in &routed.shapes {
         cell.add(shape.layer, shape.rect);
     }
+
+    // The supplies' pin straps, drawn after routing so that no net's wiring moves: vss along the bottom edge
+    // over the tie row, vdd along the top edge over the ntap ring's top side.
+    let mut block = cell.bbox().ok_or("an empty block")?;
+    for (x, y) in &pair_origins {
+        block = block.union(&pair_box.shift(*x, *y));
+    }
+    let mut drawn: Vec<Shape> = routed.shapes.iter().map(|(_, s)| s.clone()).collect();
+    drawn.extend(obstacles.iter().map(|o| Shape { layer: o.level.layer(), rect: o.rect }));
+    let keep_out = |ports: &[(&str, i64)]| (ports.iter().map(|(_, k)| k.abs()).max().unwrap_or(0) + 2) * PITCH;
+    let vss_rail = *tie_metal.first().ok_or("no tie row")?;
+    let supplies = [
+        Supply { net: "vss", rail: vss_rail, port_row: bottom_row, keep_out: keep_out(&bottom_ports), top: false },
+        Supply { net: "vdd", rail: nring.metal[1], port_row: top_row, keep_out: keep_out(&top_ports), top: true },
+    ];
+    let mut straps = BTreeMap::new();
+    for supply in &supplies {
+        let port = routed.chosen.get(supply.net).and_then(|c| c.iter().find(|c| c.level == Level::M3).copied());
+        let port = port.ok_or_else(|| format!("port {} was not placed", supply.net))?;
+        let (shapes, strap) = supply_strap(supply, (block.x0, block.x1), port.x, &drawn);
+        cell.add_all(shapes);
+        straps.insert(supply.net, strap);
+    }
+
     for port in &top.ports {
+        if let Some(strap) = straps.get(port.as_str()) {
+            cell.pins.push(Pin { net: port.clone(), layer: METAL3, rect: *strap });
+            continue;
+        }
         let Some(chosen) = routed.chosen.get(port.as_str()) else { continue };
         let c = chosen.iter().find(|c| c.level == Level::M3).ok_or_else(|| format!("port {port} was not placed"))?;
         cell.pins.push(Pin { net: port.clone(), layer: METAL3, rect: Rect::centred(c.x, c.y, STRAP_WIDTH, STRAP_WIDTH) });
@@ -412,6 +446,65 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     let mut layout = Layout { cells: vec![pair, cell] };
     normalise(&mut layout);
     Ok((layout, routed.failed))
+}
+
+/// A supply's pin strap: the Metal1 that it taps, the row of port pads that it runs beyond, the half-width about
+/// the axis that holds no tap, and its edge.
+struct Supply {
+    net: &'static str,
+    rail: Rect,
+    port_row: i64,
+    keep_out: i64,
+    top: bool,
+}
+
+/// The strap on Metal3 along the edge, one Mn.b beyond the port pads, across the block's width; a wire from the
+/// supply's port pad; and a tap (Via1, Via2, a Metal3 wire) from the rail at each grid column outside the keep-out
+/// whose tap and mirror image keep Mn.b from all routed metal, the supply's own too, which leaves no notch.
+/// Returns the shapes and the strap.
+fn supply_strap(supply: &Supply, span: (i64, i64), port_x: i64, drawn: &[Shape]) -> (Vec<Shape>, Rect) {
+    let edge = supply.port_row + if supply.top { 1 } else { -1 } * (STRAP_WIDTH / 2 + MN_SPACE);
+    let far = edge + if supply.top { 1 } else { -1 } * SUPPLY_STRAP_WIDTH;
+    let strap = Rect::new(span.0, edge, span.1, far);
+    let middle = (edge + far) / 2;
+    let half = STRAP_WIDTH / 2;
+    let mut shapes = vec![Shape { layer: METAL3, rect: strap }];
+    shapes.push(Shape { layer: METAL3, rect: Rect::new(port_x - half, supply.port_row, port_x + half, middle) });
+
+    let rail_y = supply.rail.centre().1;
+    // Via1 and Via2 share a node here, so their Metal2 pad is drawn long enough for Mn.d: along the rail where
+    // that is clear, else across it.
+    let pad_length = ceil_to(MN_AREA.div_euclid(STRAP_WIDTH) + 1, 2 * GRID_NM);
+    let tap = |x: i64, along: bool| {
+        let (w, h) = if along { (pad_length, STRAP_WIDTH) } else { (STRAP_WIDTH, pad_length) };
+        let mut stack = via1(x, rail_y);
+        stack.extend(via2(x, rail_y));
+        stack.push(Shape { layer: METAL2, rect: Rect::centred(x, rail_y, w, h) });
+        stack.push(Shape { layer: METAL3, rect: Rect::new(x - half, rail_y, x + half, middle) });
+        stack
+    };
+    let mut taken: Vec<Shape> = drawn.to_vec();
+    let first = supply.keep_out;
+    let last = supply.rail.x1.min(-supply.rail.x0) - M1_PAD / 2;
+    for x in (first..=last).step_by(PITCH as usize) {
+        for along in [true, false] {
+            let (right, left) = (tap(x, along), tap(-x, along));
+            if clear(&right, &taken) && clear(&left, &taken) {
+                taken.extend(right.iter().chain(&left).cloned());
+                shapes.extend(right.into_iter().chain(left));
+                break;
+            }
+        }
+    }
+    (shapes, strap)
+}
+
+/// Whether the Metal2 and Metal3 of `stack` keep Mn.b from every shape of `drawn`.
+fn clear(stack: &[Shape], drawn: &[Shape]) -> bool {
+    stack.iter().filter(|s| s.layer == METAL2 || s.layer == METAL3).all(|s| {
+        let reach = s.rect.grow(MN_SPACE);
+        drawn.iter().all(|o| o.layer != s.layer || !reach.overlaps(&o.rect))
+    })
 }
 
 /// Moves the top cell so that its bounding box, placements included, starts at the origin, on the grid.

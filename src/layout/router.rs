@@ -37,7 +37,7 @@ pub enum Level {
 }
 
 impl Level {
-    fn layer(self) -> Layer {
+    pub fn layer(self) -> Layer {
         match self {
             Level::M2 => METAL2,
             Level::M3 => METAL3,
