@@ -36,6 +36,10 @@ of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target fol
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
   copies the SPICE and LEF views into `views/CELL/`, where they are committed.
+- `make wiring` prints each net's wiring capacitance in the netlist that the comparator's sign-off extracted
+  (`build/signoff/comparator/netlists/comparator.spice`), the matched pairs' differences, the switched nets'
+  total and the grand total, which counts each capacitor once, as `comparator.wiring_fF` does; `make test` prints
+  it after the sign-off. `renvik wiring NETLIST` does the same for any extracted netlist of one subcircuit.
 - `make check-guard` runs the guard-ring rule on `build/comparator/comparator.gds` (`GDS=` names another file);
   `make test-guard` and `make test-benches` run the rule's and the bench bodies' tests.
 - `SIGNOFF_JOBS` sets `-j` of `signoff run`, by default the machine's core count (`nproc`).
