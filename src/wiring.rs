@@ -8,9 +8,9 @@
 //! A coupling capacitor between two signal nets therefore counts in full in each net's total, since either net
 //! charges all of it while the other holds still. A total over a set of nets counts each capacitor that touches
 //! the set once, so the switched total and the grand total are not sums of the net totals. The grand total is
-//! every capacitor once, which is how signoff's `CELL.wiring_fF` counts: on the comparator (`signoff run
-//! signoff/comparator.toml --only lvs,pex`, build/signoff/comparator/netlists/comparator.spice) both read
-//! 271.99 fF, while the sum of the net totals would read 449.4 fF.
+//! every capacitor once, which is how signoff's `CELL.wiring_fF` counts: on the comparator at commit ea249d2
+//! (`signoff run signoff/comparator.toml --only lvs,pex`, 2026-12-20) both read 271.99 fF from
+//! build/signoff/comparator/netlists/comparator.spice, while the sum of the net totals would read 449.4 fF.
 
 use std::collections::BTreeMap;
 use std::fs;
