@@ -6,12 +6,13 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use renvik::comparator::{comparator_design, pair_design, COMPARATOR_DEFAULT, PAIR_DEFAULT};
+use renvik::comparator::{comparator_design, pair_design, port_roles, COMPARATOR_DEFAULT, PAIR_DEFAULT};
 use renvik::layout::comparator::comparator_layout;
 use renvik::layout::geom::Layout;
 use renvik::layout::pair::pair_layout;
 use renvik::pending;
 use renvik::spec::{render_table, Spec};
+use renvik::wiring;
 use renvik::write::{gds::write_gds, lef, spice::spice};
 
 #[derive(Parser)]
@@ -44,6 +45,8 @@ enum Command {
         #[arg(long, default_value = ".")]
         root: PathBuf,
     },
+    /// Prints each net's wiring capacitance in an extracted netlist, the matched pairs and the totals.
+    Wiring { netlist: PathBuf },
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -74,7 +77,7 @@ fn build(cell: &str, build: &Path, draft: bool) -> Result<(), String> {
     };
     // Every view is made before any is written, so that an error leaves nothing half written.
     let netlist = spice(&design);
-    let abstract_view = lef::text(&layout, &design.top().ports)?;
+    let abstract_view = lef::text(&layout, &port_roles(&design.top().ports)?)?;
     let dir = build.join(cell);
     fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     write(&dir.join(format!("{cell}.spice")), &netlist)?;
@@ -86,6 +89,7 @@ fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Spec { file } => Spec::read(&file).map(|s| print!("{}", render_table(&s))).map_err(|e| e.to_string()),
         Command::Build { cell, build: b, draft } => build(&cell, &b, draft),
+        Command::Wiring { netlist } => wiring::read(&netlist).and_then(|w| w.table()).map(|t| print!("{t}")),
         Command::Pending { list, root } => {
             let outcome = pending::check(&list.unwrap_or_else(|| root.join("signoff/pending")), &root);
             for line in &outcome.lines {
