@@ -27,7 +27,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
     make          # builds the views of the default cell (pair): build/pair/, then views/pair/
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
-                  # then `renvik pending`
+                  # then `renvik pending` and the comparator's per-net wiring (`make wiring`)
 
 `.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit ecbb479, a run
 of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 17 min 42 s and
@@ -53,6 +53,9 @@ The project needs these tools on PATH; `.ci/run` fails at once if one is missing
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`, Magic and Netgen (used by `signoff`),
   KLayout, and `$PYTHON_EXE`, a Python 3 with the `klayout` module.
 - Rust with cargo. Under an empty HOME, cargo needs `RUSTUP_HOME` (`.ci/run` sets it).
+- OpenROAD (`openroad`): a test reads the written LEF with its `read_lef` after the kit's technology LEF
+  (`sg13g2_tech.lef` under `$PDK_ROOT`, or under `$FLOW_HOME` if that is missing) and checks every pin's direction
+  and use and the macro's size.
 
 The crate uses gds21 and lef21 for GDS and LEF. The registry serves both only as 3.0.0-pre.2, so `Cargo.toml` pins
 that version. lef21 3.0.0-pre.2 writes `MACRO name ;`, which LEF 5.8 and lef21's own reader refuse; `src/write/lef.rs`
