@@ -31,10 +31,10 @@
 *   item_code    signed trim code, -31 to 31
 *   item_widen   how far (V) from its middle a search whose decisions all went one way looks once more, on
 *                that side, with one more trial; or 0
-* and t_max, the transient's maximum step, and cycle_budget, the most cycles that the run may take. Results, per item: item_trip (a search's or a ramp's trip point, a loop's
-* figure, V), item_vd (a cycle's input difference), item_cycle (the index of the cycle that carried it, from 0),
-* item_dec (its decision: 1 outp, -1 outn, 0 neither output high); ok is 0 after any failed check, with a line
-* that says why. Prints cycles.
+* and t_max, the transient's maximum step, and cycle_budget, the most cycles that the run may take. Results, per
+* item: item_trip (a search's or a ramp's trip point, a loop's figure, V), item_vd (a cycle's input difference),
+* item_cycle (the index of the cycle that carried it, from 0), item_dec (its decision: 1 outp, -1 outn, 0 neither
+* output high), item_used_code; ok is 0 after any failed check, with a line that says why. Prints cycles.
 *
 * The full-scale loop (4) runs at kfs = -31 when the trip point of item_base (vos0) is above zero and +31
 * otherwise, and starts at vos0 moved by item_centre towards kfs: the predicted full-scale move. The calibration
