@@ -5,6 +5,7 @@ pub mod comparator;
 pub mod device;
 pub mod layout;
 pub mod pending;
+pub mod sizing;
 pub mod spec;
 pub mod wiring;
 pub mod write;

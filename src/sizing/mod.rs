@@ -1,0 +1,3 @@
+//! Sizing: from the specification and characterised figures to device sizes (architecture section 5).
+
+pub mod trim;
