@@ -53,6 +53,11 @@ impl Rect {
         Rect::new(2 * axis - self.x1, self.y0, 2 * axis - self.x0, self.y1)
     }
 
+    /// The mirror image about the horizontal line y = axis.
+    pub fn mirror_y(&self, axis: i64) -> Rect {
+        Rect::new(self.x0, 2 * axis - self.y1, self.x1, 2 * axis - self.y0)
+    }
+
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
@@ -72,13 +77,24 @@ pub struct Pin {
     pub rect: Rect,
 }
 
-/// A placed instance of another layout cell, with its origin at (x, y), mirrored about x = 0 first if asked.
+/// A placed instance of another layout cell, with its origin at (x, y), mirrored about x = 0 or turned upside
+/// down (mirrored about y = 0) first if asked.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Placement {
     pub cell: String,
     pub x: i64,
     pub y: i64,
     pub mirror_x: bool,
+    pub mirror_y: bool,
+}
+
+impl Placement {
+    /// A rectangle of the placed cell, in the frame of the cell that places it.
+    pub fn place(&self, r: &Rect) -> Rect {
+        let r = if self.mirror_x { r.mirror_x(0) } else { *r };
+        let r = if self.mirror_y { r.mirror_y(0) } else { r };
+        r.shift(self.x, self.y)
+    }
 }
 
 #[derive(Debug, Clone, Default, PartialEq)]
@@ -129,12 +145,10 @@ impl Layout {
         for p in &cell.placements {
             if let Some(sub) = self.cell(&p.cell) {
                 for s in self.flat_shapes(sub) {
-                    let r = if p.mirror_x { s.rect.mirror_x(0) } else { s.rect };
-                    out.push(Shape { layer: s.layer, rect: r.shift(p.x, p.y) });
+                    out.push(Shape { layer: s.layer, rect: p.place(&s.rect) });
                 }
                 for pin in &sub.pins {
-                    let r = if p.mirror_x { pin.rect.mirror_x(0) } else { pin.rect };
-                    out.push(Shape { layer: pin.layer, rect: r.shift(p.x, p.y) });
+                    out.push(Shape { layer: pin.layer, rect: p.place(&pin.rect) });
                 }
             }
         }
@@ -145,10 +159,7 @@ impl Layout {
     pub fn flat_bbox(&self, cell: &LayoutCell) -> Option<Rect> {
         let own = cell.bbox();
         cell.placements.iter().fold(own, |acc, p| {
-            let sub = self.cell(&p.cell).and_then(|c| self.flat_bbox(c)).map(|r| {
-                let r = if p.mirror_x { r.mirror_x(0) } else { r };
-                r.shift(p.x, p.y)
-            });
+            let sub = self.cell(&p.cell).and_then(|c| self.flat_bbox(c)).map(|r| p.place(&r));
             match (acc, sub) {
                 (Some(a), Some(b)) => Some(a.union(&b)),
                 (a, b) => a.or(b),

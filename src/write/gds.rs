@@ -42,8 +42,14 @@ pub fn library(layout: &Layout) -> GdsLibrary {
             s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
                 name: p.cell.clone(),
                 xy: GdsPoint::new(p.x as i32, p.y as i32),
-                // GDS reflects about the x axis; a mirror about the y axis is that turned by 180 degrees.
-                strans: p.mirror_x.then(|| GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() }),
+                // GDS reflects about the x axis (upside down); a mirror about the y axis is that turned by 180
+                // degrees, and both together are a turn alone.
+                strans: match (p.mirror_x, p.mirror_y) {
+                    (false, false) => None,
+                    (true, false) => Some(GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() }),
+                    (false, true) => Some(GdsStrans { reflected: true, ..Default::default() }),
+                    (true, true) => Some(GdsStrans { angle: Some(180.0), ..Default::default() }),
+                },
                 ..Default::default()
             }));
         }
