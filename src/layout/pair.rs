@@ -1,13 +1,13 @@
 //! The matched pair: fingers A B B A common-centroid on one strip, a dummy strip at each end, and a closed
 //! ptap guard ring around all of it.
 //!
-//! Above the strip, Metal2 straps join the gates (ga, then gb); below it, Metal2 straps join the sources (s),
-//! then the drains (da, db). Dummies have gate, source and drain on the ring (vss).
+//! Above the strip, Metal2 straps join the gates (ga, then gb); below it, Metal2 straps join the drain da, the
+//! sources (s) and the drain db. Dummies have gate, source and drain on the ring (vss).
 
 use super::geom::{LayoutCell, Pin, Rect, Shape};
 use super::mos::{strip, MosStrip};
 use super::ring::ptap_ring;
-use super::route::{hstrap, via1};
+use super::route::via1;
 use super::tech::*;
 use crate::device::{Cell, Device};
 
@@ -17,6 +17,18 @@ const STRAP_PITCH: i64 = super::router::PITCH;
 
 fn metal1(rect: Rect) -> Shape {
     Shape { layer: METAL1, rect }
+}
+
+/// A Metal2 strap of Mn.a from x0 to x1 on row y, reaching Mn.c1 beyond its end vias. It encloses a Via1 by
+/// (Mn.a - V1.a) / 2 across it, over M2.c, and narrower than a via pad it couples less to the next strap.
+fn strap(x0: i64, x1: i64, y: i64) -> Shape {
+    let reach = VIA_SIZE / 2 + MN_ENDCAP;
+    Shape { layer: METAL2, rect: Rect::new(x0 - reach, y - MN_WIDTH / 2, x1 + reach, y + MN_WIDTH / 2) }
+}
+
+/// A Via1 on a strap: its Metal1 pad and the cut; the strap is its Metal2.
+fn strap_via(x: i64, y: i64) -> Vec<Shape> {
+    via1(x, y).into_iter().filter(|s| s.layer != METAL2).collect()
 }
 
 /// Lays out a pair cell whose two devices are equal; the finger order is A B B A.
@@ -54,28 +66,29 @@ pub fn pair_layout(cell: &Cell) -> LayoutCell {
     for k in 0..n {
         let x = gx(k);
         if owner(k).name == a.name {
-            out.add_all(via1(x, ga_y));
+            out.add_all(strap_via(x, ga_y));
         } else {
             out.add(METAL1, Rect::new(x - M1_PAD / 2, main.gate_pads[k].y0, x - M1_PAD / 2 + M1_PAD, gb_y + M1_PAD / 2));
-            out.add_all(via1(x, gb_y));
+            out.add_all(strap_via(x, gb_y));
         }
     }
-    let ga = hstrap(METAL2, gx0, gx1, ga_y);
-    let gb = hstrap(METAL2, gx0, gx1, gb_y);
+    let ga = strap(gx0, gx1, ga_y);
+    let gb = strap(gx0, gx1, gb_y);
 
     // Sources and drains: one row of Metal2 straps below the strip for each net.
     let sx = |j: usize| main.sd[j].centre().0;
-    // The source strap sits a whole number of pitches below the gate straps, below the poly's end caps.
+    // The first strap sits a whole number of pitches below the gate straps, below the poly's end caps.
     let s_y = ga_y - STRAP_PITCH * ((ga_y + GAT_ENDCAP + STRAP_WIDTH / 2 + 100 + STRAP_PITCH - 1) / STRAP_PITCH);
-    let rows = [(&a.source, s_y), (&a.drain, s_y - STRAP_PITCH), (&b.drain, s_y - 2 * STRAP_PITCH)];
+    // The common source lies between the drains, so that the two drain straps are not neighbours.
+    let rows = [(&a.drain, s_y), (&a.source, s_y - STRAP_PITCH), (&b.drain, s_y - 2 * STRAP_PITCH)];
     let mut straps = Vec::new();
     for (net, y) in rows {
         for j in (0..=n).filter(|&j| diff_net(j) == net.as_str()) {
             out.add(METAL1, Rect::new(main.sd[j].x0, y, main.sd[j].x1, main.sd[j].y1));
-            out.add_all(via1(sx(j), y));
+            out.add_all(strap_via(sx(j), y));
         }
         // Straps of every row span all source/drain columns, so that da and db see equal Metal2.
-        straps.push((net.clone(), hstrap(METAL2, sx(0), sx(n), y)));
+        straps.push((net.clone(), strap(sx(0), sx(n), y)));
     }
     let bottom = s_y - 2 * STRAP_PITCH - STRAP_WIDTH / 2;
 

@@ -8,7 +8,7 @@ MACRO pair
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 2.045 1.555 5.855 1.845 ; 
+                RECT 2.045 2.100 5.855 2.300 ; 
         END 
     END da 
     PIN db 
@@ -16,7 +16,7 @@ MACRO pair
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 2.045 1.055 5.855 1.345 ; 
+                RECT 2.045 1.100 5.855 1.300 ; 
         END 
     END db 
     PIN ga 
@@ -24,7 +24,7 @@ MACRO pair
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 2.485 5.055 5.415 5.345 ; 
+                RECT 2.485 5.100 5.415 5.300 ; 
         END 
     END ga 
     PIN gb 
@@ -32,7 +32,7 @@ MACRO pair
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 2.485 5.555 5.415 5.845 ; 
+                RECT 2.485 5.600 5.415 5.800 ; 
         END 
     END gb 
     PIN s 
@@ -40,7 +40,7 @@ MACRO pair
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 2.045 2.055 5.855 2.345 ; 
+                RECT 2.045 1.600 5.855 1.800 ; 
         END 
     END s 
     PIN vss 
@@ -74,14 +74,14 @@ MACRO pair
             RECT 4.235 5.045 4.545 5.855 ; 
             RECT 4.235 5.545 4.545 5.855 ; 
             RECT 5.115 5.045 5.425 5.355 ; 
-            RECT 2.990 2.200 3.150 4.865 ; 
-            RECT 2.915 2.045 3.225 2.355 ; 
-            RECT 4.750 2.200 4.910 4.865 ; 
-            RECT 4.675 2.045 4.985 2.355 ; 
-            RECT 2.110 1.700 2.270 4.865 ; 
-            RECT 2.035 1.545 2.345 1.855 ; 
-            RECT 5.630 1.700 5.790 4.865 ; 
-            RECT 5.555 1.545 5.865 1.855 ; 
+            RECT 2.110 2.200 2.270 4.865 ; 
+            RECT 2.035 2.045 2.345 2.355 ; 
+            RECT 5.630 2.200 5.790 4.865 ; 
+            RECT 5.555 2.045 5.865 2.355 ; 
+            RECT 2.990 1.700 3.150 4.865 ; 
+            RECT 2.915 1.545 3.225 1.855 ; 
+            RECT 4.750 1.700 4.910 4.865 ; 
+            RECT 4.675 1.545 4.985 1.855 ; 
             RECT 3.870 1.200 4.030 4.865 ; 
             RECT 3.795 1.045 4.105 1.355 ; 
             RECT 0.720 0.350 0.880 4.865 ; 
@@ -93,16 +93,6 @@ MACRO pair
             RECT 0.045 6.150 7.855 6.460 ; 
             RECT 0.045 0.355 0.355 6.150 ; 
             RECT 7.545 0.355 7.855 6.150 ; 
-        LAYER Metal2 ;
-            RECT 2.485 5.055 2.775 5.345 ; 
-            RECT 3.365 5.555 3.655 5.845 ; 
-            RECT 4.245 5.555 4.535 5.845 ; 
-            RECT 5.125 5.055 5.415 5.345 ; 
-            RECT 2.925 2.055 3.215 2.345 ; 
-            RECT 4.685 2.055 4.975 2.345 ; 
-            RECT 2.045 1.555 2.335 1.845 ; 
-            RECT 5.565 1.555 5.855 1.845 ; 
-            RECT 3.805 1.055 4.095 1.345 ; 
     END 
 END pair 
 END LIBRARY 
