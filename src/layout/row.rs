@@ -188,6 +188,36 @@ pub fn strip(spec: &StripSpec, x0: i64, row_y: i64) -> Result<Strip, String> {
 }
 
 impl Strip {
+    /// A PMOS strip in an NWell of its own within an NMOS row: an ntap tie on the grid row above the drain bar,
+    /// joined to `bulk`, with NW.c around the Activ and NW.e around the tie. The outline covers the NWell, so
+    /// that the row's gap keeps NW.d from the next strip.
+    pub fn in_own_well(mut self, bulk: &str) -> Strip {
+        let top_bar = self.terminals.iter().map(|t| t.y).max().expect("a strip has terminals");
+        let tie_y = top_bar + PITCH;
+        let half = RING_ACT_WIDTH / 2;
+        let tie = Rect::new(self.activ.x0, tie_y - half, self.activ.x1, tie_y + half);
+        self.shapes.push(Shape { layer: ACTIV, rect: tie });
+        let pitch = CNT_SIZE + CNT_SPACE;
+        let count = ((tie.width() - 2 * CNT_ACT_ENC + CNT_SPACE) / pitch).max(1);
+        let start = tie.x0 + (tie.width() - (count * pitch - CNT_SPACE)) / 2 / 5 * 5;
+        for k in 0..count {
+            let cx = start + k * pitch;
+            self.shapes.push(Shape { layer: CONT, rect: Rect::new(cx, tie_y - CNT_SIZE / 2, cx + CNT_SIZE, tie_y + CNT_SIZE / 2) });
+        }
+        let (bar, sites) = bar(tie.x0 + CNT_ACT_ENC, tie.x1 - CNT_ACT_ENC, tie_y);
+        self.shapes.push(Shape { layer: METAL1, rect: bar });
+        self.terminals.push(Terminal { net: bulk.to_string(), y: tie_y, sites });
+        let well = Rect::new(
+            (self.activ.x0 - NW_PACT_ENC).min(tie.x0 - NW_TIE_ENC),
+            self.activ.y0 - NW_PACT_ENC,
+            (self.activ.x1 + NW_PACT_ENC).max(tie.x1 + NW_TIE_ENC),
+            tie.y1 + NW_TIE_ENC,
+        );
+        self.shapes.push(Shape { layer: NWELL, rect: well });
+        self.outline = self.outline.union(&well).union(&bar);
+        self
+    }
+
     /// The strip mirrored about x = 0; terminals keep their rows and their sites mirror with it.
     pub fn mirrored(&self) -> Strip {
         Strip {
