@@ -1,12 +1,12 @@
-//! The comparator's floor plan and routing (architecture section 6): mirror-symmetric about x = 0, rows from
-//! the bottom: a substrate tie; the DAC's units, sign switches and foot; the tails; input pair; reference pair;
-//! the DAC's switches; latch NMOS with the clock buffer's, sign inverter's and output inverters' NMOS; then the
-//! PMOS rows in one NWell with an ntap ring. Side 1 (b1, x1, outn) lies left, side 2 its mirror image on the
-//! right. Metal1 is local; Metal2 runs horizontally and Metal3 vertically, placed by the grid router. The supplies'
-//! pins are Metal3 straps along the bottom (vss) and top (vdd) edges.
+//! The comparator's layout from its floor plan (`floorplan.rs`, architecture section 6): a substrate tie along the
+//! bottom, then the rows from the bottom, mirror-symmetric about x = 0, the PMOS rows last in one NWell with an
+//! ntap ring. Side 1 (b1, x1, outn) lies left, side 2 its mirror image on the right. Metal1 is local; Metal2 runs
+//! horizontally and Metal3 vertically, placed by the grid router. The supplies' pins are Metal3 straps along the
+//! bottom (vss) and top (vdd) edges; the other pins sit on the edges that the floor plan names.
 
 use std::collections::BTreeMap;
 
+use super::floorplan::{Along, Draw, Edge, Middle, Part, Row, Slot, PINS, QUIET_ROWS, ROWS};
 use super::geom::{Layout, LayoutCell, Pin, Placement, Rect, Shape};
 use super::pair::pair_layout;
 use super::ring::ntap_ring;
@@ -15,20 +15,24 @@ use super::router::{self, Candidate, Level, Obstacle, PITCH};
 use super::row::{strip, Side, Strip, StripSpec, Terminal};
 use super::tech::*;
 use crate::comparator::SIDES;
-use crate::device::{Design, Device, GRID_NM};
+use crate::device::{Design, Device, Model, GRID_NM};
 
 /// Space between the outlines of two strips in a row, over pSD.b (310 nm) for PMOS implants.
 const STRIP_GAP: i64 = 400;
 /// Space between two rows' outlines.
 const ROW_GAP: i64 = 500;
 /// Nets of the middle whose wiring is drawn with its mirror image.
-const SELF_MIRRORED: [&str; 10] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "trim0", "trim1", "trim2", "trim3"];
-/// The latch and branch nodes: their wiring sets the decision time and the offset.
-const SENSITIVE: [&str; 4] = ["x1", "x2", "b1", "b2"];
+const SELF_MIRRORED: [&str; 8] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "tail_in", "tail_ref"];
+/// The matched nets: their wiring sets the decision time and the offset, so other nets keep off the tracks
+/// beside it.
+const SENSITIVE: [&str; 12] = ["x1", "x2", "b1", "b2", "inp", "inn", "refp", "refn", "tail_in", "tail_ref", "outp", "outn"];
 /// Routings tried, each with the nets that failed before moved to the front.
 const ROUTING_ROUNDS: usize = 12;
 /// Width of the supplies' pin straps along the bottom and top edges.
 const SUPPLY_STRAP_WIDTH: i64 = 600;
+/// Half the height of a strap over its rail: it reaches the pads of the next grid rows, so that the supply's own
+/// wiring there meets it and leaves no notch (Mn.b).
+const RAIL_STRAP_HALF: i64 = PITCH - STRAP_WIDTH / 2;
 
 fn ceil_to(v: i64, step: i64) -> i64 {
     -((-v).div_euclid(step)) * step
@@ -49,10 +53,7 @@ fn to_side2(net: &str) -> String {
     if let Some(bit) = net.strip_prefix(&format!("{}_", a.dac)) {
         return format!("{}_{bit}", b.dac);
     }
-    match net {
-        "tail_in" => "tail_ref".into(),
-        _ => net.to_string(),
-    }
+    net.to_string()
 }
 
 fn dev<'a>(design: &'a Design, name: &str) -> Result<&'a Device, String> {
@@ -70,26 +71,6 @@ fn single(d: &Device) -> StripSpec {
         diffs: (0..=n).map(|j| Some(if j % 2 == 0 { d.source.clone() } else { d.drain.clone() })).collect(),
         flip: false,
     }
-}
-
-/// As `single`, drawn with its gate pad at the right end (next to the middle on side 1).
-fn flipped(d: &Device) -> StripSpec {
-    StripSpec { flip: true, ..single(d) }
-}
-
-/// A strip placed left of the middle with its mirror image right of it.
-#[derive(Clone)]
-enum Entry {
-    /// A side-1 device, or half of an equaliser between the sides; its image carries the other side's nets.
-    Side(StripSpec),
-    /// Half of a middle device; its image is the other half, so that the device is its own mirror image.
-    Split(StripSpec),
-}
-
-/// One row: strips on the axis, then pairs of mirror images outwards.
-struct RowPlan {
-    centre: Vec<StripSpec>,
-    sides: Vec<Entry>,
 }
 
 /// Half of a device: half its fingers, or one finger of half its width.
@@ -136,42 +117,6 @@ fn strip_to(spec: &StripSpec, right: i64, row_y: i64) -> Result<Strip, String> {
     }
 }
 
-/// Places a row with its top poly bars on `row_y`; returns the strips.
-fn place_row(plan: &RowPlan, row_y: i64) -> Result<Vec<Strip>, String> {
-    // The middle group is drawn from x = 0 and then moved by whole pitches, which keeps its pads on the grid.
-    let mut middle: Vec<Strip> = Vec::new();
-    for s in &plan.centre {
-        let left = middle.last().map(|m: &Strip| m.outline.x1 + STRIP_GAP).unwrap_or(0);
-        middle.push(strip_from(s, left, row_y)?);
-    }
-    let mut left_edge = -STRIP_GAP / 2;
-    if let (Some(a), Some(b)) = (middle.first(), middle.last()) {
-        let shift = -((a.outline.x0 + b.outline.x1) / 2 / PITCH) * PITCH;
-        middle = middle.into_iter().map(|m| m.shifted(shift)).collect();
-        left_edge = middle[0].outline.x0.min(-middle.last().unwrap().outline.x1) - STRIP_GAP;
-    }
-    let mut out = middle;
-    for entry in &plan.sides {
-        let (spec, rename) = match entry {
-            Entry::Side(s) => (s, true),
-            Entry::Split(s) => (s, false),
-        };
-        let one = strip_to(spec, left_edge, row_y)?;
-        left_edge = one.outline.x0 - STRIP_GAP;
-        let two = if rename { one.mirrored().renamed(to_side2) } else { one.mirrored() };
-        out.push(one);
-        out.push(two);
-    }
-    Ok(out)
-}
-
-/// The vertical extent of a row's outlines when its poly bars sit at row_y = 0.
-fn row_extent(plan: &RowPlan) -> Result<(i64, i64), String> {
-    let strips = place_row(plan, 0)?;
-    let b = strips.iter().map(|s| s.outline).reduce(|a, b| a.union(&b)).ok_or("an empty row")?;
-    Ok((b.y0, b.y1))
-}
-
 /// A horizontal ptap tie along a grid row: Activ, pSD, a contact row and Metal1.
 fn tie_row(x0: i64, x1: i64, y: i64) -> (Vec<Shape>, Rect) {
     let h = RING_ACT_WIDTH / 2;
@@ -199,130 +144,287 @@ fn sites_along(r: &Rect) -> Vec<Candidate> {
     (first..=r.x1 - M1_PAD / 2).step_by(PITCH as usize).map(|x| Candidate { level: Level::M2, x, y, via1: true }).collect()
 }
 
-/// Lays out the comparator described by `design` (whose first cell is the pair).
+/// The strip spec of a part of the floor plan.
+fn spec_of(design: &Design, part: &Part) -> Result<StripSpec, String> {
+    let d = dev(design, part.device)?;
+    let spec = match part.draw {
+        Draw::Whole => single(d),
+        Draw::Half => half(d)?,
+    };
+    let spec = fold(spec, part.fold).map_err(|e| format!("device {}: {e}", d.name))?;
+    Ok(StripSpec { flip: part.flipped, ..spec })
+}
+
+/// Each finger of a one-device strip drawn as `n` fingers of 1/n of its width, sources and drains alternating.
+fn fold(spec: StripSpec, n: u32) -> Result<StripSpec, String> {
+    if n == 1 {
+        return Ok(spec);
+    }
+    let w = spec.w / i64::from(n);
+    if w * i64::from(n) != spec.w || w % GRID_NM != 0 {
+        return Err(format!("W {} nm does not fold into {n} fingers on the grid", spec.w));
+    }
+    let m = spec.gates.len() * n as usize;
+    let (source, drain) = (spec.diffs[0].clone(), spec.diffs[1].clone());
+    Ok(StripSpec {
+        w,
+        gates: vec![spec.gates[0].clone(); m],
+        diffs: (0..=m).map(|j| if j % 2 == 0 { source.clone() } else { drain.clone() }).collect(),
+        ..spec
+    })
+}
+
+/// A middle strip in its own NWell, moved right by whole pitches until the well's outline starts at `left`.
+fn in_own_well(design: &Design, part: &Part, strip: Strip, left: i64) -> Result<Strip, String> {
+    let d = dev(design, part.device)?;
+    if d.model != Model::LvPmos {
+        return Err(format!("device {}: only a PMOS takes a well of its own", d.name));
+    }
+    let well = strip.in_own_well(&d.bulk);
+    let shift = ceil_to(left - well.outline.x0, PITCH).max(0);
+    Ok(well.shifted(shift))
+}
+
+/// The height of a strip's outline above its top poly bar's row.
+fn top_offset(spec: &StripSpec) -> Result<i64, String> {
+    Ok(strip(spec, 0, 0)?.outline.y1)
+}
+
+/// A pair instance as placed: its origin and whether it is upside down.
+struct PairPlace {
+    instance: String,
+    x: i64,
+    y: i64,
+    flipped: bool,
+}
+
+/// What one row places: strips with their mirror images, and the pair on its axis if any.
+#[derive(Default)]
+struct PlacedRow {
+    strips: Vec<Strip>,
+    pair: Option<PairPlace>,
+    /// Lowest and highest edge of every outline in the row.
+    extent: (i64, i64),
+}
+
+/// The drawn pair cell and the numbers that place it.
+struct PairCell {
+    layout: LayoutCell,
+    bbox: Rect,
+    /// x of the cell's axis in its own frame.
+    axis: i64,
+    /// y of one of its straps in its own frame; the straps lie a whole number of pitches apart.
+    strap_y: i64,
+}
+
+/// The pair's origin whose box's top is at most `top` and whose straps land on grid rows.
+fn pair_origin_y(pair: &PairCell, flipped: bool, top: i64) -> i64 {
+    if flipped {
+        // A strap at y lands at origin - y; the box's top is origin - bbox.y0.
+        (top + pair.bbox.y0 - pair.strap_y).div_euclid(PITCH) * PITCH + pair.strap_y
+    } else {
+        (top - pair.bbox.y1 + pair.strap_y).div_euclid(PITCH) * PITCH - pair.strap_y
+    }
+}
+
+/// Places one row whose slots' tops meet `top`: the middle on the axis, then each side slot outwards, with its
+/// mirror image.
+fn place_row(design: &Design, pair: &PairCell, row: &Row, top: i64) -> Result<PlacedRow, String> {
+    let mut out = PlacedRow::default();
+    let row_y_for = |spec: &StripSpec, limit: i64| -> Result<i64, String> { Ok((limit - top_offset(spec)?).div_euclid(PITCH) * PITCH) };
+    let mut left_edge = -STRIP_GAP / 2;
+    match row.middle {
+        Middle::Empty => {}
+        Middle::Strips(parts) => {
+            // The group is drawn from x = 0 and then moved by whole pitches, which keeps its pads on the grid.
+            let mut middle: Vec<Strip> = Vec::new();
+            for part in parts {
+                let spec = spec_of(design, part)?;
+                let left = middle.last().map(|m| m.outline.x1 + STRIP_GAP).unwrap_or(0);
+                let drawn = strip_from(&spec, left, row_y_for(&spec, top)?)?;
+                middle.push(if part.own_well { in_own_well(design, part, drawn, left)? } else { drawn });
+            }
+            if let (Some(a), Some(b)) = (middle.first(), middle.last()) {
+                let shift = -((a.outline.x0 + b.outline.x1) / 2 / PITCH) * PITCH;
+                middle = middle.into_iter().map(|m| m.shifted(shift)).collect();
+                left_edge = middle[0].outline.x0.min(-middle.last().unwrap().outline.x1) - STRIP_GAP;
+            }
+            out.strips.extend(middle);
+        }
+        Middle::Pair { instance, flipped } => {
+            let y = pair_origin_y(pair, flipped, top);
+            let x = -pair.axis;
+            let placement = Placement { cell: String::new(), x, y, mirror_x: false, mirror_y: flipped };
+            left_edge = placement.place(&pair.bbox).x0 - STRIP_GAP;
+            out.pair = Some(PairPlace { instance: instance.to_string(), x, y, flipped });
+        }
+    }
+    for slot in row.sides {
+        let members: Vec<&Slot> = match slot {
+            Slot::Stack(inner) => inner.iter().rev().collect(),
+            one => vec![one],
+        };
+        // From the top down; a stack's members share its inner edge.
+        let mut limit = top;
+        let mut next_edge = left_edge;
+        for member in members {
+            let (part, rename) = match member {
+                Slot::Side(p) => (p, true),
+                Slot::Split(p) => (p, false),
+                Slot::Stack(_) => return Err(format!("row {}: a stack within a stack", row.name)),
+            };
+            let spec = spec_of(design, part)?;
+            let one = strip_to(&spec, left_edge, row_y_for(&spec, limit)?)?;
+            limit = one.outline.y0 - ROW_GAP;
+            next_edge = next_edge.min(one.outline.x0 - STRIP_GAP);
+            let two = if rename { one.mirrored().renamed(to_side2) } else { one.mirrored() };
+            out.strips.push(one);
+            out.strips.push(two);
+        }
+        left_edge = next_edge;
+    }
+    let mut boxes: Vec<Rect> = out.strips.iter().map(|s| s.outline).collect();
+    if let Some(p) = &out.pair {
+        boxes.push(Placement { cell: String::new(), x: p.x, y: p.y, mirror_x: false, mirror_y: p.flipped }.place(&pair.bbox));
+    }
+    let all = boxes.into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| format!("row {} is empty", row.name))?;
+    out.extent = (all.y0, all.y1);
+    Ok(out)
+}
+
+/// The regions that a net crosses only at a cost: the Metal2 inside a pair that it does not reach, whose straps
+/// run along Metal2, and for a static net the band of the quiet rows.
+fn quiet_regions(net: &str, pairs: &[(Rect, Vec<String>)], band: &[Rect]) -> Vec<(Level, Rect)> {
+    let mut out: Vec<(Level, Rect)> = pairs.iter().filter(|(_, nets)| !nets.iter().any(|n| n == net)).map(|(b, _)| (Level::M2, *b)).collect();
+    let is_static = net.starts_with("trim") || net.starts_with("dac") || ["inp", "inn", "refp", "refn"].contains(&net);
+    if is_static {
+        for b in band {
+            out.push((Level::M2, *b));
+            out.push((Level::M3, *b));
+        }
+    }
+    out
+}
+
+/// Whether every device of a row is a PMOS; a row that mixes the two fails.
+fn is_pmos_row(design: &Design, row: &Row) -> Result<bool, String> {
+    let mut parts: Vec<&Part> = Vec::new();
+    if let Middle::Strips(middle) = &row.middle {
+        parts.extend(middle.iter());
+    }
+    let mut pending: Vec<&Slot> = row.sides.iter().collect();
+    while let Some(slot) = pending.pop() {
+        match slot {
+            Slot::Side(p) | Slot::Split(p) => parts.push(p),
+            Slot::Stack(inner) => pending.extend(inner.iter()),
+        }
+    }
+    let mut models = parts.iter().filter(|p| !p.own_well).map(|p| dev(design, p.device).map(|d| d.model)).collect::<Result<Vec<_>, _>>()?;
+    if matches!(row.middle, Middle::Pair { .. }) {
+        models.push(Model::LvNmos);
+    }
+    models.dedup();
+    match models.as_slice() {
+        [Model::LvPmos] => Ok(true),
+        [Model::LvNmos] => Ok(false),
+        _ => Err(format!("row {} mixes NMOS and PMOS", row.name)),
+    }
+}
+
+/// Lays out the comparator described by `design` (whose first cell is the pair) after the floor plan.
 /// Also returns the nets that the router could not finish; a layout with any is a draft, not a view.
 pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), String> {
+    let routed = routed_layout(design)?;
+    Ok((routed.layout, routed.failed))
+}
+
+/// The comparator's layout with its routing.
+pub struct RoutedLayout {
+    pub layout: Layout,
+    /// The nets that the router could not finish.
+    pub failed: Vec<String>,
+    /// Each routed shape with its net, in the frame of the layout's top cell.
+    pub wiring: Vec<(String, Shape)>,
+}
+
+/// As `comparator_layout`, with the routed wiring of each net.
+pub fn routed_layout(design: &Design) -> Result<RoutedLayout, String> {
     let top = design.top();
-    let d = |name: &str| dev(design, name);
+    let pair_design = design.cell("pair").ok_or("the description has no pair cell")?;
+    let pair = {
+        let layout = pair_layout(pair_design);
+        let bbox = layout.bbox().ok_or("empty pair")?;
+        let axis = bbox.x0 + bbox.width() / 2;
+        let strap_y = layout.pins.iter().find(|p| p.layer == METAL2).ok_or("pair without straps")?.rect.centre().1;
+        PairCell { layout, bbox, axis, strap_y }
+    };
 
-    // Rows, bottom to top.
-    let mut units = Vec::new();
-    let mut switches = Vec::new();
-    for bit in 0..5 {
-        units.push(single(d(&format!("MDU1_{bit}"))?));
-        switches.push(single(d(&format!("MDS1_{bit}"))?));
+    // Rows, bottom to top, above the substrate tie; the PMOS rows come last, inside the NWell ring.
+    let tie_y = 0;
+    let mut cursor = tie_y + RING_ACT_WIDTH / 2 + RING_PSD_EXT;
+    let mut placed: Vec<(&Row, PlacedRow)> = Vec::new();
+    let mut ring_mid = None;
+    for row in &ROWS {
+        let pmos = is_pmos_row(design, row)?;
+        let mut gap = ROW_GAP;
+        match (pmos, ring_mid) {
+            (true, None) => {
+                // The ring's bottom side: NW.d from the last NMOS Activ, NW.e, then the ring's Activ on a grid row.
+                let mid = ceil_to(cursor + NW_TO_NACT + NW_TIE_ENC + RING_ACT_WIDTH / 2, PITCH);
+                ring_mid = Some(mid);
+                cursor = mid + RING_ACT_WIDTH / 2;
+                gap = RING_CLEARANCE;
+            }
+            (true, Some(_)) => {}
+            (false, Some(_)) => return Err(format!("row {}: an NMOS row above the PMOS rows", row.name)),
+            (false, None) => {}
+        }
+        let (lo, _) = place_row(design, &pair, row, 0)?.extent;
+        let shift = ceil_to(cursor + gap - lo, PITCH);
+        let this = place_row(design, &pair, row, shift)?;
+        cursor = this.extent.1;
+        placed.push((row, this));
     }
-    use Entry::{Side as S, Split as H};
-    let rows: Vec<(&str, RowPlan)> = vec![
-        ("dac_lo", RowPlan { centre: vec![], sides: units[..3].iter().cloned().map(S).collect() }),
-        (
-            "dac_hi",
-            RowPlan {
-                centre: vec![],
-                sides: [vec![H(half(d("MDF")?)?), S(single(d("MDG1")?))], units[3..].iter().cloned().map(S).collect()].concat(),
-            },
-        ),
-        ("dac_sw", RowPlan { centre: vec![], sides: switches.into_iter().map(S).collect() }),
-        ("tails", RowPlan { centre: vec![], sides: vec![S(single(d("MTI")?))] }),
-        // The latch NMOS with the NMOS of the clock buffer, the sign inverter and the output inverters, which
-        // keeps the latch and output nodes short. Devices whose gate is the other side's latch node are
-        // flipped, so that the cross-coupling meets near the middle.
-        (
-            "latch_n",
-            RowPlan {
-                centre: vec![single(d("MSN")?)],
-                sides: vec![S(flipped(d("ML1N")?)), S(single(d("MO1N")?)), H(half(d("MC2N")?)?), H(half(d("MC1N")?)?)],
-            },
-        ),
-        (
-            "pmos_1",
-            RowPlan {
-                centre: vec![],
-                sides: vec![
-                    S(half(d("MEX")?)?),
-                    S(flipped(d("ML1P")?)),
-                    S(flipped(d("MK1")?)),
-                    S(single(d("MRX1")?)),
-                    S(single(d("MRB1")?)),
-                ],
-            },
-        ),
-        (
-            "pmos_2",
-            RowPlan {
-                centre: vec![single(d("MSP")?)],
-                sides: vec![S(half(d("MEB")?)?), S(single(d("MO1P")?)), H(half(d("MC1P")?)?), H(half(d("MC2P")?)?)],
-            },
-        ),
-    ];
-    let plan = |name: &str| &rows.iter().find(|(n, _)| *n == name).unwrap().1;
-
-    let pair_cell = design.cell("pair").ok_or("the description has no pair cell")?;
-    let pair = pair_layout(pair_cell);
-    let pair_box = pair.bbox().ok_or("empty pair")?;
-    let pair_axis = pair_box.x0 + pair_box.width() / 2;
-    // The pair's straps lie a whole number of pitches apart; one of them sets the pair's height on the grid.
-    let strap_y = pair.pins.iter().find(|p| p.layer == METAL2).ok_or("pair without straps")?.rect.centre().1;
+    let ring_mid = ring_mid.ok_or("the floor plan has no PMOS row")?;
+    let strips: Vec<&Strip> = placed.iter().flat_map(|(_, p)| &p.strips).collect();
+    let pmos_box = placed
+        .iter()
+        .filter(|(_, p)| p.extent.0 > ring_mid)
+        .flat_map(|(_, p)| p.strips.iter().map(|s| s.outline))
+        .reduce(|a, b| a.union(&b))
+        .ok_or("no PMOS strip")?;
+    let pair_boxes: Vec<(&PairPlace, Rect)> = placed
+        .iter()
+        .filter_map(|(_, p)| p.pair.as_ref())
+        .map(|p| (p, Placement { cell: String::new(), x: p.x, y: p.y, mirror_x: false, mirror_y: p.flipped }.place(&pair.bbox)))
+        .collect();
 
     let mut cell = LayoutCell::new(&top.name);
-    let mut strips: Vec<Strip> = Vec::new();
     let mut obstacles: Vec<Obstacle> = Vec::new();
     let mut terminals: BTreeMap<String, Vec<Vec<Candidate>>> = BTreeMap::new();
-    let mut add_terminal = |net: &str, c: Vec<Candidate>| terminals.entry(net.to_string()).or_default().push(c);
-
-    // Bottom tie, then the DAC row; `cursor` is the top of what is placed so far.
-    let tie_y0 = 0;
-    let mut cursor = tie_y0 + RING_ACT_WIDTH / 2 + RING_PSD_EXT;
-    let tie_rows = vec![tie_y0];
-    // Rows stacked upwards from `cursor`, each `gap` above the last one's outline.
-    let stack = |names: &[&str], cursor: &mut i64, gap: i64| -> Result<Vec<Strip>, String> {
-        let mut out = Vec::new();
-        for name in names {
-            let (lo, _) = row_extent(plan(name))?;
-            let placed = place_row(plan(name), ceil_to(*cursor + gap - lo, PITCH))?;
-            *cursor = placed.iter().map(|s| s.outline.y1).max().unwrap();
-            out.extend(placed);
-        }
-        Ok(out)
+    let mut add_terminal = |net: &str, c: Vec<Candidate>| -> usize {
+        let list = terminals.entry(net.to_string()).or_default();
+        list.push(c);
+        list.len() - 1
     };
-    strips.extend(stack(&["dac_lo", "dac_hi", "tails"], &mut cursor, ROW_GAP)?);
-    // The input pair, then the reference pair.
-    let mut pair_origins = Vec::new();
-    for _ in 0..2 {
-        // The strap rows land on the grid: y + strap_y is a multiple of the pitch.
-        let y = ceil_to(cursor + ROW_GAP - pair_box.y0 + strap_y, PITCH) - strap_y;
-        pair_origins.push((-pair_axis, y));
-        cursor = y + pair_box.y1;
-    }
-    // The DAC's switches next to the latch, which keeps the branch nodes short (the units stay at the
-    // bottom), then the latch NMOS, then the PMOS rows.
-    strips.extend(stack(&["dac_sw", "latch_n"], &mut cursor, ROW_GAP)?);
-    // The NWell ring's bottom side: NW.d from the latch row's Activ, NW.e, then the ring's Activ on a grid row.
-    // The latch row needs no tie of its own: the pairs' rings lie within LU.b of it.
-    let ring_mid = ceil_to(cursor + NW_TO_NACT + NW_TIE_ENC + RING_ACT_WIDTH / 2, PITCH);
-    cursor = ring_mid + RING_ACT_WIDTH / 2;
-    let pmos = stack(&["pmos_1", "pmos_2"], &mut cursor, RING_CLEARANCE)?;
-    let pmos_box = pmos.iter().map(|s| s.outline).reduce(|a, b| a.union(&b)).unwrap();
-    strips.extend(pmos);
 
-    // Width of the block: the widest row, the pairs and the rings.
-    let mut body = strips.iter().map(|s| s.outline).reduce(|a, b| a.union(&b)).unwrap();
-    for (x, y) in &pair_origins {
-        body = body.union(&pair_box.shift(*x, *y));
-    }
-    let half = ceil_to(body.x1.max(-body.x0) + ROW_GAP, PITCH);
+    // The NWell ring, and the block's half-width: the widest row, the pairs and the ring.
     let ring_half = ceil_to(pmos_box.x1.max(-pmos_box.x0) + RING_CLEARANCE, PITCH);
     let ring_inner = Rect::new(-ring_half, ring_mid + RING_ACT_WIDTH / 2, ring_half, pmos_box.y1 + RING_CLEARANCE);
     let nring = ntap_ring(ring_inner);
+    let mut body = strips.iter().map(|s| s.outline).reduce(|a, b| a.union(&b)).unwrap();
+    for (_, b) in &pair_boxes {
+        body = body.union(b);
+    }
+    body = body.union(&nring.outer.grow(NW_TIE_ENC));
+    // The side pins' column lies just clear of the body: their pads are Metal2, the body's edges Metal1 and below.
+    let half = ceil_to(body.x1.max(-body.x0) + STRAP_WIDTH / 2, PITCH);
     cell.add_all(nring.shapes.iter().cloned());
     add_terminal("vdd", sites_along(&nring.metal[0]));
-    let mut tie_metal = Vec::new();
-    for y in &tie_rows {
-        let (shapes, act) = tie_row(-half, half, *y);
-        tie_metal.extend(shapes.iter().filter(|s| s.layer == METAL1).map(|s| s.rect));
-        cell.add_all(shapes);
-        add_terminal("vss", sites_along(&act));
-    }
+    let (tie_shapes, tie_act) = tie_row(-half, half, tie_y);
+    let vss_rail = tie_shapes.iter().find(|s| s.layer == METAL1).map(|s| s.rect).ok_or("no tie row")?;
+    cell.add_all(tie_shapes);
+    add_terminal("vss", sites_along(&tie_act));
 
     // Strips and their terminals.
     for s in &strips {
@@ -332,11 +434,13 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
         }
     }
     // Pairs: their straps are their terminals and obstacles; the ring's bottom side takes vias for vss.
-    for (inst, (x, y)) in top.instances.iter().zip(&pair_origins) {
-        let map: BTreeMap<&str, &str> = pair_cell.ports.iter().map(String::as_str).zip(inst.nets.iter().map(String::as_str)).collect();
-        for pin in &pair.pins {
+    for (place, _) in &pair_boxes {
+        let inst = top.instances.iter().find(|i| i.name == place.instance).ok_or_else(|| format!("no instance {}", place.instance))?;
+        let map: BTreeMap<&str, &str> = pair_design.ports.iter().map(String::as_str).zip(inst.nets.iter().map(String::as_str)).collect();
+        let placement = Placement { cell: pair_design.name.clone(), x: place.x, y: place.y, mirror_x: false, mirror_y: place.flipped };
+        for pin in &pair.layout.pins {
             let net = map[pin.net.as_str()];
-            let r = pin.rect.shift(*x, *y);
+            let r = placement.place(&pin.rect);
             if pin.layer == METAL2 {
                 // The strap is carried on to the grid nodes just past its ends, with a pad's reach, so that a wire
                 // leaving an end meets the next pad without a notch (Mn.b).
@@ -350,37 +454,67 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
                 add_terminal(net, sites_along(&r));
             }
         }
-        cell.placements.push(Placement { cell: pair_cell.name.clone(), x: *x, y: *y, mirror_x: false });
+        cell.placements.push(placement);
     }
 
-    // Ports on Metal3 at the bottom and top edges.
-    let bottom_row = -2 * PITCH;
+    // Pins: pads on Metal3 at the bottom and top edges, on Metal2 at the left and right edges.
     let top_row = ceil_to(nring.outer.y1 + 2 * PITCH, PITCH);
-    // Matched inputs at mirror-image places.
-    // The clock and the supply enter on the axis; matched ports lie at mirror-image places (in pitches).
-    let bottom_ports = [
-        ("clk", 0), ("inn", -2), ("inp", 2), ("refp", -4), ("refn", 4), ("trim0", -6), ("trim_neg", 6),
-        ("trim2", -8), ("trim1", 8), ("trim4", -10), ("trim3", 10), ("vss", -12),
-    ];
-    let top_ports = [("vdd", 0), ("outn", -4), ("outp", 4)];
-    for (ports, y) in [(&bottom_ports[..], bottom_row), (&top_ports[..], top_row)] {
-        for (p, k) in ports {
-            add_terminal(p, vec![Candidate { level: Level::M3, x: k * PITCH, y, via1: false }]);
-        }
+    let side_column = half;
+    // The vss strap lies over the tie row, and any pin on the bottom edge below it.
+    let bottom_row = -ceil_to(SUPPLY_STRAP_WIDTH / 2 + MN_SPACE + STRAP_WIDTH / 2, PITCH);
+    let vss_strap = Rect::new(-side_column - STRAP_WIDTH / 2, tie_y - RAIL_STRAP_HALF, side_column + STRAP_WIDTH / 2, tie_y + RAIL_STRAP_HALF);
+    obstacles.push(Obstacle { level: Level::M3, rect: vss_strap, net: Some("vss".into()) });
+    let mut pin_terminals: BTreeMap<&str, usize> = BTreeMap::new();
+    for place in &PINS {
+        let candidates = match (place.edge, place.along) {
+            (Edge::Bottom, Along::Strap) => continue,
+            (Edge::Bottom, Along::Pitches(k)) => vec![Candidate { level: Level::M3, x: k * PITCH, y: bottom_row, via1: false }],
+            (Edge::Top, Along::Pitches(k)) => vec![Candidate { level: Level::M3, x: k * PITCH, y: top_row, via1: false }],
+            (Edge::Left | Edge::Right, Along::Row(name)) => {
+                let (_, row) = placed.iter().find(|(r, _)| r.name == name).ok_or_else(|| format!("pin {}: no row {name}", place.port))?;
+                let x = if place.edge == Edge::Left { -side_column } else { side_column };
+                // Pins that share an edge beside one row share its grid rows out, bottom to top in their order.
+                let sharing: Vec<&str> = PINS.iter().filter(|p| p.edge == place.edge && p.along == place.along).map(|p| p.port).collect();
+                let share = sharing.iter().position(|p| *p == place.port).unwrap_or(0);
+                let rows: Vec<i64> = (ceil_to(row.extent.0, PITCH)..=row.extent.1.div_euclid(PITCH) * PITCH).step_by(PITCH as usize).collect();
+                let chunk = rows.len() / sharing.len();
+                if chunk == 0 {
+                    return Err(format!("pin {}: row {name} is too low for {} pins", place.port, sharing.len()));
+                }
+                rows[share * chunk..(share + 1) * chunk].iter().map(|&y| Candidate { level: Level::M2, x, y, via1: false }).collect()
+            }
+            _ => return Err(format!("pin {}: a place along the wrong edge", place.port)),
+        };
+        pin_terminals.insert(place.port, add_terminal(place.port, candidates));
     }
     for port in &top.ports {
-        if !terminals.contains_key(port.as_str()) {
-            return Err(format!("port {port} has no place in the layout"));
+        if !PINS.iter().any(|p| p.port == port) {
+            return Err(format!("port {port} has no place in the floor plan"));
         }
     }
 
-    // Route: branch and latch nodes first, supplies last.
-    // The supplies and the clock nets first, since each is its own mirror image and any asymmetry of theirs
-    // couples into the matched nodes; then the matched nodes.
-    let first = ["x1", "x2", "b1", "b2", "vss", "vdd", "clk", "clkb", "ck", "outn", "outp", "tail_in", "tail_ref", "dac1", "dac2", "dac_foot"];
+    // Route: the nets that switch every cycle first, shortest where it matters most, then the tails and inputs,
+    // then the static nets, the supplies last, since they have the most terminals to choose from.
+    let first = ["x1", "x2", "b1", "b2", "ck", "clkb", "clk", "outn", "outp", "tail_in", "tail_ref", "inp", "inn", "refp", "refn"];
+    let last = ["vss", "vdd"];
     let mut order: Vec<String> = first.iter().map(|s| s.to_string()).filter(|n| terminals.contains_key(n)).collect();
-    order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str())).cloned());
-    let area = Rect::new(-half - 2 * PITCH, bottom_row - PITCH, half + 2 * PITCH, top_row + PITCH);
+    order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str()) && !last.contains(&n.as_str())).cloned());
+    order.extend(last.iter().map(|s| s.to_string()));
+    // The outermost routing columns are the side pins' and the outermost rows the top and bottom pins'.
+    let lowest = if PINS.iter().any(|p| p.edge == Edge::Bottom && p.along != Along::Strap) { bottom_row } else { tie_y };
+    let area = Rect::new(-side_column - PITCH, lowest - PITCH, side_column + PITCH, top_row + PITCH);
+    // Each pair's box with its nets, and the quiet rows' band across the block.
+    let mut pair_nets: Vec<(Rect, Vec<String>)> = Vec::new();
+    for (place, b) in &pair_boxes {
+        let inst = top.instances.iter().find(|i| i.name == place.instance).ok_or_else(|| format!("no instance {}", place.instance))?;
+        pair_nets.push((*b, inst.nets.clone()));
+    }
+    let quiet_band = placed
+        .iter()
+        .filter(|(r, _)| QUIET_ROWS.contains(&r.name))
+        .map(|(_, p)| Rect::new(area.x0, p.extent.0, area.x1, p.extent.1))
+        .reduce(|a, b| a.union(&b));
+    let placed: Vec<Rect> = quiet_band.into_iter().collect();
     // A net that fails is moved to the front and the whole routing done again, a bounded number of times.
     let mut routed = router::Routed::default();
     for _ in 0..ROUTING_ROUNDS {
@@ -396,7 +530,16 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
                 } else {
                     router::Symmetry::None
                 };
-                router::Net { name: n.clone(), terminals: terminals[n].clone(), symmetry, sensitive: SENSITIVE.contains(&n.as_str()) }
+                let alternatives = pin_terminals.get(n.as_str()).copied().into_iter().collect();
+                let quiet = quiet_regions(n, &pair_nets, &placed);
+                router::Net {
+                    name: n.clone(),
+                    terminals: terminals[n].clone(),
+                    alternatives,
+                    symmetry,
+                    sensitive: SENSITIVE.contains(&n.as_str()),
+                    quiet,
+                }
             })
             .collect();
         routed = router::route(area, &obstacles, &nets)?;
@@ -414,22 +557,33 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
     // The supplies' pin straps, drawn after routing so that no net's wiring moves: vss along the bottom edge
     // over the tie row, vdd along the top edge over the ntap ring's top side.
     let mut block = cell.bbox().ok_or("an empty block")?;
-    for (x, y) in &pair_origins {
-        block = block.union(&pair_box.shift(*x, *y));
+    for (_, b) in &pair_boxes {
+        block = block.union(b);
     }
-    let mut drawn: Vec<Shape> = routed.shapes.iter().map(|(_, s)| s.clone()).collect();
-    drawn.extend(obstacles.iter().map(|o| Shape { layer: o.level.layer(), rect: o.rect }));
-    let keep_out = |ports: &[(&str, i64)]| (ports.iter().map(|(_, k)| k.abs()).max().unwrap_or(0) + 2) * PITCH;
-    let vss_rail = *tie_metal.first().ok_or("no tie row")?;
+    let mut drawn: Vec<(Option<String>, Shape)> = routed.shapes.iter().map(|(n, s)| (Some(n.clone()), s.clone())).collect();
+    drawn.extend(obstacles.iter().map(|o| (o.net.clone(), Shape { layer: o.level.layer(), rect: o.rect })));
+    let keep_out = |edge: Edge| {
+        let reach = PINS.iter().filter(|p| p.edge == edge).filter_map(|p| match p.along {
+            Along::Pitches(k) => Some(k.abs()),
+            Along::Row(_) | Along::Strap => None,
+        });
+        (reach.max().unwrap_or(0) + 2) * PITCH
+    };
     let supplies = [
-        Supply { net: "vss", rail: vss_rail, port_row: bottom_row, keep_out: keep_out(&bottom_ports), top: false },
-        Supply { net: "vdd", rail: nring.metal[1], port_row: top_row, keep_out: keep_out(&top_ports), top: true },
+        Supply { net: "vss", rail: vss_rail, port_row: None, keep_out: keep_out(Edge::Bottom), top: false },
+        Supply { net: "vdd", rail: nring.metal[1], port_row: Some(top_row), keep_out: keep_out(Edge::Top), top: true },
     ];
+    let chosen_pin = |port: &str| -> Result<Candidate, String> {
+        let index = pin_terminals.get(port).ok_or_else(|| format!("port {port} has no pin terminal"))?;
+        routed.chosen.get(port).and_then(|c| c.get(*index)).copied().ok_or_else(|| format!("port {port} was not placed"))
+    };
     let mut straps = BTreeMap::new();
     for supply in &supplies {
-        let port = routed.chosen.get(supply.net).and_then(|c| c.iter().find(|c| c.level == Level::M3).copied());
-        let port = port.ok_or_else(|| format!("port {} was not placed", supply.net))?;
-        let (shapes, strap) = supply_strap(supply, (block.x0, block.x1), port.x, &drawn);
+        let port_x = match supply.port_row {
+            Some(_) => Some(chosen_pin(supply.net)?.x),
+            None => None,
+        };
+        let (shapes, strap) = supply_strap(supply, (block.x0, block.x1), port_x, &drawn);
         cell.add_all(shapes);
         straps.insert(supply.net, strap);
     }
@@ -439,39 +593,48 @@ pub fn comparator_layout(design: &Design) -> Result<(Layout, Vec<String>), Strin
             cell.pins.push(Pin { net: port.clone(), layer: METAL3, rect: *strap });
             continue;
         }
-        let Some(chosen) = routed.chosen.get(port.as_str()) else { continue };
-        let c = chosen.iter().find(|c| c.level == Level::M3).ok_or_else(|| format!("port {port} was not placed"))?;
-        cell.pins.push(Pin { net: port.clone(), layer: METAL3, rect: Rect::centred(c.x, c.y, STRAP_WIDTH, STRAP_WIDTH) });
+        if !routed.chosen.contains_key(port.as_str()) {
+            continue;
+        }
+        let c = chosen_pin(port)?;
+        cell.pins.push(Pin { net: port.clone(), layer: c.level.layer(), rect: Rect::centred(c.x, c.y, STRAP_WIDTH, STRAP_WIDTH) });
     }
-    let mut layout = Layout { cells: vec![pair, cell] };
-    normalise(&mut layout);
-    Ok((layout, routed.failed))
+    let mut layout = Layout { cells: vec![pair.layout, cell] };
+    let (dx, dy) = normalise(&mut layout);
+    let wiring = routed.shapes.into_iter().map(|(net, s)| (net, Shape { layer: s.layer, rect: s.rect.shift(dx, dy) })).collect();
+    Ok(RoutedLayout { layout, failed: routed.failed, wiring })
 }
 
-/// A supply's pin strap: the Metal1 that it taps, the row of port pads that it runs beyond, the half-width about
-/// the axis that holds no tap, and its edge.
+/// A supply's pin strap: the Metal1 that it taps, the row of port pads that it runs beyond (none: the strap lies
+/// over the Metal1 itself), the half-width about the axis that holds no tap, and its edge.
 struct Supply {
     net: &'static str,
     rail: Rect,
-    port_row: i64,
+    port_row: Option<i64>,
     keep_out: i64,
     top: bool,
 }
 
-/// The strap on Metal3 along the edge, one Mn.b beyond the port pads, across the block's width; a wire from the
-/// supply's port pad; and a tap (Via1, Via2, a Metal3 wire) from the rail at each grid column outside the keep-out
-/// whose tap and mirror image keep Mn.b from all routed metal, the supply's own too, which leaves no notch.
-/// Returns the shapes and the strap.
-fn supply_strap(supply: &Supply, span: (i64, i64), port_x: i64, drawn: &[Shape]) -> (Vec<Shape>, Rect) {
-    let edge = supply.port_row + if supply.top { 1 } else { -1 } * (STRAP_WIDTH / 2 + MN_SPACE);
-    let far = edge + if supply.top { 1 } else { -1 } * SUPPLY_STRAP_WIDTH;
-    let strap = Rect::new(span.0, edge, span.1, far);
-    let middle = (edge + far) / 2;
-    let half = STRAP_WIDTH / 2;
-    let mut shapes = vec![Shape { layer: METAL3, rect: strap }];
-    shapes.push(Shape { layer: METAL3, rect: Rect::new(port_x - half, supply.port_row, port_x + half, middle) });
-
+/// The strap on Metal3 along the edge across the block's width, either over its rail or one Mn.b beyond the port
+/// pads with a wire from the supply's port pad; and a tap (Via1, Via2, a Metal3 wire to the strap) from the rail at
+/// each grid column outside the keep-out whose tap and mirror image keep Mn.b from all metal of other nets and
+/// from the supply's own routed wiring, which leaves no notch. Returns the shapes and the strap.
+fn supply_strap(supply: &Supply, span: (i64, i64), port_x: Option<i64>, drawn: &[(Option<String>, Shape)]) -> (Vec<Shape>, Rect) {
     let rail_y = supply.rail.centre().1;
+    let half = STRAP_WIDTH / 2;
+    let (strap, middle) = match supply.port_row {
+        Some(row) => {
+            let edge = row + if supply.top { 1 } else { -1 } * (STRAP_WIDTH / 2 + MN_SPACE);
+            let far = edge + if supply.top { 1 } else { -1 } * SUPPLY_STRAP_WIDTH;
+            (Rect::new(span.0, edge, span.1, far), (edge + far) / 2)
+        }
+        None => (Rect::new(span.0, rail_y - RAIL_STRAP_HALF, span.1, rail_y + RAIL_STRAP_HALF), rail_y),
+    };
+    let mut shapes = vec![Shape { layer: METAL3, rect: strap }];
+    if let (Some(row), Some(x)) = (supply.port_row, port_x) {
+        shapes.push(Shape { layer: METAL3, rect: Rect::new(x - half, row, x + half, middle) });
+    }
+
     // Via1 and Via2 share a node here, so their Metal2 pad is drawn long enough for Mn.d: along the rail where
     // that is clear, else across it.
     let pad_length = ceil_to(MN_AREA.div_euclid(STRAP_WIDTH) + 1, 2 * GRID_NM);
@@ -483,7 +646,9 @@ fn supply_strap(supply: &Supply, span: (i64, i64), port_x: i64, drawn: &[Shape])
         stack.push(Shape { layer: METAL3, rect: Rect::new(x - half, rail_y, x + half, middle) });
         stack
     };
-    let mut taken: Vec<Shape> = drawn.to_vec();
+    // Metal that a tap must keep clear of: other nets' and the supply's own routed wiring (not its strap).
+    let own_strap = |net: &Option<String>, s: &Shape| net.as_deref() == Some(supply.net) && s.layer == METAL3 && s.rect.y0 >= strap.y0 && s.rect.y1 <= strap.y1;
+    let mut taken: Vec<Shape> = drawn.iter().filter(|(net, s)| !own_strap(net, s)).map(|(_, s)| s.clone()).collect();
     let first = supply.keep_out;
     let last = supply.rail.x1.min(-supply.rail.x0) - M1_PAD / 2;
     for x in (first..=last).step_by(PITCH as usize) {
@@ -507,8 +672,9 @@ fn clear(stack: &[Shape], drawn: &[Shape]) -> bool {
     })
 }
 
-/// Moves the top cell so that its bounding box, placements included, starts at the origin, on the grid.
-fn normalise(layout: &mut Layout) {
+/// Moves the top cell so that its bounding box, placements included, starts at the origin, on the grid; returns
+/// the move.
+fn normalise(layout: &mut Layout) -> (i64, i64) {
     let b = layout.flat_bbox(layout.top()).expect("a drawn block");
     let top = layout.cells.last_mut().unwrap();
     let (sx, sy) = (-b.x0, -b.y0);
@@ -522,4 +688,5 @@ fn normalise(layout: &mut Layout) {
         p.x += sx;
         p.y += sy;
     }
+    (sx, sy)
 }

@@ -1,6 +1,7 @@
 //! Layout generators for SG13G2: rules, MOS strips, tie rings, routing and the placement of each cell.
 
 pub mod comparator;
+pub mod floorplan;
 pub mod geom;
 pub mod mos;
 pub mod pair;

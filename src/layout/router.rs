@@ -27,8 +27,12 @@ const VIA_COST: u32 = 30;
 /// whose mirror image the other net of the pair, or a net of the middle itself, could not take.
 const AXIS_COST: u32 = 200;
 const ASYMMETRY_COST: u32 = 100;
-/// Extra cost of a node on a track beside a sensitive net's wiring, for any other net.
+/// Extra cost of a node on a track beside a sensitive net's wiring, for any other net, and beside any other
+/// net's wiring or terminal: a wire one track away couples about three times as much as one two tracks away.
 const BESIDE_SENSITIVE_COST: u32 = 25;
+/// Extra cost of a node in one of a net's quiet regions.
+const QUIET_COST: u32 = 40;
+const BESIDE_OTHER_COST: u32 = 20;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Level {
@@ -67,10 +71,17 @@ pub enum Symmetry {
 #[derive(Debug, Clone)]
 pub struct Net {
     pub name: String,
+    /// Each terminal's candidates. They lie on one piece of metal (a bar or a strap), so that the net may reach
+    /// the terminal at several of them, except for the terminals listed in `alternatives`.
     pub terminals: Vec<Vec<Candidate>>,
+    /// Terminals whose candidates are places to choose one from (a pin's), not one piece of metal.
+    pub alternatives: Vec<usize>,
     pub symmetry: Symmetry,
     /// A node whose capacitance matters (a latch or branch node): other nets keep off the tracks beside it.
     pub sensitive: bool,
+    /// Regions that this net crosses only at a cost, on the level given: the inside of a pair that it does not
+    /// reach, say, whose straps run along Metal2.
+    pub quiet: Vec<(Level, Rect)>,
 }
 
 /// Metal already drawn: no other net's wire may come near it.
@@ -150,7 +161,7 @@ enum Plan {
     Lead { partner: usize, cross: bool },
     /// Start from this wiring (the partner's, mirrored) and mend it.
     Follow(Vec<Edge>),
-    /// Keep to nodes whose mirror image this net can take; draw each path with its mirror image.
+    /// Keep to the left half and the axis, on nodes whose mirror image this net can take; the image follows.
     SelfMirror,
 }
 
@@ -227,7 +238,67 @@ pub fn route(area: Rect, obstacles: &[Obstacle], nets: &[Net]) -> Result<Routed,
     Ok(out)
 }
 
+/// A net's wiring while it is being routed.
+struct Growing {
+    tree: HashSet<Node>,
+    edges: Vec<Edge>,
+    chosen: Vec<Option<Candidate>>,
+    /// Further candidates of joined terminals where the wiring meets them too.
+    taps: Vec<Candidate>,
+}
+
+impl Growing {
+    /// Terminal t is joined at node n: the first such node is its chosen candidate and later ones are taps. The
+    /// terminal's other free candidates lie on the same metal, so they join the tree.
+    fn reach(&mut self, net: &Net, t: usize, n: Node, grid: &Grid, k: usize) {
+        let Some(c) = net.terminals[t].iter().find(|c| node_of(c) == n).copied() else { return };
+        match self.chosen[t] {
+            None => self.chosen[t] = Some(c),
+            Some(first) if first != c && !self.taps.contains(&c) => self.taps.push(c),
+            Some(_) => {}
+        }
+        if !net.alternatives.contains(&t) {
+            self.tree.extend(net.terminals[t].iter().map(node_of).filter(|m| grid.usable(m, k)));
+        }
+    }
+
+    /// A path that leaves the tree from a joined terminal's candidate taps that terminal there.
+    fn tap_at(&mut self, net: &Net, n: Node, grid: &Grid, k: usize) {
+        let joined: Vec<usize> = (0..net.terminals.len()).filter(|&t| self.chosen[t].is_some()).collect();
+        for t in joined {
+            if !net.alternatives.contains(&t) && net.terminals[t].iter().any(|c| node_of(c) == n) {
+                self.reach(net, t, n, grid, k);
+            }
+        }
+    }
+
+    fn add(&mut self, path: &[Node], grid: &mut Grid, k: usize) {
+        for w in path.windows(2) {
+            self.edges.push((w[0], w[1]));
+        }
+        for n in path {
+            grid.claim(*n, Some(k));
+            self.tree.insert(*n);
+        }
+    }
+}
+
+/// Drops each via whose wire on one side is missing, which would leave a pad under Mn.d, until none is left.
+fn wired_vias_only(mut edges: Vec<Edge>, own: &HashSet<Node>) -> Vec<Edge> {
+    loop {
+        let wired: HashSet<Node> = edges.iter().filter(|(a, b)| a.0 == b.0).flat_map(|(a, b)| [*a, *b]).collect();
+        let before = edges.len();
+        edges.retain(|(a, b)| a.0 == b.0 || [a, b].iter().all(|n| wired.contains(n) || own.contains(n)));
+        if edges.len() == before {
+            return edges;
+        }
+    }
+}
+
 /// Routes one net; returns the candidates used and its wiring.
+///
+/// A net of the middle is routed on the left half and the axis first, then drawn with its mirror image; a
+/// terminal that the image does not reach is then joined by a path of its own.
 fn route_net(
     grid: &mut Grid,
     k: usize,
@@ -236,100 +307,119 @@ fn route_net(
     sensitive: &HashSet<Node>,
     out: &mut Routed,
 ) -> Result<(Vec<Candidate>, Vec<Edge>), String> {
-    let no_via2: HashSet<(i64, i64)> =
-        net.terminals.iter().flatten().filter(|c| c.via1 || c.level == Level::M3).map(|c| (c.x / PITCH, c.y / PITCH)).collect();
+    // No Via2 on a Via1 pin, a Metal3 pin or a pin's pad, whose Metal2 would then be a pad alone, under Mn.d.
+    let pins: Vec<&Candidate> = net.alternatives.iter().flat_map(|&t| &net.terminals[t]).collect();
+    let no_via2: HashSet<(i64, i64)> = net
+        .terminals
+        .iter()
+        .flatten()
+        .filter(|c| c.via1 || c.level == Level::M3 || pins.contains(c))
+        .map(|c| (c.x / PITCH, c.y / PITCH))
+        .collect();
     let own: HashSet<Node> = net.terminals.iter().flatten().map(node_of).collect();
     let usable = |grid: &Grid, c: &Candidate| grid.usable(&node_of(c), k);
-    let mut tree: HashSet<Node> = HashSet::new();
-    let mut edges: Vec<Edge> = Vec::new();
-    let mut chosen: Vec<Option<Candidate>> = vec![None; net.terminals.len()];
+    let half = matches!(plan, Plan::SelfMirror);
+    let mut g = Growing { tree: HashSet::new(), edges: Vec::new(), chosen: vec![None; net.terminals.len()], taps: Vec::new() };
     // Pieces still to be joined: each terminal's free candidates, and for a follower the pieces of its image.
     let mut pieces: Vec<(Option<usize>, Vec<Node>)> = Vec::new();
     if let Plan::Follow(image) = plan {
-        let mut kept: Vec<Edge> = image
+        let kept: Vec<Edge> = image
             .iter()
             .filter(|(a, b)| grid.usable(a, k) && grid.usable(b, k) && (a.0 == b.0 || !no_via2.contains(&(a.1, a.2))))
             .copied()
             .collect();
-        // A via whose wire on one side was lost would leave a pad under Mn.d: drop it, and repeat.
-        loop {
-            let wired: HashSet<Node> = kept.iter().filter(|(a, b)| a.0 == b.0).flat_map(|(a, b)| [*a, *b]).collect();
-            let before = kept.len();
-            kept.retain(|(a, b)| a.0 == b.0 || [a, b].iter().all(|n| wired.contains(n) || own.contains(n)));
-            if kept.len() == before {
-                break;
-            }
-        }
+        let kept = wired_vias_only(kept, &own);
         for component in components(&kept) {
             pieces.push((None, component));
         }
-        edges.extend(kept);
+        g.edges.extend(kept);
     }
+    // A self-mirrored net's terminals right of the axis wait for the mirror image.
+    let mut right: Vec<usize> = Vec::new();
     for (t, candidates) in net.terminals.iter().enumerate() {
-        pieces.push((Some(t), candidates.iter().filter(|c| usable(grid, c)).map(node_of).collect()));
+        let nodes: Vec<Node> = candidates.iter().filter(|c| usable(grid, c) && (!half || c.x <= 0)).map(node_of).collect();
+        if half && nodes.is_empty() && candidates.iter().any(|c| c.x > 0) {
+            right.push(t);
+        } else {
+            pieces.push((Some(t), nodes));
+        }
     }
     // The first piece is the tree: a follower's largest piece of image, else the first terminal (undecided
     // among its candidates until a path reaches one).
     let mut first_open: Option<usize> = None;
     if let Some(p) = pieces.iter().position(|(t, _)| t.is_none()) {
         let (_, nodes) = pieces.remove(p);
-        tree.extend(nodes);
-    } else {
+        g.tree.extend(nodes);
+    } else if !pieces.is_empty() {
         let (t, nodes) = pieces.remove(0);
         if nodes.is_empty() {
-            return Err(format!("net {}: terminal 1 has no free node", net.name));
+            return Err(format!("net {}: terminal {} has no free node", net.name, t.map_or(0, |t| t + 1)));
         }
-        tree.extend(nodes);
+        g.tree.extend(nodes);
         first_open = t;
     }
-    for (t, nodes) in pieces {
-        if let Some(n) = nodes.iter().find(|n| tree.contains(n)) {
-            // Already on the tree: a strap that another terminal shares, or the follower's image.
-            match t {
-                Some(t) => chosen[t] = net.terminals[t].iter().find(|c| node_of(c) == *n).copied(),
-                None => tree.extend(nodes.iter().copied()),
+    let search = Search { no_via2: &no_via2, own: &own, sensitive, quiet: &net.quiet };
+    join(grid, k, net, &mut g, pieces, &mut first_open, plan, &search, out)?;
+
+    if half {
+        // The left half meets the axis, then the image is drawn where it is free.
+        if !g.tree.iter().any(|n| n.1 == 0) {
+            let axis: HashSet<Node> =
+                (grid.j0..=grid.j1).flat_map(|j| [(Level::M2, 0, j), (Level::M3, 0, j)]).filter(|n| grid.usable(n, k)).collect();
+            let sources: Vec<Node> = g.tree.iter().copied().collect();
+            if let Some(path) = shortest(grid, k, &sources, &axis, plan, &search) {
+                g.add(&path, grid, k);
             }
+        }
+        let image: Vec<Edge> = mirrorable(&g.edges)
+            .iter()
+            .map(|(a, b)| (mirrored(a), mirrored(b)))
+            .filter(|(a, b)| grid.usable(a, k) && grid.usable(b, k) && (a.0 == b.0 || !no_via2.contains(&(a.1, a.2))))
+            .collect();
+        let image = without_dead_ends(wired_vias_only(image, &own), &g.tree, &own);
+        for (a, b) in &image {
+            g.edges.push((*a, *b));
+            grid.claim(*a, Some(k));
+            grid.claim(*b, Some(k));
+        }
+        // The image joins the tree only where it meets it, through wiring or a terminal's metal; a piece that
+        // does not (where part of the image was blocked) is joined like a terminal.
+        let mut rest: Vec<(Option<usize>, Vec<Node>)> = Vec::new();
+        for group in groups(&g.edges, net) {
+            if group.iter().any(|n| g.tree.contains(n)) {
+                g.tree.extend(group);
+            } else {
+                rest.push((None, group));
+            }
+        }
+        rest.extend(right.into_iter().map(|t| (Some(t), net.terminals[t].iter().filter(|c| usable(grid, c)).map(node_of).collect())));
+        if g.tree.is_empty() {
+            return Err(format!("net {}: no terminal left of the axis", net.name));
+        }
+        join(grid, k, net, &mut g, rest, &mut None, &Plan::Free, &search, out)?;
+    }
+
+    // A wire that ends on a terminal's bar away from the chosen candidate (the mirror image's, say) taps it there.
+    let mut degree: HashMap<Node, usize> = HashMap::new();
+    for (a, b) in &g.edges {
+        *degree.entry(*a).or_default() += 1;
+        *degree.entry(*b).or_default() += 1;
+    }
+    for (t, candidates) in net.terminals.iter().enumerate() {
+        if net.alternatives.contains(&t) {
             continue;
         }
-        let Some(path) = shortest(grid, k, &nodes, &tree, &no_via2, plan, &own, sensitive) else {
-            let what = t.map(|t| format!("terminal {} of {}", t + 1, net.terminals.len())).unwrap_or("a piece of its mirror image".into());
-            let at = nodes.first().map(|n| format!(" (near {}, {} nm)", n.1 * PITCH, n.2 * PITCH)).unwrap_or_default();
-            draw(net, &chosen.iter().flatten().copied().collect::<Vec<_>>(), &edges, out);
-            return Err(format!("net {}: {what}{at} cannot be reached", net.name));
-        };
-        let (start, end) = (path[0], *path.last().unwrap());
-        if let Some(t) = t {
-            chosen[t] = net.terminals[t].iter().find(|c| node_of(c) == start).copied();
-        }
-        if let Some(t0) = first_open.take() {
-            // The first terminal is decided by where the first path met it.
-            chosen[t0] = net.terminals[t0].iter().find(|c| node_of(c) == end).copied();
-            tree = [end].into_iter().collect();
-        }
-        let add = |p: &[Node], grid: &mut Grid, tree: &mut HashSet<Node>, edges: &mut Vec<Edge>| {
-            for w in p.windows(2) {
-                edges.push((w[0], w[1]));
-            }
-            for n in p {
-                grid.claim(*n, Some(k));
-                tree.insert(*n);
-            }
-        };
-        add(&path, grid, &mut tree, &mut edges);
-        if t.is_none() {
-            // A piece of the image joins whole.
-            tree.extend(nodes.iter().copied());
-        }
-        if matches!(plan, Plan::SelfMirror) {
-            // The mirror image of the path, where it is free and ends on the tree.
-            let image: Vec<Node> = path.iter().map(mirrored).collect();
-            let vias_allowed = image.windows(2).all(|w| w[0].0 == w[1].0 || !no_via2.contains(&(w[0].1, w[0].2)));
-            let joined = image.last().is_some_and(|n| tree.contains(n));
-            if image != path && vias_allowed && joined && image.iter().all(|n| grid.usable(n, k)) {
-                add(&image, grid, &mut tree, &mut edges);
+        for c in candidates {
+            if c.via1 && degree.get(&node_of(c)) == Some(&1) && g.chosen[t] != Some(*c) && !g.taps.contains(c) {
+                if g.chosen[t].is_none() {
+                    g.chosen[t] = Some(*c);
+                } else {
+                    g.taps.push(*c);
+                }
             }
         }
     }
+    let Growing { tree, edges, mut chosen, taps } = g;
     for (t, c) in chosen.iter_mut().enumerate() {
         if c.is_none() {
             *c = net.terminals[t].iter().find(|c| tree.contains(&node_of(c))).copied();
@@ -344,17 +434,184 @@ fn route_net(
         grid.claim(*a, Some(k));
         grid.claim(*b, Some(k));
     }
-    // Free the candidates that were not used; keep the chosen ones and the wiring.
-    let kept: HashSet<Node> = chosen.iter().map(node_of).chain(edges.iter().flat_map(|(a, b)| [*a, *b])).collect();
+    // Free the candidates that were not used; keep the chosen ones, the taps and the wiring.
+    let kept: HashSet<Node> = chosen.iter().chain(&taps).map(node_of).chain(edges.iter().flat_map(|(a, b)| [*a, *b])).collect();
     for c in net.terminals.iter().flatten() {
         let n = node_of(c);
-        if !kept.contains(&n) && grid.get(&n) == Owner::Net(k) && !tree.contains(&n) {
+        if !kept.contains(&n) && grid.get(&n) == Owner::Net(k) {
             let drawn = *grid.drawn.get(&n).unwrap_or(&Owner::Free);
             grid.owner.insert(n, drawn);
         }
     }
-    draw(net, &chosen, &edges, out);
+    let used: Vec<Candidate> = chosen.iter().chain(&taps).copied().collect();
+    draw(net, &used, &edges, out);
     Ok((chosen, edges))
+}
+
+/// The left half's wiring whose mirror image closes no loop: each piece off the axis that meets the axis once.
+/// A piece that meets it at two nodes would form a loop with its own image.
+fn mirrorable(edges: &[Edge]) -> Vec<Edge> {
+    let off_axis: Vec<Edge> = edges.iter().filter(|(a, b)| a.1 != 0 || b.1 != 0).copied().collect();
+    // Pieces joined through nodes left of the axis only; the axis nodes they touch are counted apart.
+    let left: Vec<Edge> = off_axis.iter().filter(|(a, b)| a.1 < 0 && b.1 < 0).copied().collect();
+    let mut piece_of: HashMap<Node, usize> = HashMap::new();
+    for (p, nodes) in components(&left).into_iter().enumerate() {
+        for n in nodes {
+            piece_of.insert(n, p);
+        }
+    }
+    let mut lone = piece_of.len();
+    let mut touches: HashMap<usize, HashSet<Node>> = HashMap::new();
+    let mut piece_of_edge = Vec::new();
+    for (a, b) in &off_axis {
+        let inner = if a.1 < 0 { a } else { b };
+        let p = *piece_of.entry(*inner).or_insert_with(|| {
+            lone += 1;
+            lone
+        });
+        for n in [a, b] {
+            if n.1 == 0 {
+                touches.entry(p).or_default().insert(*n);
+            }
+        }
+        piece_of_edge.push(p);
+    }
+    off_axis.into_iter().zip(piece_of_edge).filter(|(_, p)| touches.get(p).map_or(0, |t| t.len()) < 2).map(|(e, _)| e).collect()
+}
+
+/// The image without its branches that end on no terminal and off the tree, pruned leaf by leaf.
+fn without_dead_ends(mut image: Vec<Edge>, tree: &HashSet<Node>, own: &HashSet<Node>) -> Vec<Edge> {
+    loop {
+        let mut degree: HashMap<Node, usize> = HashMap::new();
+        for (a, b) in &image {
+            *degree.entry(*a).or_default() += 1;
+            *degree.entry(*b).or_default() += 1;
+        }
+        let dead = |n: &Node| degree[n] == 1 && !tree.contains(n) && !own.contains(n);
+        let before = image.len();
+        image.retain(|(a, b)| !dead(a) && !dead(b));
+        if image.len() == before {
+            return image;
+        }
+    }
+}
+
+/// What every search of one net shares.
+#[derive(Clone, Copy)]
+struct Search<'a> {
+    no_via2: &'a HashSet<(i64, i64)>,
+    own: &'a HashSet<Node>,
+    sensitive: &'a HashSet<Node>,
+    /// The net's quiet regions.
+    quiet: &'a [(Level, Rect)],
+}
+
+/// Joins the pieces to the tree, nearest first: each step takes the cheapest path from the tree to any piece.
+#[allow(clippy::too_many_arguments)]
+fn join(
+    grid: &mut Grid,
+    k: usize,
+    net: &Net,
+    g: &mut Growing,
+    mut pieces: Vec<(Option<usize>, Vec<Node>)>,
+    first_open: &mut Option<usize>,
+    plan: &Plan,
+    search: &Search,
+    out: &mut Routed,
+) -> Result<(), String> {
+    loop {
+        // Pieces on the tree already: a strap that another terminal shares, or the follower's image.
+        let mut left = Vec::new();
+        for (t, nodes) in pieces {
+            match (nodes.iter().find(|n| g.tree.contains(n)), t) {
+                (Some(n), Some(t)) => g.reach(net, t, *n, grid, k),
+                (Some(_), None) => g.tree.extend(nodes.iter().copied()),
+                (None, _) => left.push((t, nodes)),
+            }
+        }
+        pieces = left;
+        if pieces.is_empty() {
+            return Ok(());
+        }
+        let targets: HashMap<Node, usize> = pieces.iter().enumerate().flat_map(|(p, (_, nodes))| nodes.iter().map(move |n| (*n, p))).collect();
+        let target_set: HashSet<Node> = targets.keys().copied().collect();
+        let mut sources: Vec<Node> = g.tree.iter().copied().collect();
+        sources.sort();
+        let found = if target_set.is_empty() {
+            None
+        } else {
+            shortest(grid, k, &sources, &target_set, plan, search)
+        };
+        let Some(path) = found else {
+            let (t, nodes) = pieces.iter().find(|(_, n)| n.is_empty()).unwrap_or(&pieces[0]);
+            let what = t.map(|t| format!("terminal {} of {}", t + 1, net.terminals.len())).unwrap_or("a piece of its mirror image".into());
+            let at = nodes.first().map(|n| format!(" (near {}, {} nm)", n.1 * PITCH, n.2 * PITCH)).unwrap_or_default();
+            draw(net, &g.chosen.iter().flatten().copied().collect::<Vec<_>>(), &g.edges, out);
+            return Err(format!("net {}: {what}{at} cannot be reached", net.name));
+        };
+        let (start, end) = (path[0], *path.last().unwrap());
+        let (t, nodes) = pieces.remove(targets[&end]);
+        if let Some(t0) = first_open.take() {
+            // The first terminal is decided by where the first path left it.
+            g.tree = [start].into_iter().collect();
+            g.reach(net, t0, start, grid, k);
+        } else {
+            g.tap_at(net, start, grid, k);
+        }
+        g.add(&path, grid, k);
+        if let Some(t) = t {
+            g.reach(net, t, end, grid, k);
+        }
+        if t.is_none() {
+            // A piece of the image joins whole.
+            g.tree.extend(nodes.iter().copied());
+        }
+    }
+}
+
+/// The connected groups of a net's wiring, joined through its edges and through each terminal's metal (the
+/// candidates of one bar or strap that the wiring meets); in a fixed order.
+fn groups(edges: &[Edge], net: &Net) -> Vec<Vec<Node>> {
+    let mut parent: HashMap<Node, Node> = HashMap::new();
+    fn root(parent: &mut HashMap<Node, Node>, n: Node) -> Node {
+        let mut r = n;
+        while let Some(&p) = parent.get(&r) {
+            if p == r {
+                break;
+            }
+            r = p;
+        }
+        parent.insert(n, r);
+        r
+    }
+    let unite = |a: Node, b: Node, parent: &mut HashMap<Node, Node>| {
+        let (ra, rb) = (root(parent, a), root(parent, b));
+        if ra != rb {
+            parent.insert(ra.max(rb), ra.min(rb));
+        }
+    };
+    for (a, b) in edges {
+        parent.entry(*a).or_insert(*a);
+        parent.entry(*b).or_insert(*b);
+        unite(*a, *b, &mut parent);
+    }
+    for (t, candidates) in net.terminals.iter().enumerate() {
+        if net.alternatives.contains(&t) {
+            continue;
+        }
+        let on: Vec<Node> = candidates.iter().map(node_of).filter(|n| parent.contains_key(n)).collect();
+        for w in on.windows(2) {
+            unite(w[0], w[1], &mut parent);
+        }
+    }
+    let mut by_root: BTreeMap<Node, Vec<Node>> = BTreeMap::new();
+    let mut nodes: Vec<Node> = parent.keys().copied().collect();
+    nodes.sort();
+    for n in nodes {
+        let r = root(&mut parent, n);
+        by_root.entry(r).or_default().push(n);
+    }
+    by_root.into_values().collect()
 }
 
 /// The connected pieces of a set of edges, largest first.
@@ -388,16 +645,16 @@ fn components(edges: &[Edge]) -> Vec<Vec<Node>> {
     out
 }
 
-fn shortest(
-    grid: &Grid,
-    k: usize,
-    sources: &[Node],
-    tree: &HashSet<Node>,
-    no_via2: &HashSet<(i64, i64)>,
-    plan: &Plan,
-    own: &HashSet<Node>,
-    sensitive: &HashSet<Node>,
-) -> Option<Vec<Node>> {
+fn shortest(grid: &Grid, k: usize, sources: &[Node], tree: &HashSet<Node>, plan: &Plan, search: &Search) -> Option<Vec<Node>> {
+    let Search { no_via2, own, sensitive, quiet } = *search;
+    let hush = |m: &Node| -> u32 {
+        let (x, y) = (m.1 * PITCH, m.2 * PITCH);
+        if quiet.iter().any(|(l, r)| *l == m.0 && r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1) {
+            QUIET_COST
+        } else {
+            0
+        }
+    };
     // Tracks beside a sensitive net: the rows above and below on Metal2, the columns either side on Metal3.
     let beside = |m: &Node| -> u32 {
         let (l, i, j) = *m;
@@ -407,6 +664,8 @@ fn shortest(
         };
         if near.iter().any(|n| sensitive.contains(n) && grid.get(n) != Owner::Net(k)) {
             BESIDE_SENSITIVE_COST
+        } else if near.iter().any(|n| matches!(grid.get(n), Owner::Net(j) if j != k)) {
+            BESIDE_OTHER_COST
         } else {
             0
         }
@@ -427,6 +686,7 @@ fn shortest(
                     Some(ASYMMETRY_COST)
                 }
             }
+            Plan::SelfMirror if m.1 > 0 => None,
             Plan::SelfMirror => Some(if grid.usable(&mirrored(m), k) { 0 } else { ASYMMETRY_COST }),
         }
     };
@@ -465,7 +725,7 @@ fn shortest(
                 continue;
             }
             let Some(extra) = admit(&m) else { continue };
-            let nd = d + cost + extra + beside(&m);
+            let nd = d + cost + extra + beside(&m) + hush(&m);
             if nd < *dist.get(&m).unwrap_or(&u32::MAX) {
                 dist.insert(m, nd);
                 from.insert(m, n);
