@@ -294,11 +294,11 @@ fn place_row(design: &Design, pair: &PairCell, row: &Row, top: i64) -> Result<Pl
 
 /// The regions that a net crosses only at a cost: the Metal2 inside a pair that it does not reach, whose straps
 /// run along Metal2, and for a static net the band of the quiet rows.
-fn quiet_regions(net: &str, pairs: &[(Rect, Vec<String>)], band: &[Rect]) -> Vec<(Level, Rect)> {
+fn quiet_regions(net: &str, pairs: &[(Rect, Vec<String>)], quiet: &[Rect]) -> Vec<(Level, Rect)> {
     let mut out: Vec<(Level, Rect)> = pairs.iter().filter(|(_, nets)| !nets.iter().any(|n| n == net)).map(|(b, _)| (Level::M2, *b)).collect();
     let is_static = net.starts_with("trim") || net.starts_with("dac") || ["inp", "inn", "refp", "refn"].contains(&net);
     if is_static {
-        for b in band {
+        for b in quiet {
             out.push((Level::M2, *b));
             out.push((Level::M3, *b));
         }
@@ -495,7 +495,7 @@ pub fn routed_layout(design: &Design) -> Result<RoutedLayout, String> {
 
     // Route: the nets that switch every cycle first, shortest where it matters most, then the tails and inputs,
     // then the static nets, the supplies last, since they have the most terminals to choose from.
-    let first = ["x1", "x2", "b1", "b2", "ck", "clkb", "clk", "outn", "outp", "tail_in", "tail_ref", "inp", "inn", "refp", "refn"];
+    let first = ["x1", "x2", "b1", "b2", "clkb", "clk", "ck", "outn", "outp", "tail_in", "tail_ref", "inp", "inn", "refp", "refn"];
     let last = ["vss", "vdd"];
     let mut order: Vec<String> = first.iter().map(|s| s.to_string()).filter(|n| terminals.contains_key(n)).collect();
     order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str()) && !last.contains(&n.as_str())).cloned());
@@ -509,12 +509,8 @@ pub fn routed_layout(design: &Design) -> Result<RoutedLayout, String> {
         let inst = top.instances.iter().find(|i| i.name == place.instance).ok_or_else(|| format!("no instance {}", place.instance))?;
         pair_nets.push((*b, inst.nets.clone()));
     }
-    let quiet_band = placed
-        .iter()
-        .filter(|(r, _)| QUIET_ROWS.contains(&r.name))
-        .map(|(_, p)| Rect::new(area.x0, p.extent.0, area.x1, p.extent.1))
-        .reduce(|a, b| a.union(&b));
-    let placed: Vec<Rect> = quiet_band.into_iter().collect();
+    let quiet_rows = placed.iter().filter(|(r, _)| QUIET_ROWS.contains(&r.name)).map(|(_, p)| Rect::new(area.x0, p.extent.0, area.x1, p.extent.1));
+    let quiet_band: Vec<Rect> = quiet_rows.reduce(|a, b| a.union(&b)).into_iter().collect();
     // A net that fails is moved to the front and the whole routing done again, a bounded number of times.
     let mut routed = router::Routed::default();
     for _ in 0..ROUTING_ROUNDS {
@@ -531,7 +527,7 @@ pub fn routed_layout(design: &Design) -> Result<RoutedLayout, String> {
                     router::Symmetry::None
                 };
                 let alternatives = pin_terminals.get(n.as_str()).copied().into_iter().collect();
-                let quiet = quiet_regions(n, &pair_nets, &placed);
+                let quiet = quiet_regions(n, &pair_nets, &quiet_band);
                 router::Net {
                     name: n.clone(),
                     terminals: terminals[n].clone(),

@@ -3,8 +3,8 @@
 //!
 //! A side slot holds a side-1 device, drawn left of the axis; its mirror image right of the axis carries side 2's
 //! nets (b2, x2, outp, refn, trim_neg, dac2). A split slot holds half of a middle device; its mirror image is the
-//! other half. The trim DAC's rows and slots are kept apart in `DAC_ROW` and `DAC_SWITCHES`, so that a new DAC is
-//! an edit of those two alone.
+//! other half. The trim DAC's row and slots are kept apart (`DAC_ROW`, `DAC_SIGN`, `DAC_FOOT`, `DAC_SWITCHES`), so
+//! that a new DAC is an edit of those alone.
 
 /// How much of a device a slot draws.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
