@@ -2,8 +2,9 @@
 # `make` builds the views of the default cell; `make test` passes the tests (README).
 
 CELL ?= pair
-# The cargo target folder lies outside the project, since each planted fault copies the project.
-export CARGO_TARGET_DIR ?= $(abspath $(CURDIR)/../renvik-target)
+# The cargo target folder is relative, so that a planted fault, which runs in a copy of the project and its build,
+# compiles its patch into its own copy and never into the binary that the other targets use.
+export CARGO_TARGET_DIR ?= build/cargo
 RENVIK := $(CARGO_TARGET_DIR)/release/renvik
 SIGNOFF_JOBS ?= $(shell nproc)
 

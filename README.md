@@ -61,8 +61,10 @@ The crate uses gds21 and lef21 for GDS and LEF. The registry serves both only as
 that version. lef21 3.0.0-pre.2 writes `MACRO name ;`, which LEF 5.8 and lef21's own reader refuse; `src/write/lef.rs`
 takes that semicolon off.
 
-The cargo target folder lies outside the project (`../renvik-target` by default, `CARGO_TARGET_DIR` overrides it),
-since each planted fault copies the project.
+The cargo target folder is `build/cargo` (`CARGO_TARGET_DIR` overrides it). It is relative on purpose: signoff
+runs each planted fault in a copy of the project and its build, and the fault's patch must compile into that copy.
+With one absolute folder for all of them, a fault's build overwrote the binary that `make views` and `renvik pending`
+then used.
 
 ## The pair cell
 
