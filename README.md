@@ -117,13 +117,81 @@ Its hand sizes are in `COMPARATOR_DEFAULT` (`src/comparator.rs`). Its pairs are 
 2 um and L 0.25 um a device: W L is 2 um2, as in the signed-off pair cell, with four times its W/L. The
 signed-off `pair` configuration keeps the issue-2 size.
 
-The layout follows architecture section 6 from the bottom: a substrate tie, the DAC's units with its sign
-switches and foot, the tails, input pair, reference pair, the DAC's switches, the latch NMOS with the NMOS of the
-clock buffer, the sign inverter and the output inverters, then the PMOS rows in one NWell with an ntap ring. The
-DAC's switches sit next to the latch, not at the bottom, to keep the branch nodes short. The equalisers sit on the
-axis, `MEX` in the first PMOS row and `MEB` in the second, each drawn as two mirror-image halves. Every row is
-mirror-symmetric about the vertical axis. The router (`src/layout/router.rs`) draws matched nets as mirror images
-and keeps other nets off the tracks beside the latch and branch nodes and their pair straps.
+### Floor plan
+
+The floor plan is data (`src/layout/floorplan.rs`): rows from the bottom, each with a middle on the vertical axis
+and side slots from the axis outwards. A side slot holds a side-1 device left of the axis, and its mirror image
+right of the axis carries side 2's nets, so every matched pair of nets is drawn alike. From the bottom:
+
+| row | middle | sides, from the axis outwards |
+|---|---|---|
+| dac | sign inverter (`MSN`, `MSP` in an NWell of its own) | DAC units |
+| reference pair | `XREF`, upside down | DAC foot over the halves of `MTR`, DAC switches, sign switch |
+| input pair | `XIN`, upside down | halves of `MTI`, DAC switches |
+| latch | `MC1N` | halves of `MC2N`, `ML1N`, `MO1N` |
+| pmos lower | | halves of `MEB` and `MEX`, `ML1P`, `MK1` over `MRB1` |
+| pmos upper | `MC1P` | halves of `MC2P`, `MRX1`, `MO1P` |
+
+Both pairs stand upside down, so their drain straps (the branch nodes) face the latch. The clock buffer sits on
+the axis between the tails and the resets that it drives. The pairs keep their common-centroid strips, dummies and
+own guard rings, and the guard-ring rule passes. A `vss` strap runs along the bottom edge over the substrate tie and
+a `vdd` strap along the top over the ntap ring, both in Metal3. `clk` enters at the top on the axis; every other
+pin sits on the left or right edge beside its devices (inputs at the input pair, references at the DAC row,
+outputs at the latch, trim bits at the pairs' rows). The router (`src/layout/router.rs`) draws matched nets as
+mirror images and routes the static nets (trim bits, DAC nodes, inputs and references) round the three rows
+where every net switches each cycle.
+
+### Wiring
+
+`renvik wiring NETLIST` sums each net's capacitance in an extracted netlist, pieces (`NET__*`) joined, and prints
+the matched pairs' differences and the switched total; `make wiring` runs it on the sign-off's netlist. The
+architecture's wiring targets (section 6) against the floor plan of commit 383f0df, from `make build
+CELL=comparator && signoff run signoff/comparator.toml --only drc,lvs,pex -j 2; make wiring` on 2026-12-20 at
+commit 05977b9, whose layout is that of 383f0df:
+
+| target | figure | met |
+|---|---|---|
+| switched nets (`clk`, `clkb`, `ck`, `b1`, `b2`, `x1`, `x2`, `outp`, `outn`), at most 60 fF | 89.5 fF | no |
+| all wiring, at most 120 fF | 175.4 fF | no |
+| `inp`, `inn`, at most 5 fF each | 3.54, 3.79 fF | yes |
+| each matched pair within 0.2 fF | x 0.63, b 0.80, out 0.00, in 0.25, ref 0.28, tails 0.99 fF | out only |
+| area, at most 600 um2 (stretch row 400 um2) | 985 um2 | no |
+
+| net | fF | net | fF | net | fF |
+|---|---|---|---|---|---|
+| `b1` | 21.15 | `b2` | 21.95 | `ck` | 28.59 |
+| `x1` | 10.71 | `x2` | 11.34 | `clkb` | 10.81 |
+| `outn` | 3.27 | `outp` | 3.26 | `clk` | 3.84 |
+| `inn` | 3.79 | `inp` | 3.54 | `vdd` | 29.65 |
+| `refp` | 8.72 | `refn` | 8.99 | `vss` | 61.42 |
+| `tail_in` | 8.91 | `tail_ref` | 9.90 | trim bits | 5.5 to 8.4 each |
+| `dac1` | 5.60 | `dac2` | 5.84 | `dac_foot` | 7.96 |
+
+The first layout (commit 07fc5f3) measured 1081 um2 with 242 fF of wiring. Five floor plans were tried on
+2026-12-20, each extracted with `--only drc,lvs,pex` and measured with `renvik wiring`:
+
+| attempt | area (um2) | switched (fF) | total (fF) |
+|---|---|---|---|
+| 1 | 1130 | 118.3 | 217.6 |
+| 2 | 1103 | 81.4 | 170.2 |
+| 3 | 985 | 82.5 | 170.9 |
+| 4 | 974 | 88 to 92 | 197 to 207 |
+| 5, commit 383f0df (clkb and clk routed before ck) | 985 | 89.5 | 175.4 |
+
+Attempts 1 to 4 were not kept; attempt 4 was measured with more than one routing order.
+
+The switched target is missed mostly by what the devices bring with them. About 19 fF of the switched total is the
+Metal1 of the devices' own terminals, `ck` runs about 20 um each side to the tails, resets and equalisers, and each
+branch node carries two pair straps of about 5 fF. The placeholder DAC's nodes (`dac*`) add 52 fF and the trim bits 49 fF to
+the total, and `vss` counts the substrate ties' capacitance. The area is set by the width of the DAC's row and by
+the pairs' bands with their guard rings. The matched pairs differ where the router's order gives one side a detour
+that its image does not need: the tracks are mirrored, but the net routed first picks its way. The trim DAC of
+issue 8 replaces the placeholder's rows; its figures are below.
+
+The LEF gives `outp` and `outn` DIRECTION OUTPUT, `vdd` USE POWER and `vss` USE GROUND (both INOUT, as the edge
+straps), `clk` USE CLOCK, the inputs and references USE ANALOG and the trim bits USE SIGNAL.
+`tests/lef_openroad.rs` reads the LEF with OpenROAD's `read_lef` after the kit's technology LEF and checks every
+pin's direction, use and box and the macro's size (23.29 by 42.31 um).
 
 ### Reset and decision memory
 
