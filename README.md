@@ -274,6 +274,19 @@ On the extracted netlist the trip points at a hundredth of the period lie within
 eight-hundredth, so the trip-point benches use a hundredth and the decision bench a two-hundredth. A cycle costs
 more in the finer bisection, whose trials sit close to the trip point and decide late.
 
+The compact floor plan cut the cost of a cycle. The same script on 2026-12-20 at commit 05977b9 (the floor plan of
+383f0df), seconds a cycle at a hundredth of the period:
+
+| netlist | 26 cycles | 44 cycles | trip after outp, 1/100 against 1/800 | trip after outn, 1/100 against 1/800 |
+|---|---|---|---|---|
+| extracted, first layout (commit 07fc5f3, R20) | 0.92 | | | |
+| extracted, before the floor plan (commit 02a6d12) | 0.46 | 0.76 | | |
+| extracted, floor plan | 0.36 | 0.45 | +2.5462 against +2.5319 mV | +2.5501 against +2.5273 mV |
+| schematic | 0.16 | 0.13 | -2.5517 against -2.4924 mV | -2.5479 against -2.4970 mV |
+
+An extracted cycle now costs 2.2 to 3.6 times a schematic one, against 3.1 to 3.8 before the floor plan, and the
+extracted trip points at a hundredth stay within 0.023 mV of those at an eight-hundredth.
+
 ### Figures
 
 `signoff run signoff/comparator.toml -j 6` on 2026-12-20 at commit 91577ae, extracted netlist, continuous
