@@ -139,7 +139,6 @@ pub struct ComparatorSizes {
     /// Equalisers between x1 and x2 and between b1 and b2 during reset; the layout draws each as two halves.
     pub equalise_x: Size,
     pub equalise_b: Size,
-    pub kick: Size,
     pub out_n: Size,
     pub out_p: Size,
     pub clk1_n: Size,
@@ -172,7 +171,6 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     // Two fingers of the narrowest contacted width, one in each mirror-image half.
     equalise_x: size(300, 130, 2),
     equalise_b: size(300, 130, 2),
-    kick: size(300, 130, 1),
     // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
@@ -239,13 +237,12 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
     for (k, side) in SIDES.iter().enumerate() {
         let s = k + 1;
-        // Cross-coupled latch, reset and kickback path.
+        // Cross-coupled latch and reset. Both branch nodes fall to vss within the first 250 ps of evaluation, so a
+        // kickback path from vdd to the branch (thesis section 3.3.6) only carries current after the decision.
         add(&format!("ML{s}N"), n, sz.latch_n, [side.x, side.other_x, side.b, "vss"])?;
         add(&format!("ML{s}P"), p, sz.latch_p, [side.x, side.other_x, "vdd", "vdd"])?;
         add(&format!("MRX{s}"), p, sz.reset_x, [side.x, "ck", "vdd", "vdd"])?;
         add(&format!("MRB{s}"), p, sz.reset_b, [side.b, "ck", "vdd", "vdd"])?;
-        // The kickback path: once the other latch node falls, this branch draws its current from vdd.
-        add(&format!("MK{s}"), p, sz.kick, [side.b, side.other_x, "vdd", "vdd"])?;
         // Output inverter.
         add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
         add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;

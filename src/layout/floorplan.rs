@@ -161,7 +161,7 @@ pub const ROWS: [Row; 6] = [
         sides: &[
             Stack(&[Side(half("MEB")), Side(half("MEX"))]),
             Side(flipped("ML1P")),
-            Stack(&[Side(flipped("MK1")), Side(whole("MRB1"))]),
+            Side(whole("MRB1")),
         ],
     },
     Row {
