@@ -214,11 +214,13 @@ def energy(folder, netlist):
         r"^cycle (\d+) decision (\S+) t90_ps (\S+) q_post_fc (\S+) e_fj (\S+)$", text, re.M)]
     if len(cycles) != 8:
         fail(f"{len(cycles)} decisions in the energy log, not 8")
-    swings = {}
+    swings, dips = {}, {}
     for m in re.finditer(r"^swing (\d+) (\S+) (\S+)$", text, re.M):
         swings.setdefault(m.group(2), []).append(float(m.group(3)))
+    for m in re.finditer(r"^dip (\d+) (\S+) (\S+)$", text, re.M):
+        dips.setdefault(m.group(2), []).append(float(m.group(3)))
     for node in SWUNG:
-        if len(swings.get(node, [])) != 8:
+        if len(swings.get(node, [])) != 8 or len(dips.get(node, [])) != 8:
             fail(f"no swing of {node} in each decision")
     mean = lambda values: sum(values) / len(values)
     return {
@@ -227,6 +229,7 @@ def energy(folder, netlist):
         "q_post": mean([float(c[3]) for c in cycles]) * 1e-15,
         "t90_ps": mean([float(c[2]) for c in cycles]),
         "swing": {node: mean(values) for node, values in swings.items()},
+        "dip": {node: mean(values) for node, values in dips.items()},
     }
 
 
@@ -298,6 +301,8 @@ def main():
     clock = [(net, c_of(net), VDD) for net in ("clk", "clkb", "ck")]
     groups.append(("clock buffer", clock))
     latch = [(net, c_of(net), swing[net]) for net in ("x1", "x2", "b1", "b2", "tail_in", "tail_ref")]
+    # The latch node that stays high dips with the other before the latch regenerates, and is charged back from vdd
+    latch += [(f"{net} dip", c_of(net), measured["dip"][net]) for net in ("x1", "x2")]
     groups.append(("latch and branch nodes", latch))
     # One output rises a cycle: the mean of the two, with its load
     c_out = (c_of("outp") + c_of("outn")) / 2 + PARAMS["cload"]
