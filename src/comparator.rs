@@ -162,7 +162,7 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     // Each pair device: 4 fingers of 2 um at L 0.25 um, so W L is 2 um2 as in the signed-off pair cell (the same
     // threshold mismatch) with four times its W/L.
     pair: PairSize { w_nm: 2000, l_nm: 250, fingers: 4 },
-    tail: size(3000, 130, 2),
+    tail: size(2000, 130, 2),
     latch_n: size(2000, 130, 2),
     latch_p: size(2000, 130, 1),
     reset_x: size(500, 130, 1),
