@@ -175,11 +175,11 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
     // clkb's falling edge and ck's rising edge start evaluation; the other two edges start the reset, which has
-    // the whole low half-period, so their devices are half as wide.
-    clk1_n: size(1600, 130, 2),
+    // the whole low half-period, so their devices are narrower.
+    clk1_n: size(1200, 130, 2),
     clk1_p: size(1600, 130, 1),
     clk2_n: size(1000, 130, 2),
-    clk2_p: size(2000, 130, 4),
+    clk2_p: size(1500, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
     dac_unit: size(300, 750, 1),
