@@ -135,10 +135,12 @@ pub struct ComparatorSizes {
     pub latch_n: Size,
     pub latch_p: Size,
     pub reset_x: Size,
-    pub reset_b: Size,
     /// Equalisers between x1 and x2 and between b1 and b2 during reset; the layout draws each as two halves.
     pub equalise_x: Size,
     pub equalise_b: Size,
+    /// NMOS equaliser between b1 and b2 while clkb is high: the branch nodes precharge to about a threshold below
+    /// vdd, where the PMOS equaliser conducts little.
+    pub equalise_bn: Size,
     pub out_n: Size,
     pub out_p: Size,
     pub clk1_n: Size,
@@ -155,9 +157,9 @@ pub struct ComparatorSizes {
     pub dac_foot: Size,
 }
 
-/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 681 ps at
-/// ss_hot against the 700 ps limit (2026-12-20, commit 083abf0). The latch nodes' wiring (about 13 fF each) and
-/// the clock buffer's delay (about 100 ps at ss_hot) set most of it.
+/// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 592 ps at
+/// ss_hot against the 700 ps limit (2026-12-20, the commit that removed the branch nodes' reset). The latch
+/// nodes' wiring (about 10 fF each) and the clock buffer's delay set most of it.
 pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     // Each pair device: 4 fingers of 2 um at L 0.25 um, so W L is 2 um2 as in the signed-off pair cell (the same
     // threshold mismatch) with four times its W/L.
@@ -165,12 +167,12 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     tail: size(2000, 130, 2),
     latch_n: size(2000, 130, 2),
     latch_p: size(2000, 130, 1),
-    reset_x: size(500, 130, 1),
-    // The branch nodes carry both pairs' drains: at 0.5 um their reset left 0.2 mV of memory at ss_hot.
-    reset_b: size(1000, 130, 1),
-    // Two fingers of the narrowest contacted width, one in each mirror-image half.
-    equalise_x: size(300, 130, 2),
+    reset_x: size(1000, 130, 1),
+    // Two fingers, one in each mirror-image half. With the branch nodes precharged through the latch, 0.3 um
+    // fingers left 0.30 mV of memory at ss_hot, and an NMOS equaliser of 2 x 1.5 um left 0.71 mV.
+    equalise_x: size(600, 130, 2),
     equalise_b: size(300, 130, 2),
+    equalise_bn: size(3000, 130, 2),
     // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
@@ -236,14 +238,16 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot.
     add("MEX", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
     add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
+    add("MEN", n, sz.equalise_bn, ["b2", "clkb", "b1", "vss"])?;
     for (k, side) in SIDES.iter().enumerate() {
         let s = k + 1;
-        // Cross-coupled latch and reset. Both branch nodes fall to vss within the first 250 ps of evaluation, so a
-        // kickback path from vdd to the branch (thesis section 3.3.6) only carries current after the decision.
+        // Cross-coupled latch and the latch nodes' reset. The branch nodes have no reset of their own: the latch
+        // NMOS precharge them from the latch nodes to about a threshold below vdd, so they swing less, which saves
+        // energy and the drain's share of the kickback. Both branch nodes fall to vss early in evaluation, so a
+        // kickback path from vdd to the branch (thesis section 3.3.6) would carry current only after the decision.
         add(&format!("ML{s}N"), n, sz.latch_n, [side.x, side.other_x, side.b, "vss"])?;
         add(&format!("ML{s}P"), p, sz.latch_p, [side.x, side.other_x, "vdd", "vdd"])?;
         add(&format!("MRX{s}"), p, sz.reset_x, [side.x, "ck", "vdd", "vdd"])?;
-        add(&format!("MRB{s}"), p, sz.reset_b, [side.b, "ck", "vdd", "vdd"])?;
         // Output inverter.
         add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
         add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;

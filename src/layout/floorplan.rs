@@ -151,17 +151,16 @@ pub const ROWS: [Row; 6] = [
     Row {
         name: "latch",
         middle: Middle::Strips(&[whole("MC1N")]),
-        sides: &[Split(half("MC2N")), Side(flipped("ML1N")), Side(whole("MO1N"))],
+        sides: &[Split(half("MC2N")), Side(flipped("ML1N")), Stack(&[Side(half("MEN")), Side(whole("MO1N"))])],
     },
-    // The equalisers' halves meet at the axis, the latch's PMOS sit over its NMOS with the cross-coupled gates
-    // facing the axis, and the devices that pull the branch node share a column.
+    // The equalisers' halves meet at the axis, and the latch's PMOS sit over its NMOS with the cross-coupled gates
+    // facing the axis.
     Row {
         name: "pmos lower",
         middle: Middle::Empty,
         sides: &[
             Stack(&[Side(half("MEB")), Side(half("MEX"))]),
             Side(flipped("ML1P")),
-            Side(whole("MRB1")),
         ],
     },
     Row {
