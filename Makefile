@@ -48,9 +48,10 @@ check-guard:
 test-guard:
 	$(PYTHON_EXE) tests/guard_ring_test.py
 
-# The bench bodies on a behavioural comparator (architecture section 7).
+# The bench bodies on a behavioural comparator (architecture section 7), and the energy breakdown's runner.
 test-benches:
 	python3 tests/bench_test.py
+	python3 tests/energy_breakdown_test.py
 
 # Each net's wiring in the netlist that the comparator's sign-off extracted; a missing netlist fails.
 wiring: renvik

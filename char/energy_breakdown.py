@@ -336,7 +336,8 @@ def main():
     # The input node: the hold capacitor, its wiring and the input devices' gate at the start of evaluation
     source_start, drain_start = window[0][2], window[0][3]
     source_low, drain_low = min(p[2] for p in window), min(p[3] for p in window)
-    start = grid[(round(min(SOURCE_GRID, key=lambda v: abs(v - source_start)), 3), 1.2)]
+    nearest = lambda values, v: round(min(values, key=lambda g: abs(g - v)), 3)
+    start = grid[(nearest(SOURCE_GRID, source_start), nearest(DRAIN_GRID, drain_start))]
     c_node = PARAMS["chold"] + wires.get("inp", 0.0) + start["cgg"] + start["cgsol"] + start["cgdol"]
     predicted = predict(window, grid, c_node)
     on = "inp" if on_inp else "inn"
@@ -345,7 +346,7 @@ def main():
     print(f"source_v {source_start:.3f} to {source_low:.3f} drain_v {drain_start:.3f} to {drain_low:.3f}")
     print("| source (V) | drain (V) | cgs + cgsol (fF) | cgd + cgdol (fF) |")
     print("|---|---|---|---|")
-    for vs, vd in ((source_start, 1.2), (0.25, 1.2), (source_low, 1.2), (source_low, 0.6), (source_low, 0.0)):
+    for vs, vd in ((source_start, drain_start), (0.2, drain_start), (source_low, drain_start), (source_low, 0.0)):
         c_gs, c_gd = kick_caps(grid, vs, vd)
         print(f"| {vs:.2f} | {vd:.1f} | {c_gs * 1e15:.2f} | {c_gd * 1e15:.2f} |")
     print(f"c_node_ff {c_node * 1e15:.1f} tau_ps {PARAMS['rsrc'] * c_node * 1e12:.0f}")
