@@ -245,29 +245,30 @@ def kickback(folder, netlist):
     rows = []
     for line in open(os.path.join(folder, "kickback_wave.txt")):
         values = [float(v) for v in line.split()]
-        if len(values) != 8:
-            fail("kickback_wave.txt: a line without four waveforms")
-        rows.append((values[0], values[1], values[3], values[5], values[7]))
+        if len(values) != 10:
+            fail("kickback_wave.txt: a line without five waveforms")
+        rows.append((values[0], values[1], values[3], values[5], values[7], values[9]))
     window = [r for r in rows if t_edge <= r[0] <= t_edge + 1 / PARAMS["fclk"]]
     if len(window) < 20:
         fail("kickback_wave.txt: too few points in the cycle")
     return peak, float(m.group(1)), m.group(3) == "1", window
 
 
-def predict(window, grid, c_node):
+def predict(window, grid, c_node, c_cross=0.0):
     """The input node's excursion from the input devices' gate-source and gate-drain charge, with the
-    capacitances of the operating point at each step's source and drain voltages, through rsrc against c_node."""
+    capacitances of the operating point at each step's source and drain voltages, through rsrc against c_node;
+    c_cross is a neutralising capacitor from the input to the other branch node."""
     r = PARAMS["rsrc"]
     tau = r * c_node
     v = 0.0
     peak = 0.0
-    for (t0, _, s0, d0, _), (t1, _, s1, d1, _) in zip(window, window[1:]):
+    for (t0, _, s0, d0, _, o0), (t1, _, s1, d1, _, o1) in zip(window, window[1:]):
         dt = t1 - t0
         if dt <= 0:
             continue
         c_gs, c_gd = kick_caps(grid, (s0 + s1) / 2, (d0 + d1) / 2)
         # Exact step of c_node dv/dt = i - v / r for the current injected over the step
-        i = (c_gs * (s1 - s0) + c_gd * (d1 - d0)) / dt
+        i = (c_gs * (s1 - s0) + c_gd * (d1 - d0) + c_cross * (o1 - o0)) / dt
         v = i * r + (v - i * r) * math.exp(-dt / tau)
         peak = max(peak, abs(v))
     return peak
@@ -353,6 +354,11 @@ def main():
     print(f"predicted_mv {predicted * 1e3:.2f}")
     print(f"bench_largest_mv {largest:.2f} bench_peak_mv {peak:.2f}")
     print(f"predicted_over_bench {predicted * 1e3 / peak:.3f}")
+    # Cross-coupled neutralisation: a capacitor equal to the gate-drain overlap from the input to the other
+    # branch node, and the node's capacitance grown by as much
+    c_cross = start["cgdol"]
+    neutralised = predict(window, grid, c_node + c_cross, c_cross)
+    print(f"neutralised_mv {neutralised * 1e3:.2f} (with {c_cross * 1e15:.2f} fF to the other branch node)")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 * kickback_hand: the kickback bench with the input pair's source and drain waveforms, for the hand check
 * Run by char/energy_breakdown.py, which writes the corner, the parameters and the comparator's instance above
 * this body. The bench's own plan runs unchanged; this deck finds the cycle and input of the largest excursion
-* and writes that input, the input pair's common source, the drain of its device (b2 for inp, b1 for inn) and ck
-* over the whole run to kickback_wave.txt; the runner cuts out the cycle.
+* and writes that input, the input pair's common source, the drain of its device (b2 for inp, b1 for inn), ck and
+* the other branch node over the whole run to kickback_wave.txt; the runner cuts out the cycle.
 .control
 save v(xdut.tail_in) v(xdut.b1) v(xdut.b2) v(xdut.ck)
 .endc
@@ -49,8 +49,8 @@ let t_edge = (item_cycle[best_k] + 0.5) * cont_per - 10e-12
 let t_end = t_edge + cont_per
 echo "largest $&best_mv mV in item $&best_k on inp $&best_inp from $&t_edge"
 if best_inp eq 1
-  wrdata kickback_wave.txt v(inp) v(xdut.tail_in) v(xdut.b2) v(xdut.ck)
+  wrdata kickback_wave.txt v(inp) v(xdut.tail_in) v(xdut.b2) v(xdut.ck) v(xdut.b1)
 else
-  wrdata kickback_wave.txt v(inn) v(xdut.tail_in) v(xdut.b1) v(xdut.ck)
+  wrdata kickback_wave.txt v(inn) v(xdut.tail_in) v(xdut.b1) v(xdut.ck) v(xdut.b2)
 end
 .endc

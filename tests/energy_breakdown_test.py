@@ -33,10 +33,10 @@ def grid_of(c_gs, c_gd):
     return {(round(s, 3), round(d, 3)): dict(point) for s in eb.SOURCE_GRID for d in eb.DRAIN_GRID}
 
 
-def waveform(source, drain, t_end=1e-9, step=1e-12):
-    """Rows of (time, input, source, drain, ck) from two functions of time."""
+def waveform(source, drain, other=lambda t: 1.2, t_end=1e-9, step=1e-12):
+    """Rows of (time, input, source, drain, ck, other branch node) from functions of time."""
     n = int(round(t_end / step))
-    return [(k * step, 0.0, source(k * step), drain(k * step), 0.0) for k in range(n + 1)]
+    return [(k * step, 0.0, source(k * step), drain(k * step), 0.0, other(k * step)) for k in range(n + 1)]
 
 
 def ramp(start, stop, t0, length):
@@ -63,6 +63,15 @@ check("drain ramp", abs(got / expected - 1) < 0.01, f"{got * 1e3:.3f} mV against
 # Swapped capacitances give the other figure: a predictor that took cgd for cgs would pass one case only
 swapped = eb.predict(rows, grid_of(4e-15, 10e-15), c_node)
 check("drain ramp, capacitances swapped", abs(swapped / got - 2.5) < 0.01, f"{swapped / got:.3f} against 2.5")
+
+# A neutralising capacitor on the other branch node cancels a drain ramp that the other node mirrors, and
+# doubles one that it follows
+mirrored = eb.predict(waveform(lambda t: 0.0, ramp(1.2, 0.0, 100e-12, length), ramp(0.0, 1.2, 100e-12, length)),
+                      grid_of(10e-15, 4e-15), c_node, 4e-15)
+followed = eb.predict(waveform(lambda t: 0.0, ramp(1.2, 0.0, 100e-12, length), ramp(1.2, 0.0, 100e-12, length)),
+                      grid_of(10e-15, 4e-15), c_node, 4e-15)
+check("neutralised differential ramp", mirrored < 1e-6, f"{mirrored * 1e3:.4f} mV")
+check("neutralised common ramp", abs(followed / got - 2) < 0.01, f"{followed / got:.3f} against 2")
 
 # Interpolation between unequal grid points, in both directions
 grid = grid_of(1e-15, 1e-15)
