@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
 # Charges that size the trim DAC (src/sizing/trim.rs), from the comparator's schematic at each corner.
 # One run a corner at code +17 (bits 4 and 0 of the active side). In the second clock cycle, from the clock's rising
-# 50 % point until the branch nodes' mean has fallen by the latch NMOS's threshold, it integrates the current that the
-# active side's units of bits 0 and 4 draw from their branch node, and the differential drain current of a replica of
-# the input pair and its tail, whose drains follow the branch nodes' mean and whose gates sit 1 mV apart about vcm.
-# The replica keeps the latch's regeneration out of the pair's charge. It prints, per corner, the charge of one unit
-# finger, the pair's charge per mV, their ratio (the hand figure of the step), the bit-4 to bit-0 charge ratio and the
-# window. Run from the project's root after `make build CELL=comparator`.
+# 50 % point until the branch nodes' mean has fallen by the latch NMOS's threshold from its value at that point, it
+# integrates the current that the units of bits 0 and 4 draw from their branch node on each side, and the
+# differential drain current of a replica of the input pair and its tail, whose drains follow the branch nodes' mean
+# and whose gates sit 1 mV apart about vcm. A unit's charge is the active side's less the idle side's, so that the
+# charge of the drain capacitance, alike on both sides, cancels; the replica keeps the latch's regeneration out of
+# the pair's charge. It prints, per corner, the charge of one unit finger, the pair's charge per mV, their ratio (the
+# hand figure of the step), the bit-4 to bit-0 charge ratio and the window, and fails on a charge that is not
+# positive. Run from the project's root after `make build CELL=comparator`.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -75,7 +77,9 @@ XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim
 tran 1p 4.2n 0 5p
 meas tran t_start when v(clk)=0.6 rise=2
 let branch_mean = (v(xdut.b1) + v(xdut.b2)) / 2
-meas tran t_end when branch_mean=$(echo "1.2 - $vt_latch" | bc -l) fall=2
+meas tran start_level find branch_mean at=t_start
+let end_level = start_level - $vt_latch
+meas tran t_end when branch_mean=end_level fall=2
 * A probe's current is positive from its + node, the branch, into the device
 let i_10 = i(v.xdut.vmdu1_0)
 let i_14 = i(v.xdut.vmdu1_4)
@@ -97,9 +101,8 @@ DECK
   [ -n "$line" ] || { echo "trim_charge: $1 measured nothing (see $out/$1.log)" >&2; exit 1; }
   echo "$line" | awk -v c="$1" '{
     for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] + 0 }
-    # The active side draws far more than the idle one, whose units are off
-    q0 = v["q_10"]; q4 = v["q_14"]
-    if (v["q_24"] > q4) { q0 = v["q_20"]; q4 = v["q_24"] }
+    # Side 1 is the active side at trim_neg = 0
+    q0 = v["q_10"] - v["q_20"]; q4 = v["q_14"] - v["q_24"]
     unit = q4 / 16 * 1e15; pair = v["q_pair"] / 1 * 1e15
     if (!(unit > 0) || !(pair > 0) || !(q0 > 0)) { print "trim_charge: " c ": charges must be positive: " $0 > "/dev/stderr"; exit 1 }
     printf "%s %.4f %.4f %.3f %.2f %.0f\n", c, unit, pair, unit / pair, q4 / q0, v["window"] * 1e12 }'

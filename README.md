@@ -105,9 +105,10 @@ standard errors. The calculation stands as written.
 `vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0`:
 - input pair (`XIN`) and reference pair (`XREF`), each a `pair` cell on its own clock-switched tail (`MTI`,
   `MTR`); branch b1 carries inn and refp, b2 carries inp and refn;
-- a cross-coupled latch (`ML1N`, `ML2N`, `ML1P`, `ML2P`) on the branch nodes, reset PMOS on both latch nodes and both
-  branch nodes (`MRX*`, `MRB*`), equalising PMOS between the latch nodes (`MEX`) and between the branch nodes
-  (`MEB`) during reset, and kickback-path PMOS that feed the losing branch from `vdd` after the decision (`MK*`);
+- a cross-coupled latch (`ML1N`, `ML2N`, `ML1P`, `ML2P`) on the branch nodes, reset PMOS on the latch nodes
+  (`MRX*`), and equalisers during reset: PMOS between the latch nodes (`MEX`) and between the branch nodes (`MEB`),
+  and an NMOS on `clkb` between the branch nodes (`MEN`). The branch nodes have no reset of their own: the latch NMOS
+  precharge them from the latch nodes to about a threshold below `vdd` (0.69 V at tt);
 - a two-inverter clock buffer on `vdd` (`MC*`) and skewed output inverters (`MO*`), whose threshold lies below the
   latch nodes' common-mode dip;
 - the trim DAC at placeholder sizes: on each side five binary-weighted units (W 0.3 to 4.8 um, L 0.75 um, gates at
@@ -128,8 +129,8 @@ right of the axis carries side 2's nets, so every matched pair of nets is drawn 
 | dac | sign inverter (`MSN`, `MSP` in an NWell of its own) | DAC units |
 | reference pair | `XREF`, upside down | DAC foot over the halves of `MTR`, DAC switches, sign switch |
 | input pair | `XIN`, upside down | halves of `MTI`, DAC switches |
-| latch | `MC1N` | halves of `MC2N`, `ML1N`, `MO1N` |
-| pmos lower | | halves of `MEB` and `MEX`, `ML1P`, `MK1` over `MRB1` |
+| latch | `MC1N` | halves of `MC2N`, `ML1N`, half of `MEN` over `MO1N` |
+| pmos lower | | halves of `MEB` and `MEX`, `ML1P` |
 | pmos upper | `MC1P` | halves of `MC2P`, `MRX1`, `MO1P` |
 
 Both pairs stand upside down, so their drain straps (the branch nodes) face the latch. The clock buffer sits on
