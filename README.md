@@ -15,7 +15,10 @@ Built so far:
   memory of the last decision; `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the
   pending list;
 - the benches in continuous operation (`tb/continuous.inc`): memory, decision, reference, the integrator offset
-  loop, its slow-ramp cross-check and its checks, each tested on a behavioural comparator;
+  loop with its calibration, its slow-ramp cross-check and its checks, trim, energy and kickback, each tested on a
+  behavioural comparator;
+- the per-net wiring report `renvik wiring`, the trim DAC's sizing from charge (`src/sizing/trim.rs`) and the
+  characterisation scripts in `char/`;
 - the guard-ring rule (`rules/guard_ring.py`, `make check-guard`) and two planted faults (`tests/faults/`);
 - `renvik pending`, the check of Renvik's own keys in `signoff/pending`.
 
@@ -201,7 +204,9 @@ discharged latch node was still 25 mV below the other when the next evaluation b
 in 1 ns with the extracted wiring. The fix equalises the latch nodes and the branch nodes during reset (`MEX`,
 `MEB`, two fingers of 0.3 um at L 0.13 um each) and doubles the branch-node reset PMOS to 1 um. The equalisers'
 wiring cost about 45 ps of decision time at ss_hot; doubling the first clock inverter's NMOS (`MC1N`, 3.2 um)
-won it back, since `ck` rose 157 ps after `clk` at ss_hot and now rises 104 ps after it.
+won it back, since `ck` rose 157 ps after `clk` at ss_hot and now rises 104 ps after it. The energy changes of issue 10 later
+removed the branch-node reset PMOS; the NMOS equaliser `MEN` and a wider `MEX` keep the memory within its row
+(Energy and kickback below).
 
 | corner | latch-node difference before, after outp / outn | after the fix | memory before | after the fix |
 |---|---|---|---|---|
@@ -233,7 +238,10 @@ gives no figure. Each body has its tests on a behavioural comparator of known of
 | `memory` | bisection of the trip point, every trial after a decision at +32 mV (+-16 mV, 8 trials), then after one at -32 mV (+-2 mV about the first, 5 trials) | `memory_mv` | 26 |
 | `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point | `tdec_ps`, `trip_mv` | 30 |
 | `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV | `follow_err_mv` | 70 |
-| `offset` | the integrator loop at code 0 | `vos_mv` | 13 |
+| `offset` | the integrator loop at code 0, at the full-scale code of the needed sign, and at the picked code | `vos_mv`, `code`, `residual_mv` | 39 |
+| `trim` | every code from -31 to +31, each by bisection in a 4 mV window about the code before plus the mean step, widened once on one side | `range_mv`, `min_step_mv`, `trip0_mv`, `trim_curve.csv` | 383 |
+| `energy` | at codes 0, +31 and -31 the trip point, then 8 decisions alternating +-2 mV about it | `e_fj`, `e0_fj`, `e_pos_fj`, `e_neg_fj` | 55 |
+| `kickback` | inputs through 500 ohm and 200 fF, the trip point, then 4 decisions of each sign at +-2 mV about it | `peak_mv` | 19 |
 | `offset_xcheck` | the loop, then a ramp from 2 mV below its figure to 2 mV above at 0.1 mV a cycle | `diff_mv` | 54 |
 | `offset_check` | the loop, the two conditioned bisections, and the loop at refp - refn = +5 mV | `loop_bisect_mv`, `sense_err_mv` | 52 |
 | `latch_nodes` (a study) | eight cycles at -32, +32 ... mV; the latch- and branch-node differences at each rising clock edge | `x_after_outp_mv`, `x_after_outn_mv` | 8 |
@@ -336,6 +344,141 @@ is gm_in x 0.43 V / 452 uA = 1.73 times the input. The PMOS turn on a further 0.
 about twice that gain again, 3.5. Together sqrt(3.90^2 + 1.55^2 + 4.20^2 + 4.43^2 + 1.74^2) = 7.6 mV, 23 % above
 the 6.19 mV of the sign-off run: within the 35 % that the check allows, and the sign-off figure has a standard
 error of about 11 % over 40 samples.
+
+### Energy and kickback
+
+The `energy` bench runs at tt, one continuous transient: at codes 0, +31 and -31 it finds the trip point, then
+times 8 decisions alternating +-2 mV about it. A decision's energy is the charge drawn from `vdd` plus the charge
+that enters through the `clk` pin, times 1.2 V, over 8. It prints each code's figure and `e_fj`, the worst. The
+`kickback` bench drives `inp` and `inn` through 500 ohm with 200 fF to ground, finds the trip point, then makes 4
+decisions of each sign at +-2 mV about it; `peak_mv` is the largest excursion of an input from its value at the
+clock edge, over evaluation and the following reset. Their tests on the behavioural comparator are in
+`tests/bench_test.py`.
+
+`char/energy_breakdown.py` reruns the energy bench at tt, code 0, with the swing of each switched node and the
+charge drawn from `vdd` after each decision, and reads every device's capacitance from an operating point in
+reset. Each node costs its capacitance (wiring from `renvik wiring` plus its devices' terminals) times its swing
+times `vdd`; the swing is the fall from the clock's rising edge to the falling edge of `ck`. The clock nets and the
+rising output take the full 1.2 V, and the latch node that stays high counts its dip. The charge after the decision
+is the `vdd` charge from the deciding output's 90 % point to the clock's falling edge. Run on 2026-12-20 at commit
+6f6b0af (`python3 char/energy_breakdown.py --netlist NETLIST --out DIR` on the netlist of `signoff sim
+signoff/comparator.toml energy`):
+
+| group | node | C (fF) | swing (V) | energy (fJ) |
+|---|---|---|---|---|
+| clock buffer | `clk` (through the pin) | 7.8 | 1.2 | 11.3 |
+| | `clkb` | 26.9 | 1.2 | 38.7 |
+| | `ck` | 43.7 | 1.2 | 62.9 |
+| latch and branch nodes | `x1`, `x2` | 24.4, 24.6 | 0.60, 0.61 | 35.5 |
+| | dip of the latch node that stays high | | 0.29, 0.28 | 16.8 |
+| | `b1`, `b2` | 40.6, 40.9 | 0.69, 0.69 | 67.2 |
+| | `tail_in`, `tail_ref` | 21.6, 22.9 | 0.36, 0.34 | 18.6 |
+| output inverters and loads | the rising output with its 10 fF | 14.8 | 1.2 | 21.3 |
+| DAC (placeholder, code 0) | its devices on `b1`, `b2`, `ck` and its own nodes | | | 5.1 |
+| after the decision | 2.4 fC from `vdd` | | | 2.9 |
+| hand sum | | | | 280.3 |
+| bench, code 0 | | | | 321.7 |
+
+The hand sum is 13 % under the bench, within the 30 % that the check allows. It leaves out the current through
+both devices of an inverter or of the latch while their inputs pass mid-rail. On the circuit before the changes
+below (commit 05977b9) the same script gave 374.4 against 433.9 fJ, 14 % under.
+
+Kickback hand check at tt. The script reruns the kickback bench and records, for the cycle and input of the
+largest excursion, the input pair's common source and the drain of that input's device. Copies of the input
+devices at a grid of source and drain voltages give their gate-source and gate-drain capacitance, overlap
+included. The charge that these pass as the source and drain move drives the input node (`chold` plus wiring and
+the gate, 213 fF) through 500 ohm, a time constant of 106 ps. On commit 6f6b0af the source falls from 0.36 V to 0
+and the drain from 0.69 V to 0 in about 170 ps. With the mean capacitances over each swing (gate-source 8.4 fF,
+gate-drain 3.8 fF in saturation and 7 fF near 0) they pass 3.0 and 3.1 fC, a step of 28.6 mV on 213 fF, of which
+an RC node keeps (tau / T)(1 - exp(-T / tau)) = 0.50 over 170 ps, so 14.3 mV. The step by step prediction gives
+11.4 mV. The bench reads 12.2 mV, so both lie within a factor of 1.5. On commit 05977b9 they gave 19.4 and 15.3 mV
+against 15.5 mV. Both branch nodes fall to `vss` early in every evaluation, so the kick is common to both inputs.
+Cross-coupled neutralisation would cancel only the drains' difference and would add to the kick here (16.9 mV
+predicted), so we did not build it.
+
+Changes for energy, each with `signoff sim signoff/comparator.toml energy kickback decision memory -j 3` on the
+extracted netlist, 2026-12-20. Energy is at tt, code 0 and the worst code. Changes not kept were run on a working
+tree and reverted.
+
+| change | commit | energy, code 0 / worst (fJ) | decision tt / ss_hot (ps) | kickback tt / ss_hot / ff_cold (mV) | memory (mV) | kept |
+|---|---|---|---|---|---|---|
+| start | 05977b9 | 433.9 / 522.7 | 476 / 594 | 15.5 / 13.8 / 18.8 | | |
+| kickback-path PMOS `MK1`, `MK2` removed | 686568c | 378.9 / 472.6 | 461 / 571 | 15.8 / 14.0 / 19.4 | 0.10 | yes |
+| clock buffer's reset-edge devices half as wide (`MC1P` 1.6 um, `MC2N` 2 x 1 um) | 6497378 | 358.2 / 448.8 | 456 / 567 | 15.5 / 14.2 / 18.8 | 0.10 | yes |
+| tails 2 x 2 um (2 x 3 um) | 526ab00 | 345.0 / 439.2 | 472 / 586 | 15.6 / 13.3 / 19.2 | 0.03 | yes |
+| pairs 4 x 1.5 um at L 0.33 um, the same W L | on 526ab00 | 335.9 / 427.6 | 489 / 621 | 15.7 / 13.4 / 19.3 | 0.03 | no |
+| clock buffer's evaluation-edge devices narrower (`MC1N` 2 x 1.2 um, `MC2P` 4 x 1.5 um) | 663d0ed | 336.5 / 430.8 | 483 / 603 | 15.7 / 13.3 / 19.3 | 0.10 | yes |
+| branch-node reset `MRB1`, `MRB2` removed | on 663d0ed | no figure | 444 / no figure | 14.1 / no figure / 16.4 | 0.69 at tt | no |
+| the same with an NMOS precharge from `vdd` on `clkb` and equalisers, five variants | on 663d0ed | 311.9 to 352.1 / 386.7 to 440.8 | 456 to 473 / 552 to 590 | 12.2 to 12.7 / 10.5 to 11.2 / 14.7 to 15.1 | 0.17 to 0.71 | no |
+| branch-node reset removed, NMOS equaliser `MEN` (2 x 3 um, `clkb`), `MEX` 2 x 0.6 um, `MRX` 1 um | 6f6b0af | 321.7 / 397.9 | 473 / 592 | 12.2 / 10.9 / 14.6 | 0.10 | yes |
+| the same with `MEN` 2 x 1.5 um, `MEX` 2 x 0.8 um | on 6f6b0af | 316.9 / 393.9 | 471 / 587 | 12.5 / 11.1 / 14.8 | 0.03 | no |
+
+`MK1` and `MK2` were meant to give the pair's current a second path during evaluation (thesis section 3.3.6). At
+0.3 um they cannot hold a branch node against the pair, so both branch nodes fell to `vss` long before the
+decision and `MK` only carried 29 fC from `vdd` each cycle after it. The reset has the whole low half-period, so the
+devices that start it need not be as wide as those that start evaluation. Without a reset of their own the branch
+nodes are precharged by the latch NMOS to about a threshold below `vdd` (0.69 V at tt), so they swing 0.69 V
+instead of 1.2 V, which saves energy and shrinks the drain's share of the kickback. Left alone, that level
+remembers the last decision; a precharge NMOS from `vdd` pins it but conducts through the pairs between the
+edges of `clkb` and `ck`, so the kept change holds the branch nodes equal with `MEN` and a wider `MEX` instead.
+
+The energy row stays missed. At code 0 about 130 fJ of the 321.7 fJ is switched wiring (`ck` 26 fF, `clkb` 11 fF,
+`b1` and `b2` 22 fF each, `x1` and `x2` 10 fF each, the tails 8 and 9 fF), and the decision time at ss_hot,
+592 of 700 ps, leaves little to take from the clock buffer and the tails. Kickback is met at every corner with
+0.4 mV to spare at ff_cold; the figure moves with the routing, so every change of the floor plan reruns it.
+
+### Trim DAC
+
+The DAC in the block is still the placeholder described above: the trim bench finds no trip point at some of its
+codes, so `trim_range`, `trim_monotonic` and `residual` have no figure. The benches, the calibration and the sizing
+for a new DAC are built; a redesigned DAC was drawn and measured but not merged, because it failed the trim rows
+and cost area, decision time and, beside the energy changes below, memory.
+
+Calibration runs in the `offset` bench, one continuous transient a sample: the loop at code 0 gives `vos0`; the
+loop at the full-scale code `kfs` of the needed sign (-31 when `vos0` is positive, else +31), started at `vos0`
+plus the predicted full-scale move `offset_fs_move` (0.05 V until a DAC is measured), gives `vfs`; the loop at
+`k = kfs vos0 / (vos0 - vfs)`, rounded and held within -31 and +31, gives `residual_mv`. `src/sizing/trim.rs` sizes
+the least unit from two charges per corner, the charge that a unit finger draws from its branch during integration
+and the charge per mV that the input pair's differential current delivers in the same time, as the fewest fingers
+whose range at the weakest corner reaches 48 mV and whose residual at tt (half a step, 0.3 mV of step error and the
+loop's 0.25 mV) stays within 1.6 mV. `char/trim_charge.sh` measures the two charges on the schematic.
+
+The redesign (branch `dac`, commit 13b9a18) put in series from each branch node, for each side and bit, a unit
+(W 0.3 um, L 0.6 um, 2^k fingers, gate at the side's reference input), a magnitude switch on the trim bit, a sign
+switch and a clocked foot, each switch and foot 0.3 um by 0.13 um with one finger a unit finger. A positive code moves
+the trip point positive. Attempts on the schematic, 2026-12-20, `signoff sim` with a configuration whose schematic
+is the netlist written from each description:
+
+| arrangement from the branch node down | unit W / L (um) | tt range / least step (mV) | ss_hot range / least step (mV) | memory at ss_hot (mV) |
+|---|---|---|---|---|
+| unit, magnitude, sign, foot per bit shared by the sides and tied to `tail_ref` | 0.3 / 0.9 | 16.9 / 0.06 | | 0.44 |
+| magnitude, sign, unit, foot | 0.3 / 0.9 | -1.9, the wrong way | -5.5 | 0.03 |
+| as the first | 0.15 / 0.45 | 56.3 / 1.42 | | |
+| as the first | 0.3 / 0.45 | 74.7 / 1.71 | 73.1 / 1.64 | 0.17 |
+| as the first | 0.3 / 0.6 | 66.7 / 1.45, INL 0.74 | 59.1 / 1.23 | 0.17 |
+| unit, magnitude, sign, one foot for all bits and sides | 0.3 / 0.6 | 69.1 / 1.76, INL 3.97 | 62.3 / 0.85 | 0.17 |
+| unit, magnitude, sign, a foot for each bit and side (the one drawn) | 0.3 / 0.6 | 55.6 / 1.15, INL 1.48 | 51.9 / 1.10 | 0.03 |
+
+Extracted (commit 13b9a18, 2252 um2), the bench itself printed no figure: with a widening of 20 mV and 700 cycles
+instead of the bench's 6 mV and 400, its decks gave a range of 82.9 mV at tt (mean step 2.75 mV, least 1.03 mV,
+INL 2.85 mV) and 91.0 mV at ff_cold (INL 3.48 mV), and ss_hot found no trip point at code -15. The weight of a unit
+finger rose with the bit, 1.8, 2.3, 2.7, 2.9 and 2.7 mV for bits 0 to 4 at tt, so the carries into bit 3 stepped
+7 to 9 mV and left the bench's windows, and the INL alone would leave about 4.5 mV after calibration. Decision time
+at ss_hot was 699.3 ps and memory 0.17 mV. Merged with the energy changes of issue 10, the decision bench lost its
+trip point at ss_hot.
+
+`char/trim_charge.sh` on that netlist shows why the charge sizing does not describe this DAC. Until the branch
+nodes' mean has fallen by 0.43 V (101 ps at tt) the active side's bit-4 unit drew 0.005 fC less than the idle side's,
+against 0.047 fC per mV from the pair, so the units act only later in the evaluation, once their source nodes have
+fallen through three series devices. With the window stretched to a fall of 1.0 V the ratio reads 1.9 mV a finger
+at ff_cold against 3.0 mV from the bench. The hand check of the step (within 30 %) is therefore not met for any
+DAC here.
+
+Each unit's channel split into four series devices of L 0.15 um gave a range of 2.6 mV against 55.6 mV unsplit
+(schematic, tt): the compact model gives each short segment the threshold of a short, halo-implanted channel, so
+that run does not test the unit's settling. The fault `trim_msb_open` (the 16-finger units' drains open) left
+23.9 mV of range at ss_hot on the schematic, under the 40 mV row, but a fault of a row that the clean design already
+fails is not caught, so it is not planted yet.
 
 ## Known misses
 
