@@ -26,31 +26,37 @@ First round
      - A trim unit with its gate at a logic level draws 18 uA (W 0.15 um, L 1 um), a 34 mV step against the
        1.5 mV that the residual row needs.
      - high
-     - Unit current ``gm_in * lsb``. The units are drawn short (L 0.75 um) with their gates at the reference inputs,
-       behind a logic switch (``MDU*``, ``MDS*`` in ``src/comparator.rs``), at placeholder sizes.
-     - No trim figure yet.
+     - Unit current ``gm_in * lsb``: units at the reference inputs' bias, sized from charge (``src/sizing/trim.rs``,
+       ``tests/sizing.rs``). A redesign with units of W 0.3 um, L 0.6 um behind magnitude and sign switches and a
+       clocked foot gave 82.9 mV of range at tt after extraction, with 2.85 mV of INL; it was not merged (README,
+       Trim DAC).
+     - ``tests/sizing.rs``. No trim figure on the block: the placeholder DAC is still drawn.
      - open, issue 8
    * - R2
      - Calibration from the predicted step leaves 2.8 mV on a sample of 18 mV offset whose step is predicted
        15 % high.
      - high
-     - Per sample, loops at code 0 and at full scale, interpolation and one confirming loop.
-     - Calibration not built (``comparator:spec:residual``).
-     - open, issue 8
+     - Per sample, loops at code 0 and at full scale, interpolation and one confirming loop (``tb/offset.inc``).
+     - ``tests/bench_test.py``: calibration at vos0 of +20 and -20 mV, a carry step at 16 left in the residual, an
+       offset past the range clamps the code, a dead DAC leaves the whole offset. No residual figure on the block
+       until a DAC is measured.
+     - bench fixed, row open, issue 8
    * - R3
      - An ideal clock source gets its charge back: 9.2 fJ read against 43 fJ drawn.
      - medium
-     - The block holds its clock buffer on ``vdd`` (``MC1N``, ``MC1P``, ``MC2N``, ``MC2P``). The energy
-       bench is to count the charge through ``clk``.
-     - Energy bench not built (``comparator:spec:energy``).
-     - open, issue 10
+     - The block holds its clock buffer on ``vdd`` (``MC1N``, ``MC1P``, ``MC2N``, ``MC2P``), and the energy bench
+       adds the charge that enters through ``clk``.
+     - ``tests/bench_test.py``: ``energy: 5 fF on the clk pin adds its charge``. The breakdown counts 11.3 fJ through
+       the pin (README, Energy and kickback).
+     - fixed
    * - R4
      - Current after the decision is missing from the energy model: 204 fJ predicted as 0.
      - medium
-     - The kickback-path PMOS (``MK1``, ``MK2``) draw the losing branch's current from ``vdd``, so the bench sees it.
-       The model is to count it.
-     - Energy model and bench not built.
-     - open, issue 10
+     - The kickback-path PMOS ``MK1``, ``MK2`` carried 29 fC a cycle after the decision and were removed (commit
+       686568c, 50 fJ less at the worst code). The breakdown counts the charge after the decision, 2.4 fC at tt.
+     - ``char/energy_breakdown.py`` and ``tests/energy_breakdown_test.py``; ``tests/branch_nodes.rs``: no device joins
+       ``vdd`` and a branch node. The energy model of the sizing is not written.
+     - fixed in the circuit, model open, no issue yet
    * - R5
      - One deck per bench cannot serve both designs, because signoff finds the cell by name.
      - low
@@ -81,8 +87,9 @@ First round
      - Every search ends with a convergence test and prints nothing when it fails.
      - Every search, loop and ramp of ``tb/continuous.inc`` ends with its convergence test (``tests/bench_test.py``:
        offsets past each window, a cut run at several points, a dead band, swapped outputs, a loop past its reach,
-       a ramp that misses the trip point).
-     - open, issue 8 (trim bench)
+       a ramp that misses the trip point, ``trim: carry step of -0.3 mV reads negative``, ``trim: carry step of 9 mV,
+       past the widened window``).
+     - fixed
    * - R9
      - A listed own key never fails, so a met own row can later be missed silently.
      - high
@@ -125,9 +132,9 @@ Second round
    * - R13
      - The calibration formula had the wrong sign: vos0 = +10 mV and vfs = -30 mV give k = +8, away from zero.
      - high
-     - ``k = kfs vos0 / (vos0 - vfs)`` with kfs = -31 when vos0 > 0, else +31. Bench tests at both signs of vos0.
-     - Calibration not built.
-     - open, issue 8
+     - ``k = kfs vos0 / (vos0 - vfs)`` with kfs = -31 when vos0 > 0, else +31.
+     - ``tests/bench_test.py``: calibration at vos0 of +20 and -20 mV picks a code of the right sign.
+     - fixed
    * - R14
      - The comparator remembers its last decision: 1.9 mV at tt and 11.9 mV at ss_hot on the extracted first
        layout. A +2 mV overdrive after an outn decision decides wrongly while ``decision_time`` passes, because
@@ -144,18 +151,18 @@ Second round
      - Energy measured at code 0, where the DAC is idle: 420 to 425 fJ at code 0 against 531 to 536 fJ at +-31
        (tt).
      - medium
-     - The energy bench runs codes 0, +31 and -31 and prints the worst. Each side's magnitude switches are gated by
-       its sign bit, and the model counts the DAC at full scale.
-     - DAC sizing and sign gating not built. Energy bench not built.
-     - open, issues 8 (sizing) and 10 (energy)
+     - The energy bench runs codes 0, +31 and -31 and prints the worst. The sign gating of the idle side and the
+       model's DAC term wait for a DAC that meets the trim rows.
+     - ``tests/bench_test.py``: code +31 and code -31 each the worst. Sign-off at commit 6f6b0af: 321.7, 397.9 and
+       397.6 fJ at codes 0, +31 and -31.
+     - bench fixed, DAC open, issue 8
    * - R16
      - The full-scale loop could not reach the full-scale point of a compliant DAC (vfs about -68 mV, outside the
        loop's +-64 mV), so the sample gets no residual.
      - high
-     - The full-scale loop starts at vos0 plus the predicted move. Bench test with the point 75 mV from vos0 and the
-       prediction 20 mV off.
-     - Calibration not built.
-     - open, issue 8
+     - The full-scale loop starts at vos0 plus the predicted move.
+     - ``tests/bench_test.py``: full-scale point 75 mV from vos0 with the prediction 20 mV long and 20 mV short.
+     - fixed
    * - R17
      - A trip point at +15.95 mV falls between the coarse and fine phases of the loop and gets no figure, so about
        one seed set in six loses a sample.
@@ -170,30 +177,29 @@ Second round
      - Predictions left out wiring: 39 % low on decision time. 60 fF of switched wiring costs 60 to 70 fJ, half of
        ``comparator_le200``'s energy limit.
      - medium
-     - Every predicted capacitance includes its net's wiring. ``comparator_le200`` gets at most 30 fF of switched
-       wiring.
-     - Wiring targets and the per-net wiring report not built. The prediction check is not written
-       (``renvik:prediction:*``).
-     - open, issue 9 (wiring), no issue yet for the prediction
+     - Every predicted capacitance includes its net's wiring. ``renvik wiring`` reports each net of an extracted
+       netlist; the floor plan of issue 9 has wiring targets.
+     - ``tests/wiring.rs``; ``make wiring`` in ``make test``. The switched target (60 fF) is missed at 89.5 fF (README,
+       Wiring). The prediction check is not written (``renvik:prediction:*``).
+     - report fixed, prediction open, no issue yet
    * - R19
      - The energy and kickback benches applied +-2 mV about zero, not about the trip point: with the trip at
        -2.61 mV (tt) every decision goes to outp.
      - high
      - Each bench finds the trip point first and applies +-vod about it, with no figure unless the decisions take
        both signs.
-     - Energy and kickback benches not built.
-     - open, issue 10
+     - ``tests/bench_test.py``: ``energy: a trip point 3 mV off from rest``, ``kickback: a trip point 3 mV off from
+       rest``, and decisions all of one sign give no figure in both.
+     - fixed
    * - R20
      - A cycle of the extracted comparator cost 3.0 s, so 40 samples of a 120-cycle offset bench would take
        4 CPU-hours.
      - medium
      - KLU, continuous transients, a step of at most a hundredth of the period, loops of 13 cycles, a compact
        floor plan with a wiring budget.
-     - ``char/step_study.sh`` at commit 02a6d12: 0.46 s a cycle at a hundredth of the period, 0.95 s at a
-       two-hundredth; trip points within 0.012 mV of an eight-hundredth's. The 40-sample offset run took
-       7.1 CPU-minutes, the 10-sample cross-check 6.0 and the whole sign-off 26.7. The floor plan and its wiring
-       budget are not built.
-     - benches fixed, floor plan open, issue 9
+     - ``char/step_study.sh``: 0.46 s a cycle at commit 02a6d12, 0.36 s on the floor plan (commit 05977b9), trip
+       points within 0.023 mV of an eight-hundredth's. The whole sign-off took 25.9 CPU-minutes at commit 6f6b0af.
+     - fixed
 
 Second review of the plan (issue 5)
 -----------------------------------
@@ -225,8 +231,10 @@ Second review of the plan (issue 5)
      - high
      - Short units at reduced gate bias, the step sized from the charge drawn during integration, and a run with
        each channel split into segments.
-     - The units are drawn short (L 0.75 um) with their gates at the reference inputs. Sizing and the split-channel
-       run are not done (``comparator:spec:trim_range``).
+     - Sizing from charge is written (``src/sizing/trim.rs``, ``char/trim_charge.sh``). On the unmerged redesign the
+       units drew no net charge within the latch's integration window, so the sizing does not describe it, and the
+       split-channel run (four segments of L 0.15 um) read 2.6 mV of range against 55.6 mV, a short-channel effect of
+       the segments rather than of settling (README, Trim DAC).
      - open, issue 8
    * - 3
      - No row applies a reference difference, so a swapped or dead reference pair passes every row.
