@@ -52,6 +52,7 @@ test-guard:
 test-benches:
 	python3 tests/bench_test.py
 	python3 tests/energy_breakdown_test.py
+	python3 tests/trim_charge_test.py
 
 # Each net's wiring in the netlist that the comparator's sign-off extracted; a missing netlist fails.
 wiring: renvik

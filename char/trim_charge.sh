@@ -40,7 +40,7 @@ awk -v replica="$replica" -v tail="$tail" '
   }
   { print }' "$netlist" > "$out/cells.spice"
 for unit in MDU1_0 MDU1_4 MDU2_0 MDU2_4; do
-  grep -q "^V$unit b[12] probe_$unit 0$" "$out/cells.spice" || { echo "trim_charge: the drain of $unit is not a branch node" >&2; exit 1; }
+  grep -q "^V$unit b${unit:3:1} probe_$unit 0$" "$out/cells.spice" || { echo "trim_charge: the drain of $unit is not its branch node" >&2; exit 1; }
 done
 [ -n "$replica" ] && [ -n "$tail" ] || { echo "trim_charge: no input pair or tail to copy" >&2; exit 1; }
 cat > "$out/.spiceinit" <<INIT
