@@ -298,27 +298,32 @@ extracted trip points at a hundredth stay within 0.023 mV of those at an eight-h
 
 ### Figures
 
-`signoff run signoff/comparator.toml -j 6` on 2026-12-20 at commit 91577ae, extracted netlist, continuous
-operation (SIGNOFF FAIL only because the met rows were still listed; the project's copy of `signoff/pending` drops
-them):
+`make signoff-comparator SIGNOFF_JOBS=3` (`signoff run signoff/comparator.toml -j 3`, then `renvik pending`) on
+2026-12-20 at commit d96bf66, extracted netlist, continuous operation. The verdict is SIGNOFF OPEN: every failing row
+is on `signoff/pending`. The run took 9 min 40 s and 28.0 CPU-minutes, faults included.
 
-| row | tt | ss_hot | ff_cold | limit |
-|---|---|---|---|---|
-| decision_time (ps) | 543 | 675 | 433 | at most 700 |
-| memory (mV, own row) | 0.03 | 0.03 | 0.03 | at most 0.3 |
-| reference_follow (mV, own row) | 2.02 | 2.02 | 2.48 | at most 10 |
-| offset_sigma (mV, 40 samples) | 6.19 | | | at most 10 |
-| offset_agreement (mV, worst of 10 samples) | 0.15 | | | at most 1 |
-| offset_loop_check (mV, own row) | 0.04 | | | at most 0.2 |
-| offset_sense (mV, own row) | 0.00 | | | at most 0.3 |
+| row | tt | ss_hot | ff_cold | limit | met |
+|---|---|---|---|---|---|
+| decision_time (ps) | 473 | 592 | 376 | at most 700 | yes |
+| memory (mV, own row) | 0.10 | 0.03 | 0.10 | at most 0.3 | yes |
+| reference_follow (mV, own row) | 3.26 | 2.67 | 3.85 | at most 10 | yes |
+| kickback (mV) | 12.2 | 10.9 | 14.6 | at most 15 | yes |
+| offset_sigma (mV, 40 samples) | 8.34 | | | at most 10 | yes |
+| offset_agreement (mV, worst of 10 samples) | 0.15 | | | at most 1 | yes |
+| offset_loop_check (mV, own row) | 0.04 | | | at most 0.2 | yes |
+| offset_sense (mV, own row) | 0.00 | | | at most 0.3 | yes |
+| energy (fJ, worst of codes 0, +31, -31) | 397.9 | | | at most 250 | no |
+| trim_range, trim_monotonic | no figure | no figure | no figure | at least 40 mV, at least 0 | no |
+| residual (mV, worst of 40 samples) | 35.3 | | | at most 2 | no |
 
-The middle of the conditioned trip points at code 0, the layout's systematic offset, lies at +3.34 mV (tt),
-+3.57 mV (ss_hot) and +3.22 mV (ff_cold); the offset loop read +3.31 mV at tt against +3.36 mV from the
-bisections. The 40 samples' offsets run from -12.2 to +18.1 mV, mean +2.3 mV. The block measures 1229 um2 against
-the stretch row's 400 um2 and carries 272 fF of extracted wiring. The run took 4 min 32 s on 6 jobs and
-26.7 CPU-minutes (faults included); in separate runs, `signoff sim signoff/comparator.toml offset --corner tt`
-took 7.1 CPU-minutes for its 40 samples and `offset_xcheck` 6.0 for its 10. The trim, residual, energy and kickback
-rows are open; `signoff/pending` gives each reason.
+Decision time leaves 227, 108 and 324 ps of margin. Energy is 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31.
+The middle of the conditioned trip points at code 0, the layout's systematic offset, lies at +1.40 mV (tt),
++1.97 mV (ss_hot) and +1.62 mV (ff_cold). The 40 samples' offsets run from -16.9 to +19.6 mV, mean +1.9 mV. The
+residual row has no DAC to work with, so each sample keeps about its offset. The block measures 1079 um2 against
+the stretch row's 400 um2 and carries 175.0 fF of extracted wiring, 85.5 fF of it on the switched nets (`make
+wiring`); the matched pairs differ by 0.25 fF (latch nodes), 0.31 fF (branch nodes), 0.02 fF (outputs), 0.08 fF
+(inputs), 0.86 fF (references) and 1.29 fF (tails). An earlier run, at commit 91577ae before the floor plan and
+the energy changes, read 543, 675 and 433 ps, 6.19 mV of offset sigma and 26.7 CPU-minutes.
 
 ### Hand calculation of offset_sigma
 
@@ -342,8 +347,9 @@ whose sources are the branch nodes, turn on when those nodes have fallen by thei
 tt); each branch carries the current of one input and one reference device, 452 uA, so the branch difference
 is gm_in x 0.43 V / 452 uA = 1.73 times the input. The PMOS turn on a further 0.45 V later on the latch nodes,
 about twice that gain again, 3.5. Together sqrt(3.90^2 + 1.55^2 + 4.20^2 + 4.43^2 + 1.74^2) = 7.6 mV, 23 % above
-the 6.19 mV of the sign-off run: within the 35 % that the check allows, and the sign-off figure has a standard
-error of about 11 % over 40 samples.
+the 6.19 mV of the sign-off run at commit 91577ae, whose circuit these operating points describe: within the 35 %
+that the check allows, and the sign-off figure has a standard error of about 11 % over 40 samples. The circuit of
+the energy changes, with narrower tails and no branch-node reset, reads 8.34 mV, 9 % above the same calculation.
 
 ### Energy and kickback
 
