@@ -318,8 +318,8 @@ is on `signoff/pending`. The run took 9 min 40 s and 28.0 CPU-minutes, faults in
 
 Decision time leaves 227, 108 and 324 ps of margin. Energy is 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31.
 The middle of the conditioned trip points at code 0, the layout's systematic offset, lies at +1.40 mV (tt),
-+1.97 mV (ss_hot) and +1.62 mV (ff_cold). The 40 samples' offsets run from -16.9 to +19.6 mV, mean +1.9 mV. The
-residual row has no DAC to work with, so each sample keeps about its offset. The block measures 1079 um2 against
++1.97 mV (ss_hot) and +1.62 mV (ff_cold). The 40 samples' offsets run from -16.9 to +19.6 mV, mean +1.9 mV. With the
+placeholder DAC the calibration leaves up to 35.3 mV. The block measures 1079 um2 against
 the stretch row's 400 um2 and carries 175.0 fF of extracted wiring, 85.5 fF of it on the switched nets (`make
 wiring`); the matched pairs differ by 0.25 fF (latch nodes), 0.31 fF (branch nodes), 0.02 fF (outputs), 0.08 fF
 (inputs), 0.86 fF (references) and 1.29 fF (tails). An earlier run, at commit 91577ae before the floor plan and
@@ -349,7 +349,7 @@ is gm_in x 0.43 V / 452 uA = 1.73 times the input. The PMOS turn on a further 0.
 about twice that gain again, 3.5. Together sqrt(3.90^2 + 1.55^2 + 4.20^2 + 4.43^2 + 1.74^2) = 7.6 mV, 23 % above
 the 6.19 mV of the sign-off run at commit 91577ae, whose circuit these operating points describe: within the 35 %
 that the check allows, and the sign-off figure has a standard error of about 11 % over 40 samples. The circuit of
-the energy changes, with narrower tails and no branch-node reset, reads 8.34 mV, 9 % above the same calculation.
+the energy changes, with narrower tails and no branch-node reset, reads 8.34 mV, 10 % above the same calculation.
 
 ### Energy and kickback
 
