@@ -32,9 +32,9 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending` and the comparator's per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit ecbb479, a run
-of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 17 min 42 s and
-29 CPU-minutes; the comparator's sign-off is most of it.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 57357e3, a run
+of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 14 min 17 s and
+27.8 CPU-minutes; the comparator's sign-off is most of it.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
