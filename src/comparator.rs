@@ -135,7 +135,8 @@ pub struct ComparatorSizes {
     pub latch_n: Size,
     pub latch_p: Size,
     pub reset_x: Size,
-    /// Equalisers between x1 and x2 and between b1 and b2 during reset; the layout draws each as two halves.
+    /// Equalisers between x1 and x2 and between b1 and b2 during reset, each of two mirror-image halves: one half's
+    /// drain is the other's source, so that neither side carries more junction.
     pub equalise_x: Size,
     pub equalise_b: Size,
     /// NMOS equaliser between b1 and b2 while clkb is high: the branch nodes precharge to about a threshold below
@@ -168,11 +169,11 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     latch_n: size(2000, 130, 2),
     latch_p: size(2000, 130, 1),
     reset_x: size(1000, 130, 1),
-    // Two fingers, one in each mirror-image half. With the branch nodes precharged through the latch, 0.3 um
-    // fingers left 0.30 mV of memory at ss_hot, and an NMOS equaliser of 2 x 1.5 um left 0.71 mV.
-    equalise_x: size(600, 130, 2),
-    equalise_b: size(300, 130, 2),
-    equalise_bn: size(3000, 130, 2),
+    // Each half. With the branch nodes precharged through the latch, 0.3 um halves left 0.30 mV of memory at
+    // ss_hot, and NMOS halves of 1.5 um left 0.71 mV.
+    equalise_x: size(600, 130, 1),
+    equalise_b: size(300, 130, 1),
+    equalise_bn: size(3000, 130, 1),
     // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
@@ -235,10 +236,14 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
     // DAC foot, clocked.
     add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
-    // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot.
-    add("MEX", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
-    add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
-    add("MEN", n, sz.equalise_bn, ["b2", "clkb", "b1", "vss"])?;
+    // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot. Described as
+    // one two-finger device, each put both drain junctions on one node, which gave the schematic -14 mV of offset.
+    add("MEX1", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
+    add("MEX2", p, sz.equalise_x, ["x1", "ck", "x2", "vdd"])?;
+    add("MEB1", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
+    add("MEB2", p, sz.equalise_b, ["b1", "ck", "b2", "vdd"])?;
+    add("MEN1", n, sz.equalise_bn, ["b2", "clkb", "b1", "vss"])?;
+    add("MEN2", n, sz.equalise_bn, ["b1", "clkb", "b2", "vss"])?;
     for (k, side) in SIDES.iter().enumerate() {
         let s = k + 1;
         // Cross-coupled latch and the latch nodes' reset. The branch nodes have no reset of their own: the latch

@@ -25,8 +25,7 @@ fn slot_parts(slot: &Slot, out: &mut Vec<(Part, bool)>) {
 }
 
 /// How many times the floor plan draws each device and pair instance, a side-1 device's image counted as the
-/// side-2 device of the same name with 2 for 1 (ML1N and ML2N, MDS1_0 and MDS2_0). An equaliser's half stands
-/// for the whole device.
+/// side-2 device of the same name with 2 for 1 (ML1N and ML2N, MDS1_0 and MDS2_0, MEX1 and MEX2).
 fn placed_names() -> BTreeMap<String, usize> {
     let mut count: BTreeMap<String, usize> = BTreeMap::new();
     for row in &ROWS {

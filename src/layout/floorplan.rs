@@ -56,7 +56,7 @@ impl Part {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Slot {
-    /// A side-1 device, or half of an equaliser between the sides; its image carries the other side's nets.
+    /// A side-1 device, or an equaliser's half on side 1; its image carries the other side's nets.
     Side(Part),
     /// Half of a middle device; its image is the other half.
     Split(Part),
@@ -151,7 +151,7 @@ pub const ROWS: [Row; 6] = [
     Row {
         name: "latch",
         middle: Middle::Strips(&[whole("MC1N")]),
-        sides: &[Split(half("MC2N")), Side(flipped("ML1N")), Stack(&[Side(half("MEN")), Side(whole("MO1N"))])],
+        sides: &[Split(half("MC2N")), Side(flipped("ML1N")), Stack(&[Side(whole("MEN1")), Side(whole("MO1N"))])],
     },
     // The equalisers' halves meet at the axis, and the latch's PMOS sit over its NMOS with the cross-coupled gates
     // facing the axis.
@@ -159,7 +159,7 @@ pub const ROWS: [Row; 6] = [
         name: "pmos lower",
         middle: Middle::Empty,
         sides: &[
-            Stack(&[Side(half("MEB")), Side(half("MEX"))]),
+            Stack(&[Side(whole("MEB1")), Side(whole("MEX1"))]),
             Side(flipped("ML1P")),
         ],
     },
