@@ -117,6 +117,12 @@ standard errors. The calculation stands as written.
 - the trim DAC at placeholder sizes: on each side five binary-weighted units (W 0.3 to 4.8 um, L 0.75 um, gates at
   that side's reference input) behind logic switches on the trim bits, a sign switch, and a clocked foot.
 
+Each equaliser is described as two mirror-image halves, one half's drain the other's source, as the layout draws
+it. Described as one two-finger device, each put both drain junctions on one node, and the schematic's trip point
+at code 0 read -13.1 mV at tt (`signoff sim signoff/comparator.toml memory --corner tt --schematic`, 2026-12-20,
+commit 49faa87); as halves it reads within 0.05 mV of zero at every corner (commit 6b9751a). The extracted netlist
+never carried it. The schematic trip points of the simulation-cost tables below predate that change.
+
 Its hand sizes are in `COMPARATOR_DEFAULT` (`src/comparator.rs`). Its pairs are the `pair` cell at 4 fingers of
 2 um and L 0.25 um a device: W L is 2 um2, as in the signed-off pair cell, with four times its W/L. The
 signed-off `pair` configuration keeps the issue-2 size.
@@ -437,8 +443,8 @@ The energy row stays missed. At code 0 about 130 fJ of the 321.7 fJ is switched 
 
 The DAC in the block is still the placeholder described above: the trim bench finds no trip point at some of its
 codes, so `trim_range`, `trim_monotonic` and `residual` have no figure. The benches, the calibration and the sizing
-for a new DAC are built; a redesigned DAC was drawn and measured but not merged, because it failed the trim rows
-and cost area, decision time and, beside the energy changes below, memory.
+for a new DAC are built. Two redesigns were drawn, extracted and measured but not merged, because both failed the
+trim rows and cost area, decision time and memory.
 
 Calibration runs in the `offset` bench, one continuous transient a sample: the loop at code 0 gives `vos0`; the
 loop at the full-scale code `kfs` of the needed sign (-31 when `vos0` is positive, else +31), started at `vos0`
@@ -449,7 +455,7 @@ and the charge per mV that the input pair's differential current delivers in the
 whose range at the weakest corner reaches 48 mV and whose residual at tt (half a step, 0.3 mV of step error and the
 loop's 0.25 mV) stays within 1.6 mV. `char/trim_charge.sh` measures the two charges on the schematic.
 
-The redesign (branch `dac`, commit 13b9a18) put in series from each branch node, for each side and bit, a unit
+The first redesign (branch `dac`, commit 13b9a18) put in series from each branch node, for each side and bit, a unit
 (W 0.3 um, L 0.6 um, 2^k fingers, gate at the side's reference input), a magnitude switch on the trim bit, a sign
 switch and a clocked foot, each switch and foot 0.3 um by 0.13 um with one finger a unit finger. A positive code moves
 the trip point positive. Attempts on the schematic, 2026-12-20, `signoff sim` with a configuration whose schematic
@@ -479,6 +485,32 @@ against 0.047 fC per mV from the pair, so the units act only later in the evalua
 fallen through three series devices. With the window stretched to a fall of 1.0 V the ratio reads 1.9 mV a finger
 at ff_cold against 3.0 mV from the bench. The hand check of the step (within 30 %) is therefore not met for any
 DAC here.
+
+A second redesign (branch `gate`, commits 1065416 and 551b814) left nothing in series on the branch's path but a
+clocked foot. Each unit (W 0.3 um, 2^k fingers; bit 4 as two devices of 8) sits from its branch node to its own foot
+node, with a foot of 0.3 by 0.13 um a unit finger on `ck`. Only its gate is switched: two NMOS passes in series (0.6
+um a unit finger, gates the trim bit and the side's sign bit) from the side's reference input, two pull-downs to
+`vss` (gates the inverted trim bit and the other sign bit), and five inverters for the trim bits. Every unit's drain
+stays on its branch at every code, so both branch nodes carry the same capacitance.
+
+| netlist, unit L | tt range / least step / INL (mV) | ss_hot range (mV) | ff_cold range (mV) | run |
+|---|---|---|---|---|
+| schematic, 0.52 um | 51.5 / 1.49 / 0.97 | 51.2 | 56.7 | `signoff sim` with a scratch configuration, equalisers split as the layout draws them |
+| schematic, 1.0 um | -28.2 / -1.60, the wrong way | | | `signoff sim signoff/comparator.toml trim --corner tt --schematic`, commit 551b814 |
+| extracted, 0.52 um | +31 moves the trip point +124 mV | | | a ramp of 4 mV steps at one code, commit 1065416 |
+| extracted, 1.0 um | +31 and -31 move it +78 and -90 mV | above +120 at +31 | +46 at +31 | the same ramp, commit 551b814 |
+
+On the extracted 1 um design the trim bench gave no figure at any corner (code -31 outside its +-64 mV search at tt
+and ss_hot, the budget spent on widenings at ff_cold; 955 CPU-seconds), memory had no figure at ss_hot, decision
+time rose to 672 ps at ss_hot, and the block grew to 2600 um2. A probe at code +31 shows why the extracted DAC is
+2.4 times the schematic's and swings so much over the corners. While `ck` is low an enabled unit charges its foot
+node from the branch node, and since the energy changes the branch nodes have no reset of their own, only the
+latch NMOS's slow precharge. Both branch nodes then start evaluation 77 mV (tt) and 100 mV (ss_hot) lower than at
+code 0, b1 6.6 and 7.3 mV below b2. A DAC for this comparator must keep its units off the branch nodes during
+reset (a clocked switch on the drain side, or a gate switched with the clock), or the branch nodes need their own
+reset back. A variant with the clocked switch on the drain side and the same 0.52 um units moved the trip point by
+more than 120 mV at +31 on the schematic: at the reference's 0.6 V a unit is 2 to 3 times too strong even at
+L 1 um, so its gate needs a bias below the reference input, as the issue asks.
 
 Each unit's channel split into four series devices of L 0.15 um gave a range of 2.6 mV against 55.6 mV unsplit
 (schematic, tt): the compact model gives each short segment the threshold of a short, halo-implanted channel, so
