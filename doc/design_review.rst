@@ -28,8 +28,9 @@ First round
      - high
      - Unit current ``gm_in * lsb``: units at the reference inputs' bias, sized from charge (``src/sizing/trim.rs``,
        ``tests/sizing.rs``). A redesign with units of W 0.3 um, L 0.6 um behind magnitude and sign switches and a
-       clocked foot gave 82.9 mV of range at tt after extraction, with 2.85 mV of INL; it was not merged (README,
-       Trim DAC).
+       clocked foot gave 82.9 mV of range at tt after extraction, with 2.85 mV of INL. A second with gate-switched
+       units over a clocked foot moved the trip point by 46 to over 120 mV at full scale, since its units draw from
+       the branch nodes during reset. Neither was merged (README, Trim DAC).
      - ``tests/sizing.rs``. No trim figure on the block: the placeholder DAC is still drawn.
      - open, issue 8
    * - R2
