@@ -195,8 +195,8 @@ Metal1 of the devices' own terminals, `ck` runs about 20 um each side to the tai
 branch node carries two pair straps of about 5 fF. The placeholder DAC's nodes (`dac*`) add 52 fF and the trim bits 49 fF to
 the total, and `vss` counts the substrate ties' capacitance. The area is set by the width of the DAC's row and by
 the pairs' bands with their guard rings. The matched pairs differ where the router's order gives one side a detour
-that its image does not need: the tracks are mirrored, but the net routed first picks its way. The trim DAC of
-issue 8 replaces the placeholder's rows; its figures are below.
+that its image does not need: the tracks are mirrored, but the net routed first picks its way. Neither redesign of
+the trim DAC was merged (Trim DAC below), so the placeholder's rows stay.
 
 The LEF gives `outp` and `outn` DIRECTION OUTPUT, `vdd` USE POWER and `vss` USE GROUND (both INOUT, as the edge
 straps), `clk` USE CLOCK, the inputs and references USE ANALOG and the trim bits USE SIGNAL.
