@@ -126,8 +126,7 @@ const fn size(w_nm: i64, l_nm: i64, fingers: u32) -> Size {
     Size { w_nm, l_nm, fingers }
 }
 
-/// The hand sizes of the comparator, in one place. The trim DAC's sizes are placeholders until it is sized and
-/// benched.
+/// The hand sizes of the comparator, in one place.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ComparatorSizes {
     pub pair: PairSize,
@@ -148,12 +147,23 @@ pub struct ComparatorSizes {
     pub clk2_p: Size,
     pub sign_n: Size,
     pub sign_p: Size,
-    /// Width of the least DAC unit; unit i is 2^i times as wide.
+    /// The least DAC unit; unit k holds 2^k such fingers.
     pub dac_unit: Size,
-    /// Each unit's switch: small, so that the branch node sees little of the DAC while the code is 0.
+    /// The magnitude and sign switches and the clocked foot, per unit finger: bit k's are 2^k times as wide, so
+    /// that every unit finger sees the same source degeneration (see `dac_bit`).
     pub dac_switch: Size,
     pub dac_sign: Size,
     pub dac_foot: Size,
+    /// Each bit's tie from its foot to the reference tail during reset.
+    pub dac_tie: Size,
+}
+
+/// Bit `bit`'s device of a DAC size given per unit finger: 2^bit times its fingers. The switches and feet keep
+/// one finger a unit finger: bit 4's switches drawn as 4 fingers of 1.2 um made the step from code 15 to 16 read
+/// 6.3 mV against a mean of 2.9 mV (schematic, tt), since a wide finger's smaller junction per unit lets its
+/// unit's source fall sooner.
+pub fn dac_bit(per_unit: Size, bit: u32) -> Size {
+    Size { fingers: per_unit.fingers << bit, ..per_unit }
 }
 
 /// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 681 ps at
@@ -183,10 +193,14 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     clk2_p: size(2000, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
-    dac_unit: size(300, 750, 1),
+    // The unit: the narrowest contacted width, long so that its charge per finger gives a 2.1 mV step at tt.
+    dac_unit: size(300, 600, 1),
     dac_switch: size(300, 130, 1),
-    dac_sign: size(1000, 130, 1),
-    dac_foot: size(2000, 130, 1),
+    dac_sign: size(300, 130, 1),
+    // Each foot and tie is drawn as two mirror-image halves, so bit 0's foot needs 600 nm; the others keep its
+    // width per unit finger.
+    dac_foot: size(600, 130, 1),
+    dac_tie: size(300, 130, 2),
 };
 
 /// The two sides of the comparator: b1 carries the currents of inn and refp, b2 those of inp and refn.
@@ -209,7 +223,7 @@ pub struct Side {
     pub reference: &'static str,
     /// The sign bit that selects this side's DAC.
     pub sign: &'static str,
-    /// Foot node of this side's DAC units.
+    /// Prefix of this side's DAC nodes: dac1_u0 below unit 0, dac1_s0 below its magnitude switch.
     pub dac: &'static str,
 }
 
@@ -232,8 +246,13 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     // Sign inverter: trim_pos = not trim_neg.
     add("MSN", n, sz.sign_n, ["trim_pos", "trim_neg", "vss", "vss"])?;
     add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
-    // DAC foot, clocked.
-    add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
+    // DAC feet, one a bit and shared by the sides: clocked, and tied to the reference tail during reset, so that
+    // the DAC starts each integration as the reference pair does.
+    for bit in 0..5u32 {
+        let foot = format!("dac_foot{bit}");
+        add(&format!("MDF{bit}"), n, dac_bit(sz.dac_foot, bit), [&foot, "ck", "vss", "vss"])?;
+        add(&format!("MDT{bit}"), n, sz.dac_tie, [&foot, "clkb", "tail_ref", "vss"])?;
+    }
     // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot.
     add("MEX", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
     add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
@@ -249,14 +268,15 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
         // Output inverter.
         add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
         add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;
-        // DAC: for each bit a switch (gate trimI) over a unit (gate at the reference input), then the sign switch.
+        // DAC: for each bit a unit (gate at the reference input) from the branch node, its magnitude switch, then
+        // the sign switch to the bit's foot.
         for bit in 0..5u32 {
-            let unit = Size { w_nm: sz.dac_unit.w_nm << bit, ..sz.dac_unit };
-            let mid = format!("dac{s}_{bit}");
-            add(&format!("MDS{s}_{bit}"), n, sz.dac_switch, [side.b, &format!("trim{bit}"), &mid, "vss"])?;
-            add(&format!("MDU{s}_{bit}"), n, unit, [&mid, side.reference, side.dac, "vss"])?;
+            let (below_unit, below_switch) = (format!("{}_u{bit}", side.dac), format!("{}_s{bit}", side.dac));
+            let foot = format!("dac_foot{bit}");
+            add(&format!("MDU{s}_{bit}"), n, dac_bit(sz.dac_unit, bit), [side.b, side.reference, &below_unit, "vss"])?;
+            add(&format!("MDS{s}_{bit}"), n, dac_bit(sz.dac_switch, bit), [&below_unit, &format!("trim{bit}"), &below_switch, "vss"])?;
+            add(&format!("MDG{s}_{bit}"), n, dac_bit(sz.dac_sign, bit), [&below_switch, side.sign, &foot, "vss"])?;
         }
-        add(&format!("MDG{s}"), n, sz.dac_sign, [side.dac, side.sign, "dac_foot", "vss"])?;
     }
     let pair = pair_cell("pair", sz.pair)?;
     let top = Cell {

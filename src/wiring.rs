@@ -16,15 +16,14 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-/// The matched pairs of nets, side 1 first; the DAC's bit nets `dac1_I`/`dac2_I` follow them when present.
-pub const MATCHED: [(&str, &str); 7] = [
+/// The matched pairs of nets, side 1 first; the DAC's inner nets `dac1_*`/`dac2_*` follow them when present.
+pub const MATCHED: [(&str, &str); 6] = [
     ("x1", "x2"),
     ("b1", "b2"),
     ("outp", "outn"),
     ("inp", "inn"),
     ("refp", "refn"),
     ("tail_in", "tail_ref"),
-    ("dac1", "dac2"),
 ];
 /// The nets that switch every cycle: the clock, the internal clock nets, the branch and latch nodes, the outputs.
 pub const SWITCHED: [&str; 9] = ["clk", "clkb", "ck", "b1", "b2", "x1", "x2", "outp", "outn"];
