@@ -22,7 +22,8 @@ const STRIP_GAP: i64 = 400;
 /// Space between two rows' outlines.
 const ROW_GAP: i64 = 500;
 /// Nets of the middle whose wiring is drawn with its mirror image.
-const SELF_MIRRORED: [&str; 8] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "tail_in", "tail_ref"];
+const SELF_MIRRORED: [&str; 12] =
+    ["vdd", "vss", "clk", "ck", "clkb", "dac_foot0", "dac_foot1", "dac_foot2", "dac_foot3", "dac_foot4", "tail_in", "tail_ref"];
 /// The matched nets: their wiring sets the decision time and the offset, so other nets keep off the tracks
 /// beside it.
 const SENSITIVE: [&str; 12] = ["x1", "x2", "b1", "b2", "inp", "inn", "refp", "refn", "tail_in", "tail_ref", "outp", "outn"];
@@ -41,7 +42,7 @@ fn ceil_to(v: i64, step: i64) -> i64 {
 /// Side 1's net names mapped to side 2's.
 fn to_side2(net: &str) -> String {
     let [a, b] = SIDES;
-    for (one, two) in [(a.b, b.b), (a.x, b.x), (a.out, b.out), (a.reference, b.reference), (a.sign, b.sign), (a.dac, b.dac)] {
+    for (one, two) in [(a.b, b.b), (a.x, b.x), (a.out, b.out), (a.reference, b.reference), (a.sign, b.sign)] {
         if net == one {
             return two.to_string();
         }
@@ -49,7 +50,7 @@ fn to_side2(net: &str) -> String {
             return one.to_string();
         }
     }
-    // The middle node of each DAC bit is named after its side's DAC foot: dac1_I and dac2_I.
+    // The DAC's inner nodes carry their side's prefix: dac1_u0 and dac2_u0.
     if let Some(bit) = net.strip_prefix(&format!("{}_", a.dac)) {
         return format!("{}_{bit}", b.dac);
     }

@@ -2,8 +2,8 @@
 //! middle and its side slots from the middle outwards, and the edge of each pin.
 //!
 //! A side slot holds a side-1 device, drawn left of the axis; its mirror image right of the axis carries side 2's
-//! nets (b2, x2, outp, refn, trim_neg, dac2). A split slot holds half of a middle device; its mirror image is the
-//! other half. The trim DAC's row and slots are kept apart (`DAC_ROW`, `DAC_SIGN`, `DAC_FOOT`, `DAC_SWITCHES`), so
+//! nets (b2, x2, outp, refn, trim_neg, dac2_*). A split slot holds half of a middle device; its mirror image is the
+//! other half. The trim DAC's rows and slots are kept apart (`DAC_ROWS`, `DAC_SIGN`, `DAC_SWITCHES`), so
 //! that a new DAC is an edit of those alone.
 
 /// How much of a device a slot draws.
@@ -108,23 +108,33 @@ pub struct PinPlace {
 
 use Slot::{Side, Split, Stack};
 
-/// The trim DAC's row: the sign inverter on the axis, its PMOS in an NWell of its own, then the units, the
-/// tallest alone and the others in pairs, and each side's sign switch.
-pub const DAC_ROW: Row = Row {
-    name: "dac",
-    middle: Middle::Strips(&[whole("MSN"), whole("MSP").in_own_well()]),
-    sides: &[
-        Side(whole("MDU1_4")),
-        Stack(&[Side(whole("MDU1_0")), Side(whole("MDU1_3"))]),
-        Stack(&[Side(whole("MDU1_1")), Side(whole("MDU1_2"))]),
-    ],
-};
+/// The trim DAC's rows: the sign inverter on the axis, its PMOS in an NWell of its own, beside the largest unit;
+/// the other units above it.
+pub const DAC_ROWS: [Row; 3] = [
+    Row { name: "dac", middle: Middle::Strips(&[whole("MSN"), whole("MSP").in_own_well()]), sides: &[Side(whole("MDU1_4"))] },
+    Row {
+        name: "dac units",
+        middle: Middle::Empty,
+        sides: &[Side(whole("MDU1_3")), Stack(&[Side(whole("MDU1_0")), Side(whole("MDU1_1"))]), Side(whole("MDU1_2"))],
+    },
+    // Each bit's foot under its tie, split about the axis, then the sign switches of the three least bits.
+    Row {
+        name: "dac feet",
+        middle: Middle::Empty,
+        sides: &[
+            Stack(&[Split(half("MDF0")), Split(half("MDT0"))]),
+            Stack(&[Split(half("MDF1")), Split(half("MDT1"))]),
+            Stack(&[Split(half("MDF2")), Split(half("MDT2"))]),
+            Stack(&[Split(half("MDF3")), Split(half("MDT3"))]),
+            Stack(&[Split(half("MDF4")), Split(half("MDT4"))]),
+            Stack(&[Side(whole("MDG1_0")), Side(whole("MDG1_1"))]),
+            Side(whole("MDG1_2")),
+        ],
+    },
+];
 
-/// Each side's sign switch, beside the reference pair over the units.
-pub const DAC_SIGN: Slot = Side(whole("MDG1"));
-
-/// The DAC's clocked foot, split under the reference tail's halves on the clock's way down.
-pub const DAC_FOOT: Slot = Split(half("MDF"));
+/// The sign switches of the two largest bits, beside the reference pair.
+pub const DAC_SIGN: Slot = Stack(&[Side(whole("MDG1_3")), Side(whole("MDG1_4"))]);
 
 /// The DAC's magnitude switches, in a column beside each pair's branch-node straps.
 pub const DAC_SWITCHES: [Slot; 2] = [
@@ -136,12 +146,14 @@ pub const DAC_SWITCHES: [Slot; 2] = [
 /// the latch; each tail is split beside its pair's source strap, so that the two tails' nets are drawn alike.
 /// The clock buffer sits on the axis between the tails and the resets, each inverter's first stage whole and
 /// its second split about it.
-pub const ROWS: [Row; 6] = [
-    DAC_ROW,
+pub const ROWS: [Row; 8] = [
+    DAC_ROWS[0],
+    DAC_ROWS[1],
+    DAC_ROWS[2],
     Row {
         name: "reference pair",
         middle: Middle::Pair { instance: "XREF", flipped: true },
-        sides: &[Stack(&[DAC_FOOT, Split(half("MTR").folded(2).flipped())]), DAC_SWITCHES[0], DAC_SIGN],
+        sides: &[Split(half("MTR").folded(2).flipped()), DAC_SWITCHES[0], DAC_SIGN],
     },
     Row {
         name: "input pair",
@@ -183,8 +195,8 @@ pub const PINS: [PinPlace; 15] = [
     PinPlace { port: "clk", edge: Edge::Top, along: Along::Pitches(0) },
     PinPlace { port: "inn", edge: Edge::Left, along: Along::Row("input pair") },
     PinPlace { port: "inp", edge: Edge::Right, along: Along::Row("input pair") },
-    PinPlace { port: "refp", edge: Edge::Left, along: Along::Row("dac") },
-    PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("dac") },
+    PinPlace { port: "refp", edge: Edge::Left, along: Along::Row("dac units") },
+    PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("dac units") },
     PinPlace { port: "outn", edge: Edge::Left, along: Along::Row("latch") },
     PinPlace { port: "outp", edge: Edge::Right, along: Along::Row("latch") },
     PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("reference pair") },
@@ -192,5 +204,5 @@ pub const PINS: [PinPlace; 15] = [
     PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("reference pair") },
     PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("input pair") },
     PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("input pair") },
-    PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac") },
+    PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac units") },
 ];
