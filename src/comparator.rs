@@ -154,8 +154,6 @@ pub struct ComparatorSizes {
     pub dac_switch: Size,
     pub dac_sign: Size,
     pub dac_foot: Size,
-    /// Each bit's tie from its foot to the reference tail during reset.
-    pub dac_tie: Size,
 }
 
 /// Bit `bit`'s device of a DAC size given per unit finger: 2^bit times its fingers. The switches and feet keep
@@ -197,10 +195,7 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     dac_unit: size(300, 600, 1),
     dac_switch: size(300, 130, 1),
     dac_sign: size(300, 130, 1),
-    // Each foot and tie is drawn as two mirror-image halves, so bit 0's foot needs 600 nm; the others keep its
-    // width per unit finger.
-    dac_foot: size(600, 130, 1),
-    dac_tie: size(300, 130, 2),
+    dac_foot: size(300, 130, 1),
 };
 
 /// The two sides of the comparator: b1 carries the currents of inn and refp, b2 those of inp and refn.
@@ -223,7 +218,7 @@ pub struct Side {
     pub reference: &'static str,
     /// The sign bit that selects this side's DAC.
     pub sign: &'static str,
-    /// Prefix of this side's DAC nodes: dac1_u0 below unit 0, dac1_s0 below its magnitude switch.
+    /// Prefix of this side's DAC nodes: dac1_u0 below unit 0, dac1_s0 below its magnitude switch, dac1_f0 its foot.
     pub dac: &'static str,
 }
 
@@ -246,13 +241,6 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     // Sign inverter: trim_pos = not trim_neg.
     add("MSN", n, sz.sign_n, ["trim_pos", "trim_neg", "vss", "vss"])?;
     add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
-    // DAC feet, one a bit and shared by the sides: clocked, and tied to the reference tail during reset, so that
-    // the DAC starts each integration as the reference pair does.
-    for bit in 0..5u32 {
-        let foot = format!("dac_foot{bit}");
-        add(&format!("MDF{bit}"), n, dac_bit(sz.dac_foot, bit), [&foot, "ck", "vss", "vss"])?;
-        add(&format!("MDT{bit}"), n, sz.dac_tie, [&foot, "clkb", "tail_ref", "vss"])?;
-    }
     // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot.
     add("MEX", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
     add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
@@ -268,14 +256,18 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
         // Output inverter.
         add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
         add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;
-        // DAC: for each bit a unit (gate at the reference input) from the branch node, its magnitude switch, then
-        // the sign switch to the bit's foot.
+        // DAC: for each bit a unit (gate at the reference input) from the branch node, its magnitude switch, its
+        // sign switch and its clocked foot. Each bit and side has a foot of its own, so that the foot's wiring
+        // stays short and its node scales with the bit: a foot shared by the sides carried 11 fF of wiring even
+        // for bit 0, whose step then read 1 mV against 2.4 mV (extracted, tt).
         for bit in 0..5u32 {
-            let (below_unit, below_switch) = (format!("{}_u{bit}", side.dac), format!("{}_s{bit}", side.dac));
-            let foot = format!("dac_foot{bit}");
+            let below_unit = format!("{}_u{bit}", side.dac);
+            let below_switch = format!("{}_s{bit}", side.dac);
+            let foot = format!("{}_f{bit}", side.dac);
             add(&format!("MDU{s}_{bit}"), n, dac_bit(sz.dac_unit, bit), [side.b, side.reference, &below_unit, "vss"])?;
             add(&format!("MDS{s}_{bit}"), n, dac_bit(sz.dac_switch, bit), [&below_unit, &format!("trim{bit}"), &below_switch, "vss"])?;
             add(&format!("MDG{s}_{bit}"), n, dac_bit(sz.dac_sign, bit), [&below_switch, side.sign, &foot, "vss"])?;
+            add(&format!("MDF{s}_{bit}"), n, dac_bit(sz.dac_foot, bit), [&foot, "ck", "vss", "vss"])?;
         }
     }
     let pair = pair_cell("pair", sz.pair)?;

@@ -1,4 +1,4 @@
-//! The trim DAC in the comparator's description: binary units, both sides alike, each bit to its own foot.
+//! The trim DAC in the comparator's description: binary units, both sides alike, each bit and side to its own foot.
 
 use renvik::comparator::{comparator_design, dac_bit, ComparatorSizes, Size, COMPARATOR_DEFAULT, SIDES};
 use renvik::device::{Design, Device};
@@ -37,8 +37,8 @@ fn switches_and_feet_scale_with_their_units() {
         for s in 1..=2 {
             assert_eq!(total_width(find(&d, &format!("MDS{s}_{bit}"))), per_unit(sz.dac_switch) << bit);
             assert_eq!(total_width(find(&d, &format!("MDG{s}_{bit}"))), per_unit(sz.dac_sign) << bit);
+            assert_eq!(total_width(find(&d, &format!("MDF{s}_{bit}"))), per_unit(sz.dac_foot) << bit);
         }
-        assert_eq!(total_width(find(&d, &format!("MDF{bit}"))), per_unit(sz.dac_foot) << bit);
     }
 }
 
@@ -46,7 +46,7 @@ fn switches_and_feet_scale_with_their_units() {
 fn both_sides_hold_the_same_sizes() {
     let d = design(&COMPARATOR_DEFAULT);
     let side1: Vec<&Device> = d.top().devices.iter().filter(|x| x.name.starts_with("MD") && x.name[3..].starts_with("1_")).collect();
-    assert_eq!(side1.len(), 15);
+    assert_eq!(side1.len(), 20);
     for one in side1 {
         let two = find(&d, &one.name.replacen("1_", "2_", 1));
         assert_eq!((one.model, one.w_nm, one.l_nm, one.fingers), (two.model, two.w_nm, two.l_nm, two.fingers), "{}", one.name);
@@ -54,16 +54,18 @@ fn both_sides_hold_the_same_sizes() {
 }
 
 #[test]
-fn each_chain_runs_from_its_branch_through_both_switches_to_its_bit_foot() {
+fn each_chain_runs_from_its_branch_through_both_switches_to_its_own_clocked_foot() {
     let d = design(&COMPARATOR_DEFAULT);
     for (k, side) in SIDES.iter().enumerate() {
         let s = k + 1;
         for bit in 0..5u32 {
-            let (u, m, g) = (find(&d, &format!("MDU{s}_{bit}")), find(&d, &format!("MDS{s}_{bit}")), find(&d, &format!("MDG{s}_{bit}")));
+            let (u, m) = (find(&d, &format!("MDU{s}_{bit}")), find(&d, &format!("MDS{s}_{bit}")));
+            let (g, f) = (find(&d, &format!("MDG{s}_{bit}")), find(&d, &format!("MDF{s}_{bit}")));
             assert_eq!((u.drain.as_str(), u.gate.as_str()), (side.b, side.reference));
             assert_eq!((m.drain.as_str(), m.gate.clone()), (u.source.as_str(), format!("trim{bit}")));
             assert_eq!((g.drain.as_str(), g.gate.as_str()), (m.source.as_str(), side.sign));
-            assert_eq!(g.source, format!("dac_foot{bit}"));
+            assert_eq!(g.source, format!("{}_f{bit}", side.dac));
+            assert_eq!((f.drain.as_str(), f.gate.as_str(), f.source.as_str()), (g.source.as_str(), "ck", "vss"));
         }
     }
 }

@@ -22,8 +22,7 @@ const STRIP_GAP: i64 = 400;
 /// Space between two rows' outlines.
 const ROW_GAP: i64 = 500;
 /// Nets of the middle whose wiring is drawn with its mirror image.
-const SELF_MIRRORED: [&str; 12] =
-    ["vdd", "vss", "clk", "ck", "clkb", "dac_foot0", "dac_foot1", "dac_foot2", "dac_foot3", "dac_foot4", "tail_in", "tail_ref"];
+const SELF_MIRRORED: [&str; 7] = ["vdd", "vss", "clk", "ck", "clkb", "tail_in", "tail_ref"];
 /// The matched nets: their wiring sets the decision time and the offset, so other nets keep off the tracks
 /// beside it.
 const SENSITIVE: [&str; 12] = ["x1", "x2", "b1", "b2", "inp", "inn", "refp", "refn", "tail_in", "tail_ref", "outp", "outn"];

@@ -3,8 +3,7 @@
 //!
 //! A side slot holds a side-1 device, drawn left of the axis; its mirror image right of the axis carries side 2's
 //! nets (b2, x2, outp, refn, trim_neg, dac2_*). A split slot holds half of a middle device; its mirror image is the
-//! other half. The trim DAC's rows and slots are kept apart (`DAC_ROWS`, `DAC_SIGN`, `DAC_SWITCHES`), so
-//! that a new DAC is an edit of those alone.
+//! other half. The trim DAC's rows are kept apart (`DAC_ROWS`), so that a new DAC is an edit of those alone.
 
 /// How much of a device a slot draws.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -109,56 +108,52 @@ pub struct PinPlace {
 use Slot::{Side, Split, Stack};
 
 /// The trim DAC's rows: the sign inverter on the axis, its PMOS in an NWell of its own, beside the largest unit;
-/// the other units above it.
-pub const DAC_ROWS: [Row; 3] = [
+/// the switches and feet of the two largest bits; the other units; the switches and feet of the three least bits.
+/// Each bit's magnitude switch, sign switch and foot are stacked from the top down, as its current flows.
+pub const DAC_ROWS: [Row; 4] = [
     Row { name: "dac", middle: Middle::Strips(&[whole("MSN"), whole("MSP").in_own_well()]), sides: &[Side(whole("MDU1_4"))] },
+    Row {
+        name: "dac msb switches",
+        middle: Middle::Empty,
+        sides: &[
+            Stack(&[Side(whole("MDF1_4")), Side(whole("MDG1_4")), Side(whole("MDS1_4"))]),
+            Stack(&[Side(whole("MDF1_3")), Side(whole("MDG1_3")), Side(whole("MDS1_3"))]),
+        ],
+    },
     Row {
         name: "dac units",
         middle: Middle::Empty,
-        sides: &[Side(whole("MDU1_3")), Stack(&[Side(whole("MDU1_0")), Side(whole("MDU1_1"))]), Side(whole("MDU1_2"))],
+        sides: &[Side(whole("MDU1_3")), Side(whole("MDU1_2")), Stack(&[Side(whole("MDU1_0")), Side(whole("MDU1_1"))])],
     },
-    // Each bit's foot under its tie, split about the axis, then the sign switches of the three least bits.
     Row {
-        name: "dac feet",
+        name: "dac switches",
         middle: Middle::Empty,
         sides: &[
-            Stack(&[Split(half("MDF0")), Split(half("MDT0"))]),
-            Stack(&[Split(half("MDF1")), Split(half("MDT1"))]),
-            Stack(&[Split(half("MDF2")), Split(half("MDT2"))]),
-            Stack(&[Split(half("MDF3")), Split(half("MDT3"))]),
-            Stack(&[Split(half("MDF4")), Split(half("MDT4"))]),
-            Stack(&[Side(whole("MDG1_0")), Side(whole("MDG1_1"))]),
-            Side(whole("MDG1_2")),
+            Stack(&[Side(whole("MDF1_2")), Side(whole("MDG1_2")), Side(whole("MDS1_2"))]),
+            Stack(&[Side(whole("MDF1_1")), Side(whole("MDG1_1")), Side(whole("MDS1_1"))]),
+            Stack(&[Side(whole("MDF1_0")), Side(whole("MDG1_0")), Side(whole("MDS1_0"))]),
         ],
     },
-];
-
-/// The sign switches of the two largest bits, beside the reference pair.
-pub const DAC_SIGN: Slot = Stack(&[Side(whole("MDG1_3")), Side(whole("MDG1_4"))]);
-
-/// The DAC's magnitude switches, in a column beside each pair's branch-node straps.
-pub const DAC_SWITCHES: [Slot; 2] = [
-    Stack(&[Side(whole("MDS1_0")), Side(whole("MDS1_1")), Side(whole("MDS1_2"))]),
-    Stack(&[Side(whole("MDS1_3")), Side(whole("MDS1_4"))]),
 ];
 
 /// The rows from the bottom. Both pairs stand upside down, so that their drain straps (the branch nodes) face
 /// the latch; each tail is split beside its pair's source strap, so that the two tails' nets are drawn alike.
 /// The clock buffer sits on the axis between the tails and the resets, each inverter's first stage whole and
 /// its second split about it.
-pub const ROWS: [Row; 8] = [
+pub const ROWS: [Row; 9] = [
     DAC_ROWS[0],
     DAC_ROWS[1],
     DAC_ROWS[2],
+    DAC_ROWS[3],
     Row {
         name: "reference pair",
         middle: Middle::Pair { instance: "XREF", flipped: true },
-        sides: &[Split(half("MTR").folded(2).flipped()), DAC_SWITCHES[0], DAC_SIGN],
+        sides: &[Split(half("MTR").folded(2).flipped())],
     },
     Row {
         name: "input pair",
         middle: Middle::Pair { instance: "XIN", flipped: true },
-        sides: &[Split(half("MTI").folded(2).flipped()), DAC_SWITCHES[1]],
+        sides: &[Split(half("MTI").folded(2).flipped())],
     },
     Row {
         name: "latch",
@@ -199,10 +194,10 @@ pub const PINS: [PinPlace; 15] = [
     PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("dac units") },
     PinPlace { port: "outn", edge: Edge::Left, along: Along::Row("latch") },
     PinPlace { port: "outp", edge: Edge::Right, along: Along::Row("latch") },
-    PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("reference pair") },
-    PinPlace { port: "trim1", edge: Edge::Right, along: Along::Row("reference pair") },
-    PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("reference pair") },
-    PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("input pair") },
-    PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("input pair") },
+    PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("dac switches") },
+    PinPlace { port: "trim1", edge: Edge::Right, along: Along::Row("dac switches") },
+    PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("dac switches") },
+    PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("dac msb switches") },
+    PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("dac msb switches") },
     PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac units") },
 ];
