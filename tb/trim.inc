@@ -2,7 +2,7 @@
 * Needs the parameters vdd, fclk, cload and vcm. Reference difference 0.
 * The trip point at every trim code from -31 to +31 in one continuous transient, after one cycle at -32 mV, each by
 * successive approximation:
-* code -31 over +-128 mV about zero (11 trials), code -30 over +-2 mV about the trip point of -31 moved by 1.5 mV,
+* code -31 over +-64 mV about zero (10 trials), code -30 over +-2 mV about the trip point of -31 moved by 1.5 mV,
 * a step of the size that the residual row asks for, and every later code over +-2 mV about the code before it
 * plus the mean step so far (6 trials each). A window whose decisions all go one way is widened once, on that side,
 * to 6 mV from its middle (7 trials). Each trip point is known to 0.05 mV, code -31's to 0.07 mV.
@@ -28,9 +28,9 @@ let item_base[2] = 1
 let item_centre[2] = 1.5e-3
 let item_base2 = vector(65) * 0 + 1
 let item_half = vector(65) * 0 + 2e-3
-let item_half[1] = 128e-3
+let item_half[1] = 64e-3
 let item_trials = vector(65) * 0 + 6
-let item_trials[1] = 11
+let item_trials[1] = 10
 let item_dref = vector(65) * 0
 let item_code = vector(65) - 32
 let item_code[0] = -31

@@ -40,7 +40,7 @@ SENSE_STEP_MV = 5.0
 
 # Cycles of a full run of each body, and the budgets of architecture section 7 (issue 7 for offset at code 0)
 CYCLES = {"energy": 55, "kickback": 19, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 39, "offset_xcheck": 54,
-          "offset_check": 52, "trim": 384}
+          "offset_check": 52, "trim": 383}
 BUDGET = {"energy": 60, "kickback": 20, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 40, "offset_xcheck": 60,
           "offset_check": 60, "trim": 400}
 
