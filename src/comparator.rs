@@ -191,7 +191,7 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     clk2_p: size(2000, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
-    // The unit: the narrowest contacted width, long so that its charge per finger gives a 2.1 mV step at tt.
+    // The unit: the narrowest contacted width; its length sets the step.
     dac_unit: size(300, 600, 1),
     dac_switch: size(300, 130, 1),
     dac_sign: size(300, 130, 1),
