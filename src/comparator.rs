@@ -126,8 +126,7 @@ const fn size(w_nm: i64, l_nm: i64, fingers: u32) -> Size {
     Size { w_nm, l_nm, fingers }
 }
 
-/// The hand sizes of the comparator, in one place. The trim DAC's sizes are placeholders until it is sized and
-/// benched.
+/// The hand sizes of the comparator, in one place.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ComparatorSizes {
     pub pair: PairSize,
@@ -149,12 +148,42 @@ pub struct ComparatorSizes {
     pub clk2_p: Size,
     pub sign_n: Size,
     pub sign_p: Size,
-    /// Width of the least DAC unit; unit i is 2^i times as wide.
+    /// One finger of a DAC unit; unit k holds 2^k such fingers (see `dac_bit`). Its length sets the step.
     pub dac_unit: Size,
-    /// Each unit's switch: small, so that the branch node sees little of the DAC while the code is 0.
-    pub dac_switch: Size,
-    pub dac_sign: Size,
+    /// A unit's clocked foot, per unit finger, so that every unit finger sees the same foot.
     pub dac_foot: Size,
+    /// The two series passes from the reference input to a unit's gate, gated by the trim bit and the side's sign
+    /// bit, per unit finger.
+    pub dac_pass: Size,
+    /// The two parallel pull-downs of a unit's gate, gated by the inverse trim bit and the other side's sign bit.
+    pub dac_pull: Size,
+    /// The five trim-bit inverters, shared by both sides.
+    pub trim_inv_n: Size,
+    pub trim_inv_p: Size,
+}
+
+/// Bit `bit`'s device of a DAC size given per unit finger: 2^bit times its fingers.
+pub fn dac_bit(per_unit: Size, bit: u32) -> Size {
+    Size { fingers: per_unit.fingers << bit, ..per_unit }
+}
+
+/// Most fingers in one DAC unit device: bit 4's unit is described as two devices of 8 fingers (MDU1_4a and
+/// MDU1_4b), so that each fits in a strip beside the axis.
+pub const DAC_UNIT_FINGERS: u32 = 8;
+
+/// The device names and sizes of side `side`'s unit of bit `bit`, in parts of at most `DAC_UNIT_FINGERS`.
+pub fn dac_units(per_unit: Size, side: usize, bit: u32) -> Vec<(String, Size)> {
+    let whole = dac_bit(per_unit, bit);
+    if whole.fingers <= DAC_UNIT_FINGERS {
+        return vec![(format!("MDU{side}_{bit}"), whole)];
+    }
+    let parts = whole.fingers.div_ceil(DAC_UNIT_FINGERS);
+    (0..parts)
+        .map(|i| {
+            let name = format!("MDU{side}_{bit}{}", char::from(b'a' + i as u8));
+            (name, Size { fingers: whole.fingers / parts, ..whole })
+        })
+        .collect()
 }
 
 /// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 592 ps at
@@ -184,16 +213,40 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     clk2_p: size(1500, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
-    dac_unit: size(300, 750, 1),
-    dac_switch: size(300, 130, 1),
-    dac_sign: size(1000, 130, 1),
-    dac_foot: size(2000, 130, 1),
+    dac_unit: size(300, 520, 1),
+    dac_foot: size(300, 130, 1),
+    dac_pass: size(600, 130, 1),
+    dac_pull: size(300, 130, 1),
+    trim_inv_n: size(300, 130, 1),
+    trim_inv_p: size(300, 130, 1),
 };
 
 /// The two sides of the comparator: b1 carries the currents of inn and refp, b2 those of inp and refn.
 pub const SIDES: [Side; 2] = [
-    Side { b: "b1", x: "x1", other_x: "x2", out: "outn", reference: "refp", sign: "trim_pos", dac: "dac1" },
-    Side { b: "b2", x: "x2", other_x: "x1", out: "outp", reference: "refn", sign: "trim_neg", dac: "dac2" },
+    Side {
+        b: "b1",
+        x: "x1",
+        other_x: "x2",
+        out: "outn",
+        reference: "refp",
+        sign: "trim_pos",
+        other_sign: "trim_neg",
+        gate: "g1",
+        pass: "p1",
+        foot: "f1",
+    },
+    Side {
+        b: "b2",
+        x: "x2",
+        other_x: "x1",
+        out: "outp",
+        reference: "refn",
+        sign: "trim_neg",
+        other_sign: "trim_pos",
+        gate: "g2",
+        pass: "p2",
+        foot: "f2",
+    },
 ];
 
 /// The nets of one side of the comparator.
@@ -206,12 +259,15 @@ pub struct Side {
     pub other_x: &'static str,
     /// The output that this side's latch node drives through an inverter.
     pub out: &'static str,
-    /// Gate of this side's DAC units: the reference input of this branch, at the common mode.
+    /// The reference input of this branch, at the common mode: the enabled DAC units' gate bias.
     pub reference: &'static str,
-    /// The sign bit that selects this side's DAC.
+    /// The sign bit that selects this side's DAC, and its inverse.
     pub sign: &'static str,
-    /// Foot node of this side's DAC units.
-    pub dac: &'static str,
+    pub other_sign: &'static str,
+    /// Prefixes of the per-bit DAC nodes: unit gate (g1_0), between the two passes (p1_0) and unit source (f1_0).
+    pub gate: &'static str,
+    pub pass: &'static str,
+    pub foot: &'static str,
 }
 
 /// The comparator of architecture section 1, as a design with the `pair` subcell.
@@ -233,8 +289,12 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     // Sign inverter: trim_pos = not trim_neg.
     add("MSN", n, sz.sign_n, ["trim_pos", "trim_neg", "vss", "vss"])?;
     add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
-    // DAC foot, clocked.
-    add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
+    // Trim-bit inverters: trimKb = not trimK.
+    for bit in 0..5 {
+        let (trim, inverse) = (format!("trim{bit}"), format!("trim{bit}b"));
+        add(&format!("MBN{bit}"), n, sz.trim_inv_n, [&inverse, &trim, "vss", "vss"])?;
+        add(&format!("MBP{bit}"), p, sz.trim_inv_p, [&inverse, &trim, "vdd", "vdd"])?;
+    }
     // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot.
     add("MEX", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
     add("MEB", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
@@ -251,14 +311,22 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
         // Output inverter.
         add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
         add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;
-        // DAC: for each bit a switch (gate trimI) over a unit (gate at the reference input), then the sign switch.
+        // DAC: each unit's drain stays on the branch node at every code, so both branch nodes see the same
+        // capacitance, and only its gate is switched: to the reference when its trim bit and this side's sign bit
+        // are high, else to vss. Nothing but the clocked foot is in series with the unit.
         for bit in 0..5u32 {
-            let unit = Size { w_nm: sz.dac_unit.w_nm << bit, ..sz.dac_unit };
-            let mid = format!("dac{s}_{bit}");
-            add(&format!("MDS{s}_{bit}"), n, sz.dac_switch, [side.b, &format!("trim{bit}"), &mid, "vss"])?;
-            add(&format!("MDU{s}_{bit}"), n, unit, [&mid, side.reference, side.dac, "vss"])?;
+            let node = |prefix: &str| format!("{prefix}_{bit}");
+            let (gate, pass, foot) = (node(side.gate), node(side.pass), node(side.foot));
+            let (trim, inverse) = (format!("trim{bit}"), format!("trim{bit}b"));
+            for (unit, size) in dac_units(sz.dac_unit, s, bit) {
+                add(&unit, n, size, [side.b, &gate, &foot, "vss"])?;
+            }
+            add(&format!("MDF{s}_{bit}"), n, dac_bit(sz.dac_foot, bit), [&foot, "ck", "vss", "vss"])?;
+            add(&format!("MDS{s}_{bit}"), n, dac_bit(sz.dac_pass, bit), [&pass, side.sign, side.reference, "vss"])?;
+            add(&format!("MDT{s}_{bit}"), n, dac_bit(sz.dac_pass, bit), [&gate, &trim, &pass, "vss"])?;
+            add(&format!("MDN{s}_{bit}"), n, sz.dac_pull, [&gate, &inverse, "vss", "vss"])?;
+            add(&format!("MDO{s}_{bit}"), n, sz.dac_pull, [&gate, side.other_sign, "vss", "vss"])?;
         }
-        add(&format!("MDG{s}"), n, sz.dac_sign, [side.dac, side.sign, "dac_foot", "vss"])?;
     }
     let pair = pair_cell("pair", sz.pair)?;
     let top = Cell {

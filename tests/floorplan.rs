@@ -85,7 +85,8 @@ fn comparator_routes_every_net_and_twice_alike() {
 #[test]
 fn matched_devices_are_mirror_images() {
     // Each Activ of the top cell that does not straddle the axis has its mirror image about the block's axis, but
-    // for the sign inverter's two strips and its PMOS's well tie, which stand side by side on the axis.
+    // for the middle strips of single devices (the sign and trim-bit inverters) and their PMOS's well ties, which
+    // stand side by side on the axis. The pairs' middles are instances, not strips.
     let routed = routed_layout(&design()).unwrap();
     let top = routed.layout.top();
     let block = routed.layout.flat_bbox(top).unwrap();
@@ -93,7 +94,14 @@ fn matched_devices_are_mirror_images() {
     let axis = (block.x0 + block.x1) / 2;
     let straddles = |r: &Rect| r.x0 < axis && r.x1 > axis;
     let lonely: Vec<&Rect> = activ.iter().filter(|r| !straddles(r) && !activ.contains(&r.mirror_x(axis))).collect();
-    assert!(lonely.len() <= 3, "Activ without a mirror image: {lonely:?}");
+    let middle_strips: usize = ROWS
+        .iter()
+        .map(|r| match r.middle {
+            Middle::Strips(parts) => parts.iter().map(|p| if p.own_well { 2 } else { 1 }).sum(),
+            _ => 0,
+        })
+        .sum();
+    assert!(lonely.len() <= middle_strips, "Activ without a mirror image: {lonely:?}");
 }
 
 #[test]

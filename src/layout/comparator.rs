@@ -22,7 +22,8 @@ const STRIP_GAP: i64 = 400;
 /// Space between two rows' outlines.
 const ROW_GAP: i64 = 500;
 /// Nets of the middle whose wiring is drawn with its mirror image.
-const SELF_MIRRORED: [&str; 8] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "tail_in", "tail_ref"];
+const SELF_MIRRORED: [&str; 12] =
+    ["vdd", "vss", "clk", "ck", "clkb", "tail_in", "tail_ref", "trim0b", "trim1b", "trim2b", "trim3b", "trim4b"];
 /// The matched nets: their wiring sets the decision time and the offset, so other nets keep off the tracks
 /// beside it.
 const SENSITIVE: [&str; 12] = ["x1", "x2", "b1", "b2", "inp", "inn", "refp", "refn", "tail_in", "tail_ref", "outp", "outn"];
@@ -41,7 +42,7 @@ fn ceil_to(v: i64, step: i64) -> i64 {
 /// Side 1's net names mapped to side 2's.
 fn to_side2(net: &str) -> String {
     let [a, b] = SIDES;
-    for (one, two) in [(a.b, b.b), (a.x, b.x), (a.out, b.out), (a.reference, b.reference), (a.sign, b.sign), (a.dac, b.dac)] {
+    for (one, two) in [(a.b, b.b), (a.x, b.x), (a.out, b.out), (a.reference, b.reference), (a.sign, b.sign)] {
         if net == one {
             return two.to_string();
         }
@@ -49,9 +50,14 @@ fn to_side2(net: &str) -> String {
             return one.to_string();
         }
     }
-    // The middle node of each DAC bit is named after its side's DAC foot: dac1_I and dac2_I.
-    if let Some(bit) = net.strip_prefix(&format!("{}_", a.dac)) {
-        return format!("{}_{bit}", b.dac);
+    // The DAC's per-bit nodes carry their side's prefix: g1_3 and g2_3.
+    for (one, two) in [(a.gate, b.gate), (a.pass, b.pass), (a.foot, b.foot)] {
+        if let Some(bit) = net.strip_prefix(&format!("{one}_")) {
+            return format!("{two}_{bit}");
+        }
+        if let Some(bit) = net.strip_prefix(&format!("{two}_")) {
+            return format!("{one}_{bit}");
+        }
     }
     net.to_string()
 }
@@ -296,7 +302,8 @@ fn place_row(design: &Design, pair: &PairCell, row: &Row, top: i64) -> Result<Pl
 /// run along Metal2, and for a static net the band of the quiet rows.
 fn quiet_regions(net: &str, pairs: &[(Rect, Vec<String>)], quiet: &[Rect]) -> Vec<(Level, Rect)> {
     let mut out: Vec<(Level, Rect)> = pairs.iter().filter(|(_, nets)| !nets.iter().any(|n| n == net)).map(|(b, _)| (Level::M2, *b)).collect();
-    let is_static = net.starts_with("trim") || net.starts_with("dac") || ["inp", "inn", "refp", "refn"].contains(&net);
+    let dac_gate = SIDES.iter().any(|s| [s.gate, s.pass].iter().any(|prefix| net.starts_with(&format!("{prefix}_"))));
+    let is_static = net.starts_with("trim") || dac_gate || ["inp", "inn", "refp", "refn"].contains(&net);
     if is_static {
         for b in quiet {
             out.push((Level::M2, *b));

@@ -2,9 +2,9 @@
 //! middle and its side slots from the middle outwards, and the edge of each pin.
 //!
 //! A side slot holds a side-1 device, drawn left of the axis; its mirror image right of the axis carries side 2's
-//! nets (b2, x2, outp, refn, trim_neg, dac2). A split slot holds half of a middle device; its mirror image is the
-//! other half. The trim DAC's row and slots are kept apart (`DAC_ROW`, `DAC_SIGN`, `DAC_FOOT`, `DAC_SWITCHES`), so
-//! that a new DAC is an edit of those alone.
+//! nets (b2, x2, outp, refn, trim_neg, g2_0). A split slot holds half of a middle device; its mirror image is the
+//! other half. The trim DAC's rows and slots are kept apart (`DAC_ROWS`, `DAC_PULLS`), so that a new DAC is an
+//! edit of those alone.
 
 /// How much of a device a slot draws.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -108,45 +108,100 @@ pub struct PinPlace {
 
 use Slot::{Side, Split, Stack};
 
-/// The trim DAC's row: the sign inverter on the axis, its PMOS in an NWell of its own, then the units, the
-/// tallest alone and the others in pairs, and each side's sign switch.
-pub const DAC_ROW: Row = Row {
-    name: "dac",
-    middle: Middle::Strips(&[whole("MSN"), whole("MSP").in_own_well()]),
-    sides: &[
-        Side(whole("MDU1_4")),
-        Stack(&[Side(whole("MDU1_0")), Side(whole("MDU1_3"))]),
-        Stack(&[Side(whole("MDU1_1")), Side(whole("MDU1_2"))]),
-    ],
-};
+/// The trim DAC's rows, from the bottom. Each bit's foot lies under its unit, so that the node between them
+/// carries little wiring; the passes and pull-downs that set the units' gates lie above, with the trim-bit and
+/// sign inverters on the axis.
+pub const DAC_ROWS: [Row; 6] = [
+    Row {
+        name: "dac bit 4",
+        middle: Middle::Empty,
+        sides: &[
+            Stack(&[Side(whole("MDF1_4")), Side(whole("MDU1_4a")), Side(whole("MDU1_4b"))]),
+            Stack(&[Side(whole("MDF1_0")), Side(whole("MDU1_0")), Side(whole("MDN1_0"))]),
+        ],
+    },
+    Row {
+        name: "dac bit 3",
+        middle: Middle::Empty,
+        sides: &[
+            Stack(&[Side(whole("MDF1_3")), Side(whole("MDU1_3"))]),
+            Stack(&[Side(whole("MDF1_1")), Side(whole("MDU1_1"))]),
+        ],
+    },
+    Row {
+        name: "dac passes 4",
+        middle: Middle::Empty,
+        sides: &[
+            Stack(&[Side(whole("MDS1_4")), Side(whole("MDT1_4"))]),
+            Stack(&[Side(whole("MDO1_0")), Side(whole("MDN1_1"))]),
+        ],
+    },
+    Row {
+        name: "dac bit 2",
+        middle: Middle::Empty,
+        sides: &[
+            Stack(&[Side(whole("MDF1_2")), Side(whole("MDU1_2"))]),
+            Stack(&[Side(whole("MDS1_3")), Side(whole("MDT1_3"))]),
+        ],
+    },
+    Row {
+        name: "dac logic",
+        middle: Middle::Strips(&[
+            whole("MBN0"),
+            whole("MBN1"),
+            whole("MBN2"),
+            whole("MBN3"),
+            whole("MBN4"),
+            whole("MSN"),
+        ]),
+        sides: &[
+            Stack(&[Side(whole("MDS1_2")), Side(whole("MDT1_2"))]),
+            Stack(&[Side(whole("MDS1_1")), Side(whole("MDT1_1"))]),
+        ],
+    },
+    Row {
+        name: "dac inverters",
+        middle: Middle::Strips(&[
+            whole("MBP0").in_own_well(),
+            whole("MBP1").in_own_well(),
+            whole("MBP2").in_own_well(),
+            whole("MBP3").in_own_well(),
+            whole("MBP4").in_own_well(),
+            whole("MSP").in_own_well(),
+        ]),
+        sides: &[
+            Stack(&[Side(whole("MDS1_0")), Side(whole("MDT1_0"))]),
+            Stack(&[Side(whole("MDO1_1")), Side(whole("MDN1_2"))]),
+        ],
+    },
+];
 
-/// Each side's sign switch, beside the reference pair over the units.
-pub const DAC_SIGN: Slot = Side(whole("MDG1"));
-
-/// The DAC's clocked foot, split under the reference tail's halves on the clock's way down.
-pub const DAC_FOOT: Slot = Split(half("MDF"));
-
-/// The DAC's magnitude switches, in a column beside each pair's branch-node straps.
-pub const DAC_SWITCHES: [Slot; 2] = [
-    Stack(&[Side(whole("MDS1_0")), Side(whole("MDS1_1")), Side(whole("MDS1_2"))]),
-    Stack(&[Side(whole("MDS1_3")), Side(whole("MDS1_4"))]),
+/// The last pull-downs, beside the reference and input pairs.
+pub const DAC_PULLS: [Slot; 2] = [
+    Stack(&[Side(whole("MDO1_2")), Side(whole("MDN1_3")), Side(whole("MDO1_3"))]),
+    Stack(&[Side(whole("MDN1_4")), Side(whole("MDO1_4"))]),
 ];
 
 /// The rows from the bottom. Both pairs stand upside down, so that their drain straps (the branch nodes) face
 /// the latch; each tail is split beside its pair's source strap, so that the two tails' nets are drawn alike.
 /// The clock buffer sits on the axis between the tails and the resets, each inverter's first stage whole and
 /// its second split about it.
-pub const ROWS: [Row; 6] = [
-    DAC_ROW,
+pub const ROWS: [Row; 11] = [
+    DAC_ROWS[0],
+    DAC_ROWS[1],
+    DAC_ROWS[2],
+    DAC_ROWS[3],
+    DAC_ROWS[4],
+    DAC_ROWS[5],
     Row {
         name: "reference pair",
         middle: Middle::Pair { instance: "XREF", flipped: true },
-        sides: &[Stack(&[DAC_FOOT, Split(half("MTR").folded(2).flipped())]), DAC_SWITCHES[0], DAC_SIGN],
+        sides: &[Split(half("MTR").folded(2).flipped()), DAC_PULLS[0]],
     },
     Row {
         name: "input pair",
         middle: Middle::Pair { instance: "XIN", flipped: true },
-        sides: &[Split(half("MTI").folded(2).flipped()), DAC_SWITCHES[1]],
+        sides: &[Split(half("MTI").folded(2).flipped()), DAC_PULLS[1]],
     },
     Row {
         name: "latch",
@@ -182,14 +237,14 @@ pub const PINS: [PinPlace; 15] = [
     PinPlace { port: "clk", edge: Edge::Top, along: Along::Pitches(0) },
     PinPlace { port: "inn", edge: Edge::Left, along: Along::Row("input pair") },
     PinPlace { port: "inp", edge: Edge::Right, along: Along::Row("input pair") },
-    PinPlace { port: "refp", edge: Edge::Left, along: Along::Row("dac") },
-    PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("dac") },
+    PinPlace { port: "refp", edge: Edge::Left, along: Along::Row("dac passes 4") },
+    PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("dac passes 4") },
     PinPlace { port: "outn", edge: Edge::Left, along: Along::Row("latch") },
     PinPlace { port: "outp", edge: Edge::Right, along: Along::Row("latch") },
-    PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("reference pair") },
-    PinPlace { port: "trim1", edge: Edge::Right, along: Along::Row("reference pair") },
-    PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("reference pair") },
-    PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("input pair") },
-    PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("input pair") },
-    PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac") },
+    PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("dac logic") },
+    PinPlace { port: "trim1", edge: Edge::Right, along: Along::Row("dac logic") },
+    PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("dac inverters") },
+    PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("dac inverters") },
+    PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("dac bit 2") },
+    PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac bit 2") },
 ];
