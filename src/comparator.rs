@@ -213,7 +213,7 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     clk2_p: size(1500, 130, 4),
     sign_n: size(300, 130, 1),
     sign_p: size(300, 130, 1),
-    dac_unit: size(300, 520, 1),
+    dac_unit: size(300, 1000, 1),
     dac_foot: size(300, 130, 1),
     dac_pass: size(600, 130, 1),
     dac_pull: size(300, 130, 1),
