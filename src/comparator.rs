@@ -148,7 +148,9 @@ pub struct ComparatorSizes {
     pub clk2_p: Size,
     pub sign_n: Size,
     pub sign_p: Size,
-    /// One finger of a DAC unit; unit k holds 2^k such fingers (see `dac_bit`). Its length sets the step.
+    /// One finger of a DAC unit; unit k holds 2^k such fingers (see `dac_bit`). Extracted, the step depends less
+    /// on its length than on the charge that an enabled unit's foot node takes from the branch node during reset,
+    /// while the foot is off.
     pub dac_unit: Size,
     /// A unit's clocked foot, per unit finger, so that every unit finger sees the same foot.
     pub dac_foot: Size,
