@@ -32,9 +32,9 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending` and the comparator's per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 57357e3, a run
-of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 14 min 17 s and
-27.8 CPU-minutes; the comparator's sign-off is most of it.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 2fbce4a, a run
+of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 16 min 28 s and
+32.2 CPU-minutes; the comparator's sign-off is most of it.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
@@ -534,6 +534,8 @@ As the architecture's repository section gives it:
   and ring generators, routable strips, the grid router, the pair's and the comparator's placement), `write/`
   (SPICE, GDS, LEF).
 - `rules/`: `guard_ring.py`, the project's layout rule (KLayout Python, run with `$PYTHON_EXE`).
+- `char/`: characterisation scripts (step study, energy breakdown and kickback hand check, trim DAC charges); they
+  write under `build/`.
 - `tb/`: bench bodies `BENCH.inc`; `tb/NAME/BENCH.sp`, the thin decks that `signoff` runs for design NAME.
 - `signoff/`: `NAME.toml`, the locked `NAME.limits.toml`, and `pending`.
 - `views/NAME/`: committed small views. `doc/`: the review table (`design_review.rst`). `tests/`: cargo tests,
