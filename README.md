@@ -459,7 +459,8 @@ The first redesign (branch `dac`, commit 13b9a18) put in series from each branch
 (W 0.3 um, L 0.6 um, 2^k fingers, gate at the side's reference input), a magnitude switch on the trim bit, a sign
 switch and a clocked foot, each switch and foot 0.3 um by 0.13 um with one finger a unit finger. A positive code moves
 the trip point positive. Attempts on the schematic, 2026-12-20, `signoff sim` with a configuration whose schematic
-is the netlist written from each description:
+is the netlist written from each description. They predate the equalisers' halves, so each carries the
+schematic's offset at code 0, which shifts every code alike:
 
 | arrangement from the branch node down | unit W / L (um) | tt range / least step (mV) | ss_hot range / least step (mV) | memory at ss_hot (mV) |
 |---|---|---|---|---|
@@ -476,8 +477,8 @@ instead of the bench's 6 mV and 400, its decks gave a range of 82.9 mV at tt (me
 INL 2.85 mV) and 91.0 mV at ff_cold (INL 3.48 mV), and ss_hot found no trip point at code -15. The weight of a unit
 finger rose with the bit, 1.8, 2.3, 2.7, 2.9 and 2.7 mV for bits 0 to 4 at tt, so the carries into bit 3 stepped
 7 to 9 mV and left the bench's windows, and the INL alone would leave about 4.5 mV after calibration. Decision time
-at ss_hot was 699.3 ps and memory 0.17 mV. Merged with the energy changes of issue 10, the decision bench lost its
-trip point at ss_hot.
+at ss_hot was 699.3 ps and memory 0.17 mV. A merge of it with the energy changes of issue 10, not kept, gave the
+decision bench no trip point at ss_hot.
 
 `char/trim_charge.sh` on that netlist shows why the charge sizing does not describe this DAC. Until the branch
 nodes' mean has fallen by 0.43 V (101 ps at tt) the active side's bit-4 unit drew 0.005 fC less than the idle side's,
