@@ -460,7 +460,7 @@ The first redesign (branch `dac`, commit 13b9a18) put in series from each branch
 switch and a clocked foot, each switch and foot 0.3 um by 0.13 um with one finger a unit finger. A positive code moves
 the trip point positive. Attempts on the schematic, 2026-12-20, `signoff sim` with a configuration whose schematic
 is the netlist written from each description. They predate the equalisers' halves, so each carries the
-schematic's offset at code 0, which shifts every code alike:
+schematic's offset at code 0; the ranges and steps are differences of trip points:
 
 | arrangement from the branch node down | unit W / L (um) | tt range / least step (mV) | ss_hot range / least step (mV) | memory at ss_hot (mV) |
 |---|---|---|---|---|
