@@ -55,7 +55,7 @@ First round
      - medium
      - The kickback-path PMOS ``MK1``, ``MK2`` carried 29 fC a cycle after the decision and were removed (commit
        686568c, 50 fJ less at the worst code). The breakdown counts the charge after the decision, 2.4 fC at tt.
-     - ``char/energy_breakdown.py`` and ``tests/energy_breakdown_test.py``; ``tests/branch_nodes.rs``: no device joins
+     - ``char/energy_breakdown.py`` and ``tests/energy_breakdown_test.py``; ``tests/comparator.rs``: no device joins
        ``vdd`` and a branch node. The energy model of the sizing is not written.
      - fixed in the circuit, model open, no issue yet
    * - R5
