@@ -103,7 +103,7 @@ DECK
     for (i = 2; i <= NF; i++) { split($i, kv, "="); v[kv[1]] = kv[2] + 0 }
     # Side 1 is the active side at trim_neg = 0
     q0 = v["q_10"] - v["q_20"]; q4 = v["q_14"] - v["q_24"]
-    unit = q4 / 16 * 1e15; pair = v["q_pair"] / 1 * 1e15
+    unit = q4 / 16 * 1e15; pair = v["q_pair"] * 1e15
     if (!(unit > 0) || !(pair > 0) || !(q0 > 0)) { print "trim_charge: " c ": charges must be positive: " $0 > "/dev/stderr"; exit 1 }
     printf "%s %.4f %.4f %.3f %.2f %.0f\n", c, unit, pair, unit / pair, q4 / q0, v["window"] * 1e12 }'
 done

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Tests of char/trim_charge.sh: it refuses a netlist that it cannot probe, before any simulation."""
+"""Tests of char/trim_charge.sh: the netlists that it refuses before any simulation, and its arithmetic on results
+that a stand-in for ngspice prints."""
 import os
 import shutil
 import subprocess
@@ -21,7 +22,7 @@ XXIN b2 b1 inp inn tail_in vss pair
 """
 
 
-def run(netlist):
+def run(netlist, result=None):
     with tempfile.TemporaryDirectory() as root:
         os.makedirs(os.path.join(root, "char"))
         shutil.copy(SCRIPT, os.path.join(root, "char"))
@@ -29,10 +30,18 @@ def run(netlist):
             os.makedirs(os.path.join(root, "build", "comparator"))
             with open(os.path.join(root, "build", "comparator", "comparator.spice"), "w") as f:
                 f.write(netlist)
-        # No ngspice on PATH: a case that passed the checks would fail there, not silently
-        env = dict(os.environ, PATH="/usr/bin:/bin")
-        p = subprocess.run(["bash", "char/trim_charge.sh"], cwd=root, env=env, capture_output=True, text=True)
-        return p.returncode, p.stderr
+        # Without a result, no ngspice on PATH: a case that passed the checks fails there, not silently
+        path = "/usr/bin:/bin"
+        if result is not None:
+            fake = os.path.join(root, "fake")
+            os.makedirs(fake)
+            with open(os.path.join(fake, "ngspice"), "w") as f:
+                f.write(f"#!/bin/sh\necho 'result {result}'\n")
+            os.chmod(os.path.join(fake, "ngspice"), 0o755)
+            path = f"{fake}:{path}"
+        p = subprocess.run(["bash", "char/trim_charge.sh"], cwd=root, env=dict(os.environ, PATH=path),
+                           capture_output=True, text=True)
+        return p.returncode, p.stdout, p.stderr
 
 
 CASES = [
@@ -44,18 +53,49 @@ CASES = [
 ]
 
 
+def result(q10, q14, q20, q24, pair, window="1.0e-10"):
+    return f"window={window} q_10={q10} q_14={q14} q_20={q20} q_24={q24} q_pair={pair}"
+
+
+# Hand figures: side 1 active; bit 4 draws 1.6 fC more than the idle side's, so 0.1 fC a finger; the pair gives
+# 0.05 fC per mV, so a step of 2.0 mV; bit 4 over bit 0 is 1.6 over 0.1 fC, 16.
+ARITHMETIC = [
+    ("hand figures of one corner", result("-0.9e-16", "-0.4e-15", "-1.9e-16", "-2.0e-15", "5e-17"),
+     ["0.1000", "0.0500", "2.000", "16.00", "100"]),
+    ("the idle side's charge taken off, not added", result("1.1e-16", "2.0e-15", "0.1e-16", "0.4e-15", "5e-17"),
+     ["0.1000", "0.0500", "2.000", "16.00", "100"]),
+    ("unit charge just positive", result("1e-18", "1.6e-20", "0", "0", "5e-17"),
+     ["0.0000", "0.0500", "0.000", "0.02", "100"]),
+    ("unit charge zero fails", result("1e-17", "1e-15", "0", "1e-15", "5e-17"), None),
+    ("side 2 drawing more than the active side fails", result("1e-17", "1.0e-15", "0", "1.1e-15", "5e-17"), None),
+    ("pair charge zero fails", result("1e-17", "1.6e-15", "0", "0", "0"), None),
+    ("garbled figure fails", result("1e-17", "1.6e-15", "0", "0", "five"), None),
+    ("failed measurement fails", "window=failed q_10=1e-17", None),
+]
+
+
 def main():
     failed = 0
     for name, netlist, message in CASES:
-        code, err = run(netlist)
+        code, _, err = run(netlist)
         ok = code != 0 and message in err
         failed += not ok
         print(f"{'pass' if ok else 'FAIL'}  trim_charge: {name}" + ("" if ok else f" (exit {code}: {err.strip()})"))
     # The good netlist gets past every check and fails only where ngspice is missing
-    code, err = run(GOOD)
+    code, _, err = run(GOOD)
     ok = code != 0 and "ngspice failed" in err
     failed += not ok
     print(f"{'pass' if ok else 'FAIL'}  trim_charge: a netlist that it can probe reaches the simulation" + ("" if ok else f" (exit {code}: {err.strip()})"))
+
+    for name, result, want in ARITHMETIC:
+        code, out, err = run(GOOD, result)
+        if want is None:
+            ok = code != 0 and ("must be positive" in err or "measured nothing" in err)
+        else:
+            rows = [line.split() for line in out.splitlines()[1:]]
+            ok = code == 0 and len(rows) == 3 and all(r[1:] == want for r in rows)
+        failed += not ok
+        print(f"{'pass' if ok else 'FAIL'}  trim_charge: {name}" + ("" if ok else f" (exit {code}: {out.strip()} {err.strip()})"))
     sys.exit(1 if failed else 0)
 
 
