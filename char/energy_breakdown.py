@@ -189,8 +189,8 @@ def kick_caps(grid, vs, vd):
     return result
 
 
-def node_capacitance(devs, caps, wires):
-    """Each base net's capacitance: wiring plus device terminals, split into the DAC's devices and the rest."""
+def node_capacitance(devs, caps):
+    """Each base net's device-terminal capacitance, split into the DAC's devices and the rest."""
     own, dac = {}, {}
     for name, nets, _, _ in devs:
         c = caps[name]
@@ -225,7 +225,6 @@ def energy(folder, netlist):
     mean = lambda values: sum(values) / len(values)
     return {
         "e0_fj": e0,
-        "e_cycles_fj": mean([float(c[4]) for c in cycles]),
         "q_post": mean([float(c[3]) for c in cycles]) * 1e-15,
         "t90_ps": mean([float(c[2]) for c in cycles]),
         "swing": {node: mean(values) for node, values in swings.items()},
@@ -291,7 +290,7 @@ def main():
     measured = energy(folder, netlist)
     peak, largest, on_inp, window = kickback(folder, netlist)
     caps, grid, n_inputs = operating_point(folder, netlist, devs)
-    own, dac = node_capacitance(devs, caps, wires)
+    own, dac = node_capacitance(devs, caps)
 
     def c_of(net):
         return wires.get(net, 0.0) + own.get(net, 0.0)
