@@ -159,7 +159,7 @@ pub struct ComparatorSizes {
 }
 
 /// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 592 ps at
-/// ss_hot against the 700 ps limit (2026-12-20, the commit that removed the branch nodes' reset). The latch
+/// ss_hot against the 700 ps limit (2026-12-20, commit 6f6b0af, which removed the branch nodes' reset). The latch
 /// nodes' wiring (about 10 fF each) and the clock buffer's delay set most of it.
 pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     // Each pair device: 4 fingers of 2 um at L 0.25 um, so W L is 2 um2 as in the signed-off pair cell (the same
@@ -237,7 +237,7 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     // DAC foot, clocked.
     add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
     // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot. Described as
-    // one two-finger device, each put both drain junctions on one node, which gave the schematic -14 mV of offset.
+    // one two-finger device, each put both drain junctions on one node, which gave the schematic -13.1 mV of offset at tt.
     add("MEX1", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
     add("MEX2", p, sz.equalise_x, ["x1", "ck", "x2", "vdd"])?;
     add("MEB1", p, sz.equalise_b, ["b2", "ck", "b1", "vdd"])?;
