@@ -453,13 +453,14 @@ plus the predicted full-scale move `offset_fs_move` (0.05 V until a DAC is measu
 the least unit from two charges per corner, the charge that a unit finger draws from its branch during integration
 and the charge per mV that the input pair's differential current delivers in the same time, as the fewest fingers
 whose range at the weakest corner reaches 48 mV and whose residual at tt (half a step, 0.3 mV of step error and the
-loop's 0.25 mV) stays within 1.6 mV. `char/trim_charge.sh` measures the two charges on the schematic.
+loop's 0.25 mV) stays within 1.6 mV. `char/trim_charge.sh` measures the two charges on the schematic of a DAC whose
+units' drains sit on the branch nodes; the placeholder's do not, so on today's block it refuses to run.
 
 The first redesign (branch `dac`, commit 13b9a18) put in series from each branch node, for each side and bit, a unit
 (W 0.3 um, L 0.6 um, 2^k fingers, gate at the side's reference input), a magnitude switch on the trim bit, a sign
 switch and a clocked foot, each switch and foot 0.3 um by 0.13 um with one finger a unit finger. A positive code moves
 the trip point positive. Attempts on the schematic, 2026-12-20, `signoff sim` with a configuration whose schematic
-is the netlist written from each description. They predate the equalisers' halves, so each carries the
+is the netlist written from each description, each a working-tree variant, not committed. They predate the equalisers' halves, so each carries the
 schematic's offset at code 0; the ranges and steps are differences of trip points:
 
 | arrangement from the branch node down | unit W / L (um) | tt range / least step (mV) | ss_hot range / least step (mV) | memory at ss_hot (mV) |
@@ -480,10 +481,11 @@ finger rose with the bit, 1.8, 2.3, 2.7, 2.9 and 2.7 mV for bits 0 to 4 at tt, s
 at ss_hot was 699.3 ps and memory 0.17 mV. A merge of it with the energy changes of issue 10, not kept, gave the
 decision bench no trip point at ss_hot.
 
-`char/trim_charge.sh` on that netlist shows why the charge sizing does not describe this DAC. Until the branch
+`char/trim_charge.sh` on that netlist (the schematic built at commit 6b41eb7, the design of 13b9a18, 2026-12-20)
+shows why the charge sizing does not describe this DAC. Until the branch
 nodes' mean has fallen by 0.43 V (101 ps at tt) the active side's bit-4 unit drew 0.005 fC less than the idle side's,
 against 0.047 fC per mV from the pair, so the units act only later in the evaluation, once their source nodes have
-fallen through three series devices. With the window stretched to a fall of 1.0 V the ratio reads 1.9 mV a finger
+fallen through three series devices. With the window stretched to a fall of 1.0 V (`VT_LATCH=1.0`) the ratio reads 1.9 mV a finger
 at ff_cold against 3.0 mV from the bench. The hand check of the step (within 30 %) is therefore not met for any
 DAC here.
 
@@ -514,9 +516,9 @@ more than 120 mV at +31 on the schematic: at the reference's 0.6 V a unit is 2 t
 L 1 um, so its gate needs a bias below the reference input, as the issue asks.
 
 Each unit's channel split into four series devices of L 0.15 um gave a range of 2.6 mV against 55.6 mV unsplit
-(schematic, tt): the compact model gives each short segment the threshold of a short, halo-implanted channel, so
-that run does not test the unit's settling. The fault `trim_msb_open` (the 16-finger units' drains open) left
-23.9 mV of range at ss_hot on the schematic, under the 40 mV row, but a fault of a row that the clean design already
+(schematic of the design of commit 13b9a18, tt, 2026-12-20): the compact model gives each short segment the threshold of a short, halo-implanted channel, so
+that run does not test the unit's settling. The fault `trim_msb_open` (the 16-finger units' drains open, patch of commit 5522ab1) left
+23.9 mV of range at ss_hot on the schematic with the wider search, under the 40 mV row, but a fault of a row that the clean design already
 fails is not caught, so it is not planted yet.
 
 ## Known misses
