@@ -393,7 +393,8 @@ signoff/comparator.toml energy`):
 
 The hand sum is 13 % under the bench, within the 30 % that the check allows. It leaves out the current through
 both devices of an inverter or of the latch while their inputs pass mid-rail. On the circuit before the changes
-below (commit 05977b9) the same script gave 374.4 against 433.9 fJ, 14 % under.
+below (commit 05977b9) the same script gave 374.4 against 433.9 fJ, 14 % under. Rerun on the netlist of the CI run at
+commit 1cbcd0a (the same layout as 6f6b0af), it gives 280.3 against 321.7 fJ again.
 
 Kickback hand check at tt. The script reruns the kickback bench and records, for the cycle and input of the
 largest excursion, the input pair's common source and the drain of that input's device. Copies of the input
