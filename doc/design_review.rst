@@ -30,7 +30,9 @@ First round
        ``tests/sizing.rs``). A redesign with units of W 0.3 um, L 0.6 um behind magnitude and sign switches and a
        clocked foot gave 82.9 mV of range at tt after extraction, with 2.85 mV of INL. A second with gate-switched
        units over a clocked foot moved the trip point by 46 to over 120 mV at full scale, since its units draw from
-       the branch nodes during reset. Neither was merged (README, Trim DAC).
+       the branch nodes during reset. A third, with each unit finger over its own switch to the input pair's tail,
+       reached 53.2 and 45.8 mV at tt and ss_hot after extraction but raised offset_sigma to 13.2 mV, since its
+       disabled units sit near their threshold. None was merged (README, Trim DAC).
      - ``tests/sizing.rs``. No trim figure on the block: the placeholder DAC is still drawn.
      - open, issue 8
    * - R2

@@ -444,8 +444,9 @@ The energy row stays missed. At code 0 about 130 fJ of the 321.7 fJ is switched 
 
 The DAC in the block is still the placeholder described above: the trim bench finds no trip point at some of its
 codes, so `trim_range`, `trim_monotonic` and `residual` have no figure. The benches, the calibration and the sizing
-for a new DAC are built. Two redesigns were drawn, extracted and measured but not merged, because both failed the
-trim rows and cost area, decision time and memory.
+for a new DAC are built. Three redesigns were drawn, extracted and measured but not merged. The first two failed
+the trim rows and cost area, decision time and memory. The third meets the range and the monotonic step at tt and
+ss_hot but costs offset, the reference rows and the residual (Third redesign below).
 
 Calibration runs in the `offset` bench, one continuous transient a sample: the loop at code 0 gives `vos0`; the
 loop at the full-scale code `kfs` of the needed sign (-31 when `vos0` is positive, else +31), started at `vos0`
@@ -515,6 +516,94 @@ reset (a clocked switch on the drain side, or a gate switched with the clock), o
 reset back. A variant with the clocked switch on the drain side and the same 0.52 um units moved the trip point by
 more than 120 mV at +31 on the schematic: at the reference's 0.6 V a unit is 2 to 3 times too strong even at
 L 1 um, so its gate needs a bias below the reference input, as the issue asks.
+
+#### Third redesign
+
+The third redesign (branch `tailref`, commits f9fa8f0, b16d0fd and e477b3b) takes the units' current from the
+input pair's tail instead of a foot of their own, so that nothing but the tail's own switch is clocked. Each unit
+finger (W 0.15 um, L 0.25 um) hangs from its branch node with its gate on the side's reference input, and its source
+goes through a switch of its own (W 0.15 um, L 0.13 um) to `tail_in`. Bit k has 2^k such fingers on each side. The
+switches of a bit are on when the trim bit is set and the side is chosen: a PMOS from the side's sign bit on the
+inverse trim bit pulls them up, an NMOS on the inverse trim bit and two NMOS in series on the trim bit and the other
+sign bit pull them down. Each finger and its switch are drawn as one strip whose middle diffusion has no contact,
+the narrow channel widened to a contact square at each outer diffusion as the kit's own devices are drawn. The
+enable PMOS stand in NWells of their own beside the axis.
+
+The arrangement came out of a study on the schematic: variants of the schematic of commit 7c4f689, written by the
+scratch script `char/study/variant_c.py` on that branch and run with `signoff sim CONFIG trim_wide --corner C
+--schematic`, where `trim_wide` is a copy of the trim bench that searches code -31 over +-128 mV, widens by 24 mV
+and allows 1200 cycles (2026-12-20). The offset and residual figures are the `offset` bench over 40 samples.
+
+| arrangement from the branch node down | unit W / L (um) | tt range / INL (mV) | ss_hot range (mV) | what it showed |
+|---|---|---|---|---|
+| unit whose gate two NMOS passes of 0.6 um switch, source on `tail_ref` | 0.15 / 0.25 | 44.1 | | bit 4 twice as strong a finger as the others: its gate averaged 0.72 V and swung from 0.50 to 0.98 V in each cycle |
+| switch, then unit, source on `tail_ref` | 0.15 / 0.25 | -14.0, the wrong way | | the switched drain capacitance outweighs the unit's current: -4.0 mV a finger with the units off |
+| unit, then one switch a bit to `tail_ref` | 0.15 / 0.25 | 50.4 / 2.1 | | steps fall from 1.88 to 1.23 mV along the codes |
+| unit, then one switch a bit to `tail_in` | 0.15 / 0.25 | 58.4 / 0.95 | 50.9 | ff_cold 73.6 mV, residual 1.77 mV, memory 0.03 mV at ss_hot |
+| the same | 0.3 / 0.5 | 52.1 / 1.05 | 45.6 | residual 1.55 mV, memory 0.58 mV at ss_hot |
+| unit, then two switches in series (trim bit, sign) to `tail_in` | 0.15 to 0.6 / 0.25 to 0.5 | 44 to 47 / 0.8 to 2.9 | 39 to 43 | the range does not grow with the unit |
+| unit, then a switch whose gate an NMOS pass of the trim bit drives | 0.3 / 0.5 | 40.1, steps backwards | 35.6 | |
+| unit, bit switch, then one sign switch a side to `tail_in` | 0.3 / 0.5 | 11.7 to 22.6 | | bit weights of both signs |
+| every unit on at code 0, a set bit takes the other side's units off | 0.3 / 0.5 | 51.6 / 0.16 | 45.2 | memory 0.03 mV, but offset_sigma 14.65 mV: each sample's offset about 1.5 times that of the row above, as the units share the input pair's tail |
+| the same on `tail_ref` | 0.3 / 0.5 | 38.8 / 2.97 | 35.1 | offset_sigma 7.62 mV, residual 3.64 mV |
+| disabled units' sources reset to `tail_in` on clkb, a switch a finger | 0.3 / 0.5 | 21.2 / 1.55 | 15.6 | memory 0.03 mV, but the disabled units conduct from the reset level |
+| disabled units' sources reset to the branch node on clkb | 0.3 / 0.5 | 52.5 / 0.75 | 50.0 | memory 0.30 mV at ss_hot, residual 1.38 mV |
+
+Then on the extracted netlist, `signoff sim` with `trim_wide`, `memory` and `decision` on each build:
+
+| build (branch `tailref`) | memory tt / ss_hot (mV) | range tt / ss_hot / ff_cold (mV) | worst INL (mV) | what it showed |
+|---|---|---|---|---|
+| W 0.3 / L 0.5 um units as strips of their own over their switches, commit f9fa8f0 | 0.85 / no figure | 56.0 / 47.3 / 61.5 | 4.3 | the decision bench read 2.51 mV of memory at ss_hot; 2497 um2 |
+| W 0.15 / L 0.25 um units, strips of their own | 0.30 / no figure | 50.8 / 42.8 / 64.1 | | 0.61 mV of memory from the decision bench at ss_hot |
+| W 0.3 / L 0.5 um strips of their own, the disabled sources reset to the branch node | no figure | 57.8 / 54.9 / 61.4 | 8.7 | trip point at -20 mV at code 0: the reset nodes carried 11 fF of wiring each |
+| W 0.15 / L 0.25 um strips of their own, NMOS equaliser `MEN` 2 x 6 um | 0.17 / 0.44 | 51.2 / 41.4 / 64.8 | 2.5 | bit 0 weaker a finger than the others: its source node carried 0.86 fF of wiring in the build before |
+| each finger and its switch in one strip, `MEN` 2 x 6 um | 0.03 / 0.17 | 55.1 / 48.1 / 68.4 | 2.4 | every negative code 0.95 mV below the line of the positive codes |
+| the other sign's pull-down in series with the trim bit, commit b16d0fd | 0.03 / 0.17 | | | trip point at code 0 the same with the sign bit set or not |
+
+The sign bit's offset went with the enable nets: with a lone pull-down on the other sign bit, one side's enable
+nets were held more firmly than the other's at code 0, and their ripple differed (2.8 and 5.7 mV at bit 0, extracted
+netlist at tt), while the disabled units sit near their threshold. With the pull-downs alike, the trip point at code
+0 reads the same with the sign bit set or not (`memory` bench and a copy of it that sets the sign bit at code 0).
+`tests/comparator.rs` on the branch holds the two sides' pull-downs alike at code 0.
+
+`make signoff-comparator SIGNOFF_JOBS=6` at commit b16d0fd (2026-12-20) took 16 min 39 s and 85.4 CPU-minutes and
+gave, against the block on main (Figures above):
+
+| row | main, commit d96bf66 | third redesign, commit b16d0fd |
+|---|---|---|
+| decision_time (ps), tt / ss_hot / ff_cold | 473 / 592 / 376 | 501 / 623 / 401 |
+| memory (mV) | 0.10 / 0.03 / 0.10 | 0.03 / 0.17 / 0.10 |
+| reference_follow (mV) | 3.26 / 2.67 / 3.85 | no figure: the trip point at +-100 mV left the bench's window |
+| kickback (mV) | 12.2 / 10.9 / 14.6 | 11.1 / 10.7 / 12.7 |
+| offset_sigma (mV) | 8.34 | 13.24 |
+| offset_sense (mV) | 0.00 | 0.50, over its 0.3 |
+| trim_range (mV) | no figure | 53.2 / 45.8 / no figure at ff_cold (code -31 lies outside the bench's +-64 mV) |
+| trim_monotonic (mV) | no figure | 1.22 / 1.13 / no figure |
+| residual (mV, worst of 40) | no figure | 2.95, 6 samples over 2 |
+| energy (fJ, worst code) | 397.9 | 342.3 |
+| area (um2) | 1079 | 2445 |
+
+It is not merged, because it fails offset_sigma, reference_follow and offset_sense, which the block on main meets.
+Two causes were found. A disabled unit's source floats at about a threshold below the reference input, so the unit
+is never quite off: its current follows the reference's level and its own threshold mismatch. And the wider NMOS
+equaliser, taken to hold the memory within its row, costs offset, most likely through the channel charge that it
+leaves on the branch nodes when clkb falls: on the schematic of this design, offset_sigma reads 15.0 mV with `MEN` at
+2 x 6 um and 10.5 mV at 2 x 3 um (40 samples each, 2026-12-20). A next design should turn disabled units firmly off, with the gate at vss or the
+source held at the branch node, and keep `MEN` at 2 x 3 um.
+
+`char/trim_charge.sh` on the schematic of commit e477b3b gives a step of 1.31 mV a finger at tt, 1.20 mV at ss_hot
+and 1.59 mV at ff_cold (unit charge 0.0605, 0.0538 and 0.0716 fC against 0.0463, 0.0447 and 0.0450 fC per mV from
+the pair, 2026-12-20). The sign-off trim bench's mean step at tt is 53.2 / 31 = 1.72 mV, so the hand figure lies
+24 % under it, within the issue's 30 %. `src/sizing/trim.rs` with these charges predicts a range of 31 x 1.20 =
+37.3 mV at ss_hot, short of the 48 mV target, where the bench measures 45.8 mV. Splitting each unit's 0.25 um
+channel into four series segments would need 62.5 nm devices, under the kit's least length of 130 nm, so the
+split-channel run of part 2 was not made on this design. The fault `trim_msb_open` of this design (bit 4's sixteen
+unit drains on a net of their own, `tests/faults/trim_msb_open.patch` at commit e477b3b) builds, and its
+`trim_range` has no figure at any corner (`signoff run signoff/comparator.toml --only faults`, 2026-12-20, with the
+fault's entry added to the configuration on that branch): from code -16 to -15, where bit 4 gives way to bits 0
+to 3, the trip point falls back by about 22 mV, beyond the bench's one widening of 6 mV. By the clean design's
+mean step at ss_hot, 45.8 / 31 = 1.48 mV, bits 0 to 3 alone would reach 15 x 1.48 = 22 mV, under the 40 mV row.
+The fault is not planted on main, whose placeholder DAC already fails the row.
 
 Each unit's channel split into four series devices of L 0.15 um gave a range of 2.6 mV against 55.6 mV unsplit
 (schematic of the design of commit 13b9a18, tt, 2026-12-20): the compact model gives each short segment the threshold of a short, halo-implanted channel, so
