@@ -591,6 +591,23 @@ leaves on the branch nodes when clkb falls: on the schematic of this design, off
 2 x 6 um and 10.5 mV at 2 x 3 um (40 samples each, 2026-12-20). A next design should turn disabled units firmly off, with the gate at vss or the
 source held at the branch node, and keep `MEN` at 2 x 3 um.
 
+A first look at the gate at vss, on the schematic only (the same study, `char/study/variant_g.py` at commit d380e7c
+of the branch, 2026-12-20): each unit's source stays on `tail_in` with no switch, and its gate goes to
+the reference input through a PMOS pass of one 0.3 um finger a unit finger, whose NWell sits on the reference, or to
+vss through an NMOS, both driven from the inverse of the enable. The disabled units are then off, and on the
+schematic the rows that the third redesign lost are met again, but the range does not reach the 40 mV row at
+ss_hot:
+
+| unit W / L (um) | range tt / ss_hot (mV) | INL tt / ss_hot (mV) | memory ss_hot (mV) | offset_sigma (mV) | reference_follow (mV) | residual (mV) |
+|---|---|---|---|---|---|---|
+| 0.15 / 0.25 | 40.1 / 37.6 | 0.96 / 0.82 | 0.10 | 8.55 | 5.55 | 2.15 |
+| 0.15 / 0.2 | 38.5 / 36.6 | 0.89 / 0.82 | 0.10 | 8.55 | 5.55 | 2.93 |
+| 0.3 / 0.35 | 36.4 / 40.3, steps backwards | 1.79 / 1.85 | 0.10 | 8.55 | 8.87 | 1.86 |
+
+A shorter or wider unit does not move the trip point further, most likely because the unit's own gate capacitance,
+kicked by the branch node and the tail, outgrows what one pass finger restores within the integration. The residual runs used the
+bench's full-scale prediction of 55 mV against ranges near 40 mV.
+
 `char/trim_charge.sh` on the schematic of commit e477b3b gives a step of 1.31 mV a finger at tt, 1.20 mV at ss_hot
 and 1.59 mV at ff_cold (unit charge 0.0605, 0.0538 and 0.0716 fC against 0.0463, 0.0447 and 0.0450 fC per mV from
 the pair, 2026-12-20). The sign-off trim bench's mean step at tt is 53.2 / 31 = 1.72 mV, so the hand figure lies
