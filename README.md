@@ -603,9 +603,14 @@ ss_hot:
 | 0.15 / 0.25 | 40.1 / 37.6 | 0.96 / 0.82 | 0.10 | 8.55 | 5.55 | 2.15 |
 | 0.15 / 0.2 | 38.5 / 36.6 | 0.89 / 0.82 | 0.10 | 8.55 | 5.55 | 2.93 |
 | 0.3 / 0.35 | 36.4 / 40.3, steps backwards | 1.79 / 1.85 | 0.10 | 8.55 | 8.87 | 1.86 |
+| 0.3 / 0.35, pass of 0.6 um a unit finger | 47.4 / 49.7 | 2.33 / 2.30 | | | | |
+| 0.2 / 0.25, pass of 0.45 um a unit finger | 43.5 / 44.1 | 1.31 / 1.24 | | | | |
 
-A shorter or wider unit does not move the trip point further, most likely because the unit's own gate capacitance,
-kicked by the branch node and the tail, outgrows what one pass finger restores within the integration. The residual runs used the
+With a pass of 0.3 um a unit finger, a shorter or wider unit does not move the trip point further, most likely
+because the unit's own gate capacitance, kicked by the branch node and the tail, outgrows what the pass restores
+within the integration. A wider pass gives the range back, but each bit's weight a finger still falls from bit 0 to
+bit 4 (1.90 to 1.59 mV at tt on the wider unit): the pull-down to vss is one 0.3 um device at every bit, so it
+steadies the small bits' gates more, and it would scale with the bit in a next attempt. The residual runs used the
 bench's full-scale prediction of 55 mV against ranges near 40 mV.
 
 `char/trim_charge.sh` on the schematic of commit e477b3b gives a step of 1.31 mV a finger at tt, 1.20 mV at ss_hot
