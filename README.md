@@ -609,8 +609,8 @@ ss_hot:
 With a pass of 0.3 um a unit finger, a shorter or wider unit does not move the trip point further, most likely
 because the unit's own gate capacitance, kicked by the branch node and the tail, outgrows what the pass restores
 within the integration. A wider pass gives the range back, but each bit's weight a finger still falls from bit 0 to
-bit 4 (1.90 to 1.59 mV at tt on the wider unit): the pull-down to vss is one 0.3 um device at every bit, so it
-steadies the small bits' gates more, and it would scale with the bit in a next attempt. The residual runs used the
+bit 4 (1.90 to 1.59 mV at tt on the wider unit), most likely because the pull-down to vss is one 0.3 um device at
+every bit and so steadies the small bits' gates more. A next attempt would scale it with the bit. The residual runs used the
 bench's full-scale prediction of 55 mV against ranges near 40 mV.
 
 `char/trim_charge.sh` on the schematic of commit e477b3b gives a step of 1.31 mV a finger at tt, 1.20 mV at ss_hot
