@@ -32,9 +32,9 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending` and the comparator's per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 2fbce4a, a run
-of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 16 min 28 s and
-32.2 CPU-minutes; the comparator's sign-off is most of it.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 148ab79, a run
+of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 15 min 59 s and
+31.1 CPU-minutes; the comparator's sign-off is most of it.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
