@@ -605,12 +605,15 @@ ss_hot:
 | 0.3 / 0.35 | 36.4 / 40.3, steps backwards | 1.79 / 1.85 | 0.10 | 8.55 | 8.87 | 1.86 |
 | 0.3 / 0.35, pass of 0.6 um a unit finger | 47.4 / 49.7 | 2.33 / 2.30 | | | | |
 | 0.2 / 0.25, pass of 0.45 um a unit finger | 43.5 / 44.1 | 1.31 / 1.24 | | | | |
+| 0.3 / 0.35, pass of 0.6 um and pull-down of 0.3 um a unit finger | 51.3 / 53.8 | 1.65 / 1.60 | 0.10 | 8.61 | 9.96 | 2.30 |
 
 With a pass of 0.3 um a unit finger, a shorter or wider unit does not move the trip point further, most likely
 because the unit's own gate capacitance, kicked by the branch node and the tail, outgrows what the pass restores
 within the integration. A wider pass gives the range back, but each bit's weight a finger still falls from bit 0 to
 bit 4 (1.90 to 1.59 mV at tt on the wider unit), most likely because the pull-down to vss is one 0.3 um device at
-every bit and so steadies the small bits' gates more. A next attempt would scale it with the bit. The residual runs used the
+every bit and so steadies the small bits' gates more. With the pull-down scaled as well (last row) the weight a
+finger stays within 1.76 to 1.86 mV at tt and the range passes 48 mV at both corners, but reference_follow sits at
+9.96 mV against its 10 mV and the residual at 2.30 mV, the remaining INL being a compression along the codes. The residual runs used the
 bench's full-scale prediction of 55 mV against ranges near 40 mV.
 
 `char/trim_charge.sh` on the schematic of commit e477b3b gives a step of 1.31 mV a finger at tt, 1.20 mV at ss_hot
