@@ -591,7 +591,7 @@ leaves on the branch nodes when clkb falls: on the schematic of this design, off
 2 x 6 um and 10.5 mV at 2 x 3 um (40 samples each, 2026-12-20). A next design should turn disabled units firmly off, with the gate at vss or the
 source held at the branch node, and keep `MEN` at 2 x 3 um.
 
-A first look at the gate at vss, on the schematic only (the same study, `char/study/variant_g.py` at commit d380e7c
+A first look at the gate at vss, on the schematic only (the same study, `char/study/variant_g.py` at commit f74a06c
 of the branch, 2026-12-20): each unit's source stays on `tail_in` with no switch, and its gate goes to
 the reference input through a PMOS pass of one 0.3 um finger a unit finger, whose NWell sits on the reference, or to
 vss through an NMOS, both driven from the inverse of the enable. The disabled units are then off, and on the
