@@ -588,15 +588,16 @@ Two causes were found. A disabled unit's source floats at about a threshold belo
 is never quite off: its current follows the reference's level and its own threshold mismatch. And the wider NMOS
 equaliser, taken to hold the memory within its row, costs offset, most likely through the channel charge that it
 leaves on the branch nodes when clkb falls: on the schematic of this design, offset_sigma reads 15.0 mV with `MEN` at
-2 x 6 um and 10.5 mV at 2 x 3 um (40 samples each, 2026-12-20). A next design should turn disabled units firmly off, with the gate at vss or the
-source held at the branch node, and keep `MEN` at 2 x 3 um.
+2 x 6 um and 10.5 mV at 2 x 3 um (40 samples each, 2026-12-20). A next design should turn disabled units firmly
+off, with the gate at vss or the source held at the branch node, and keep `MEN` at 2 x 3 um.
 
 A first look at the gate at vss, on the schematic only (the same study, `char/study/variant_g.py` at commit f74a06c
 of the branch, 2026-12-20): each unit's source stays on `tail_in` with no switch, and its gate goes to
 the reference input through a PMOS pass of one 0.3 um finger a unit finger, whose NWell sits on the reference, or to
 vss through an NMOS, both driven from the inverse of the enable. The disabled units are then off, and on the
-schematic the rows that the third redesign lost are met again, but the range does not reach the 40 mV row at
-ss_hot:
+schematic the rows that the third redesign lost are met again. With small passes the range stays under the 40 mV
+row at ss_hot; with passes and pull-downs that grow with the unit it passes 48 mV, while reference_follow and the
+residual come to or over their limits:
 
 | unit W / L (um) | range tt / ss_hot (mV) | INL tt / ss_hot (mV) | memory ss_hot (mV) | offset_sigma (mV) | reference_follow (mV) | residual (mV) |
 |---|---|---|---|---|---|---|
@@ -613,8 +614,8 @@ within the integration. A wider pass gives the range back, but each bit's weight
 bit 4 (1.90 to 1.59 mV at tt on the wider unit), most likely because the pull-down to vss is one 0.3 um device at
 every bit and so steadies the small bits' gates more. With the pull-down scaled as well (last row) the weight a
 finger stays within 1.76 to 1.86 mV at tt and the range passes 48 mV at both corners, but reference_follow sits at
-9.96 mV against its 10 mV and the residual at 2.30 mV, the remaining INL being a compression along the codes. The residual runs used the
-bench's full-scale prediction of 55 mV against ranges near 40 mV.
+9.96 mV against its 10 mV and the residual at 2.30 mV, the remaining INL being a compression along the codes. The
+residual runs used the bench's full-scale prediction of 55 mV, against ranges of 36 to 54 mV.
 
 `char/trim_charge.sh` on the schematic of commit e477b3b gives a step of 1.31 mV a finger at tt, 1.20 mV at ss_hot
 and 1.59 mV at ff_cold (unit charge 0.0605, 0.0538 and 0.0716 fC against 0.0463, 0.0447 and 0.0450 fC per mV from
@@ -624,8 +625,9 @@ the pair, 2026-12-20). The sign-off trim bench's mean step at tt is 53.2 / 31 = 
 channel into four series segments would need 62.5 nm devices, under the kit's least length of 130 nm, so the
 split-channel run of part 2 was not made on this design. The fault `trim_msb_open` of this design (bit 4's sixteen
 unit drains on a net of their own, `tests/faults/trim_msb_open.patch` at commit e477b3b) builds, and its
-`trim_range` has no figure at any corner (`signoff run signoff/comparator.toml --only faults`, 2026-12-20, with the
-fault's entry added to the configuration on that branch): from code -16 to -15, where bit 4 gives way to bits 0
+`trim_range` has no figure at any corner (the fault's own run within `signoff run signoff/comparator.toml --only
+faults` at commit 1c0ebc4, 2026-12-20, stopped before the clean design's part had finished, so without signoff's
+verdict on the fault): from code -16 to -15, where bit 4 gives way to bits 0
 to 3, the trip point falls back by about 22 mV, beyond the bench's one widening of 6 mV. By the clean design's
 mean step at ss_hot, 45.8 / 31 = 1.48 mV, bits 0 to 3 alone would reach 15 x 1.48 = 22 mV, under the 40 mV row.
 The fault is not planted on main, whose placeholder DAC already fails the row.
