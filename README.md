@@ -530,9 +530,11 @@ the narrow channel widened to a contact square at each outer diffusion as the ki
 enable PMOS stand in NWells of their own beside the axis.
 
 The arrangement came out of a study on the schematic: variants of the schematic of commit 7c4f689, written by the
-scratch script `char/study/variant_c.py` on that branch and run with `signoff sim CONFIG trim_wide --corner C
---schematic`, where `trim_wide` is a copy of the trim bench that searches code -31 over +-128 mV, widens by 24 mV
-and allows 1200 cycles (2026-12-20). The offset and residual figures are the `offset` bench over 40 samples.
+scratch scripts `char/study/variant.py` (the first row) and `char/study/variant_c.py` (the others) at commit d380e7c
+of that branch and run with `signoff sim CONFIG trim_wide --corner C --schematic`, where `trim_wide` is a copy of
+the trim bench that searches code -31 over +-128 mV, widens by 24 mV and allows 1200 cycles (2026-12-20). The
+offset and residual figures are the `offset` bench over 40 samples, with the full-scale prediction
+`offset_fs_move` set by hand for each run between 50 and 57 mV.
 
 | arrangement from the branch node down | unit W / L (um) | tt range / INL (mV) | ss_hot range (mV) | what it showed |
 |---|---|---|---|---|
@@ -541,7 +543,7 @@ and allows 1200 cycles (2026-12-20). The offset and residual figures are the `of
 | unit, then one switch a bit to `tail_ref` | 0.15 / 0.25 | 50.4 / 2.1 | | steps fall from 1.88 to 1.23 mV along the codes |
 | unit, then one switch a bit to `tail_in` | 0.15 / 0.25 | 58.4 / 0.95 | 50.9 | ff_cold 73.6 mV, residual 1.77 mV, memory 0.03 mV at ss_hot |
 | the same | 0.3 / 0.5 | 52.1 / 1.05 | 45.6 | residual 1.55 mV, memory 0.58 mV at ss_hot |
-| unit, then two switches in series (trim bit, sign) to `tail_in` | 0.15 to 0.6 / 0.25 to 0.5 | 44 to 47 / 0.8 to 2.9 | 39 to 43 | the range does not grow with the unit |
+| unit, then two switches in series (trim bit, sign) to `tail_in` | 0.15 to 0.6 / 0.25 to 0.5 | 38 to 47 / 0.8 to 2.9 | 39 to 43 | the range does not grow with the unit, and falls with wider switches |
 | unit, then a switch whose gate an NMOS pass of the trim bit drives | 0.3 / 0.5 | 40.1, steps backwards | 35.6 | |
 | unit, bit switch, then one sign switch a side to `tail_in` | 0.3 / 0.5 | 11.7 to 22.6 | | bit weights of both signs |
 | every unit on at code 0, a set bit takes the other side's units off | 0.3 / 0.5 | 51.6 / 0.16 | 45.2 | memory 0.03 mV, but offset_sigma 14.65 mV: each sample's offset about 1.5 times that of the row above, as the units share the input pair's tail |
@@ -549,7 +551,8 @@ and allows 1200 cycles (2026-12-20). The offset and residual figures are the `of
 | disabled units' sources reset to `tail_in` on clkb, a switch a finger | 0.3 / 0.5 | 21.2 / 1.55 | 15.6 | memory 0.03 mV, but the disabled units conduct from the reset level |
 | disabled units' sources reset to the branch node on clkb | 0.3 / 0.5 | 52.5 / 0.75 | 50.0 | memory 0.30 mV at ss_hot, residual 1.38 mV |
 
-Then on the extracted netlist, `signoff sim` with `trim_wide`, `memory` and `decision` on each build:
+Then on the extracted netlist, `signoff sim` with `trim_wide`, `memory` and `decision` on each build. The builds
+without a commit were working-tree states between the commits named, not kept:
 
 | build (branch `tailref`) | memory tt / ss_hot (mV) | range tt / ss_hot / ff_cold (mV) | worst INL (mV) | what it showed |
 |---|---|---|---|---|
@@ -563,7 +566,8 @@ Then on the extracted netlist, `signoff sim` with `trim_wide`, `memory` and `dec
 The sign bit's offset went with the enable nets: with a lone pull-down on the other sign bit, one side's enable
 nets were held more firmly than the other's at code 0, and their ripple differed (2.8 and 5.7 mV at bit 0, extracted
 netlist at tt), while the disabled units sit near their threshold. With the pull-downs alike, the trip point at code
-0 reads the same with the sign bit set or not (`memory` bench and a copy of it that sets the sign bit at code 0).
+0 reads the same with the sign bit set or not (`memory` bench and `char/study/memneg.sp`, a copy of it that sets the
+sign bit at code 0, commit 9ff1f39 of the branch).
 `tests/comparator.rs` on the branch holds the two sides' pull-downs alike at code 0.
 
 `make signoff-comparator SIGNOFF_JOBS=6` at commit b16d0fd (2026-12-20) took 16 min 39 s and 85.4 CPU-minutes and
