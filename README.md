@@ -530,7 +530,7 @@ the narrow channel widened to a contact square at each outer diffusion as the ki
 enable PMOS stand in NWells of their own beside the axis.
 
 The arrangement came out of a study on the schematic: variants of the schematic of commit 7c4f689, written by the
-scratch scripts `char/study/variant.py` (the first row) and `char/study/variant_c.py` (the others) at commit d380e7c
+scratch scripts `char/study/variant.py` (the first row) and `char/study/variant_c.py` (the others) at commit 66a6808
 of that branch and run with `signoff sim CONFIG trim_wide --corner C --schematic`, where `trim_wide` is a copy of
 the trim bench that searches code -31 over +-128 mV, widens by 24 mV and allows 1200 cycles (2026-12-20). The
 offset and residual figures are the `offset` bench over 40 samples, with the full-scale prediction
