@@ -48,9 +48,11 @@ check-guard:
 test-guard:
 	$(PYTHON_EXE) tests/guard_ring_test.py
 
-# The bench bodies on a behavioural comparator (architecture section 7), and the energy breakdown's runner.
+# The bench bodies on a behavioural comparator (architecture section 7), the trim curve's writer and the energy
+# breakdown's runner.
 test-benches:
 	python3 tests/bench_test.py
+	python3 tests/trim_curve_test.py
 	python3 tests/energy_breakdown_test.py
 	python3 tests/trim_charge_test.py
 

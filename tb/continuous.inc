@@ -17,30 +17,42 @@
 * The plan, vectors of one entry an item, in the const plot (compose needs a negative value in parentheses):
 *   item_kind    0: a search for the trip point, by bisection; 1: one cycle at a given input difference;
 *                2: the integrator loop; 3: a slow ramp; 4: the loop at full scale; 5: the loop at the
-*                calibration code; -1 ends the plan (ngspice cannot index a vector of one entry, so every plan has
-*                at least two)
+*                calibration code; 6: a search whose window grows until it holds the trip point; -1 ends the plan
+*                (ngspice cannot index a vector of one entry, so every plan has at least two)
 *   item_cond    +1 or -1: every trial of a search (or the cycle) follows a full-scale decision of that sign; 0: none
 *   item_centre  middle of a search window or ramp, a cycle's input difference, or a loop's starting point (V)
 *   item_base    index of an earlier item whose result is added to item_centre, or -1; -2 adds the last
 *                result and the mean step of the results from item item_base2 on, so one odd step misleads one
-*                search
+*                search; -3 adds the trim prediction (below) about the code-0 search item_base2
 *   item_base2   a second such index (the two results are averaged), or -1
-*   item_half    half a search window or ramp (V)
-*   item_trials  trials of a search
+*   item_half    half a search window or ramp (V); for a growing search, the distance of its first edge
+*   item_trials  trials of a search; for a growing search, the halvings of item_half that its final bracket is
 *   item_dref    refp - refn (V)
 *   item_code    signed trim code, -31 to 31
 *   item_widen   how far (V) from its middle a search whose decisions all went one way looks once more, on
-*                that side, with one more trial; or 0
+*                that side, with one more trial; or 0; for a growing search, its reach (V) about its anchor
 * and t_max, the transient's maximum step, and cycle_budget, the most cycles that the run may take. Results, per
 * item: item_trip (a search's or a ramp's trip point, a loop's figure, V), item_vd (a cycle's input difference),
 * item_cycle (the index of the cycle that carried it, from 0), item_dec (its decision: 1 outp, -1 outn, 0 neither
 * output high), item_used_code; ok is 0 after any failed check, with a line that says why. Prints cycles.
 *
 * The full-scale loop (4) runs at kfs = -31 when the trip point of item_base (vos0) is above zero and +31
-* otherwise, and starts at vos0 moved by item_centre towards kfs: the predicted full-scale move. The calibration
-* loop (5) runs at k = kfs vos0 / (vos0 - vfs), rounded and held within -31 and +31, with vos0 from item_base and
-* vfs from the full-scale loop item_base2, and starts at the point between them that k predicts. Both record their
-* code in item_used_code.
+* otherwise, and starts at vos0 plus item_centre plus the curve's move from code 0 to kfs. The calibration loop (5)
+* scales the curve so that its move from 0 to kfs equals vfs - vos0, with vos0 from item_base and vfs from the
+* full-scale loop item_base2, and runs at the code from 0 to kfs whose scaled move brings vos0 nearest to zero (on
+* a tie, the larger code), starting where that move puts the trip point. With a straight curve the code is
+* kfs vos0 / (vos0 - vfs), rounded and held within 0 and kfs. Both record their code in item_used_code.
+* A growing search (6) tries its middle first, then the edge item_half away on the side that the middle's decision
+* leaves open. An edge that decides the same way as the middle moves twice as far out, and so on, until decisions of
+* both signs hold a bracket, which it then bisects to item_half / 2^item_trials; its trip point is the bracket's
+* middle. No trial lies farther than item_widen from its anchor: the result of item_base, else of item_base2, else
+* its own middle; an edge at that limit that still decides the same way ends the run. Its middle is item_centre
+* plus the anchor, or with item_base -3 the trim prediction: the code-0 trip point of item_base2 plus the sum of
+* the measured moves of the code's bits (the growing searches of the single-bit codes of its sign), scaled by the
+* ratio of measured move to that sum at the last code of the same sign searched before it.
+* The trim curve: the full-scale and calibration loops read trim_curve_code (-31 to 31 in order) and
+* trim_curve_mv (the trip point at each code, mV), which the deck includes; a curve that is missing, short or out
+* of order ends the run before its first cycle.
 * A search converges when decisions of both signs hold the ends of its final bracket. A trial that decides nothing
 * lies close to the trip point, or in a dead band: the next trials sit item_half / 2^item_trials below and above it.
 * If they decide outn and outp, it is the trip point; if one decides the other way, the search goes on from the
@@ -136,8 +148,44 @@ while i lt n_items
   end
   let i = i + 1
 end
-* Two confirming trials of a search may follow its last one.
+* Two confirming trials of a search may follow its last one. A growing search's cycles are known only as it runs,
+* so a plan that holds one runs to its budget.
 let t_final = (n_total + n_spare + 5) * cont_per
+let growing = 0
+let curve_needed = 0
+let i = 0
+while i lt n_items
+  if item_kind[i] eq 6
+    let growing = 1
+  end
+  if item_kind[i] eq 4 or item_kind[i] eq 5
+    let curve_needed = 1
+  end
+  let i = i + 1
+end
+if growing gt 0
+  let t_final = (cycle_budget + 5) * cont_per
+end
+
+* The trim curve. A vector that is missing or that a garbled value left unmade fails the length test, so its else
+* branch is the failure.
+let curve_points = 0
+if curve_needed gt 0
+  if length(trim_curve_code) eq 63 and length(trim_curve_mv) eq 63
+    let curve_points = 63
+    let i = 0
+    while i lt 63
+      if trim_curve_code[i] ne i - 31
+        let curve_points = 0
+      end
+      let i = i + 1
+    end
+  end
+  if curve_points ne 63
+    echo "continuous: the trim curve does not hold the 63 codes -31 to 31 in order; no figure"
+    let ok = 0
+  end
+end
 
 let item = 0
 let entered = 0
@@ -195,6 +243,31 @@ let trials_now = 0
 let confirm = 0
 let margin = 0
 let undecided_at = 0
+let start = 0
+let anchor = 0
+let reach_lo = 0
+let reach_hi = 0
+let d_lo = 0
+let d_hi = 0
+let edge = 0
+let edge_limit = 0
+let done = 0
+let pass = 0
+let pass_code = 0
+let pass_sign = 0
+let pass_sum = 0
+let bit_value = 0
+let bit_item = 0
+let code_sum = 0
+let ratio = 1
+let ratio_item = 0
+let bit_missing = 0
+let search_item = 0
+let curve_scale = 0
+let curve_step = 0
+let moved = 0
+let best = 0
+let kcal_sign = 0
 
 while ok gt 0 and item lt n_items
   * An item's middle, from its base
@@ -203,16 +276,96 @@ while ok gt 0 and item lt n_items
     if item_base[item] ge 0 and item_base2[item] ge 0
       let centre = centre + (item_trip[item_base[item]] + item_trip[item_base2[item]]) / 2
     end
-    if item_base[item] ge 0 and item_base2[item] lt 0 and item_kind[item] lt 4
+    if item_base[item] ge 0 and item_base2[item] lt 0 and (item_kind[item] lt 4 or item_kind[item] eq 6)
       let centre = centre + item_trip[item_base[item]]
     end
     if item_base[item] eq -2
       let centre = centre + item_trip[item - 1] + (item_trip[item - 1] - item_trip[item_base2[item]]) / (item - 1 - item_base2[item])
     end
+    if item_base[item] eq -3
+      * The ratio at the last code of this sign (pass 0), then this code's sum of bits (pass 1)
+      let ratio = 1
+      let bit_missing = 0
+      let ratio_item = -1
+      let search_item = item - 1
+      while search_item gt item_base2[item] and ratio_item lt 0
+        if item_kind[search_item] eq 6 and item_code[search_item] * item_code[item] gt 0
+          let ratio_item = search_item
+        end
+        let search_item = search_item - 1
+      end
+      let pass = 0
+      while pass lt 2
+        let pass_code = item_code[item]
+        if pass eq 0
+          let pass_code = 0
+          if ratio_item ge 0
+            let pass_code = item_code[ratio_item]
+          end
+        end
+        let pass_sign = (pass_code gt 0) - (pass_code lt 0)
+        let magnitude = abs(pass_code)
+        let bit_value = 16
+        let pass_sum = 0
+        while bit_value ge 1
+          if magnitude ge bit_value
+            let magnitude = magnitude - bit_value
+            let bit_item = -1
+            let search_item = item_base2[item] + 1
+            while search_item lt item
+              if item_kind[search_item] eq 6 and item_code[search_item] eq pass_sign * bit_value
+                let bit_item = search_item
+              end
+              let search_item = search_item + 1
+            end
+            if bit_item lt 0
+              let bit_missing = pass_sign * bit_value
+            else
+              let pass_sum = pass_sum + item_trip[bit_item] - item_trip[item_base2[item]]
+            end
+          end
+          let bit_value = bit_value / 2
+        end
+        if pass eq 0 and ratio_item ge 0 and abs(pass_sum) gt tiny
+          let ratio = (item_trip[ratio_item] - item_trip[item_base2[item]]) / pass_sum
+        end
+        if pass eq 1
+          let code_sum = pass_sum
+        end
+        let pass = pass + 1
+      end
+      if bit_missing ne 0
+        echo "continuous: the plan searches no single-bit code $&bit_missing before a code that holds it; no figure"
+        let ok = 0
+        break
+      end
+      let centre = centre + item_trip[item_base2[item]] + ratio * code_sum
+    end
+    if item_kind[item] eq 6
+      let anchor = centre
+      if item_base[item] ge 0
+        let anchor = item_trip[item_base[item]]
+      end
+      if item_base[item] lt 0 and item_base2[item] ge 0
+        let anchor = item_trip[item_base2[item]]
+      end
+      let reach_lo = anchor - item_widen[item]
+      let reach_hi = anchor + item_widen[item]
+      let start = centre + first_skew * item_half[item]
+      if start lt reach_lo
+        let start = reach_lo
+      end
+      if start gt reach_hi
+        let start = reach_hi
+      end
+      let d_lo = item_half[item]
+      let d_hi = item_half[item]
+      let done = 0
+    end
     if item_kind[item] eq 4
       let vos0 = item_trip[item_base[item]]
       let item_used_code[item] = 31 - 62 * (vos0 gt 0)
-      let centre = vos0 + item_centre[item] * ((item_used_code[item] gt 0) - (item_used_code[item] lt 0))
+      let centre = vos0 + item_centre[item] + (trim_curve_mv[item_used_code[item] + 31] - trim_curve_mv[31]) / 1000
     end
     if item_kind[item] eq 5
       let vos0 = item_trip[item_base[item]]
@@ -223,16 +376,27 @@ while ok gt 0 and item lt n_items
         let ok = 0
         break
       end
-      let kcal = kfs * vos0 / (vos0 - vfs)
-      let kcal = ((kcal gt 0) - (kcal lt 0)) * floor(abs(kcal) + 0.5)
-      if kcal gt 31
-        let kcal = 31
+      if trim_curve_mv[kfs + 31] eq trim_curve_mv[31]
+        echo "continuous: the trim curve does not move from code 0 to $&kfs; no figure"
+        let ok = 0
+        break
       end
-      if kcal lt -31
-        let kcal = -31
+      * The curve scaled to this sample, mV of the curve to V of the sample
+      let curve_scale = (vfs - vos0) / (trim_curve_mv[kfs + 31] - trim_curve_mv[31])
+      let kcal_sign = (kfs gt 0) - (kfs lt 0)
+      let kcal = 0
+      let best = abs(vos0)
+      let curve_step = 1
+      while curve_step le 31
+        let moved = vos0 + curve_scale * (trim_curve_mv[kcal_sign * curve_step + 31] - trim_curve_mv[31])
+        if abs(moved) le best
+          let best = abs(moved)
+          let kcal = kcal_sign * curve_step
+        end
+        let curve_step = curve_step + 1
       end
       let item_used_code[item] = kcal
-      let centre = item_centre[item] + vos0 + (vfs - vos0) * kcal / kfs
+      let centre = item_centre[item] + vos0 + curve_scale * (trim_curve_mv[kcal + 31] - trim_curve_mv[31])
     end
     let widened = 0
     let half_now = item_half[item]
@@ -276,6 +440,41 @@ while ok gt 0 and item lt n_items
     end
     if item_kind[item] eq 1
       let vd = centre
+    end
+    if item_kind[item] eq 6
+      let edge = 0
+      let edge_limit = 0
+      if trial eq 0
+        let vd = start
+      else
+        if n_lo eq 0
+          let edge = -1
+          let vd = start - d_lo
+          if vd le reach_lo
+            let vd = reach_lo
+            let edge_limit = 1
+          end
+        else
+          if n_hi eq 0
+            let edge = 1
+            let vd = start + d_hi
+            if vd ge reach_hi
+              let vd = reach_hi
+              let edge_limit = 1
+            end
+          else
+            let vd = (lo + hi) / 2
+          end
+        end
+      end
+      if confirm eq 1
+        let edge = 0
+        let vd = undecided_at - margin
+      end
+      if confirm eq 2
+        let edge = 0
+        let vd = undecided_at + margin
+      end
     end
     if item_kind[item] eq 2 or item_kind[item] eq 4 or item_kind[item] eq 5
       let vd = loop_vd
@@ -438,6 +637,69 @@ while ok gt 0 and item lt n_items
           break
         end
         let item_trip[item] = (lo + hi) / 2
+        let item = item + 1
+        let entered = 0
+      end
+    end
+
+    * A growing search's trial
+    if kind eq 6 and dec eq 0
+      if confirm gt 0
+        echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
+        let ok = 0
+        break
+      end
+      let undecided_at = vd
+      let confirm = 1
+      let trial = trial + 1
+      let phase = 0
+      let kind = -1
+    end
+    if kind eq 6
+      let done = 0
+      if dec gt 0
+        if n_hi eq 0 or vd lt hi
+          let hi = vd
+        end
+        let n_hi = n_hi + 1
+        if edge lt 0
+          let d_lo = 2 * d_lo
+        end
+      else
+        if n_lo eq 0 or vd gt lo
+          let lo = vd
+        end
+        let n_lo = n_lo + 1
+        if edge gt 0
+          let d_hi = 2 * d_hi
+        end
+      end
+      if edge ne 0 and edge_limit gt 0 and dec * edge lt 0
+        echo "continuous: a search about $&centre V found every trial to one side up to its reach at $&held V, so the trip point lies outside its reach; no figure"
+        let ok = 0
+        break
+      end
+      let trial = trial + 1
+      let phase = 0
+      if confirm eq 2
+        let confirm = 0
+        if dec gt 0
+          let item_trip[item] = undecided_at
+          let done = 1
+        end
+      end
+      if confirm eq 1
+        let confirm = 2 * (dec lt 0)
+      end
+      * Only a confirming trial can fall outside the bracket. If it decides against it, the bracket turns over by at
+      * most a final bracket's width about the undecided trial, which is then the trip point.
+      if done eq 0 and confirm eq 0 and n_lo gt 0 and n_hi gt 0
+        if hi - lo le margin + tiny
+          let item_trip[item] = (lo + hi) / 2
+          let done = 1
+        end
+      end
+      if done gt 0
         let item = item + 1
         let entered = 0
       end

@@ -19,6 +19,8 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "tests", "cases", "bench", "behavioural_comparator.sp")
 BODIES = os.path.join(ROOT, "tb")
+CASES = os.path.join(ROOT, "tests", "cases", "bench")
+CURVE_WRITER = os.path.join(ROOT, "char", "trim_curve.py")
 
 # The model's output is a 20 ps ramp from its decision instant, filtered by 1 kOhm and 20 fF.
 OUTPUT_EDGE_S = 20e-12
@@ -32,17 +34,19 @@ RAMP_TOLERANCE_MV = 0.06
 # The model's supply charge reads within 1 %, its kick within 5 % of the fine integration.
 ENERGY_TOLERANCE = 0.01
 KICK_TOLERANCE = 0.05
-# The trim bench's trials end within 0.07 mV of each trip point.
-TRIM_TRIP_TOLERANCE_MV = 0.07
+# The trim bench bisects each code to a bracket of 0.0625 mV, so its trip point lies within 0.032 mV of the model's;
+# the issue asks for INL within 0.1 mV.
+TRIM_TRIP_TOLERANCE_MV = 0.032
+INL_TOLERANCE_MV = 0.1
 REFERENCE_STEP_MV = 100.0
 FOLLOW_TOLERANCE_MV = 0.6
 SENSE_STEP_MV = 5.0
 
 # Cycles of a full run of each body, and the budgets of architecture section 7 (issue 7 for offset at code 0)
 CYCLES = {"energy": 55, "kickback": 19, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 39, "offset_xcheck": 54,
-          "offset_check": 52, "trim": 383}
+          "offset_check": 52, "trim": 442}
 BUDGET = {"energy": 60, "kickback": 20, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 40, "offset_xcheck": 60,
-          "offset_check": 60, "trim": 400}
+          "offset_check": 60, "trim": 600}
 
 # Cases that fail and stay in, each with its cause (README, "Known misses")
 LISTED_MISSES = {
@@ -100,7 +104,7 @@ def model_kick_mv(qkick_c, rsrc=500.0, chold=200e-15, vdd=1.2, edge=20e-12, tau_
     return 1e3 * peak
 
 
-def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True, kick=False):
+def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True, kick=False, curve=None):
     lines = [f"* {title}", ".control", "set num_threads=1", ".endc"]
     if model:
         lines.append(f".include {MODEL}")
@@ -113,21 +117,61 @@ def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True,
     if params:
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     lines.append("XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator")
+    if curve:
+        lines.append(f".include {curve}")
     lines.append(f".include {os.path.join(BODIES, body + '.inc')}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def model_trip_mv(code, vos_mv, lsb_mv, carry_mv=0.0):
-    """The behavioural comparator's trip point at a signed trim code."""
-    sign = (code > 0) - (code < 0)
-    return vos_mv + lsb_mv * code + carry_mv * sign * (abs(code) > 15)
+def model_trip_mv(code, vos_mv, lsb_mv, extra_mv=(0.0,) * 5, gain=(1.0, 1.0), bend_mv=(0.0, 0.0)):
+    """The behavioural comparator's trip point at a signed trim code: extra_mv adds to bits 0 to 4, gain and bend_mv
+    are (positive codes, negative codes)."""
+    magnitude = abs(code)
+    if magnitude == 0:
+        return vos_mv
+    side = 0 if code > 0 else 1
+    bits = sum(extra for bit, extra in enumerate(extra_mv) if magnitude >> bit & 1)
+    move = gain[side] * (lsb_mv * magnitude + bits - bend_mv[side] * magnitude * magnitude)
+    return vos_mv + move if code > 0 else vos_mv - move
+
+
+def model_params(vos_mv, lsb_mv, extra_mv=(0.0,) * 5, gain=(1.0, 1.0), bend_mv=(0.0, 0.0)):
+    """The behavioural comparator's parameters for model_trip_mv's arguments."""
+    params = {"vos": f"{vos_mv:.6f}m", "lsb": f"{lsb_mv:.6f}m", "gain_pos": f"{gain[0]:.6f}",
+              "gain_neg": f"{gain[1]:.6f}", "bend_pos": f"{bend_mv[0]:.9f}m", "bend_neg": f"{bend_mv[1]:.9f}m"}
+    params.update({f"extra{bit}": f"{extra:.6f}m" for bit, extra in enumerate(extra_mv)})
+    return params
+
+
+def write_curve(folder, curve):
+    """The trim curve include of a case: ("straight", mV) and ("model", model_trip_mv's arguments) go through the
+    curve writer, ("file", name) names a committed include in tests/cases/bench."""
+    kind, value = curve
+    if kind == "file":
+        return os.path.join(CASES, value)
+    include = os.path.join(folder, "curve.inc")
+    if kind == "straight":
+        source = ["--straight", f"{value:g}"]
+    else:
+        table = os.path.join(folder, "curve.csv")
+        with open(table, "w") as out:
+            out.write("code,trip_mv\n")
+            out.writelines(f"{code},{model_trip_mv(code, **value):.6f}\n" for code in range(-31, 32))
+        source = ["--csv", table]
+    done = subprocess.run([sys.executable, CURVE_WRITER, *source, "--include", include], capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        raise AssertionError(f"the curve writer refused the case's curve: {done.stderr.strip()}")
+    return include
 
 
 def run(case):
     """Runs one case's deck; returns (figures, log, seconds, stray files)."""
-    body, params, options = case["body"], case.get("params", {}), case.get("deck", {})
+    body, params, options = case["body"], case.get("params", {}), dict(case.get("deck", {}))
     with tempfile.TemporaryDirectory() as folder:
+        if options.get("curve"):
+            options["curve"] = write_curve(folder, options["curve"])
         path = os.path.join(folder, "deck.sp")
         with open(path, "w") as deck:
             deck.write(deck_text(body, case["name"], params, **options))
@@ -136,7 +180,7 @@ def run(case):
         seconds = time.monotonic() - start
         curve = os.path.join(folder, "trim_curve.csv")
         rows = open(curve).read().splitlines() if os.path.exists(curve) else None
-        stray = sorted(set(os.listdir(folder)) - {"deck.sp", "trim_curve.csv"})
+        stray = sorted(set(os.listdir(folder)) - {"deck.sp", "trim_curve.csv", "curve.inc", "curve.csv"})
     figures = {"curve": rows} if rows is not None else {}
     for line in done.stdout.splitlines():
         match = FIGURE.match(line)
@@ -293,12 +337,21 @@ def latch_nodes_cases():
     ]
 
 
-def expect_trim(vos_mv, lsb_mv, carry_mv=0.0):
-    """range_mv, min_step_mv and the 63 trip points of the curve file against the model's."""
+def trim_figures(model):
+    """The figures that the trim bench must print for a model (model_trip_mv's arguments but the code)."""
+    trips = {k: model_trip_mv(k, **model) for k in range(-31, 32)}
+    up, down = trips[31] - trips[0], trips[0] - trips[-31]
+    inl_pos = max(abs(trips[k] - trips[0] - up * k / 31) for k in range(1, 32))
+    inl_neg = max(abs(trips[-k] - trips[0] + down * k / 31) for k in range(1, 32))
+    return trips, {"trip0_mv": trips[0], "range_up_mv": up, "range_down_mv": down, "range_mv": min(up, down),
+                   "min_step_mv": min(trips[k + 1] - trips[k] for k in range(-31, 31)),
+                   "inl_pos_mv": inl_pos, "inl_neg_mv": inl_neg, "inl_mv": max(inl_pos, inl_neg)}
+
+
+def expect_trim(model):
+    """Every figure, the 63 trip points of the curve file and the cycle count against the model's."""
     def check(figures, log):
-        trips = {k: model_trip_mv(k, vos_mv, lsb_mv, carry_mv) for k in range(-31, 32)}
-        want_range = min(trips[31] - trips[0], trips[0] - trips[-31])
-        want_step = min(trips[k + 1] - trips[k] for k in range(-31, 31))
+        trips, want = trim_figures(model)
         rows = figures.get("curve")
         if rows is None or rows[0] != "code,trip_mv" or len(rows) != 64:
             raise AssertionError(f"trim_curve.csv holds {0 if rows is None else len(rows)} lines, not a header and 63")
@@ -306,19 +359,58 @@ def expect_trim(vos_mv, lsb_mv, carry_mv=0.0):
             code, trip = row.split(",")
             if abs(float(trip) - trips[int(code)]) > TRIM_TRIP_TOLERANCE_MV:
                 raise AssertionError(f"code {code}: trip {trip} mV, expected {trips[int(code)]:.4f}")
-        return ", ".join([near(figures, "range_mv", want_range, 2 * TRIM_TRIP_TOLERANCE_MV),
-                          near(figures, "min_step_mv", want_step, 2 * TRIM_TRIP_TOLERANCE_MV),
-                          "63 trip points within %.2f mV" % TRIM_TRIP_TOLERANCE_MV])
+        notes = [near(figures, name, want[name], INL_TOLERANCE_MV if name.startswith("inl") else
+                      2 * TRIM_TRIP_TOLERANCE_MV) for name in want]
+        notes.append("63 trip points within %.3f mV" % TRIM_TRIP_TOLERANCE_MV)
+        notes.append(expect_cycles("trim")(figures, log))
+        return ", ".join(notes)
     return check
 
 
-def expect_calibration(vos_mv, lsb_mv, code, carry_mv=0.0):
-    """The code that the sample's own two points give, and the offset left at it."""
+def pick_code(vos0_mv, vfs_mv, curve):
+    """The calibration's pick: the code from 0 to kfs whose move on the curve, scaled to the sample, brings vos0
+    nearest to zero; on a tie the larger code."""
+    kfs = -31 if vos0_mv > 0 else 31
+    sign = 1 if kfs > 0 else -1
+    scale = (vfs_mv - vos0_mv) / (curve[kfs] - curve[0])
+    best, code = abs(vos0_mv), 0
+    for magnitude in range(1, 32):
+        moved = abs(vos0_mv + scale * (curve[sign * magnitude] - curve[0]))
+        if moved <= best:
+            best, code = moved, sign * magnitude
+    return code
+
+
+def expected_pick(model, curve):
+    """The code that the bench must pick, from the model's exact vos0 and vfs. The loops end within 0.07 mV of
+    them, so a case whose pick changes within that reach is refused as ill-posed."""
+    vos0 = model_trip_mv(0, **model)
+    kfs = -31 if vos0 > 0 else 31
+    vfs = model_trip_mv(kfs, **model)
+    picks = {pick_code(vos0 + a, vfs + b, curve) for a in (-0.07, 0, 0.07) for b in (-0.07, 0, 0.07)}
+    if len(picks) != 1:
+        raise AssertionError(f"the case sits at a tie of the pick: codes {sorted(picks)}")
+    return picks.pop()
+
+
+def curve_of(kind, value):
+    if kind == "straight":
+        return {k: value * k / 31 for k in range(-31, 32)}
+    return {k: model_trip_mv(k, **value) for k in range(-31, 32)}
+
+
+def expect_calibration(model, curve, code=None):
+    """The code picked from the deck's curve and the offset left at it; code, where given, is the hand figure that
+    the pick must also equal."""
     def check(figures, log):
-        residual = abs(model_trip_mv(code, vos_mv, lsb_mv, carry_mv))
-        return ", ".join([near(figures, "vos_mv", vos_mv, TRIP_TOLERANCE_MV),
-                          near(figures, "code", code, 0),
-                          near(figures, "residual_mv", residual, TRIP_TOLERANCE_MV)])
+        want = expected_pick(model, curve_of(*curve))
+        if code is not None and code != want:
+            raise AssertionError(f"the case's hand figure {code} differs from the pick {want}")
+        residual = abs(model_trip_mv(want, **model))
+        return ", ".join([near(figures, "vos_mv", model_trip_mv(0, **model), TRIP_TOLERANCE_MV),
+                          near(figures, "code", want, 0),
+                          near(figures, "residual_mv", residual, TRIP_TOLERANCE_MV),
+                          expect_cycles("offset")(figures, log)])
     return check
 
 
@@ -332,64 +424,106 @@ def expect_first_loop_stands(figures, log):
 
 
 def expect_dead_dac(vos_mv):
-    """A DAC that does not move the trip point: the code goes to full scale and the whole offset is left."""
+    """A DAC that does not move the trip point: whatever code the loops' last digits pick, the whole offset is
+    left."""
     def check(figures, log):
         code = one_figure(figures, "code")
-        if abs(code) != 31:
-            raise AssertionError(f"code {code:g}, expected full scale")
-        return near(figures, "residual_mv", abs(vos_mv), TRIP_TOLERANCE_MV)
+        if abs(code) not in (0, 31):
+            raise AssertionError(f"code {code:g}, expected 0 or full scale")
+        return f"code {code:g}, " + near(figures, "residual_mv", abs(vos_mv), TRIP_TOLERANCE_MV)
+    return check
+
+
+def expect_no_run(reason):
+    """A deck refused before its first cycle: no figure but cycles, which reads 0."""
+    def check(figures, log):
+        printed = sorted(set(figures) - {"cycles"})
+        if printed:
+            raise AssertionError(f"figures printed: {printed}")
+        if one_figure(figures, "cycles") != 0:
+            raise AssertionError("the run took cycles")
+        said(log, ("continuous: ",), reason)
+        return f"no figure; says '{reason}'"
     return check
 
 
 def trim_cases():
     b = "trim"
     none = lambda reason: expect_none("range_mv", "trim", reason)
-    return [
-        case("trim: 1.713 mV a step, offset 2.37 mV", b, {"vos": "2.37m", "lsb": "1.713m"}, expect_trim(2.37, 1.713)),
-        case("trim: a trip point 3 mV off from rest", b, {"vos": "2.37m", "lsb": "1.713m", "rest": "3m"},
-             expect_trim(2.37, 1.713)),
-        case("trim: cycles within the budget", b, {"vos": "2.37m", "lsb": "1.713m"}, expect_cycles(b)),
-        case("trim: carry step of -0.3 mV reads negative", b, {"vos": "2.37m", "lsb": "1.713m", "carry": "-2.013m"},
-             expect_trim(2.37, 1.713, -2.013)),
-        case("trim: carry step of +0.1 mV reads positive", b, {"vos": "2.37m", "lsb": "1.713m", "carry": "-1.613m"},
-             expect_trim(2.37, 1.713, -1.613)),
-        case("trim: range 39.9 mV", b, {"vos": "2.37m", "lsb": f"{39.9 / 31:.6f}m"}, expect_trim(2.37, 39.9 / 31)),
-        case("trim: range 40.1 mV", b, {"vos": "2.37m", "lsb": f"{40.1 / 31:.6f}m"}, expect_trim(2.37, 40.1 / 31)),
-        case("trim: carry step of 4.5 mV, found in the widened window", b,
-             {"vos": "2.37m", "lsb": "1.713m", "carry": "2.787m"}, expect_trim(2.37, 1.713, 2.787)),
-        case("trim: carry step of 9 mV, past the widened window", b,
-             {"vos": "2.37m", "lsb": "1.713m", "carry": "7.287m"}, none("outside its window")),
-        case("trim: code -31 past the first window", b, {"vos": "-20m", "lsb": "1.713m"}, none("outside its window")),
-        case("trim: transient aborted at 300 ns", b, {"vos": "2.37m", "lsb": "1.713m", "tcrash": "300n"},
-             none("stopped before its stop time")),
-        case("trim: missing comparator subcircuit", b, {}, expect_ngspice_error, model=False),
+    step = lambda mv: {"trim_step": f"{mv:.6f}m"}
+    compress = lambda inl_pos, inl_neg: {"vos_mv": 2.37, "lsb_mv": 1.87, "bend_mv": (inl_pos / 240, inl_neg / 240)}
+    cases = []
+    for name, model, predicted in [
+            ("trim: 1.713 mV a step, offset 2.37 mV", {"vos_mv": 2.37, "lsb_mv": 1.713}, 1.713),
+            ("trim: carry step of -0.3 mV reads negative", {"vos_mv": 2.37, "lsb_mv": 1.713,
+                                                            "extra_mv": (0, 0, 0, 0, -2.013)}, 1.713),
+            ("trim: carry step of +0.1 mV reads positive", {"vos_mv": 2.37, "lsb_mv": 1.713,
+                                                            "extra_mv": (0, 0, 0, 0, -1.613)}, 1.713),
+            ("trim: range 39.9 mV", {"vos_mv": 2.37, "lsb_mv": 39.9 / 31}, 39.9 / 31),
+            ("trim: range 40.1 mV", {"vos_mv": 2.37, "lsb_mv": 40.1 / 31}, 40.1 / 31),
+            # Steps of 2.5 mV, +9 mV from 7 to 8 and +7 mV from 15 to 16, searched from a prediction of 1.6 mV
+            ("trim: carry into bit 3 of +9 mV, full-scale move 95 mV", {"vos_mv": 2.37, "lsb_mv": 2.5,
+                                                                         "extra_mv": (0, 0, 0, 6.5, 11.0)}, 1.6),
+            ("trim: single-bit moves three times their prediction", {"vos_mv": -4.1, "lsb_mv": 2.4}, 0.8),
+            ("trim: offset 40 mV at code 0", {"vos_mv": 40.0, "lsb_mv": 1.713}, 1.713),
+            ("trim: full scale 159.5 mV from code 0, inside the reach", {"vos_mv": 2.37, "lsb_mv": 159.5 / 31}, 1.6),
+            ("trim: compressive curve, INL 1.65 mV at positive codes and 0.8 mV at negative",
+             compress(1.65, 0.8), 1.87),
+            ("trim: compressive curve, INL 0.8 mV at positive codes and 1.65 mV at negative",
+             compress(0.8, 1.65), 1.87),
+            ("trim: positive codes 0.9 times the negative", {"vos_mv": 2.37, "lsb_mv": 1.713, "gain": (0.9, 1.0)}, 1.713),
+            ("trim: negative codes 0.9 times the positive", {"vos_mv": 2.37, "lsb_mv": 1.713, "gain": (1.0, 0.9)}, 1.713)]:
+        cases.append(case(name, b, {**model_params(**model), **step(predicted)}, expect_trim(model)))
+    base = {**model_params(2.37, 1.713), **step(1.713)}
+    return cases + [
+        case("trim: a trip point 3 mV off from rest", b, {**base, "rest": "3m"},
+             expect_trim({"vos_mv": 2.37, "lsb_mv": 1.713})),
+        case("trim: cycles within the budget", b, base, expect_cycles(b)),
+        case("trim: full scale 160.5 mV from code 0, past the reach", b,
+             {**model_params(2.37, 160.5 / 31), **step(1.6)}, none("outside its reach")),
+        case("trim: full-scale move of 170 mV", b, {**model_params(2.37, 170 / 31), **step(1.6)},
+             none("outside its reach")),
+        case("trim: dead band of 1 mV about the trip point", b, {**base, "deadband": "1m"}, none("decided nothing")),
+        case("trim: transient aborted at 300 ns", b, {**base, "tcrash": "300n"}, none("stopped before its stop time")),
+        case("trim: missing comparator subcircuit", b, step(1.713), expect_ngspice_error, model=False),
+        case("trim: missing trim_step parameter", b, model_params(2.37, 1.713), expect_ngspice_error),
     ]
 
 
 def calibration_cases():
     b = "offset"
-    fs = lambda mv: {"offset_fs_move": f"{mv}m"}
+    straight = lambda mv: {"curve": ("straight", mv)}
     none = lambda reason: expect_none("residual_mv", "offset", reason)
-    return [
-        case("offset: calibration at vos0 = +20 mV picks a negative code", b,
-             {"vos": "20m", "lsb": "1.713m", **fs(53)}, expect_calibration(20, 1.713, -12)),
-        case("offset: calibration at vos0 = -20 mV picks a positive code", b,
-             {"vos": "-20m", "lsb": "1.713m", **fs(53)}, expect_calibration(-20, 1.713, 12)),
-        case("offset: cycles of the three loops within the budget", b, {"vos": "20m", "lsb": "1.713m", **fs(53)},
-             expect_cycles(b)),
-        case("offset: full-scale point 75 mV from vos0, prediction 20 mV short", b,
-             {"vos": "10m", "lsb": f"{75 / 31:.6f}m", **fs(55)}, expect_calibration(10, 75 / 31, -4)),
-        case("offset: full-scale point 75 mV from vos0, prediction 20 mV long", b,
-             {"vos": "-10m", "lsb": f"{75 / 31:.6f}m", **fs(95)}, expect_calibration(-10, 75 / 31, 4)),
-        case("offset: offset beyond the trim range clamps the code", b,
-             {"vos": "60m", "lsb": "1.713m", **fs(53)}, expect_calibration(60, 1.713, -31)),
-        case("offset: a carry step at 16 leaves its error in the residual", b,
-             {"vos": "27.3m", "lsb": "1.713m", "carry": "-1.5m", **fs(53)},
-             expect_calibration(27.3, 1.713, -16, -1.5)),
-        case("offset: a DAC that does not move the trip point leaves the whole offset", b,
-             {"vos": "3m", "lsb": "0", **fs(53)}, expect_dead_dac(3.0)),
+    plain = lambda vos, lsb, **more: {"vos_mv": vos, "lsb_mv": lsb, **more}
+    compressive = lambda vos: plain(vos, 1.87, bend_mv=(1.65 / 240, 1.65 / 240))
+    cases = []
+    for name, model, curve, code in [
+            ("offset: calibration at vos0 = +20 mV picks a negative code", plain(20, 1.713), ("straight", 53), -12),
+            ("offset: calibration at vos0 = -20 mV picks a positive code", plain(-20, 1.713), ("straight", 53), 12),
+            ("offset: full-scale point 75 mV from vos0, prediction 20 mV short", plain(10, 75 / 31),
+             ("straight", 55), -4),
+            ("offset: full-scale point 75 mV from vos0, prediction 20 mV long", plain(-10, 75 / 31),
+             ("straight", 95), 4),
+            ("offset: offset beyond the trim range clamps the code", plain(60, 1.713), ("straight", 53), -31),
+            ("offset: a carry step at 16 leaves its error in the residual",
+             plain(27.3, 1.713, extra_mv=(0, 0, 0, 0, -1.5)), ("straight", 53), -16),
+            # Hand figures: the compressive curve's own shape picks 16 (0.16 mV left), a straight line 17 (1.80 mV)
+            ("offset: the curve pick on a compressive DAC at vos0 = +28 mV", compressive(28), ("model", compressive(0)), -16),
+            ("offset: the curve pick on a compressive DAC at vos0 = -28 mV", compressive(-28), ("model", compressive(0)), 16),
+            ("offset: the straight pick on a compressive DAC at vos0 = +28 mV", compressive(28), ("straight", 53), -17)]:
+        cases.append(case(name, b, model_params(**model), expect_calibration(model, curve, code), curve=curve))
+    return cases + [
+        case("offset: cycles of the three loops within the budget", b, model_params(20, 1.713), expect_cycles(b),
+             **straight(53)),
+        case("offset: a DAC that does not move the trip point leaves the whole offset", b, model_params(3, 0),
+             expect_dead_dac(3.0), **straight(53)),
         case("offset: transient aborted at 40 ns, in the full-scale loop", b,
-             {"vos": "20m", "lsb": "1.713m", "tcrash": "40n", **fs(53)}, expect_first_loop_stands),
+             {**model_params(20, 1.713), "tcrash": "40n"}, expect_first_loop_stands, **straight(53)),
+        case("offset: a trim curve without code 5", b, model_params(20, 1.713),
+             expect_no_run("does not hold the 63 codes"), curve=("file", "trim_curve_missing_code.inc")),
+        case("offset: a garbled trim curve", b, model_params(20, 1.713),
+             expect_no_run("does not hold the 63 codes"), curve=("file", "trim_curve_garbled.inc")),
+        case("offset: no trim curve", b, model_params(20, 1.713), expect_no_run("does not hold the 63 codes")),
     ]
 
 
@@ -579,27 +713,28 @@ def reference_cases():
 
 
 def offset_cases():
-    """The loop at code 0, on a model without trim: the calibration that follows it refuses to pick a code."""
+    """The loop at code 0, on a model without trim."""
     b = "offset"
     none = lambda reason: expect_none("vos_mv", "offset", reason)
-    fs = {"offset_fs_move": "53m"}
-    cases = [case(f"offset: {vos:g} mV", b, {"vos": f"{vos}m", **fs}, expect_offset(vos))
+    # Every offset deck reads a trim curve; a straight one of 53 mV stands in.
+    with_curve = lambda *arguments, **options: case(*arguments, curve=("straight", 53), **options)
+    cases = [with_curve(f"offset: {vos:g} mV", b, {"vos": f"{vos}m"}, expect_offset(vos))
              for vos in (0.0, 3.0, -7.3, 15.95, 16.0, 17.26, 45.0, -45.0, 65.25, -62.6)]
     cases = cases + [
-        case("offset: 65.5 mV, past the loop's range", b, {"vos": "65.5m", **fs}, none("reached the end of its range")),
-        case("offset: -62.8 mV, past the loop's range", b, {"vos": "-62.8m", **fs}, none("reached the end of its range")),
-        case("offset: 70 mV, past the loop's range", b, {"vos": "70m", **fs}, none("reached the end of its range")),
-        case("offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV", b,
-             {"vos": "3m", "mem": "0.5m", **fs}, expect_offset(3.0)),
-        case("offset: memory 0.5 mV at an offset of 0.3 mV gives the middle within 0.15 mV", b,
-             {"vos": "0.3m", "mem": "0.5m", **fs}, expect_offset(0.3)),
-        case("offset: a late decision near the trip point, 870 ps at 0.06 mV", b,
-             {"vos": "3m", "tau": "200p", **fs}, expect_offset(3.0)),
-        case("offset: dead band of 1 mV about the trip point", b, {"vos": "3m", "deadband": "1m", **fs},
+        with_curve("offset: 65.5 mV, past the loop's range", b, {"vos": "65.5m"}, none("reached the end of its range")),
+        with_curve("offset: -62.8 mV, past the loop's range", b, {"vos": "-62.8m"}, none("reached the end of its range")),
+        with_curve("offset: 70 mV, past the loop's range", b, {"vos": "70m"}, none("reached the end of its range")),
+        with_curve("offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV", b,
+             {"vos": "3m", "mem": "0.5m"}, expect_offset(3.0)),
+        with_curve("offset: memory 0.5 mV at an offset of 0.3 mV gives the middle within 0.15 mV", b,
+             {"vos": "0.3m", "mem": "0.5m"}, expect_offset(0.3)),
+        with_curve("offset: a late decision near the trip point, 870 ps at 0.06 mV", b,
+             {"vos": "3m", "tau": "200p"}, expect_offset(3.0)),
+        with_curve("offset: dead band of 1 mV about the trip point", b, {"vos": "3m", "deadband": "1m"},
              none("no decisions of both signs bracket")),
-        case("offset: transient aborted at 20 ns", b, {"vos": "3m", "tcrash": "20n", **fs},
+        with_curve("offset: transient aborted at 20 ns", b, {"vos": "3m", "tcrash": "20n"},
              none("stopped before its stop time")),
-        case("offset: missing comparator subcircuit", b, {**fs}, expect_ngspice_error, model=False),
+        with_curve("offset: missing comparator subcircuit", b, {}, expect_ngspice_error, model=False),
     ]
     return cases
 
