@@ -32,17 +32,18 @@ First round
        units over a clocked foot moved the trip point by 46 to over 120 mV at full scale, since its units draw from
        the branch nodes during reset. A third, with each unit finger over its own switch to the input pair's tail,
        reached 53.2 and 45.8 mV at tt and ss_hot after extraction but raised offset_sigma to 13.2 mV, since its
-       disabled units sit near their threshold. None was merged (README, Trim DAC).
+       disabled units sit near their threshold. None was merged (doc/studies/trim_dac_redesigns.md).
      - ``tests/sizing.rs``. No trim figure on the block: the placeholder DAC is still drawn.
      - open, issue 8
    * - R2
      - Calibration from the predicted step leaves 2.8 mV on a sample of 18 mV offset whose step is predicted
        15 % high.
      - high
-     - Per sample, loops at code 0 and at full scale, interpolation and one confirming loop (``tb/offset.inc``).
+     - Per sample, loops at code 0 and at full scale, a pick from the trim curve scaled to those two points, and one
+       confirming loop (``tb/offset.inc``, R24 below).
      - ``tests/bench_test.py``: calibration at vos0 of +20 and -20 mV, a carry step at 16 left in the residual, an
-       offset past the range clamps the code, a dead DAC leaves the whole offset. No residual figure on the block
-       until a DAC is measured.
+       offset past the range clamps the code, a dead DAC leaves the whole offset. On the block the placeholder DAC
+       leaves 16.3 mV (``signoff run signoff/comparator.toml`` at commit 47977d3).
      - bench fixed, row open, issue 8
    * - R3
      - An ideal clock source gets its charge back: 9.2 fJ read against 43 fJ drawn.
@@ -50,7 +51,7 @@ First round
      - The block holds its clock buffer on ``vdd`` (``MC1N``, ``MC1P``, ``MC2N``, ``MC2P``), and the energy bench
        adds the charge that enters through ``clk``.
      - ``tests/bench_test.py``: ``energy: 5 fF on the clk pin adds its charge``. The breakdown counts 11.3 fJ through
-       the pin (README, Energy and kickback).
+       the pin (doc/comparator.md, Energy and kickback).
      - fixed
    * - R4
      - Current after the decision is missing from the energy model: 204 fJ predicted as 0.
@@ -135,8 +136,10 @@ Second round
    * - R13
      - The calibration formula had the wrong sign: vos0 = +10 mV and vfs = -30 mV give k = +8, away from zero.
      - high
-     - ``k = kfs vos0 / (vos0 - vfs)`` with kfs = -31 when vos0 > 0, else +31.
-     - ``tests/bench_test.py``: calibration at vos0 of +20 and -20 mV picks a code of the right sign.
+     - ``k = kfs vos0 / (vos0 - vfs)`` with kfs = -31 when vos0 > 0, else +31. The pick from the trim curve
+       reduces to it for a straight curve (R24).
+     - ``tests/bench_test.py``: calibration at vos0 of +20 and -20 mV picks a code of the right sign, and so does the
+       curve pick at vos0 of +28 and -28 mV.
      - fixed
    * - R14
      - The comparator remembers its last decision: 1.9 mV at tt and 11.9 mV at ss_hot on the extracted first
@@ -182,8 +185,8 @@ Second round
      - medium
      - Every predicted capacitance includes its net's wiring. ``renvik wiring`` reports each net of an extracted
        netlist; the floor plan of issue 9 has wiring targets.
-     - ``tests/wiring.rs``; ``make wiring`` in ``make test``. The switched target (60 fF) is missed at 89.5 fF (README,
-       Wiring). The prediction check is not written (``renvik:prediction:*``).
+     - ``tests/wiring.rs``; ``make wiring`` in ``make test``. The switched target (60 fF) is missed at 89.5 fF
+       (doc/comparator.md, Wiring). The prediction check is not written (``renvik:prediction:*``).
      - report fixed, prediction open, no issue yet
    * - R19
      - The energy and kickback benches applied +-2 mV about zero, not about the trip point: with the trip at
@@ -203,6 +206,70 @@ Second round
      - ``char/step_study.sh``: 0.46 s a cycle at commit 02a6d12, 0.36 s on the floor plan (commit 05977b9), trip
        points within 0.023 mV of an eight-hundredth's. The whole sign-off took 25.9 CPU-minutes at commit 6f6b0af.
      - fixed
+
+Third round
+-----------
+
+The findings of the review of the trim DAC's revision. Issue 15 rebuilt the trim bench and the calibration pick;
+issue 16 draws the DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 27 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - state
+   * - R21
+     - A unit biased from its side's reference input follows refp - refn, and the reference bench ran only at code
+       0: at +-100 mV code -31 moves the trip point -26 or -74 mV instead of -50 mV.
+     - high
+     - The units' bias follows the references' common mode. The reference bench runs codes +31 and -31 as well and
+       reports the trim range at +-100 mV in the datasheet, with no row.
+     - Not built yet.
+     - open, issue 16
+   * - R22
+     - The CI budget was priced on a block without a DAC: the one extracted block with a full DAC took 85.4
+       CPU-minutes for its sign-off.
+     - medium
+     - One multi-finger device a bit and side; the first extracted build measures its cost a cycle; the
+       comparator's sign-off within 55 CPU-minutes.
+     - Not built yet. The trim bench on the placeholder DAC now runs to its end, 468, 450 and 472 cycles at tt,
+       ss_hot and ff_cold (commit 47977d3).
+     - open, issue 16
+   * - R23
+     - The sizing varied only the unit, but the gate's pass sets the range as much: 36.4 mV with a 0.3 um pass a
+       finger, 51.3 mV with 0.6 um.
+     - medium
+     - The unit's charge is measured through its pass, on the arrangement as drawn; pass and pull-down widths vary
+       with the unit.
+     - Not built yet.
+     - open, issue 16
+   * - R24
+     - The trim bench's plain sum of bit moves misses a compressing curve, and 500 cycles leave no room to widen:
+       a parabola with 1.65 mV of INL puts codes 25 to 31 2.3 to 4.3 mV off the sum.
+     - high
+     - Growing searches about each code's prediction (single bits from the unit step, the others from the sum of
+       their bits' moves scaled by the ratio at the last code of the same sign), bisected to 0.0625 mV within
+       160 mV of code 0, 600 cycles. The calibration picks its code from the trim curve, which the offset deck
+       includes (``char/trim_curve.py``).
+     - ``tests/bench_test.py``: a compressive curve with 1.65 mV of INL on one sign and 0.8 mV on the other, both
+       orders, reads its INL within 0.1 mV in 443 and 449 cycles (commit 47977d3); a carry of +9 mV into bit 3 on a 95 mV DAC, carry
+       steps of -0.3 and +0.1 mV, ranges of 39.9 and 40.1 mV, reach at 159.5 and 160.5 mV; the curve pick leaves
+       0.25 mV on the compressive DAC where a straight pick leaves 1.83 mV. ``tests/trim_curve_test.py``. On the
+       block the bench gives figures at every corner (``signoff run signoff/comparator.toml`` at commit 47977d3).
+     - fixed
+   * - R25
+     - The DAC's junctions load the branch nodes and the tail at every code: 0.15 um fingers moved ss_hot from 592
+       to 623 ps, and 0.3 um fingers would double that.
+     - medium
+     - Units as narrow as the step allows; the DAC may cost at most 30 ps at ss_hot; its junctions count in the
+       decision-time prediction.
+     - Not built yet.
+     - open, issue 16
 
 Second review of the plan (issue 5)
 -----------------------------------
@@ -237,7 +304,7 @@ Second review of the plan (issue 5)
      - Sizing from charge is written (``src/sizing/trim.rs``, ``char/trim_charge.sh``). On the unmerged redesign the
        units drew no net charge within the latch's integration window, so the sizing does not describe it, and the
        split-channel run (four segments of L 0.15 um) read 2.6 mV of range against 55.6 mV, a short-channel effect of
-       the segments rather than of settling (README, Trim DAC).
+       the segments rather than of settling (doc/studies/trim_dac_redesigns.md, First redesign).
      - open, issue 8
    * - 3
      - No row applies a reference difference, so a swapped or dead reference pair passes every row.
