@@ -34,9 +34,10 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending` and the comparator's per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 148ab79, a run
-of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 15 min 59 s and
-31.1 CPU-minutes; the comparator's sign-off is most of it.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 9a2636a, a run
+of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 40 min 54 s and
+78.3 CPU-minutes; the comparator's sign-off is most of it, and its trim bench's growing searches most of that.
+This is over the 30 minutes that we keep as our own target on this machine.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
