@@ -10,8 +10,10 @@ SIGNOFF_JOBS ?= $(shell nproc)
 
 GDS ?= build/comparator/comparator.gds
 PYTHON_EXE ?= python3
+TRIM_RUN ?= build/signoff/comparator/spec/trim/tt
 
-.PHONY: all build views renvik cargo-test test signoff-pair signoff-comparator lock clean check-guard test-guard test-benches wiring
+.PHONY: all build views renvik cargo-test test signoff-pair signoff-comparator lock clean check-guard test-guard test-benches wiring \
+	trim-curve check-trim-curve
 
 all: views
 
@@ -56,11 +58,25 @@ test-benches:
 	python3 tests/energy_breakdown_test.py
 	python3 tests/trim_charge_test.py
 
+# The trim curve's view and the offset deck's include, both from the trim bench's run at tt; a refused curve
+# writes neither.
+trim-curve:
+	mkdir -p views/comparator
+	$(PYTHON_EXE) char/trim_curve.py --csv $(TRIM_RUN)/trim_curve.csv --view views/comparator/trim_curve.csv \
+		--include tb/comparator/trim_curve.inc
+
+# The sign-off run's trim curve at tt against the committed view; a code more than 0.3 mV off, or a run or view
+# that can't be read, fails with its line.
+check-trim-curve:
+	$(PYTHON_EXE) char/trim_curve.py --check $(TRIM_RUN) --view views/comparator/trim_curve.csv
+
 # Each net's wiring in the netlist that the comparator's sign-off extracted; a missing netlist fails.
 wiring: renvik
 	$(RENVIK) wiring build/signoff/comparator/netlists/comparator.spice
 
+# The curve's check reads signoff-comparator's run, so it follows it in the recipe, never beside it under -j.
 test: cargo-test test-guard test-benches signoff-pair signoff-comparator
+	$(MAKE) check-trim-curve
 	$(MAKE) wiring
 
 # Copies the lead's locked files; signoff/pending is the project's own, narrowed copy.

@@ -2,13 +2,20 @@
 # Charges that size the trim DAC (src/sizing/trim.rs), from the comparator's schematic at each corner.
 # One run a corner at code +17 (bits 4 and 0 of the active side). In the second clock cycle, from the clock's rising
 # 50 % point until the branch nodes' mean has fallen by the latch NMOS's threshold from its value at that point, it
-# integrates the current that the units of bits 0 and 4 draw from their branch node on each side, and the
+# integrates the current that the units of bits 0 and 4 (both halves of bit 4) draw from their branch node on each
+# side, and the
 # differential drain current of a replica of the input pair and its tail, whose drains follow the branch nodes' mean
 # and whose gates sit 1 mV apart about vcm. A unit's charge is the active side's less the idle side's, so that the
 # charge of the drain capacitance, alike on both sides, cancels; the replica keeps the latch's regeneration out of
 # the pair's charge. It prints, per corner, the charge of one unit finger, the pair's charge per mV, their ratio (the
 # hand figure of the step), the bit-4 to bit-0 charge ratio and the window, and fails on a charge that is not
 # positive. Run from the project's root after `make build CELL=comparator`.
+#
+#     bash char/trim_charge.sh [WIRING]
+#
+# WIRING is the output of `renvik wiring` on an extracted netlist. Its capacitance on the branch nodes and the tails
+# is then added to vss, which lengthens the integration window as the layout does: the units' current grows as the
+# tails fall, so a longer window raises the step.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -17,7 +24,18 @@ out=build/studies/trim_charge
 models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice
 vt_latch=${VT_LATCH:-0.43}
 [ -f "$netlist" ] || { echo "trim_charge: $netlist is missing; run make build CELL=comparator" >&2; exit 1; }
-for device in XMDU1_0 XMDU1_4 XMDU2_0 XMDU2_4 XXIN XMTI; do
+
+# Wiring capacitance of the nets that set the window
+wiring=""
+if [ $# -gt 0 ]; then
+  [ -f "$1" ] || { echo "trim_charge: wiring file $1 is missing" >&2; exit 1; }
+  for net in b1 b2 tail_in tail_ref; do
+    value=$(awk -v n="$net" '$1 == n && NF == 2 { print $2 }' "$1")
+    [[ "$value" =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "trim_charge: $1 gives no capacitance for $net" >&2; exit 1; }
+    wiring+="Cwiring_$net $net vss ${value}f\n"
+  done
+fi
+for device in XMDU1_0a XMDU1_4a XMDU1_4b XMDU2_0a XMDU2_4a XMDU2_4b XXIN XMTI; do
   grep -q "^$device " "$netlist" || { echo "trim_charge: $netlist has no $device" >&2; exit 1; }
 done
 rm -rf "$out"
@@ -26,9 +44,10 @@ mkdir -p "$out"
 # Probes in the units' drains, and the replica pair inside the comparator
 replica=$(sed -n 's/^XXIN [^ ]* [^ ]* [^ ]* [^ ]* [^ ]* \(.*\)$/XREPLICA replica_a replica_b replica_ga replica_gb replica_tail \1/p' "$netlist")
 tail=$(sed -n 's/^XMTI [^ ]* \(.*\)$/XREPLICA_TAIL replica_tail \1/p' "$netlist")
-awk -v replica="$replica" -v tail="$tail" '
-  /^XMDU[12]_[04] / { unit = substr($1, 2); drain[unit] = $2; $2 = "probe_" unit }
+awk -v replica="$replica" -v tail="$tail" -v wiring="$wiring" '
+  /^XMDU[12]_(0a|4a|4b) / { unit = substr($1, 2); drain[unit] = $2; $2 = "probe_" unit }
   /^\.ends comparator$/ {
+    printf "%s", wiring
     for (u in drain) print "V" u " " drain[u] " probe_" u " 0"
     print "Bbranch_mean branch_mean vss V=(v(b1) + v(b2)) / 2"
     print "Vreplica_a branch_mean replica_a 0"
@@ -39,7 +58,7 @@ awk -v replica="$replica" -v tail="$tail" '
     print tail
   }
   { print }' "$netlist" > "$out/cells.spice"
-for unit in MDU1_0 MDU1_4 MDU2_0 MDU2_4; do
+for unit in MDU1_0a MDU1_4a MDU1_4b MDU2_0a MDU2_4a MDU2_4b; do
   grep -q "^V$unit b${unit:3:1} probe_$unit 0$" "$out/cells.spice" || { echo "trim_charge: the drain of $unit is not its branch node" >&2; exit 1; }
 done
 [ -n "$replica" ] && [ -n "$tail" ] || { echo "trim_charge: no input pair or tail to copy" >&2; exit 1; }
@@ -81,10 +100,10 @@ meas tran start_level find branch_mean at=t_start
 let end_level = start_level - $vt_latch
 meas tran t_end when branch_mean=end_level fall=2
 * A probe's current is positive from its + node, the branch, into the device
-let i_10 = i(v.xdut.vmdu1_0)
-let i_14 = i(v.xdut.vmdu1_4)
-let i_20 = i(v.xdut.vmdu2_0)
-let i_24 = i(v.xdut.vmdu2_4)
+let i_10 = i(v.xdut.vmdu1_0a)
+let i_14 = i(v.xdut.vmdu1_4a) + i(v.xdut.vmdu1_4b)
+let i_20 = i(v.xdut.vmdu2_0a)
+let i_24 = i(v.xdut.vmdu2_4a) + i(v.xdut.vmdu2_4b)
 let i_pair = i(v.xdut.vreplica_a) - i(v.xdut.vreplica_b)
 meas tran q_10 integ i_10 from=t_start to=t_end
 meas tran q_14 integ i_14 from=t_start to=t_end

@@ -126,8 +126,37 @@ const fn size(w_nm: i64, l_nm: i64, fingers: u32) -> Size {
     Size { w_nm, l_nm, fingers }
 }
 
-/// The hand sizes of the comparator, in one place. The trim DAC's sizes are placeholders until it is sized and
-/// benched.
+/// The two halves of each unit: half a takes its gate level from the side's own reference input (refp on side 1)
+/// and draws its current through the input pair's tail, half b from the other reference input through the
+/// reference pair's tail. So each side's unit follows the references' common mode, both tails carry the same DAC,
+/// and side 2 is side 1's mirror image. With every unit on tail_in, the input pair's tail slowed against the
+/// reference pair's and the trip point followed refp - refn 10.5 % short.
+pub const DAC_HALVES: [(&str, &str); 2] = [("a", "tail_in"), ("b", "tail_ref")];
+
+/// The trim DAC's sizes (architecture section 1). Each bit of each side but the least is a unit in two halves,
+/// one whose gates are passed from refp and one from refn (`DAC_HALVES`), so that the unit's current follows the
+/// references' common mode and not their difference. The least bit is one finger in half a alone. Each half is one
+/// device whose fingers, all alike, share the drain on the branch node and the source on the tail; only its gate is
+/// switched.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DacSizes {
+    /// One unit finger: bit 0 holds one, and each half of bit k 2^(k-1).
+    pub unit: Size,
+    /// The pass from the side's reference node to a half's gates, W per unit finger of the half and L, drawn in
+    /// fingers of at most `finger_max_nm`; the pull-down to vss, one device for every half.
+    pub pass: Size,
+    pub pull_down: Size,
+    pub finger_max_nm: i64,
+    /// Each side's reference switches: a pass from refp (and one from refn) while the sign bit chooses the side,
+    /// and a pull-down to vss otherwise.
+    pub side_pass: Size,
+    pub side_pull_down: Size,
+    /// The trim bits' inverters.
+    pub bit_n: Size,
+    pub bit_p: Size,
+}
+
+/// The hand sizes of the comparator, in one place.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ComparatorSizes {
     pub pair: PairSize,
@@ -150,12 +179,7 @@ pub struct ComparatorSizes {
     pub clk2_p: Size,
     pub sign_n: Size,
     pub sign_p: Size,
-    /// Width of the least DAC unit; unit i is 2^i times as wide.
-    pub dac_unit: Size,
-    /// Each unit's switch: small, so that the branch node sees little of the DAC while the code is 0.
-    pub dac_switch: Size,
-    pub dac_sign: Size,
-    pub dac_foot: Size,
+    pub dac: DacSizes,
 }
 
 /// Hand sizes, chosen with `signoff sim signoff/comparator.toml decision` on the extracted netlist: 592 ps at
@@ -183,18 +207,28 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     clk1_p: size(1600, 130, 1),
     clk2_n: size(1000, 130, 2),
     clk2_p: size(1500, 130, 4),
-    sign_n: size(300, 130, 1),
-    sign_p: size(300, 130, 1),
-    dac_unit: size(300, 750, 1),
-    dac_switch: size(300, 130, 1),
-    dac_sign: size(1000, 130, 1),
-    dac_foot: size(2000, 130, 1),
+    // The sign inverter drives the gates of side 1's reference switches, which the evaluation kicks: at 0.3 um it
+    // let trim_pos droop, and side 1's carries stepped backwards at ss_hot after extraction.
+    sign_n: size(1200, 130, 1),
+    sign_p: size(2400, 130, 1),
+    dac: DacSizes {
+        unit: size(300, 500, 1),
+        pass: size(1200, 130, 1),
+        pull_down: size(300, 130, 1),
+        finger_max_nm: 4800,
+        // Four fingers of 2 um: the side's node feeds every enabled gate of its side, and a narrower pass left the
+        // first cycle after a code change weaker than the rest.
+        side_pass: size(2000, 130, 4),
+        side_pull_down: size(300, 130, 1),
+        bit_n: size(300, 130, 1),
+        bit_p: size(300, 130, 1),
+    },
 };
 
 /// The two sides of the comparator: b1 carries the currents of inn and refp, b2 those of inp and refn.
 pub const SIDES: [Side; 2] = [
-    Side { b: "b1", x: "x1", other_x: "x2", out: "outn", reference: "refp", sign: "trim_pos", dac: "dac1" },
-    Side { b: "b2", x: "x2", other_x: "x1", out: "outp", reference: "refn", sign: "trim_neg", dac: "dac2" },
+    Side { b: "b1", x: "x1", other_x: "x2", out: "outn", reference: "refp", other_reference: "refn", sign: "trim_pos", other_sign: "trim_neg", dac: "dac1" },
+    Side { b: "b2", x: "x2", other_x: "x1", out: "outp", reference: "refn", other_reference: "refp", sign: "trim_neg", other_sign: "trim_pos", dac: "dac2" },
 ];
 
 /// The nets of one side of the comparator.
@@ -207,12 +241,45 @@ pub struct Side {
     pub other_x: &'static str,
     /// The output that this side's latch node drives through an inverter.
     pub out: &'static str,
-    /// Gate of this side's DAC units: the reference input of this branch, at the common mode.
+    /// The reference input whose device pulls this branch, and the other one.
     pub reference: &'static str,
-    /// The sign bit that selects this side's DAC.
+    pub other_reference: &'static str,
+    /// The sign bit that selects this side's DAC, and the other one. A positive code draws from b1, which raises
+    /// the trip point.
     pub sign: &'static str,
-    /// Foot node of this side's DAC units.
+    pub other_sign: &'static str,
+    /// Prefix of this side's DAC nets: its reference nodes (dac1_refa, dac1_refb) and each half unit's gates
+    /// (dac1_g0a, dac1_g0b to dac1_g4b).
     pub dac: &'static str,
+}
+
+impl Side {
+    /// The reference input that feeds half `half` of this side's units.
+    pub fn half_reference(&self, half: &str) -> &'static str {
+        if half == DAC_HALVES[0].0 {
+            self.reference
+        } else {
+            self.other_reference
+        }
+    }
+}
+
+/// The trim bits, least significant first.
+pub const TRIM_BITS: [&str; 5] = ["trim0", "trim1", "trim2", "trim3", "trim4"];
+
+/// The unit fingers of half `half` of bit `bit`, in units of bit 0's: bit 0 is half a alone, and each half of bit k
+/// holds 2^(k-1). None where the half has no device.
+pub fn half_fingers(bit: usize, half: &str) -> Option<u32> {
+    match (bit, half == DAC_HALVES[0].0) {
+        (0, true) => Some(1),
+        (0, false) => None,
+        (bit, _) => Some(1 << (bit - 1)),
+    }
+}
+
+/// The inverse of trim bit `bit`.
+pub fn trim_bar(bit: usize) -> String {
+    format!("{}_b", TRIM_BITS[bit])
 }
 
 /// The comparator of architecture section 1, as a design with the `pair` subcell.
@@ -231,11 +298,14 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     // Clock-switched tails of the input and reference pairs.
     add("MTI", n, sz.tail, ["tail_in", "ck", "vss", "vss"])?;
     add("MTR", n, sz.tail, ["tail_ref", "ck", "vss", "vss"])?;
-    // Sign inverter: trim_pos = not trim_neg.
+    // Trim logic: trim_pos = not trim_neg, and each bit's inverse.
     add("MSN", n, sz.sign_n, ["trim_pos", "trim_neg", "vss", "vss"])?;
     add("MSP", p, sz.sign_p, ["trim_pos", "trim_neg", "vdd", "vdd"])?;
-    // DAC foot, clocked.
-    add("MDF", n, sz.dac_foot, ["dac_foot", "ck", "vss", "vss"])?;
+    let dac = &sz.dac;
+    for (bit, trim) in TRIM_BITS.iter().enumerate() {
+        add(&format!("MIN{bit}"), n, dac.bit_n, [&trim_bar(bit), trim, "vss", "vss"])?;
+        add(&format!("MIP{bit}"), p, dac.bit_p, [&trim_bar(bit), trim, "vdd", "vdd"])?;
+    }
     // Equalisers: the reset alone leaves the last decision on the latch and branch nodes at ss_hot. Described as
     // one two-finger device, each put both drain junctions on one node, which gave the schematic -13.1 mV of offset at tt.
     add("MEX1", p, sz.equalise_x, ["x2", "ck", "x1", "vdd"])?;
@@ -256,14 +326,26 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
         // Output inverter.
         add(&format!("MO{s}N"), n, sz.out_n, [side.out, side.x, "vss", "vss"])?;
         add(&format!("MO{s}P"), p, sz.out_p, [side.out, side.x, "vdd", "vdd"])?;
-        // DAC: for each bit a switch (gate trimI) over a unit (gate at the reference input), then the sign switch.
-        for bit in 0..5u32 {
-            let unit = Size { w_nm: sz.dac_unit.w_nm << bit, ..sz.dac_unit };
-            let mid = format!("dac{s}_{bit}");
-            add(&format!("MDS{s}_{bit}"), n, sz.dac_switch, [side.b, &format!("trim{bit}"), &mid, "vss"])?;
-            add(&format!("MDU{s}_{bit}"), n, unit, [&mid, side.reference, side.dac, "vss"])?;
+        // DAC: each reference node of the side follows its reference input while the sign bit chooses the side,
+        // and sits at vss otherwise. Each half unit hangs from the branch node on the tail, with its gate passed to
+        // the side's reference node while the bit is set and pulled to vss otherwise, so a disabled half is firmly
+        // off and both branch nodes carry the same DAC at every code. The passes are wide enough that a gate
+        // settles to its reference within the reset after each evaluation's kick.
+        for (half, tail) in DAC_HALVES {
+            let reference = side.half_reference(half);
+            let node = format!("{}_ref{half}", side.dac);
+            add(&format!("MDB{s}{half}"), n, dac.side_pass, [&node, side.sign, reference, "vss"])?;
+            add(&format!("MDZ{s}{half}"), n, dac.side_pull_down, [&node, side.other_sign, "vss", "vss"])?;
+            for (bit, trim) in TRIM_BITS.iter().enumerate() {
+                let Some(fingers) = half_fingers(bit, half) else { continue };
+                let fingers = fingers * dac.unit.fingers;
+                let gate = format!("{}_g{bit}{half}", side.dac);
+                let bar = trim_bar(bit);
+                add(&format!("MDU{s}_{bit}{half}"), n, Size { fingers, ..dac.unit }, [side.b, &gate, tail, "vss"])?;
+                add(&format!("MDP{s}_{bit}{half}"), n, folded(dac.pass, fingers, dac.finger_max_nm), [&gate, trim, &node, "vss"])?;
+                add(&format!("MDN{s}_{bit}{half}"), n, dac.pull_down, [&gate, &bar, "vss", "vss"])?;
+            }
         }
-        add(&format!("MDG{s}"), n, sz.dac_sign, [side.dac, side.sign, "dac_foot", "vss"])?;
     }
     let pair = pair_cell("pair", sz.pair)?;
     let top = Cell {
@@ -280,6 +362,14 @@ pub fn comparator_design(name: &str, sz: &ComparatorSizes) -> Result<Design, Dev
     let design = Design { kit: KIT.to_string(), cells: vec![pair, top] };
     design.validate()?;
     Ok(design)
+}
+
+/// A device of `per_finger.w_nm` for each of `fingers` unit fingers, drawn in the fewest fingers of at most
+/// `finger_max_nm`.
+pub fn folded(per_finger: Size, fingers: u32, finger_max_nm: i64) -> Size {
+    let total = per_finger.w_nm * i64::from(fingers);
+    let count = (total + finger_max_nm - 1) / finger_max_nm;
+    Size { w_nm: total / count, l_nm: per_finger.l_nm, fingers: count as u32 }
 }
 
 fn nets(names: &[&str]) -> Vec<String> {

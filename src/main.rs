@@ -36,6 +36,13 @@ enum Command {
         #[arg(long)]
         draft: bool,
     },
+    /// Writes only the SPICE view of a cell into BUILD/CELL/, a schematic to simulate before its layout exists.
+    Netlist {
+        /// The cell: pair or comparator.
+        cell: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Holds Renvik's own keys in the pending list against their conditions.
     Pending {
         /// The pending list (default ROOT/signoff/pending).
@@ -51,6 +58,18 @@ enum Command {
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
     fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn netlist(cell: &str, build: &Path) -> Result<(), String> {
+    let design = match cell {
+        "pair" => pair_design(PAIR_DEFAULT),
+        "comparator" => comparator_design("comparator", &COMPARATOR_DEFAULT),
+        other => return Err(format!("cell {other:?} is not one that renvik builds (pair, comparator)")),
+    }
+    .map_err(|e| e.to_string())?;
+    let dir = build.join(cell);
+    fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    write(&dir.join(format!("{cell}.spice")), &spice(&design))
 }
 
 fn build(cell: &str, build: &Path, draft: bool) -> Result<(), String> {
@@ -89,6 +108,7 @@ fn main() -> ExitCode {
     let result = match Cli::parse().command {
         Command::Spec { file } => Spec::read(&file).map(|s| print!("{}", render_table(&s))).map_err(|e| e.to_string()),
         Command::Build { cell, build: b, draft } => build(&cell, &b, draft),
+        Command::Netlist { cell, build: b } => netlist(&cell, &b),
         Command::Wiring { netlist } => wiring::read(&netlist).and_then(|w| w.table()).map(|t| print!("{t}")),
         Command::Pending { list, root } => {
             let outcome = pending::check(&list.unwrap_or_else(|| root.join("signoff/pending")), &root);

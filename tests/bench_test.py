@@ -43,9 +43,9 @@ FOLLOW_TOLERANCE_MV = 0.6
 SENSE_STEP_MV = 5.0
 
 # Cycles of a full run of each body, and the budgets of architecture section 7 (issue 7 for offset at code 0)
-CYCLES = {"energy": 55, "kickback": 19, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 39, "offset_xcheck": 54,
+CYCLES = {"energy": 55, "kickback": 19, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 102, "offset": 39, "offset_xcheck": 54,
           "offset_check": 52, "trim": 442}
-BUDGET = {"energy": 60, "kickback": 20, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 70, "offset": 40, "offset_xcheck": 60,
+BUDGET = {"energy": 60, "kickback": 20, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 210, "offset": 40, "offset_xcheck": 60,
           "offset_check": 60, "trim": 600}
 
 # Cases that fail and stay in, each with its cause (README, "Known misses")
@@ -242,15 +242,17 @@ def expect_ngspice_error(figures, log):
     return "no figure; ngspice reports an error"
 
 
+# Benches whose growing searches take as many cycles as their predictions' errors ask for, within the budget
+GROWING = ("trim", "reference")
+
+
 def expect_cycles(body):
-    """The plan's cycle count within the budget. A trial that decides nothing costs two confirming trials and ends
-    its search, so the trim bench, whose behavioural trip points fall on its trials now and then, may differ from
-    its plan within the budget."""
+    """The plan's cycle count within the budget; for a bench of growing searches, the budget alone."""
     def check(figures, log):
         cycles = one_figure(figures, "cycles")
         if cycles > BUDGET[body]:
             raise AssertionError(f"cycles {cycles:g} over the budget of {BUDGET[body]}")
-        if cycles != CYCLES[body] and body != "trim":
+        if cycles != CYCLES[body] and body not in GROWING:
             raise AssertionError(f"cycles {cycles:g}, expected {CYCLES[body]}")
         return f"cycles {cycles:g} of {BUDGET[body]} (plan {CYCLES[body]})"
     return check
@@ -271,14 +273,26 @@ def reference_model(dev_pos_mv, dev_neg_mv):
     return {"refgain": 1 + (dev_pos_mv - dev_neg_mv) / 200, "refbend": (dev_pos_mv + dev_neg_mv) / 200}
 
 
-def expect_follow(vos_mv, dev_pos_mv=0.0, dev_neg_mv=0.0):
+def expect_follow(vos_mv, dev_pos_mv=0.0, dev_neg_mv=0.0, lsb_mv=None, follow=(0.0, 0.0)):
+    """The code-0 trip points at 0 and +-100 mV; with lsb_mv, also the trim range at +-100 mV of a DAC whose
+    positive and negative codes' moves are scaled by 1 + follow[0] dref / 100 mV and 1 - follow[1] dref / 100 mV."""
     def check(figures, log):
-        return ", ".join([
+        notes = [
             near(figures, "trip0_mv", vos_mv, TRIP_TOLERANCE_MV),
             near(figures, "trip_pos_mv", vos_mv + REFERENCE_STEP_MV + dev_pos_mv, 2 * TRIP_TOLERANCE_MV),
             near(figures, "trip_neg_mv", vos_mv - REFERENCE_STEP_MV + dev_neg_mv, 2 * TRIP_TOLERANCE_MV),
             near(figures, "follow_err_mv", max(abs(dev_pos_mv), abs(dev_neg_mv)), FOLLOW_TOLERANCE_MV),
-        ])
+        ]
+        if lsb_mv is not None:
+            # The code-0 points are middles of conditioned searches (0.3 mV), the full-scale ones growing searches.
+            full = 31 * lsb_mv
+            pos = min((1 + follow[0]) * full, (1 - follow[1]) * full)
+            neg = min((1 - follow[0]) * full, (1 + follow[1]) * full)
+            notes += [near(figures, "range_ref_pos_mv", pos, FOLLOW_TOLERANCE_MV),
+                      near(figures, "range_ref_neg_mv", neg, FOLLOW_TOLERANCE_MV),
+                      near(figures, "range_ref_mv", min(pos, neg), FOLLOW_TOLERANCE_MV)]
+        notes.append(expect_cycles("reference")(figures, log))
+        return ", ".join(notes)
     return check
 
 
@@ -676,27 +690,40 @@ def reference_cases():
     b = "reference"
     none = lambda reason: expect_none("follow_err_mv", "reference", reason)
     ref = reference_model
+    step = {"trim_step": "1.713m"}
+    dac = lambda follow_pos, follow_neg: {"lsb": "1.713m", "follow_pos": follow_pos, "follow_neg": follow_neg}
     cases = [
-        case("reference: offset 1 mV", b, {"vos": "1m"}, expect_follow(1.0)),
-        case("reference: cycles within the budget", b, {"vos": "1m"}, expect_cycles(b)),
-        case("reference: swapped reference pair", b, {"vos": "1m", "refgain": -1}, none("outside its window")),
-        case("reference: dead reference pair", b, {"vos": "1m", "refgain": 0}, none("outside its window")),
-        case("reference: offset 45 mV", b, {"vos": "45m"}, none("did not decide as its sign")),
-        case("reference: offset 15.5 mV, inside the window", b, {"vos": "15.5m"}, expect_follow(15.5)),
-        case("reference: offset -16.5 mV, just past the window", b, {"vos": "-16.5m"}, none("outside its window")),
-        case("reference: memory 0.5 mV", b, {"vos": "1m", "mem": "0.5m"}, expect_follow(1.0)),
-        case("reference: larger error at +100 mV (-8 mV against +4 mV)", b, {"vos": "1m", **ref(-8, 4)},
+        case("reference: offset 1 mV", b, {**step, "vos": "1m"}, expect_follow(1.0)),
+        case("reference: cycles within the budget", b, {**step, "vos": "1m"}, expect_cycles(b)),
+        case("reference: swapped reference pair", b, {**step, "vos": "1m", "refgain": -1}, none("outside its window")),
+        case("reference: dead reference pair", b, {**step, "vos": "1m", "refgain": 0}, none("outside its window")),
+        case("reference: offset 45 mV", b, {**step, "vos": "45m"}, none("did not decide as its sign")),
+        case("reference: offset 15.5 mV, inside the window", b, {**step, "vos": "15.5m"}, expect_follow(15.5)),
+        case("reference: offset -16.5 mV, just past the window", b, {**step, "vos": "-16.5m"}, none("outside its window")),
+        case("reference: memory 0.5 mV", b, {**step, "vos": "1m", "mem": "0.5m"}, expect_follow(1.0)),
+        case("reference: larger error at +100 mV (-8 mV against +4 mV)", b, {**step, "vos": "1m", **ref(-8, 4)},
              expect_follow(1.0, -8, 4)),
-        case("reference: larger error at -100 mV (-8 mV against +4 mV)", b, {"vos": "1m", **ref(4, -8)},
+        case("reference: larger error at -100 mV (-8 mV against +4 mV)", b, {**step, "vos": "1m", **ref(4, -8)},
              expect_follow(1.0, 4, -8)),
-        case("reference: transient aborted at 1.5 ns", b, {"vos": "1m", "tcrash": "1.5n"},
+        case("reference: transient aborted at 1.5 ns", b, {**step, "vos": "1m", "tcrash": "1.5n"},
              none("stopped before its stop time")),
         case("reference: both outputs high at the end of evaluation", b,
-             {"vos": "1m", "glitch": 1, "glitch_len": "3n"}, none("both outputs high")),
-        case("reference: 1100 ps at 1 mV, never decides", b, {"vos": "1m", "tdelay": "1100p", "tau": "10p"},
+             {**step, "vos": "1m", "glitch": 1, "glitch_len": "3n"}, none("both outputs high")),
+        case("reference: 1100 ps at 1 mV, never decides", b, {**step, "vos": "1m", "tdelay": "1100p", "tau": "10p"},
              none("did not decide as its sign")),
-        case("reference: missing comparator subcircuit", b, {"vos": "1m"}, expect_ngspice_error, model=False),
-        case("reference: missing vcm parameter", b, {"vos": "1m"}, expect_ngspice_error, corner=False),
+        case("reference: a step that follows refp - refn, least at -100 mV on positive codes", b,
+             {**step, "vos": "1m", **dac(0.3, 0.1)}, expect_follow(1.0, lsb_mv=1.713, follow=(0.3, 0.1))),
+        case("reference: a step that follows refp - refn, least at +100 mV on negative codes", b,
+             {**step, "vos": "1m", **dac(0.1, 0.3)}, expect_follow(1.0, lsb_mv=1.713, follow=(0.1, 0.3))),
+        case("reference: a step that does not follow refp - refn", b, {**step, "vos": "1m", **dac(0, 0)},
+             expect_follow(1.0, lsb_mv=1.713)),
+        case("reference: full-scale moves twice their prediction", b,
+             {"trim_step": "0.8m", "vos": "1m", **dac(0.3, 0.1)}, expect_follow(1.0, lsb_mv=1.713, follow=(0.3, 0.1))),
+        case("reference: no DAC, the full-scale searches still bracket", b, {**step, "vos": "1m"},
+             expect_follow(1.0, lsb_mv=0.0)),
+        case("reference: missing trim_step parameter", b, {"vos": "1m"}, expect_ngspice_error),
+        case("reference: missing comparator subcircuit", b, {**step, "vos": "1m"}, expect_ngspice_error, model=False),
+        case("reference: missing vcm parameter", b, {**step, "vos": "1m"}, expect_ngspice_error, corner=False),
     ]
     # The trip point at +-100 mV inside and just past its +-16 mV window, high and low. Six trials reach to within
     # 0.54 mV of the window's edges.
@@ -708,7 +735,7 @@ def reference_cases():
                 name = (f"reference: trip at {where} mV {dev} mV {'high' if high else 'low'}, "
                         f"{'inside' if inside else 'past'}")
                 check = expect_follow(1.0, dev_pos, dev_neg) if inside else none("outside its window")
-                cases.append(case(name, b, {"vos": "1m", **ref(dev_pos, dev_neg)}, check))
+                cases.append(case(name, b, {**step, "vos": "1m", **ref(dev_pos, dev_neg)}, check))
     return cases
 
 

@@ -6,10 +6,11 @@ use std::collections::BTreeMap;
 use renvik::comparator::{comparator_design, COMPARATOR_DEFAULT};
 use renvik::device::{Design, Model};
 use renvik::layout::comparator::routed_layout;
-use renvik::layout::floorplan::{Middle, Part, Slot, PINS, QUIET_ROWS, ROWS};
+use renvik::layout::floorplan::{Middle, Part, Slot, DAC_LOGIC, PINS, QUIET_ROWS, ROWS};
 use renvik::layout::geom::Rect;
 use renvik::layout::row::{strip, Side, StripSpec};
-use renvik::layout::tech::{ACTIV, METAL1, NWELL, NW_PACT_ENC, NW_TIE_ENC};
+use renvik::layout::mos::W_CONTACTED;
+use renvik::layout::tech::{ACTIV, CNT_ACT_ENC, CONT, GATPOLY, GAT_ENDCAP, GAT_TO_ACT, METAL1, NWELL, NW_PACT_ENC, NW_TIE_ENC};
 
 fn design() -> Design {
     comparator_design("comparator", &COMPARATOR_DEFAULT).unwrap()
@@ -84,7 +85,12 @@ fn comparator_routes_every_net_and_twice_alike() {
 #[test]
 fn matched_devices_are_mirror_images() {
     // Each Activ of the top cell that does not straddle the axis has its mirror image about the block's axis, but
-    // for the sign inverter's two strips and its PMOS's well tie, which stand side by side on the axis.
+    // for the trim logic's inverters in the middle of the dac logic row, each PMOS with its well tie, which are
+    // static and serve both sides.
+    let logic = match DAC_LOGIC.middle {
+        Middle::Strips(strips) => strips.len() + strips.iter().filter(|p| p.own_well).count(),
+        _ => 0,
+    };
     let routed = routed_layout(&design()).unwrap();
     let top = routed.layout.top();
     let block = routed.layout.flat_bbox(top).unwrap();
@@ -92,7 +98,7 @@ fn matched_devices_are_mirror_images() {
     let axis = (block.x0 + block.x1) / 2;
     let straddles = |r: &Rect| r.x0 < axis && r.x1 > axis;
     let lonely: Vec<&Rect> = activ.iter().filter(|r| !straddles(r) && !activ.contains(&r.mirror_x(axis))).collect();
-    assert!(lonely.len() <= 3, "Activ without a mirror image: {lonely:?}");
+    assert!(lonely.len() <= logic, "Activ without a mirror image: {lonely:?}");
 }
 
 #[test]
@@ -116,4 +122,39 @@ fn a_strip_in_its_own_well_has_a_tie_and_the_well_encloses_both() {
     assert!(well.terminals.iter().any(|t| t.net == "vdd"));
     assert!(well.shapes.iter().any(|s| s.layer == METAL1 && s.rect.y0 >= plain.activ.y1));
     assert!(well.outline.x0 <= n.x0 && well.outline.y1 >= n.y1);
+}
+
+#[test]
+fn a_narrow_channel_gets_a_pad_at_each_contact_gat_d_from_its_gates() {
+    let spec = StripSpec {
+        model: Model::LvNmos,
+        w: 150,
+        l: 420,
+        gates: vec![("g".into(), Side::Top); 2],
+        diffs: vec![Some("s".into()), Some("d".into()), Some("s".into())],
+        flip: false,
+    };
+    let narrow = strip(&spec, 0, 0).unwrap();
+    let activ: Vec<Rect> = narrow.shapes.iter().filter(|s| s.layer == ACTIV).map(|s| s.rect).collect();
+    let gates: Vec<Rect> = narrow.shapes.iter().filter(|s| s.layer == GATPOLY && s.rect.width() == 420).map(|s| s.rect).collect();
+    let contacts: Vec<Rect> = narrow.shapes.iter().filter(|s| s.layer == CONT && s.rect.y1 < narrow.activ.y1 + 1).map(|s| s.rect).collect();
+    assert_eq!((activ.len(), gates.len(), contacts.len()), (4, 2, 3), "a channel, three pads, two gates, three contacts");
+    let channel = activ[0];
+    assert_eq!(channel.height(), 150);
+    for pad in &activ[1..] {
+        assert_eq!((pad.width(), pad.height()), (W_CONTACTED, W_CONTACTED));
+        assert_eq!(pad.y0 + pad.y1, channel.y0 + channel.y1, "pad centred on the channel");
+        assert!(contacts.iter().any(|c| c.x0 - pad.x0 == CNT_ACT_ENC && c.y0 - pad.y0 == CNT_ACT_ENC), "contact Cnt.c inside its pad");
+        for gate in &gates {
+            let gap = (gate.x0 - pad.x1).max(pad.x0 - gate.x1);
+            assert!(gap >= GAT_TO_ACT, "pad {gap} nm from a gate");
+        }
+    }
+    for gate in &gates {
+        assert!(gate.y0 <= channel.y0 - GAT_ENDCAP, "gate end cap under the channel");
+    }
+    let wide = strip(&StripSpec { w: 300, ..spec.clone() }, 0, 0).unwrap();
+    assert_eq!(wide.shapes.iter().filter(|s| s.layer == ACTIV).count(), 1, "a contacted channel needs no pads");
+    assert!(strip(&StripSpec { w: 140, ..spec.clone() }, 0, 0).is_err(), "under Act.a");
+    assert!(strip(&StripSpec { w: 155, ..spec }, 0, 0).is_err(), "a channel that does not centre on the grid");
 }

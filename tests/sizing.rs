@@ -80,3 +80,22 @@ fn targets_are_the_limits_less_the_margin() {
     let t: TrimTargets = TRIM_TARGETS;
     assert_eq!((t.range_mv, t.residual_mv), (40.0 * 1.2, 2.0 * 0.8));
 }
+
+#[test]
+fn the_drawn_dac_from_its_measured_charges() {
+    // char/trim_charge.sh on the description with the extracted block's wiring on b1, b2 and the tails
+    let wired = vec![corner("tt", 0.2143, 0.1148), corner("ss_hot", 0.1902, 0.1048), corner("ff_cold", 0.2385, 0.1181)];
+    let s = size_trim(&wired, "tt", &TRIM_TARGETS).unwrap();
+    assert_eq!(s.fingers, 1);
+    assert_eq!(s.weakest, "ss_hot");
+    assert!((s.range_mv - 56.26).abs() < 0.01, "{}", s.range_mv);
+    assert!((s.residual_mv - 1.483).abs() < 0.001, "{}", s.residual_mv);
+    // The extracted trim bench's mean step at tt, 1.937 mV: the hand step is within 30 % of it
+    assert!((s.step_mv[0].1 / 1.937 - 1.0).abs() < 0.3, "{}", s.step_mv[0].1);
+
+    // Without the wiring the window is shorter and the step smaller: one finger misses the range target at
+    // ss_hot and two miss the residual at tt
+    let bare = vec![corner("tt", 0.0700, 0.0579), corner("ss_hot", 0.0626, 0.0531), corner("ff_cold", 0.0730, 0.0588)];
+    let e = size_trim(&bare, "tt", &TRIM_TARGETS).unwrap_err();
+    assert!(e.contains("1 finger: 36.55 mV of range at ss_hot") && e.contains("2 fingers: 1.76 mV of residual"), "{e}");
+}

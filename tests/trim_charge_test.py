@@ -13,16 +13,18 @@ SCRIPT = os.path.join(ROOT, "char", "trim_charge.sh")
 # The devices that the script probes or copies, with each unit's drain on its branch node
 GOOD = """.subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
 XMTI tail_in ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMDU1_0 b1 refp f1_0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 m=1
-XMDU1_4 b1 refp f1_4 vss sg13_lv_nmos w=4.8u l=0.6u ng=16 m=1
-XMDU2_0 b2 refn f2_0 vss sg13_lv_nmos w=0.3u l=0.6u ng=1 m=1
-XMDU2_4 b2 refn f2_4 vss sg13_lv_nmos w=4.8u l=0.6u ng=16 m=1
+XMDU1_0a b1 dac1_g0a tail_in vss sg13_lv_nmos w=0.3u l=0.45u ng=1 m=1
+XMDU1_4a b1 dac1_g4a tail_in vss sg13_lv_nmos w=2.4u l=0.45u ng=8 m=1
+XMDU1_4b b1 dac1_g4b tail_ref vss sg13_lv_nmos w=2.4u l=0.45u ng=8 m=1
+XMDU2_0a b2 dac2_g0a tail_in vss sg13_lv_nmos w=0.3u l=0.45u ng=1 m=1
+XMDU2_4a b2 dac2_g4a tail_in vss sg13_lv_nmos w=2.4u l=0.45u ng=8 m=1
+XMDU2_4b b2 dac2_g4b tail_ref vss sg13_lv_nmos w=2.4u l=0.45u ng=8 m=1
 XXIN b2 b1 inp inn tail_in vss pair
 .ends comparator
 """
 
 
-def run(netlist, result=None):
+def run(netlist, result=None, wiring=None):
     with tempfile.TemporaryDirectory() as root:
         os.makedirs(os.path.join(root, "char"))
         shutil.copy(SCRIPT, os.path.join(root, "char"))
@@ -39,17 +41,43 @@ def run(netlist, result=None):
                 f.write(f"#!/bin/sh\necho 'result {result}'\n")
             os.chmod(os.path.join(fake, "ngspice"), 0o755)
             path = f"{fake}:{path}"
-        p = subprocess.run(["bash", "char/trim_charge.sh"], cwd=root, env=dict(os.environ, PATH=path),
+        arguments = []
+        if wiring is not None:
+            arguments = ["wiring.txt"]
+            if wiring is not False:
+                with open(os.path.join(root, "wiring.txt"), "w") as f:
+                    f.write(wiring)
+        p = subprocess.run(["bash", "char/trim_charge.sh", *arguments], cwd=root, env=dict(os.environ, PATH=path),
                            capture_output=True, text=True)
-        return p.returncode, p.stdout, p.stderr
+        cells = os.path.join(root, "build", "studies", "trim_charge", "cells.spice")
+        added = [line for line in open(cells).read().splitlines() if line.startswith("Cwiring")] if os.path.exists(cells) else []
+        return p.returncode, p.stdout, p.stderr, added
 
 
 CASES = [
     ("missing netlist", None, "is missing"),
-    ("no largest unit on side 2", GOOD.replace("XMDU2_4 ", "XMDQ2_4 "), "has no XMDU2_4"),
+    ("no largest unit on side 2", GOOD.replace("XMDU2_4a ", "XMDQ2_4a "), "has no XMDU2_4a"),
+    ("no second half of side 1's largest unit", GOOD.replace("XMDU1_4b ", "XMDQ1_4b "), "has no XMDU1_4b"),
     ("no input pair", GOOD.replace("XXIN ", "XXQ "), "has no XXIN"),
-    ("a unit's drain off the branch", GOOD.replace("XMDU1_4 b1 ", "XMDU1_4 dac1_4 "), "the drain of MDU1_4 is not its branch node"),
-    ("a unit's drain on the other branch", GOOD.replace("XMDU2_0 b2 ", "XMDU2_0 b1 "), "the drain of MDU2_0 is not its branch node"),
+    ("a unit's drain off the branch", GOOD.replace("XMDU1_4b b1 ", "XMDU1_4b dac1_4 "), "the drain of MDU1_4b is not its branch node"),
+    ("a unit's drain on the other branch", GOOD.replace("XMDU2_0a b2 ", "XMDU2_0a b1 "), "the drain of MDU2_0a is not its branch node"),
+]
+
+
+# `renvik wiring` output, in part
+WIRING = """wiring of comparator (2449 capacitors)
+
+net                fF
+b1              25.04
+b2              24.90
+tail_in         16.54
+tail_ref        16.23
+x1               9.83
+"""
+WIRING_CASES = [
+    ("missing wiring file", False, "wiring file wiring.txt is missing"),
+    ("wiring without tail_ref", WIRING.replace("tail_ref        16.23\n", ""), "gives no capacitance for tail_ref"),
+    ("garbled wiring figure", WIRING.replace("24.90", "24,90"), "gives no capacitance for b2"),
 ]
 
 
@@ -77,18 +105,31 @@ ARITHMETIC = [
 def main():
     failed = 0
     for name, netlist, message in CASES:
-        code, _, err = run(netlist)
+        code, _, err, _ = run(netlist)
         ok = code != 0 and message in err
         failed += not ok
         print(f"{'pass' if ok else 'FAIL'}  trim_charge: {name}" + ("" if ok else f" (exit {code}: {err.strip()})"))
     # The good netlist gets past every check and fails only where ngspice is missing
-    code, _, err = run(GOOD)
+    code, _, err, _ = run(GOOD)
     ok = code != 0 and "ngspice failed" in err
     failed += not ok
     print(f"{'pass' if ok else 'FAIL'}  trim_charge: a netlist that it can probe reaches the simulation" + ("" if ok else f" (exit {code}: {err.strip()})"))
 
+    for name, wiring, message in WIRING_CASES:
+        code, _, err, _ = run(GOOD, wiring=wiring)
+        ok = code != 0 and message in err
+        failed += not ok
+        print(f"{'pass' if ok else 'FAIL'}  trim_charge: {name}" + ("" if ok else f" (exit {code}: {err.strip()})"))
+    # Each of the four nets gets its own capacitor to vss, and no other net does
+    code, _, err, added = run(GOOD, wiring=WIRING)
+    want = ["Cwiring_b1 b1 vss 25.04f", "Cwiring_b2 b2 vss 24.90f", "Cwiring_tail_in tail_in vss 16.54f",
+            "Cwiring_tail_ref tail_ref vss 16.23f"]
+    ok = code != 0 and "ngspice failed" in err and added == want
+    failed += not ok
+    print(f"{'pass' if ok else 'FAIL'}  trim_charge: wiring added on the branch nodes and tails" + ("" if ok else f" (exit {code}: {added} {err.strip()})"))
+
     for name, result, want in ARITHMETIC:
-        code, out, err = run(GOOD, result)
+        code, out, err, _ = run(GOOD, result)
         if want is None:
             ok = code != 0 and ("must be positive" in err or "measured nothing" in err)
         else:

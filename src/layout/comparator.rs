@@ -22,7 +22,7 @@ const STRIP_GAP: i64 = 400;
 /// Space between two rows' outlines.
 const ROW_GAP: i64 = 500;
 /// Nets of the middle whose wiring is drawn with its mirror image.
-const SELF_MIRRORED: [&str; 8] = ["vdd", "vss", "clk", "ck", "clkb", "dac_foot", "tail_in", "tail_ref"];
+const SELF_MIRRORED: [&str; 7] = ["vdd", "vss", "clk", "ck", "clkb", "tail_in", "tail_ref"];
 /// The matched nets: their wiring sets the decision time and the offset, so other nets keep off the tracks
 /// beside it.
 const SENSITIVE: [&str; 12] = ["x1", "x2", "b1", "b2", "inp", "inn", "refp", "refn", "tail_in", "tail_ref", "outp", "outn"];
@@ -49,9 +49,12 @@ fn to_side2(net: &str) -> String {
             return one.to_string();
         }
     }
-    // The middle node of each DAC bit is named after its side's DAC foot: dac1_I and dac2_I.
-    if let Some(bit) = net.strip_prefix(&format!("{}_", a.dac)) {
-        return format!("{}_{bit}", b.dac);
+    // Each side's DAC nets carry its prefix: dac1_g0p and dac2_g0p.
+    if let Some(rest) = net.strip_prefix(&format!("{}_", a.dac)) {
+        return format!("{}_{rest}", b.dac);
+    }
+    if let Some(rest) = net.strip_prefix(&format!("{}_", b.dac)) {
+        return format!("{}_{rest}", a.dac);
     }
     net.to_string()
 }
@@ -494,8 +497,12 @@ pub fn routed_layout(design: &Design) -> Result<RoutedLayout, String> {
     }
 
     // Route: the nets that switch every cycle first, shortest where it matters most, then the tails and inputs,
-    // then the static nets, the supplies last, since they have the most terminals to choose from.
-    let first = ["x1", "x2", "b1", "b2", "clkb", "clk", "ck", "outn", "outp", "tail_in", "tail_ref", "inp", "inn", "refp", "refn"];
+    // then the static nets, the supplies last, since they have the most terminals to choose from. The clocks go
+    // first, as exact mirror images. The latch nodes and the branch nodes each cross the axis, where the second net
+    // of a pair cannot take the first's image and is mended; x1 and b2 lead, from opposite sides, so that the two
+    // crossings' leftover coupling to the clocks cancels: with x1 and b1 leading the code-0 trip point was +5.3 mV
+    // at tt, with x2 and b2 -6.9 mV, and with x1 and b2 +0.6 mV (capacitance-only extraction).
+    let first = ["clkb", "clk", "ck", "x1", "x2", "b2", "b1", "outn", "outp", "tail_in", "tail_ref", "inp", "inn", "refp", "refn"];
     let last = ["vss", "vdd"];
     let mut order: Vec<String> = first.iter().map(|s| s.to_string()).filter(|n| terminals.contains_key(n)).collect();
     order.extend(terminals.keys().filter(|n| !first.contains(&n.as_str()) && !last.contains(&n.as_str())).cloned());

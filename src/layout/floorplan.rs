@@ -2,9 +2,9 @@
 //! middle and its side slots from the middle outwards, and the edge of each pin.
 //!
 //! A side slot holds a side-1 device, drawn left of the axis; its mirror image right of the axis carries side 2's
-//! nets (b2, x2, outp, refn, trim_neg, dac2). A split slot holds half of a middle device; its mirror image is the
-//! other half. The trim DAC's row and slots are kept apart (`DAC_ROW`, `DAC_SIGN`, `DAC_FOOT`, `DAC_SWITCHES`), so
-//! that a new DAC is an edit of those alone.
+//! nets (b2, x2, outp, refn, trim_neg, dac2_*). A split slot holds half of a middle device; its mirror image is the
+//! other half. The trim DAC's rows and slots are kept apart (`DAC_LOGIC`, `DAC_SWITCHES`, `UNITS_IN`, `UNITS_REF`),
+//! so that a new DAC is an edit of those alone.
 
 /// How much of a device a slot draws.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -108,50 +108,79 @@ pub struct PinPlace {
 
 use Slot::{Side, Split, Stack};
 
-/// The trim DAC's row: the sign inverter on the axis, its PMOS in an NWell of its own, then the units, the
-/// tallest alone and the others in pairs, and each side's sign switch.
-pub const DAC_ROW: Row = Row {
-    name: "dac",
-    middle: Middle::Strips(&[whole("MSN"), whole("MSP").in_own_well()]),
+/// The trim logic's row: the sign inverter and the trim bits' inverters on the axis, each PMOS in an NWell of its
+/// own, and each side's reference switches.
+pub const DAC_LOGIC: Row = Row {
+    name: "dac logic",
+    middle: Middle::Strips(&[
+        whole("MIN0"),
+        whole("MIP0").in_own_well(),
+        whole("MIN1"),
+        whole("MIP1").in_own_well(),
+        whole("MSN"),
+        whole("MSP").in_own_well(),
+        whole("MIN2"),
+        whole("MIP2").in_own_well(),
+        whole("MIN3"),
+        whole("MIP3").in_own_well(),
+        whole("MIN4"),
+        whole("MIP4").in_own_well(),
+    ]),
+    sides: &[Side(whole("MDB1a")), Side(whole("MDB1b")), Stack(&[Side(whole("MDZ1a")), Side(whole("MDZ1b"))])],
+};
+
+/// The gates' passes and pull-downs, the widest passes nearest the axis and the rest in columns of about their
+/// height.
+pub const DAC_SWITCHES: Row = Row {
+    name: "dac switches",
+    middle: Middle::Empty,
     sides: &[
-        Side(whole("MDU1_4")),
-        Stack(&[Side(whole("MDU1_0")), Side(whole("MDU1_3"))]),
-        Stack(&[Side(whole("MDU1_1")), Side(whole("MDU1_2"))]),
+        Side(whole("MDP1_4a")),
+        Side(whole("MDP1_4b")),
+        Side(whole("MDP1_3a")),
+        Side(whole("MDP1_3b")),
+        Stack(&[Side(whole("MDN1_2a")), Side(whole("MDP1_2a"))]),
+        Stack(&[Side(whole("MDN1_2b")), Side(whole("MDP1_2b"))]),
+        Stack(&[Side(whole("MDP1_0a")), Side(whole("MDP1_1a"))]),
+        Stack(&[Side(whole("MDN1_0a")), Side(whole("MDP1_1b"))]),
+        Stack(&[Side(whole("MDN1_1a")), Side(whole("MDN1_3a")), Side(whole("MDN1_4a"))]),
+        Stack(&[Side(whole("MDN1_1b")), Side(whole("MDN1_3b")), Side(whole("MDN1_4b"))]),
     ],
 };
 
-/// Each side's sign switch, beside the reference pair over the units.
-pub const DAC_SIGN: Slot = Side(whole("MDG1"));
-
-/// The DAC's clocked foot, split under the reference tail's halves on the clock's way down.
-pub const DAC_FOOT: Slot = Split(half("MDF"));
-
-/// The DAC's magnitude switches, in a column beside each pair's branch-node straps.
-pub const DAC_SWITCHES: [Slot; 2] = [
-    Stack(&[Side(whole("MDS1_0")), Side(whole("MDS1_1")), Side(whole("MDS1_2"))]),
-    Stack(&[Side(whole("MDS1_3")), Side(whole("MDS1_4"))]),
+/// Each side's half units of one reference, beside the pair whose tail they share: the two largest in one column,
+/// the smaller ones in the next.
+pub const UNITS_IN: [Slot; 2] = [
+    Stack(&[Side(whole("MDU1_3a")), Side(whole("MDU1_4a"))]),
+    Stack(&[Side(whole("MDU1_0a")), Side(whole("MDU1_1a")), Side(whole("MDU1_2a"))]),
+];
+pub const UNITS_REF: [Slot; 2] = [
+    Stack(&[Side(whole("MDU1_3b")), Side(whole("MDU1_4b"))]),
+    Stack(&[Side(whole("MDU1_1b")), Side(whole("MDU1_2b"))]),
 ];
 
 /// The rows from the bottom. Both pairs stand upside down, so that their drain straps (the branch nodes) face
 /// the latch; each tail is split beside its pair's source strap, so that the two tails' nets are drawn alike.
-/// The clock buffer sits on the axis between the tails and the resets, each inverter's first stage whole and
-/// its second split about it.
-pub const ROWS: [Row; 6] = [
-    DAC_ROW,
+/// The clock buffer sits on the axis between the tails and the resets, each stage split about it.
+pub const ROWS: [Row; 7] = [
+    DAC_LOGIC,
+    DAC_SWITCHES,
     Row {
         name: "reference pair",
         middle: Middle::Pair { instance: "XREF", flipped: true },
-        sides: &[Stack(&[DAC_FOOT, Split(half("MTR").folded(2).flipped())]), DAC_SWITCHES[0], DAC_SIGN],
+        sides: &[Split(half("MTR").folded(2).flipped()), UNITS_REF[0], UNITS_REF[1]],
     },
     Row {
         name: "input pair",
         middle: Middle::Pair { instance: "XIN", flipped: true },
-        sides: &[Split(half("MTI").folded(2).flipped()), DAC_SWITCHES[1]],
+        sides: &[Split(half("MTI").folded(2).flipped()), UNITS_IN[0], UNITS_IN[1]],
     },
+    // Both clock inverters are split about the axis, so that clk, clkb and ck are drawn as their own mirror images
+    // and the latch nodes see the same clock: 0.4 fF more of ck on x2 than on x1 gave 13 mV of offset.
     Row {
         name: "latch",
-        middle: Middle::Strips(&[whole("MC1N")]),
-        sides: &[Split(half("MC2N")), Side(flipped("ML1N")), Stack(&[Side(whole("MEN1")), Side(whole("MO1N"))])],
+        middle: Middle::Empty,
+        sides: &[Split(half("MC1N")), Split(half("MC2N")), Side(flipped("ML1N")), Stack(&[Side(whole("MEN1")), Side(whole("MO1N"))])],
     },
     // The equalisers' halves meet at the axis, and the latch's PMOS sit over its NMOS with the cross-coupled gates
     // facing the axis.
@@ -165,8 +194,8 @@ pub const ROWS: [Row; 6] = [
     },
     Row {
         name: "pmos upper",
-        middle: Middle::Strips(&[whole("MC1P").folded(2)]),
-        sides: &[Split(half("MC2P")), Side(whole("MRX1")), Side(whole("MO1P"))],
+        middle: Middle::Empty,
+        sides: &[Split(half("MC1P")), Split(half("MC2P")), Side(whole("MRX1")), Side(whole("MO1P"))],
     },
 ];
 
@@ -182,14 +211,14 @@ pub const PINS: [PinPlace; 15] = [
     PinPlace { port: "clk", edge: Edge::Top, along: Along::Pitches(0) },
     PinPlace { port: "inn", edge: Edge::Left, along: Along::Row("input pair") },
     PinPlace { port: "inp", edge: Edge::Right, along: Along::Row("input pair") },
-    PinPlace { port: "refp", edge: Edge::Left, along: Along::Row("dac") },
-    PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("dac") },
+    PinPlace { port: "refp", edge: Edge::Left, along: Along::Row("reference pair") },
+    PinPlace { port: "refn", edge: Edge::Right, along: Along::Row("reference pair") },
     PinPlace { port: "outn", edge: Edge::Left, along: Along::Row("latch") },
     PinPlace { port: "outp", edge: Edge::Right, along: Along::Row("latch") },
-    PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("reference pair") },
-    PinPlace { port: "trim1", edge: Edge::Right, along: Along::Row("reference pair") },
-    PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("reference pair") },
-    PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("input pair") },
-    PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("input pair") },
-    PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac") },
+    PinPlace { port: "trim0", edge: Edge::Left, along: Along::Row("dac switches") },
+    PinPlace { port: "trim1", edge: Edge::Right, along: Along::Row("dac switches") },
+    PinPlace { port: "trim2", edge: Edge::Left, along: Along::Row("dac switches") },
+    PinPlace { port: "trim3", edge: Edge::Right, along: Along::Row("dac switches") },
+    PinPlace { port: "trim4", edge: Edge::Left, along: Along::Row("dac logic") },
+    PinPlace { port: "trim_neg", edge: Edge::Right, along: Along::Row("dac logic") },
 ];

@@ -11,6 +11,10 @@ pub const END_DIFF: i64 = CNT_ACT_TO_POLY + CNT_SIZE + CNT_ACT_ENC;
 pub const INNER_DIFF: i64 = 2 * CNT_ACT_TO_POLY + CNT_SIZE;
 /// Least Activ width that holds a source/drain contact.
 pub const W_CONTACTED: i64 = CNT_SIZE + 2 * CNT_ACT_ENC;
+/// In a channel narrower than that, each contact sits on a pad of Activ W_CONTACTED square, Gat.d from the gates:
+/// the diffusion beyond the outer gates and between two gates.
+pub const END_DIFF_NARROW: i64 = GAT_TO_ACT + W_CONTACTED;
+pub const INNER_DIFF_NARROW: i64 = 2 * GAT_TO_ACT + W_CONTACTED;
 
 /// A generated strip, in its own frame: Activ from (0, 0) to (width, w).
 #[derive(Debug, Clone)]

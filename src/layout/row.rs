@@ -3,13 +3,14 @@
 //!
 //! Above the Activ: the top gates' poly bar, contacted at its left end, then the bar of the drain-side net.
 //! Below it: the bottom gates' poly bar (if any), contacted at its right end, then the bar of the source-side net.
-//! Source/drain columns cross the poly bars in Metal1 only.
+//! Source/drain columns cross the poly bars in Metal1 only. A channel narrower than a contact's Activ gets a pad of
+//! Activ at each contact, as the kit's own narrow devices are drawn.
 
 use super::geom::{Rect, Shape};
-use super::mos::{END_DIFF, INNER_DIFF, W_CONTACTED};
+use super::mos::{END_DIFF, END_DIFF_NARROW, INNER_DIFF, INNER_DIFF_NARROW, W_CONTACTED};
 use super::router::PITCH;
 use super::tech::*;
-use crate::device::Model;
+use crate::device::{Model, GRID_NM};
 
 /// Which poly bar a gate joins.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -77,9 +78,14 @@ pub fn strip(spec: &StripSpec, x0: i64, row_y: i64) -> Result<Strip, String> {
     if n == 0 || spec.diffs.len() != n + 1 {
         return Err(format!("a strip of {n} gates needs {} diffusion nets, not {}", n + 1, spec.diffs.len()));
     }
-    if w < W_CONTACTED {
-        return Err(format!("W {w} nm is under the {W_CONTACTED} nm that holds a source/drain contact"));
+    if w < ACT_WIDTH {
+        return Err(format!("W {w} nm is under the Activ's least width of {ACT_WIDTH} nm"));
     }
+    let narrow = w < W_CONTACTED;
+    if narrow && (W_CONTACTED - w) % (2 * GRID_NM) != 0 {
+        return Err(format!("a narrow channel of W {w} nm does not centre on its pads on the grid"));
+    }
+    let (end_diff, inner_diff) = if narrow { (END_DIFF_NARROW, INNER_DIFF_NARROW) } else { (END_DIFF, INNER_DIFF) };
     if row_y % PITCH != 0 {
         return Err(format!("row {row_y} nm is off the {PITCH} nm routing grid"));
     }
@@ -97,28 +103,35 @@ pub fn strip(spec: &StripSpec, x0: i64, row_y: i64) -> Result<Strip, String> {
         return Err("the gates on one side of a strip share one net".into());
     }
 
-    // Frame: Activ from y0 to y0 + w; the top poly bar's middle is row_y, the drain bar one pitch above it.
+    // Frame: Activ from y0 to y1, W or a pad's height; the top poly bar's middle is row_y, the drain bar one pitch
+    // above it. The channel runs from c0 to c1 in the frame's middle.
     let poly_half = (CNT_SIZE + 2 * CNT_POLY_ENC) / 2;
+    let frame = w.max(W_CONTACTED);
     // The top poly bar lies Gat.d above the Activ.
     let y1 = row_y - poly_half - GAT_TO_ACT;
-    let y0 = y1 - w;
-    let width = 2 * END_DIFF + n as i64 * l + (n as i64 - 1) * INNER_DIFF;
+    let y0 = y1 - frame;
+    let (c0, c1) = (y0 + (frame - w) / 2, y0 + (frame + w) / 2);
+    let width = 2 * end_diff + n as i64 * l + (n as i64 - 1) * inner_diff;
     let activ = Rect::new(x0, y0, x0 + width, y1);
-    let mut shapes = vec![Shape { layer: ACTIV, rect: activ }];
-    let gate_x = |i: usize| x0 + END_DIFF + i as i64 * (l + INNER_DIFF);
+    let mut shapes = vec![Shape { layer: ACTIV, rect: Rect::new(x0, c0, x0 + width, c1) }];
+    let gate_x = |i: usize| x0 + end_diff + i as i64 * (l + inner_diff);
 
     // Bottom poly bar (if any), the source bar below it.
     let gb_y = floor_to(y0 - GAT_ENDCAP - GAT_SPACE - poly_half, PITCH);
     let s_y = if bottom.is_empty() { floor_to(y0 + CNT_ACT_ENC - M1_ENDCAP - M1_SPACE - M1_PAD / 2, PITCH) } else { gb_y - PITCH };
 
     // Source/drain columns: contacts, a Metal1 column, and a run to their bar.
-    let count = ((w - 2 * CNT_ACT_ENC + CNT_SPACE) / (CNT_SIZE + CNT_SPACE)).max(1);
+    let count = ((frame - 2 * CNT_ACT_ENC + CNT_SPACE) / (CNT_SIZE + CNT_SPACE)).max(1);
     let span = count * (CNT_SIZE + CNT_SPACE) - CNT_SPACE;
-    let first = y0 + ((w - span) / 2) / 5 * 5;
+    let first = y0 + ((frame - span) / 2) / 5 * 5;
+    let to_gate = (inner_diff - CNT_SIZE) / 2;
     let mut columns: Vec<(String, i64)> = Vec::new();
     for j in 0..=n {
         let Some(net) = &spec.diffs[j] else { continue };
-        let x = if j == 0 { x0 + END_DIFF - CNT_ACT_TO_POLY - CNT_SIZE / 2 } else { gate_x(j - 1) + l + CNT_ACT_TO_POLY + CNT_SIZE / 2 };
+        let x = if j == 0 { x0 + end_diff - to_gate - CNT_SIZE / 2 } else { gate_x(j - 1) + l + to_gate + CNT_SIZE / 2 };
+        if narrow {
+            shapes.push(Shape { layer: ACTIV, rect: Rect::new(x - W_CONTACTED / 2, y0, x + W_CONTACTED / 2, y1) });
+        }
         for k in 0..count {
             let cy = first + k * (CNT_SIZE + CNT_SPACE);
             shapes.push(Shape { layer: CONT, rect: Rect::new(x - CNT_SIZE / 2, cy, x + CNT_SIZE / 2, cy + CNT_SIZE) });
@@ -153,8 +166,8 @@ pub fn strip(spec: &StripSpec, x0: i64, row_y: i64) -> Result<Strip, String> {
     for (i, (_, side)) in spec.gates.iter().enumerate() {
         let x = gate_x(i);
         let finger = match side {
-            Side::Top => Rect::new(x, y0 - GAT_ENDCAP, x + l, row_y + poly_half),
-            Side::Bottom => Rect::new(x, gb_y - poly_half, x + l, y1 + GAT_ENDCAP),
+            Side::Top => Rect::new(x, c0 - GAT_ENDCAP, x + l, row_y + poly_half),
+            Side::Bottom => Rect::new(x, gb_y - poly_half, x + l, c1 + GAT_ENDCAP),
         };
         shapes.push(Shape { layer: GATPOLY, rect: finger });
     }

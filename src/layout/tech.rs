@@ -39,7 +39,8 @@ pub fn pin_layer(metal: Layer) -> Layer {
 }
 
 // Activ.
-pub const ACT_SPACE: i64 = 210; // Act.a width 150 is the device minimum; Act.b space 210
+pub const ACT_WIDTH: i64 = 150; // Act.a
+pub const ACT_SPACE: i64 = 210; // Act.b
 pub const ACT_SD_EXT: i64 = 230; // Act.c
 
 // GatPoly.

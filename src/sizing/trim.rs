@@ -2,8 +2,10 @@
 //!
 //! A unit's step is the charge that it draws from its branch during integration over the charge that the input
 //! pair's differential current delivers to the branches, per millivolt of input, in the same window. Both come from
-//! a simulation of the comparator at each corner (`char/trim_charge.sp`). The range is 31 steps; the residual after
-//! calibration is half a step plus the worst step error plus the offset loop's bracket.
+//! a simulation of the comparator at each corner (`char/trim_charge.sh`), with the extracted wiring of the branch
+//! nodes and tails when it is known: the units' current grows as the tails fall, so the window's length sets the
+//! step. The range is 31 steps; the residual after calibration is half a step plus the worst step error plus the
+//! offset loop's bracket.
 
 /// What one corner gives the sizing.
 #[derive(Debug, Clone, PartialEq)]

@@ -11,7 +11,9 @@
 * does). vos_late is added from time t_late on.
 * Trim move: sign(k) gain (lsb |k| + the extra of each set bit - bend |k|^2), with gain and bend of k's sign
 * (gain_pos, bend_pos for k > 0, gain_neg, bend_neg for k < 0). extra4 adds to the step from 15 to 16 and from -16
-* to -15, extra3 to the step from 7 to 8, and so on.
+* to -15, extra3 to the step from 7 to 8, and so on. A step that follows the reference difference, as a unit biased
+* from its side's reference input does: the gain of positive codes is multiplied by 1 + follow_pos (refp - refn) /
+* 100 mV and that of negative codes by 1 - follow_neg (refp - refn) / 100 mV.
 * rest: added to the trip point until the first decision, as a latch started from its operating point differs.
 * deadband: within it of the trip point the comparator decides nothing. swap = 1 swaps the outputs. glitch = 1
 * lifts the wrong output to glitch_amp * vdd for glitch_len after the clock edge; glitch_right = 1 lifts the right
@@ -24,7 +26,7 @@
 * tcrash: the transient aborts at this time (an out-of-range sqrt), as a run cut short does.
 * A test deck sets its parameters after this file's .include, since the last .param wins.
 .param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tmin=50p tskew_n=0 mem=0 deadband=0 lsb=0
-+ extra0=0 extra1=0 extra2=0 extra3=0 extra4=0 gain_pos=1 gain_neg=1 bend_pos=0 bend_neg=0
++ extra0=0 extra1=0 extra2=0 extra3=0 extra4=0 gain_pos=1 gain_neg=1 bend_pos=0 bend_neg=0 follow_pos=0 follow_neg=0
 + vos_late=0 t_late=1 rest=0 residue=0 cq=0 cq_pos=0 cq_neg=0 cclk=1a qkick=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
@@ -41,8 +43,10 @@ Bcode code vss V = (1 - 2 * (v(trim_neg, vss) > v(vdd, vss) / 2)) * (16 * (v(tri
 Bextra extra vss V = extra4 * (v(trim4, vss) > v(vdd, vss) / 2) + extra3 * (v(trim3, vss) > v(vdd, vss) / 2)
 + + extra2 * (v(trim2, vss) > v(vdd, vss) / 2) + extra1 * (v(trim1, vss) > v(vdd, vss) / 2)
 + + extra0 * (v(trim0, vss) > v(vdd, vss) / 2)
-Bmove move vss V = (v(code, vss) > 0.5 ? gain_pos * (lsb * v(code, vss) + v(extra, vss) - bend_pos * v(code, vss) * v(code, vss))
-+ : (v(code, vss) < -0.5 ? -gain_neg * (-lsb * v(code, vss) + v(extra, vss) - bend_neg * v(code, vss) * v(code, vss)) : 0))
+Bmove move vss V = (v(code, vss) > 0.5 ? gain_pos * (1 + follow_pos * (v(refp) - v(refn)) / 0.1)
++ * (lsb * v(code, vss) + v(extra, vss) - bend_pos * v(code, vss) * v(code, vss))
++ : (v(code, vss) < -0.5 ? -gain_neg * (1 - follow_neg * (v(refp) - v(refn)) / 0.1)
++ * (-lsb * v(code, vss) + v(extra, vss) - bend_neg * v(code, vss) * v(code, vss)) : 0))
 
 * Input difference less the trip point
 Bin vin vss V = v(inp) - v(inn) - refgain * (v(refp) - v(refn)) - refbend * abs(v(refp) - v(refn)) - vos
