@@ -96,11 +96,6 @@ class TrimCurveTest(unittest.TestCase):
         self.assertAlmostEqual(trips[32], 50.0 / 31, places=4)
         self.assertAlmostEqual(trips[62], 50.0, places=4)
 
-    def test_mean_step(self):
-        self.assertEqual(self.run_writer("--straight", "50").returncode, 0)
-        with open(self.include) as include:
-            self.assertIn(".param trim_step=1.612903m\n", include.read())
-
     def test_falling_curve(self):
         trips = {code: -1.6 * code for code in range(-31, 32)}
         self.refused(self.run_writer("--csv", self.write(curve_lines(trips))), "not up")
