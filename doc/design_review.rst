@@ -32,9 +32,13 @@ First round
        units over a clocked foot moved the trip point by 46 to over 120 mV at full scale, since its units draw from
        the branch nodes during reset. A third, with each unit finger over its own switch to the input pair's tail,
        reached 53.2 and 45.8 mV at tt and ss_hot after extraction but raised offset_sigma to 13.2 mV, since its
-       disabled units sit near their threshold. None was merged (doc/studies/trim_dac_redesigns.md).
-     - ``tests/sizing.rs``. No trim figure on the block: the placeholder DAC is still drawn.
-     - open, issue 8
+       disabled units sit near their threshold. None was merged (doc/studies/trim_dac_redesigns.md). The
+       gate-switched DAC of issue 16 (units W 0.3 um, L 0.5 um, gates passed from the reference inputs) is drawn
+       and sized from its charges with the extracted wiring: one finger, 1.867 mV a step at tt against the trim
+       bench's 1.937 mV (doc/studies/trim_dac.md, Hand check).
+     - ``tests/sizing.rs`` (``the_drawn_dac_from_its_measured_charges``). ``trim_range``, ``trim_monotonic`` and
+       ``residual`` in ``signoff run signoff/comparator.toml`` at commit 0f207f9.
+     - fixed
    * - R2
      - Calibration from the predicted step leaves 2.8 mV on a sample of 18 mV offset whose step is predicted
        15 % high.
@@ -42,9 +46,10 @@ First round
      - Per sample, loops at code 0 and at full scale, a pick from the trim curve scaled to those two points, and one
        confirming loop (``tb/offset.inc``, R24 below).
      - ``tests/bench_test.py``: calibration at vos0 of +20 and -20 mV, a carry step at 16 left in the residual, an
-       offset past the range clamps the code, a dead DAC leaves the whole offset. On the block the placeholder DAC
-       leaves 16.3 mV (``signoff run signoff/comparator.toml`` at commit 47977d3).
-     - bench fixed, row open, issue 8
+       offset past the range clamps the code, a dead DAC leaves the whole offset. On the block with the
+       gate-switched DAC and its measured curve the worst of 40 samples leaves 1.22 mV
+       (``signoff run signoff/comparator.toml`` at commit 0f207f9).
+     - fixed
    * - R3
      - An ideal clock source gets its charge back: 9.2 fJ read against 43 fJ drawn.
      - medium
@@ -157,11 +162,12 @@ Second round
      - Energy measured at code 0, where the DAC is idle: 420 to 425 fJ at code 0 against 531 to 536 fJ at +-31
        (tt).
      - medium
-     - The energy bench runs codes 0, +31 and -31 and prints the worst. The sign gating of the idle side and the
-       model's DAC term wait for a DAC that meets the trim rows.
-     - ``tests/bench_test.py``: code +31 and code -31 each the worst. Sign-off at commit 6f6b0af: 321.7, 397.9 and
-       397.6 fJ at codes 0, +31 and -31.
-     - bench fixed, DAC open, issue 8
+     - The energy bench runs codes 0, +31 and -31 and prints the worst. The gate-switched DAC holds the idle side's
+       gates at ``vss``, so only the chosen side's units draw. The model's DAC term waits for the energy model.
+     - ``tests/bench_test.py``: code +31 and code -31 each the worst. Sign-off at commit 0f207f9: 332.4, 347.9 and
+       348.0 fJ at codes 0, +31 and -31, against 321.7, 397.9 and 397.6 fJ with the placeholder DAC (commit
+       6f6b0af). The energy row stays open (doc/studies/energy.md).
+     - bench fixed, row open
    * - R16
      - The full-scale loop could not reach the full-scale point of a compliant DAC (vfs about -68 mV, outside the
        loop's +-64 mV), so the sample gets no residual.
@@ -227,27 +233,36 @@ issue 16 draws the DAC.
      - A unit biased from its side's reference input follows refp - refn, and the reference bench ran only at code
        0: at +-100 mV code -31 moves the trip point -26 or -74 mV instead of -50 mV.
      - high
-     - The units' bias follows the references' common mode. The reference bench runs codes +31 and -31 as well and
-       reports the trim range at +-100 mV in the datasheet, with no row.
-     - Not built yet.
-     - open, issue 16
+     - The units' bias follows the references' common mode: each unit is two halves, one gated from refp and one
+       from refn, whose currents add up to about twice the current at the common mode. A divider between the
+       references was tried on the schematic and gave a backward curve, since its node recovered over about 50 ns
+       after each code change (doc/studies/trim_dac.md). The reference bench runs codes +31 and -31 at +-100 mV
+       and reports ``range_ref_mv``, with no row.
+     - ``tests/bench_test.py``: a DAC whose step follows the reference difference and one whose step does not, each
+       with its known ``range_ref_mv``. On the block ``range_ref_mv`` reads 75.9, 60.2 and 74.5 mV at tt, ss_hot and
+       ff_cold against a trim range of 57.8, 56.7 and 63.1 mV at 0 mV (``signoff run`` at commit 0f207f9).
+     - fixed
    * - R22
      - The CI budget was priced on a block without a DAC: the one extracted block with a full DAC took 85.4
        CPU-minutes for its sign-off.
      - medium
      - One multi-finger device a bit and side; the first extracted build measures its cost a cycle; the
        comparator's sign-off within 55 CPU-minutes.
-     - Not built yet. The trim bench on the placeholder DAC now runs to its end, 468, 450 and 472 cycles at tt,
-       ss_hot and ff_cold (commit 47977d3).
-     - open, issue 16
+     - Each bit and side is one multi-finger device. The first extracted build (a strip a finger, W 0.15 um) cost
+       2.9 to 3.6 s a cycle; the drawn one costs 2.59 s a cycle against 0.70 s for the placeholder block on the
+       same machine, and the sign-off took 277.4 CPU-minutes (doc/studies/trim_dac.md, Cost). Not met: a probe
+       puts most of the new cost in the supplies' resistor mesh (460 resistors on ``vss``), which the drawing has
+       not cut yet.
+     - open
    * - R23
      - The sizing varied only the unit, but the gate's pass sets the range as much: 36.4 mV with a 0.3 um pass a
        finger, 51.3 mV with 0.6 um.
      - medium
      - The unit's charge is measured through its pass, on the arrangement as drawn; pass and pull-down widths vary
        with the unit.
-     - Not built yet.
-     - open, issue 16
+     - ``char/trim_charge.sh`` probes the drawn arrangement, pass included (``tests/trim_charge_test.py``); the study
+       varied pass (0.3 to 1.2 um a finger), pull-down (none to 0.3 um) and unit together (doc/studies/trim_dac.md).
+     - fixed
    * - R24
      - The trim bench's plain sum of bit moves misses a compressing curve, and 500 cycles leave no room to widen:
        a parabola with 1.65 mV of INL puts codes 25 to 31 2.3 to 4.3 mV off the sum.
@@ -268,8 +283,10 @@ issue 16 draws the DAC.
      - medium
      - Units as narrow as the step allows; the DAC may cost at most 30 ps at ss_hot; its junctions count in the
        decision-time prediction.
-     - Not built yet.
-     - open, issue 16
+     - Not met: the drawn DAC costs 35.0 ps at ss_hot (627.0 against 592 ps, ``signoff run`` at commit
+       0f207f9), the units' drains and the branch nodes' longer wiring. The ``decision_time`` row is met. Narrower
+       units were tried (W 0.15 um, 268 extracted devices) and cost more CPU than R22 allows.
+     - open
 
 Second review of the plan (issue 5)
 -----------------------------------
@@ -304,8 +321,12 @@ Second review of the plan (issue 5)
      - Sizing from charge is written (``src/sizing/trim.rs``, ``char/trim_charge.sh``). On the unmerged redesign the
        units drew no net charge within the latch's integration window, so the sizing does not describe it, and the
        split-channel run (four segments of L 0.15 um) read 2.6 mV of range against 55.6 mV, a short-channel effect of
-       the segments rather than of settling (doc/studies/trim_dac_redesigns.md, First redesign).
-     - open, issue 8
+       the segments rather than of settling (doc/studies/trim_dac_redesigns.md, First redesign). The split-channel
+       run is dropped: its short segments carry the halo threshold of a short channel, so it tests the model, not
+       the unit's settling. The gate-switched DAC's units draw their charge within the window, and the charge
+       sizing with the extracted wiring agrees with the extracted trim bench within 4 % at tt.
+     - ``tests/sizing.rs``, ``char/trim_charge.sh`` (doc/studies/trim_dac.md, Hand check).
+     - fixed
    * - 3
      - No row applies a reference difference, so a swapped or dead reference pair passes every row.
      - high

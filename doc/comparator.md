@@ -14,8 +14,10 @@ The comparator's design, its benches and its figures. The studies behind it are 
   precharge them from the latch nodes to about a threshold below `vdd` (0.69 V at tt);
 - a two-inverter clock buffer on `vdd` (`MC*`) and skewed output inverters (`MO*`), whose threshold lies below the
   latch nodes' common-mode dip;
-- the trim DAC at placeholder sizes: on each side five binary-weighted units (W 0.3 to 4.8 um, L 0.75 um, gates at
-  that side's reference input) behind logic switches on the trim bits, a sign switch, and a clocked foot.
+- the trim DAC: on each side 31 unit fingers (W 0.3 um, L 0.5 um) in binary-weighted halves, whose drains stay on
+  the side's branch node and whose sources sit on the tails, each half's gate passed from a reference input while
+  its trim bit is set and the sign bit chooses the side, and pulled to `vss` otherwise, with static trim logic
+  (Trim DAC and calibration below).
 
 Each equaliser is described as two mirror-image halves, one half's drain the other's source, as the layout draws
 it. Described as one two-finger device, each put both drain junctions on one node, and the schematic's trip point
@@ -47,13 +49,13 @@ moves the trip point.
 | `vdd`, `vss` | INOUT, USE POWER and USE GROUND | supply, on Metal3 straps along the top (`vdd`) and bottom (`vss`) edges |
 | `clk` | INPUT, USE CLOCK | evaluation while high, reset while low |
 | `inp`, `inn` | INPUT, USE ANALOG | gates of the input pair `XIN`, `inp` pulling b2 and `inn` b1 |
-| `refp`, `refn` | INPUT, USE ANALOG | gates of the reference pair `XREF` and of that side's DAC units, `refp` pulling b1 and `refn` b2 |
+| `refp`, `refn` | INPUT, USE ANALOG | gates of the reference pair `XREF`, `refp` pulling b1 and `refn` b2, and through the DAC's switches the gates of the enabled units |
 | `outp`, `outn` | OUTPUT, USE SIGNAL | the decision, `outp` driven from `x2` and `outn` from `x1` |
 | `trim_neg` | INPUT, USE SIGNAL | sign bit of the code, which selects the DAC on b2 when set and the DAC on b1 when clear |
 | `trim4` to `trim0` | INPUT, USE SIGNAL | the code's magnitude bits, binary-weighted |
 
 `tests/lef_openroad.rs` reads the LEF with OpenROAD's `read_lef` after the kit's technology LEF and checks every
-pin's direction, use and box and the macro's size (23.29 by 42.31 um).
+pin's direction, use and box and the macro's size (45.29 by 51.31 um).
 
 ## Pair cell
 
@@ -96,19 +98,22 @@ right of the axis carries side 2's nets, so every matched pair of nets is drawn 
 
 | row | middle | sides, from the axis outwards |
 |---|---|---|
-| dac | sign inverter (`MSN`, `MSP` in an NWell of its own) | DAC units |
-| reference pair | `XREF`, upside down | DAC foot over the halves of `MTR`, DAC switches, sign switch |
-| input pair | `XIN`, upside down | halves of `MTI`, DAC switches |
-| latch | `MC1N` | halves of `MC2N`, `ML1N`, half of `MEN` over `MO1N` |
+| dac logic | sign inverter and the five bit inverters, each PMOS in an NWell of its own | the side's reference switches (`MDB`, `MDZ`) |
+| dac switches | | the halves' gate passes (`MDP`, widest nearest the axis) and pull-downs (`MDN`) |
+| reference pair | `XREF`, upside down | halves of `MTR`, the units' b halves (`MDU*b`) |
+| input pair | `XIN`, upside down | halves of `MTI`, the units' a halves (`MDU*a`) |
+| latch | | halves of `MC1N` and `MC2N`, `ML1N`, half of `MEN` over `MO1N` |
 | pmos lower | | halves of `MEB` and `MEX`, `ML1P` |
-| pmos upper | `MC1P` | halves of `MC2P`, `MRX1`, `MO1P` |
+| pmos upper | | halves of `MC1P` and `MC2P`, `MRX1`, `MO1P` |
 
-Both pairs stand upside down, so their drain straps (the branch nodes) face the latch. The clock buffer sits on
-the axis between the tails and the resets that it drives. The pairs keep their common-centroid strips, dummies and
+Both pairs stand upside down, so their drain straps (the branch nodes) face the latch. Each half unit stands beside
+the pair whose tail it shares, so its drain reaches the pair's drain strap and its source the tail. The clock
+buffer sits on the axis between the tails and the resets that it drives, each stage split about the axis, so that
+`clk`, `clkb` and `ck` are their own mirror images. The pairs keep their common-centroid strips, dummies and
 own guard rings, and the guard-ring rule passes. A `vss` strap runs along the bottom edge over the substrate tie and
 a `vdd` strap along the top over the ntap ring, both in Metal3. `clk` enters at the top on the axis; every other
-pin sits on the left or right edge beside its devices (inputs at the input pair, references at the DAC row,
-outputs at the latch, trim bits at the pairs' rows). The router (`src/layout/router.rs`) draws matched nets as
+pin sits on the left or right edge beside its devices (inputs at the input pair, references at the reference pair,
+outputs at the latch, trim bits at the DAC's rows). The router (`src/layout/router.rs`) draws matched nets as
 mirror images and routes the static nets (trim bits, DAC nodes, inputs and references) round the three rows
 where every net switches each cycle.
 
@@ -143,8 +148,9 @@ Metal1 of the devices' own terminals, `ck` runs about 20 um each side to the tai
 branch node carries two pair straps of about 5 fF. The placeholder DAC's nodes (`dac*`) add 52 fF and the trim bits
 49 fF to the total, and `vss` counts the substrate ties' capacitance. The area is set by the width of the DAC's row
 and by the pairs' bands with their guard rings. The matched pairs differ where the router's order gives one side a
-detour that its image does not need: the tracks are mirrored, but the net routed first picks its way. No redesign of
-the trim DAC was merged (Trim DAC and calibration below), so the placeholder's rows stay. The floor plans tried
+detour that its image does not need: the tracks are mirrored, but the net routed first picks its way. With the
+gate-switched DAC the wiring grows to 374.5 fF, 90.6 fF of it on the switched nets, and the area to 2324 um2
+(Results below). The floor plans tried
 before this one are in doc/studies/wiring.md.
 
 ## Benches
@@ -162,7 +168,7 @@ gives no figure. Each body has its tests on a behavioural comparator of known of
 |---|---|---|---|
 | `memory` | bisection of the trip point, every trial after a decision at +32 mV (+-16 mV, 8 trials), then after one at -32 mV (+-2 mV about the first, 5 trials) | `memory_mv` | 26 |
 | `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point | `tdec_ps`, `trip_mv` | 30 |
-| `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV | `follow_err_mv` | 70 |
+| `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV, then codes +31 and -31 at +100 and -100 mV by growing searches | `follow_err_mv`, `range_ref_mv` | about 102, at most 210 |
 | `offset` | the integrator loop at code 0, at the full-scale code of the needed sign, and at the code picked from the trim curve (Trim DAC and calibration below) | `vos_mv`, `code`, `residual_mv` | 39 |
 | `trim` | code 0, the ten single-bit codes, then the other codes, each by a growing search about its prediction (Trim bench below) | `range_mv`, `min_step_mv`, `inl_mv`, `trip0_mv`, `trim_curve.csv` | about 450, at most 600 |
 | `energy` | at codes 0, +31 and -31 the trip point, then 8 decisions alternating +-2 mV about it | `e_fj`, `e0_fj`, `e_pos_fj`, `e_neg_fj` | 55 |
@@ -196,8 +202,8 @@ doc/studies/reset_memory.md the `latch_nodes` study.
 
 The `trim` bench finds the trip point at every code from -31 to +31 in one continuous transient. Code 0 comes
 first, searched about zero. The single-bit codes +-1, +-2, +-4, +-8 and +-16 follow, each about code 0's trip point
-moved by the code times `trim_step`, the predicted move of one code, which the deck sets (50 / 31 mV for today's
-block, the DAC's design target). Every other code is searched, by magnitude and each sign in turn, about the sum of
+moved by the code times `trim_step`, the predicted move of one code, which the deck takes from the committed
+trim curve's include (its mean move a code). Every other code is searched, by magnitude and each sign in turn, about the sum of
 its bits' measured moves. That sum is scaled by the ratio of measured move to sum at the last code of the same sign,
 so a DAC whose curve compresses along the codes stays inside the first window too. For example, code 21 is
 predicted as the moves of 16, 4 and 1 added up, times the ratio that code 20 showed.
@@ -225,13 +231,27 @@ and 1.66 mV of INL against 1.65 mV, in 449 and 443 cycles.
 
 ## Trim DAC and calibration
 
-The DAC in the block is still the placeholder described above. It moves the trip point by 9.1, 7.1 and 4.9 mV at
-its weaker full scale at tt, ss_hot and ff_cold, and not monotonically: code +1 moves it by +10.8 mV and code +2 by
-+3.4 mV at tt, and its least step is -7.45, -12.08 and -6.70 mV (the run of Results below). So `trim_range`,
-`trim_monotonic` and `residual` fail by their figures. The benches, the calibration and the sizing for a new DAC are
-built. Three redesigns were drawn, extracted and measured but not merged. The first two failed
-the trim rows and cost area, decision time and memory. The third meets the range and the monotonic step at tt and
-ss_hot but costs offset, the reference rows and the residual (doc/studies/trim_dac_redesigns.md, Third redesign).
+The DAC draws current from one branch node during evaluation and so moves the trip point. A positive code draws
+from b1 and raises it. Each side has 31 unit fingers of W 0.3 um and L 0.5 um: bit 0 is one finger, and bit k (1 to
+4) is two halves of 2^(k-1) fingers each. Half a takes its gate level from the side's own reference input (`refp`
+on side 1) and its current from `tail_in`, half b from the other reference input and `tail_ref`. Together the two
+halves follow the references' common mode, not their difference, and both tails carry the same DAC at every code.
+Each unit's drain stays on its branch node at every code, and only its gate is switched. A half's gate is passed
+from its reference node by an NMOS on the trim bit (1.2 um a unit finger) and pulled to `vss` by an NMOS on the
+inverse bit. Each reference node follows its reference input through a 4 x 2 um NMOS while the sign bit chooses the
+side and sits at `vss` otherwise, so the idle side's units are off. The sign inverter (1.2 / 2.4 um) and the five
+bit inverters are static logic on the axis. The study that chose these sizes, the extracted attempts, the hand check
+and the cost are in doc/studies/trim_dac.md.
+
+The units' gates sit at a fixed level while their sources fall with the tails, so their current grows through the
+integration window. The wiring on the branch nodes and tails lengthens that window, and the extracted block's step
+(1.94 mV at tt) is about 1.6 times the schematic's. `src/sizing/trim.rs` sizes the least unit from two charges per
+corner, the charge that a unit finger draws from its branch during integration and the charge per mV that the input
+pair's differential current delivers in the same time, as the fewest fingers whose range at the weakest corner
+reaches 48 mV and whose residual at tt (half a step, 0.3 mV of step error and the loop's 0.25 mV) stays within
+1.6 mV. `char/trim_charge.sh WIRING` measures the two charges on the description with the wiring that `renvik
+wiring` reports for the branch nodes and tails. For the drawn block it gives a step of 1.867 mV at tt, within 4 % of
+the trim bench, and one finger.
 
 Calibration runs in the `offset` bench, one continuous transient a sample. The loop at code 0 gives `vos0`. The
 loop at the full-scale code `kfs` of the needed sign (-31 when `vos0` is positive, else +31) gives `vfs`; it starts
@@ -240,42 +260,42 @@ that its move from 0 to `kfs` equals `vfs - vos0`: it is the code from 0 to `kfs
 nearest to zero. One more loop at that code gives `residual_mv`. The curve's shape takes out the DAC's systematic
 INL and the scale takes out the sample's own gain. On the behavioural comparator with a compressive curve
 (1.65 mV of INL) and an offset of +28 mV, the pick from the curve leaves 0.25 mV, where the pick from a straight
-line leaves 1.83 mV (`python3 tests/bench_test.py "offset: the"` at commit 47977d3, 2026-12-20). With a straight curve the pick reduces to
-`k = kfs vos0 / (vos0 - vfs)`, rounded and held within 0 and `kfs`.
+line leaves 1.83 mV (`python3 tests/bench_test.py "offset: the"` at commit 47977d3, 2026-12-20). With a straight
+curve the pick reduces to `k = kfs vos0 / (vos0 - vfs)`, rounded and held within 0 and `kfs`.
 
-The offset deck reads the curve from `tb/comparator/trim_curve.inc`, which `char/trim_curve.py` writes either from a
-trim bench's `trim_curve.csv` (`--csv`) or, while the DAC has no measured curve, as a straight line of the DAC's
-design target (`--straight 50`, today's include). The writer refuses a file that lacks or repeats a code or holds a
-value that is not a number, and the offset bench prints no figure when the include does not hold the 63 codes in
-order. `src/sizing/trim.rs` sizes
-the least unit from two charges per corner, the charge that a unit finger draws from its branch during integration
-and the charge per mV that the input pair's differential current delivers in the same time, as the fewest fingers
-whose range at the weakest corner reaches 48 mV and whose residual at tt (half a step, 0.3 mV of step error and the
-loop's 0.25 mV) stays within 1.6 mV. `char/trim_charge.sh` measures the two charges on the schematic of a DAC whose
-units' drains sit on the branch nodes; the placeholder's do not, so on today's block it refuses to run.
+The trim curve is a view. `make trim-curve` runs `char/trim_curve.py` on the trim bench's `trim_curve.csv` at tt
+(`TRIM_RUN`, by default the sign-off run's folder) and writes `views/comparator/trim_curve.csv` and the include
+`tb/comparator/trim_curve.inc`, which the offset deck reads for its curve and the trim and reference decks for
+`trim_step`, the curve's mean move a code. Both name their generator and source in their first line. `make
+check-trim-curve`, in `make test` after the sign-off, fails when the sign-off run's curve at tt is more than 0.3 mV
+off the committed view at any code, or when either can't be read. The writer refuses a file that lacks or repeats a
+code, holds a value that is not a number or whose trip point at +31 is not above that at -31, and the offset bench prints no figure when
+the include does not hold the 63 codes in order. `--straight N` writes a straight curve of N mV at full scale for a
+DAC that has no measured curve yet.
 
 ## Results
 
 The README gives the rows of the latest sign-off run (README, Latest sign-off run). The figures below come from
-the same run, `signoff run signoff/comparator.toml -j 6` on 2026-12-20 at commit 47977d3 (extracted netlist,
-continuous operation), beside its rows. Every figure that the run at commit d96bf66 also gave reads the same.
+the same run, `signoff run signoff/comparator.toml -j 6` on 2026-12-20 at commit 0f207f9 (extracted netlist,
+continuous operation), beside its rows.
 
 | figure | value |
 |---|---|
-| energy at codes 0, +31 and -31, tt | 321.7, 397.9 and 397.6 fJ |
-| middle of the conditioned trip points at code 0 (the layout's systematic offset), tt, ss_hot, ff_cold | +1.40, +1.97 and +1.62 mV |
-| offsets of the 40 samples | -16.9 to +19.6 mV, mean +1.9 mV |
-| trim bench, tt, ss_hot, ff_cold: moves to +31 and to -31 | +11.42 and -9.13, +22.50 and -7.09, +7.72 and -4.94 mV |
-| trim bench: INL, the worse sign | 12.4, 20.6 and 9.8 mV |
-| trim bench: cycles | 468, 450 and 472 of 600 |
-| residual over the 40 samples, placeholder DAC and a straight trim curve | 0.63 to 16.31 mV, 36 samples over 2 mV |
-| area | 1079 um2, against the stretch row's 400 um2 |
-| extracted wiring (`make wiring`, run at commit d96bf66) | 175.0 fF, 85.5 fF of it on the switched nets |
-| matched pairs' differences (the same run) | 0.25 fF (latch nodes), 0.31 fF (branch nodes), 0.02 fF (outputs), 0.08 fF (inputs), 0.86 fF (references), 1.29 fF (tails) |
+| energy at codes 0, +31 and -31, tt | 332.4, 347.9 and 348.0 fJ |
+| trip point at code 0 (the layout's systematic offset), tt, ss_hot, ff_cold | -2.11, -2.36 and -2.36 mV |
+| trim bench, tt, ss_hot, ff_cold: moves to +31 and to -31 | +57.84 and -62.21, +56.73 and -59.99, +63.09 and -68.08 mV |
+| trim bench: INL, the worse sign | 3.50, 2.16 and 5.16 mV |
+| trim bench: cycles | 448, 444 and 459 of 600 |
+| trim range at refp - refn of +100 and -100 mV (`range_ref_mv`, each the smaller full-scale move) | 79.2 and 75.9, 79.9 and 60.2, 78.5 and 74.5 mV |
+| residual over the 40 samples, with the curve of run ext4 (doc/studies/trim_dac.md) | 0.01 to 1.22 mV |
+| planted fault `trim_msb_open`: trim range, tt, ss_hot, ff_cold | 31.0, 30.1 and 34.7 mV, caught |
+| area | 2323.8 um2 (45.29 by 51.31 um), against the stretch row's 400 um2 |
+| extracted wiring (`renvik wiring` on the netlist of run ext4, the same layout) | 374.5 fF, 90.6 fF of it on the switched nets |
+| matched pairs' differences (the same netlist) | 0.18 fF (latch nodes), 0.15 fF (branch nodes), 0.00 fF (outputs), 0.16 fF (inputs), 1.04 fF (references), 0.31 fF (tails), 0.05 to 1.05 fF (the DAC's gates), 0.47 and 1.85 fF (its reference nodes) |
 
-An earlier run, at commit 91577ae before the floor plan and the energy changes, read 543, 675 and 433 ps of
-decision time, 6.19 mV of offset sigma and 26.7 CPU-minutes. The run at commit d96bf66, whose trim bench stopped
-without a figure on the placeholder DAC, took 28.0 CPU-minutes with `-j 3`.
+The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time,
+8.34 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before the floor plan and the energy changes, read 543, 675
+and 433 ps and 6.19 mV.
 
 ## Hand calculation of offset_sigma
 
