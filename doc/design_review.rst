@@ -250,9 +250,9 @@ issue 16 draws the DAC.
        comparator's sign-off within 55 CPU-minutes.
      - Each bit and side is one multi-finger device. The first extracted build (a strip a finger, W 0.15 um) cost
        2.9 to 3.6 s a cycle; the drawn one costs 2.59 s a cycle against 0.70 s for the placeholder block on the
-       same machine, and the sign-off took 277.4 CPU-minutes (doc/studies/trim_dac.md, Cost). Not met: a probe
-       puts most of the new cost in the supplies' resistor mesh (460 resistors on ``vss``), which the drawing has
-       not cut yet.
+       same machine, and the sign-off took 277.4 CPU-minutes (doc/studies/trim_dac.md, Cost), 68 of them the
+       fault ``trim_msb_open``, which is planted only at a release since. Not met: a probe puts most of the new
+       cost in the supplies' resistor mesh (460 resistors on ``vss``), which the drawing has not cut yet.
      - open
    * - R23
      - The sizing varied only the unit, but the gate's pass sets the range as much: 36.4 mV with a 0.3 um pass a
@@ -275,7 +275,8 @@ issue 16 draws the DAC.
        orders, reads its INL within 0.1 mV in 443 and 449 cycles (commit 47977d3); a carry of +9 mV into bit 3 on a 95 mV DAC, carry
        steps of -0.3 and +0.1 mV, ranges of 39.9 and 40.1 mV, reach at 159.5 and 160.5 mV; the curve pick leaves
        0.25 mV on the compressive DAC where a straight pick leaves 1.83 mV. ``tests/trim_curve_test.py``. On the
-       block the bench gives figures at every corner (``signoff run signoff/comparator.toml`` at commit 47977d3).
+       block the bench gives figures at every corner, on the placeholder DAC (``signoff run
+       signoff/comparator.toml`` at commit 47977d3) and on the gate-switched DAC (commit 0f207f9).
      - fixed
    * - R25
      - The DAC's junctions load the branch nodes and the tail at every code: 0.15 um fingers moved ss_hot from 592

@@ -12,14 +12,16 @@ Built so far:
 - the matched NMOS pair `pair`, the subcell of the comparator's input and reference pairs, signed off by
   `signoff run signoff/pair.toml`;
 - the comparator `comparator`, laid out whole from its description, hand-sized, with a reset that leaves no
-  memory of the last decision; `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the
-  pending list;
+  memory of the last decision and a gate-switched trim DAC that meets the trim rows after extraction;
+  `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the pending list;
 - the benches in continuous operation (`tb/continuous.inc`): memory, decision, reference, the integrator offset
   loop with its calibration, its slow-ramp cross-check and its checks, trim, energy and kickback, each tested on a
   behavioural comparator;
 - the per-net wiring report `renvik wiring`, the trim DAC's sizing from charge (`src/sizing/trim.rs`) and the
   characterisation scripts in `char/`;
-- the guard-ring rule (`rules/guard_ring.py`, `make check-guard`) and two planted faults (`tests/faults/`);
+- the trim curve as a committed view (`views/comparator/trim_curve.csv`, `make trim-curve`), held to the sign-off
+  run's curve by `make check-trim-curve`;
+- the guard-ring rule (`rules/guard_ring.py`, `make check-guard`) and three planted faults (`tests/faults/`);
 - `renvik pending`, the check of Renvik's own keys in `signoff/pending`.
 
 Everything not built or not met yet is listed in `signoff/pending`, a row each, with its reason. The design, its
@@ -32,7 +34,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
     make          # builds the views of the default cell (pair): build/pair/, then views/pair/
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
-                  # then `renvik pending` and the comparator's per-net wiring (`make wiring`)
+                  # then `renvik pending`, the trim curve's check and the per-net wiring (`make wiring`)
 
 `.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 9a2636a, a run
 of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 40 min 54 s and
@@ -48,6 +50,10 @@ Other targets:
   it after the sign-off. `renvik wiring NETLIST` does the same for any extracted netlist of one subcircuit.
 - `make check-guard` runs the guard-ring rule on `build/comparator/comparator.gds` (`GDS=` names another file);
   `make test-guard` and `make test-benches` run the rule's and the bench bodies' tests.
+- `make trim-curve` writes `views/comparator/trim_curve.csv` and the offset deck's include from the trim bench's run
+  at tt (`TRIM_RUN`, by default the comparator's sign-off run); commit both after a change to the DAC. `make
+  check-trim-curve` fails when that run's curve is more than 0.3 mV off the committed one at any code; `make test`
+  runs it after the sign-off.
 - `SIGNOFF_JOBS` sets `-j` of `signoff run`, by default the machine's core count (`nproc`).
 - `make lock` copies the lead's locked files (`../shared/lock/`) into the project, all but the pending list.
 
@@ -74,28 +80,30 @@ then used.
 
 ## Latest sign-off run
 
-`make build CELL=comparator`, then `signoff run signoff/comparator.toml -j 6`, on 2026-12-20 at commit 47977d3,
+`make build CELL=comparator`, then `signoff run signoff/comparator.toml -j 6`, on 2026-12-20 at commit 0f207f9,
 extracted netlist, continuous operation. The verdict is SIGNOFF OPEN: every failing row is on `signoff/pending`.
-The run took 14 min 13 s and 66.1 CPU-minutes with the faults, on 6 of 8 cores while bench tests used the others.
+The run took 83 min 2 s and 277.4 CPU-minutes with the faults, on 6 of 8 cores while bench tests used the others.
 The pair's sign-off (`signoff run signoff/pair.toml`) ends in SIGNOFF PASS.
 
 | row | tt | ss_hot | ff_cold | limit | met |
 |---|---|---|---|---|---|
-| decision_time (ps) | 473 | 592 | 376 | at most 700 | yes |
-| memory (mV, own row) | 0.10 | 0.03 | 0.10 | at most 0.3 | yes |
-| reference_follow (mV, own row) | 3.26 | 2.67 | 3.85 | at most 10 | yes |
-| kickback (mV) | 12.2 | 10.9 | 14.6 | at most 15 | yes |
-| offset_sigma (mV, 40 samples) | 8.34 | | | at most 10 | yes |
+| decision_time (ps) | 500 | 627 | 398 | at most 700 | yes |
+| memory (mV, own row) | 0.03 | 0.03 | 0.03 | at most 0.3 | yes |
+| reference_follow (mV, own row) | 2.33 | 2.46 | 1.92 | at most 10 | yes |
+| kickback (mV) | 12.0 | 11.0 | 14.2 | at most 15 | yes |
+| offset_sigma (mV, 40 samples) | 6.82 | | | at most 10 | yes |
 | offset_agreement (mV, worst of 10 samples) | 0.15 | | | at most 1 | yes |
-| offset_loop_check (mV, own row) | 0.04 | | | at most 0.2 | yes |
-| offset_sense (mV, own row) | 0.00 | | | at most 0.3 | yes |
-| energy (fJ, worst of codes 0, +31, -31) | 397.9 | | | at most 250 | no |
-| trim_range (mV) | 9.13 | 7.09 | 4.94 | at least 40 | no |
-| trim_monotonic (mV) | -7.45 | -12.08 | -6.70 | at least 0 | no |
-| residual (mV, worst of 40 samples) | 16.3 | | | at most 2 | no |
+| offset_loop_check (mV, own row) | 0.08 | | | at most 0.2 | yes |
+| offset_sense (mV, own row) | 0.25 | | | at most 0.3 | yes |
+| trim_range (mV) | 57.8 | 56.7 | 63.1 | at least 40 | yes |
+| trim_monotonic (mV) | 1.12 | 1.14 | 1.02 | at least 0 | yes |
+| residual (mV, worst of 40 samples) | 1.22 | | | at most 2 | yes |
+| energy (fJ, worst of codes 0, +31, -31) | 348.0 | | | at most 250 | no |
 
-The trim rows are the placeholder DAC's: it is not a working DAC, and no redesign has been merged yet. The run's
-further figures are in doc/comparator.md, Results.
+The planted fault `trim_msb_open` leaves 30.1 mV of trim range at the weakest corner (ss_hot), and the run counts it
+caught. It took 45 of the run's 83 minutes, so it is now planted only at a release and stays on `signoff/pending`
+(Known misses). The trim range at refp - refn of +-100 mV, for the datasheet, is 75.9, 60.2 and 74.5 mV. The run's
+further figures are in doc/comparator.md, Results, and the DAC's study in doc/studies/trim_dac.md.
 
 ## Known misses
 
@@ -104,7 +112,21 @@ A test case that fails stays in `tests/bench_test.py` as a listed miss that does
   repeats its last decision is compared, in each loop cycle, against the trip point after that decision, so the
   loop's halving steps end at one edge of the band between the two conditioned trip points, not in its middle. The
   same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
-  layout it read 0.03 mV, and `offset_loop_check` put the loop 0.04 mV from the middle.
+  layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
+
+Misses of our own targets, with no row behind them:
+- The comparator's sign-off costs 277.4 CPU-minutes with its faults, over the 55 that review finding R22 allows,
+  and `.ci/run` takes CI_TIME on this machine, over our 30 minutes. The fault `trim_msb_open` alone took 68
+  CPU-minutes, so it is planted only with `signoff run --release` and stays on the pending list. An extracted cycle
+  of the block with its DAC costs 3.7 times one of the block before it, and most of that is the supplies' resistor
+  mesh (doc/studies/trim_dac.md, Cost).
+- The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25. The `decision_time` row
+  is met.
+- The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes
+  settle over two cycles once the set of enabled units changes. The trim bench's first trial at each code meets it
+  (codes -24 and -25 read about 0.5 mV high), so the trim and reference decks fix their prediction and the committed
+  curve is held to a run with the same trials. A settling cycle at each new code is the bench's remedy
+  (doc/studies/trim_dac.md, Extracted builds).
 
 ## Repository
 
@@ -126,7 +148,8 @@ As the architecture's repository section gives it:
 | document | what it holds |
 |---|---|
 | `doc/comparator.md` | the comparator's circuit, operation, ports, pair cell, floor plan, wiring, benches, calibration, figures and hand calculations |
-| `doc/studies/trim_dac_redesigns.md` | the three redesigns of the trim DAC, none of them merged |
+| `doc/studies/trim_dac.md` | the gate-switched trim DAC: schematic study, extracted attempts, hand check, fault and cost |
+| `doc/studies/trim_dac_redesigns.md` | the three redesigns of the trim DAC before it, none of them merged |
 | `doc/studies/energy.md` | the changes for the energy row and where the energy goes |
 | `doc/studies/reset_memory.md` | the reset's memory of the last decision and the equalisers that took it away |
 | `doc/studies/simulation_cost.md` | the benches' maximum time step and the cost of a cycle |

@@ -168,7 +168,7 @@ gives no figure. Each body has its tests on a behavioural comparator of known of
 |---|---|---|---|
 | `memory` | bisection of the trip point, every trial after a decision at +32 mV (+-16 mV, 8 trials), then after one at -32 mV (+-2 mV about the first, 5 trials) | `memory_mv` | 26 |
 | `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point | `tdec_ps`, `trip_mv` | 30 |
-| `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV, then codes +31 and -31 at +100 and -100 mV by growing searches | `follow_err_mv`, `range_ref_mv` | about 102, at most 210 |
+| `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV, then codes +31 and -31 at +100 and -100 mV by growing searches | `follow_err_mv`, `range_ref_mv` | 121 to 126 on the block, at most 210 |
 | `offset` | the integrator loop at code 0, at the full-scale code of the needed sign, and at the code picked from the trim curve (Trim DAC and calibration below) | `vos_mv`, `code`, `residual_mv` | 39 |
 | `trim` | code 0, the ten single-bit codes, then the other codes, each by a growing search about its prediction (Trim bench below) | `range_mv`, `min_step_mv`, `inl_mv`, `trip0_mv`, `trim_curve.csv` | about 450, at most 600 |
 | `energy` | at codes 0, +31 and -31 the trip point, then 8 decisions alternating +-2 mV about it | `e_fj`, `e0_fj`, `e_pos_fj`, `e_neg_fj` | 55 |
@@ -200,13 +200,15 @@ doc/studies/reset_memory.md the `latch_nodes` study.
 
 ## Trim bench
 
-The `trim` bench finds the trip point at every code from -31 to +31 in one continuous transient. Code 0 comes
-first, searched about zero. The single-bit codes +-1, +-2, +-4, +-8 and +-16 follow, each about code 0's trip point
-moved by the code times `trim_step`, the predicted move of one code, which the deck takes from the committed
-trim curve's include (its mean move a code). Every other code is searched, by magnitude and each sign in turn, about the sum of
-its bits' measured moves. That sum is scaled by the ratio of measured move to sum at the last code of the same sign,
-so a DAC whose curve compresses along the codes stays inside the first window too. For example, code 21 is
-predicted as the moves of 16, 4 and 1 added up, times the ratio that code 20 showed.
+The `trim` bench finds the trip point at every code from -31 to +31 in one continuous transient. Code 0 comes first,
+searched about zero. The single-bit codes +-1, +-2, +-4, +-8 and +-16 follow, each about code 0's trip point moved
+by the code times `trim_step`, the predicted move of one code, which the deck sets (1.936595 mV, the mean step of
+the drawn DAC's first extracted curve). It is fixed in the deck, not read from the committed curve, so that a new
+curve does not move the bench's trials: a code's trip point depends on the trials before it by up to 0.5 mV
+(doc/studies/trim_dac.md, Extracted builds). Every other code is searched, by magnitude and each sign in turn, about
+the sum of its bits' measured moves. That sum is scaled by the ratio of measured move to sum at the last code of the
+same sign, so a DAC whose curve compresses along the codes stays inside the first window too. For example, code 21
+is predicted as the moves of 16, 4 and 1 added up, times the ratio that code 20 showed.
 
 Each search is a growing search (`tb/continuous.inc`). Its first trial sits at the prediction and its second 2 mV
 away, on the side that the first leaves open. An edge that decides like the first trial moves twice as far out, and
@@ -265,13 +267,12 @@ curve the pick reduces to `k = kfs vos0 / (vos0 - vfs)`, rounded and held within
 
 The trim curve is a view. `make trim-curve` runs `char/trim_curve.py` on the trim bench's `trim_curve.csv` at tt
 (`TRIM_RUN`, by default the sign-off run's folder) and writes `views/comparator/trim_curve.csv` and the include
-`tb/comparator/trim_curve.inc`, which the offset deck reads for its curve and the trim and reference decks for
-`trim_step`, the curve's mean move a code. Both name their generator and source in their first line. `make
-check-trim-curve`, in `make test` after the sign-off, fails when the sign-off run's curve at tt is more than 0.3 mV
-off the committed view at any code, or when either can't be read. The writer refuses a file that lacks or repeats a
-code, holds a value that is not a number or whose trip point at +31 is not above that at -31, and the offset bench prints no figure when
-the include does not hold the 63 codes in order. `--straight N` writes a straight curve of N mV at full scale for a
-DAC that has no measured curve yet.
+`tb/comparator/trim_curve.inc`, which the offset deck reads. Both name their generator and source in their first
+line. `make check-trim-curve`, in `make test` after the sign-off, fails when the sign-off run's curve at tt is more
+than 0.3 mV off the committed view at any code, or when either can't be read. The writer refuses a file that lacks
+or repeats a code, holds a value that is not a number or whose trip point at +31 is not above that at -31, and the
+offset bench prints no figure when the include does not hold the 63 codes in order. `--straight N` writes a straight
+curve of N mV at full scale for a DAC that has no measured curve yet.
 
 ## Results
 
@@ -293,9 +294,9 @@ continuous operation), beside its rows.
 | extracted wiring (`renvik wiring` on the netlist of run ext4, the same layout) | 374.5 fF, 90.6 fF of it on the switched nets |
 | matched pairs' differences (the same netlist) | 0.18 fF (latch nodes), 0.15 fF (branch nodes), 0.00 fF (outputs), 0.16 fF (inputs), 1.04 fF (references), 0.31 fF (tails), 0.05 to 1.05 fF (the DAC's gates), 0.47 and 1.85 fF (its reference nodes) |
 
-The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time,
-8.34 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before the floor plan and the energy changes, read 543, 675
-and 433 ps and 6.19 mV.
+The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
+mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before
+the floor plan and the energy changes, read 543, 675 and 433 ps and 6.19 mV.
 
 ## Hand calculation of offset_sigma
 

@@ -25,11 +25,13 @@ DAC. Each half is one multi-finger device. The sizing's hand check is below.
 `char/trim_dac_study.py` rewrites the DAC devices of the description's netlist (`renvik netlist comparator --build
 build/study`) for each variant, runs the trim bench at every corner, writes the tt curve as the offset deck's
 include, then runs `offset` (40 samples), `reference` and `energy` at tt and `memory` and `decision` at ss_hot, all
-through `signoff sim --schematic`. The rows `lean_l045` and `lean_l05` were run on 2026-12-20 at commit 0f207f9
-(`python3 char/trim_dac_study.py lean_l05 lean_l045 --jobs 2`); every other row was run the same day in the working
-tree before it, whose sign inverter was 0.3 / 0.6 um. The two reruns moved no figure by more than 0.15 mV. The first two groups ran on earlier states of the script, whose arrangements it no
-longer builds; their figures are as the script printed them and are not reproducible from a commit. The script's
-other variants (`l035`, `l042`, `tail_in`, `single_l042`, `single_pass03`, `single_pass48`) were not run.
+through `signoff sim --schematic`. Every run was made on 2026-12-20. The rows `lean_l045` and `lean_l05` were rerun
+on the tree of commit 0f207f9 (`python3 char/trim_dac_study.py lean_l05 lean_l045 --jobs 2`), whose trim deck still
+took its prediction from a straight 50 mV curve that the script wrote first; the reruns moved no figure by more than
+0.15 mV. Every other row was run in the working tree before that commit, whose sign inverter was 0.3 / 0.6 um. The
+first two groups ran on earlier states of the script, whose arrangements it no longer builds, so their figures are
+as the script printed them and are not reproducible from a commit. The script's other variants (`l035`, `l042`,
+`tail_in`, `single_l042`, `single_pass03`, `single_pass48`) were not run.
 
 The columns: range at tt, ss_hot and ff_cold, the least step and INL at the worst corner, offset sigma over 40
 samples, worst residual with the curve pick (samples over 2 mV), `follow_err_mv` at code 0, the trim range at
@@ -77,7 +79,7 @@ What the rows showed:
 - W 0.3 um fingers (`lean`) read 7.83 mV of offset sigma against 7.41 mV for W 0.15 um fingers, within the 11 %
   standard error of 40 samples, and their drawing extracts to 190 devices against 268 (R22), so the drawn DAC uses
   them.
-- L sets the range: 45.8, 36.6 and 27.5 mV at tt for L 0.45, 0.5 and 0.55 um on the schematic. The extracted block
+- L sets the range: 45.9, 36.7 and 27.5 mV at tt for L 0.45, 0.5 and 0.55 um on the schematic. The extracted block
   moves about 1.6 times as far (below), so the schematic's range under the 40 mV row is not the block's.
 
 ## Extracted builds
@@ -88,9 +90,9 @@ The first three are drawings of the working tree that were not committed; the la
 | build | trim range (mV), tt, ss_hot, ff_cold | least step (mV) | INL (mV) | trip0 (mV) | tdec ss_hot (ps) | what it showed |
 |---|---|---|---|---|---|---|
 | ext1: W 0.15 um fingers, L 0.45 um, a strip a finger, 268 devices | 81.3 at tt | 0.07 | 4.14 | -5.5 | | 2.9 to 3.6 s a cycle, too costly |
-| ext2: W 0.3 um fingers (lean), L 0.45 um, 190 devices | 60.4, 60.4, 79.7 | -2.82, -2.71, -0.25 | 5.25 | +11.6 to +16.0 | | the latch and branch nodes' crossings of the axis left 13 to 16 mV of systematic offset, and the carries stepped backwards |
+| ext2: W 0.3 um fingers (lean), L 0.45 um, 190 devices | 60.4, 60.4, 79.7 | -2.82, -2.71, -0.25 | 5.25 | +11.6 to +16.0 | | the latch and branch nodes' crossings of the axis left 12 to 16 mV of systematic offset, and the carries stepped backwards |
 | ext3: as ext2, `x1` and `b2` routed first | 67.9, 60.1, 74.2 | 0.28, -2.37, 0.76 | 5.42 | -3.3 to -3.7 | 625.5 | side 1's carries stepped backwards at ss_hot, where the 0.3 um sign inverter let `trim_pos` droop under each evaluation's kick |
-| ext4: sign inverter 1.2 / 2.4 um, L 0.5 um (commit 0f207f9) | 57.8, 56.9 | 0.92, 1.16 | 3.54, 2.07 | -2.1, -2.4 | 626.7 | monotonic at tt and ss_hot, the range 14 mV over the row |
+| ext4: sign inverter 1.2 / 2.4 um, L 0.5 um (commit 0f207f9) | 57.8, 56.9 | 0.92, 1.16 | 3.54, 2.07 | -2.1, -2.4 | 626.7 | monotonic at tt and ss_hot, the range 17 mV over the row |
 
 ext4 ran trim, decision and memory at tt and ss_hot. The sign-off run at commit 0f207f9 measured the same design at
 every corner (doc/comparator.md, Results): 57.8, 56.7 and 63.1 mV of range and least steps of 1.12, 1.14 and
@@ -101,10 +103,22 @@ that `make check-trim-curve` allows. The trim and reference decks therefore fix 
 1.936595 mV, ext4's mean step) instead of reading it from the committed curve, and a run of the same design repeats
 the same trials.
 
+Probes on the sign-off run's extracted netlist at tt (2026-12-20, decks under `/tmp`, not committed) found the
+cause. A trace of the sign-off run's trim deck shows that at code -24 the first trial, just after the change from
+code +24, decided below the trip point at -51.57 mV, and every later trial bracketed the trip point above it, so the
+bench read -51.54 mV. The memory bench run at code -24 (conditioned trip points -52.00 and -52.03 mV) agrees with
+ext4's -52.03 mV. A transient with the input held at -51.76 mV decides wrongly in the first cycle after the code
+changes from +24 to -24 and rightly from the second on, while the same 100 mV input step at a fixed code decides
+rightly at once. In that first evaluation both tails start 6.5 and 7.8 mV lower and the branch nodes 5 to 6 mV
+lower than from the second cycle on: the tails and branch nodes float during reset and settle slowly once the set
+of enabled units on the tails changes. The side's reference nodes and gates settle within the first reset. A
+converter holds its code, so its decisions are not affected, but the trim bench's first trial at each code is. The
+remedy for the next bench change is one settling cycle at each new code before its first trial.
+
 Of three extracted attempts, only the third (ext4) met `trim_monotonic`. In the sign-off run the DAC costs 35.0 ps
 of decision time at ss_hot (627.0 against 592.0 ps for the block before it), over the 30 ps that review finding R25
-gives it; the units' 31 drains a side on the branch nodes and their wiring (25.0 and 24.9 fF on `b1` and `b2`) are
-most of it (21.2 and 22.0 fF at commit 05977b9). The `decision_time` row (700 ps) is met.
+gives it. The units' 31 drains a side on the branch nodes and the branch nodes' longer wiring (25.0 and 24.9 fF on
+`b1` and `b2`, against 21.2 and 22.0 fF at commit 05977b9) are most of it. The `decision_time` row (700 ps) is met.
 
 ## Hand check
 
@@ -115,9 +129,10 @@ integration and the charge per mV of input that a replica of the input pair deli
 The extracted block's mean step is 1.937 mV at tt, 60 % more. With the extracted wiring of the branch nodes and
 tails added (`renvik wiring` on ext4's netlist: 25.0 and 24.9 fF on `b1` and `b2`, 16.5 and 16.2 fF on the tails,
 `bash char/trim_charge.sh WIRING`), the window grows from 109 to 150 ps at tt and the step to 1.867, 1.814 and
-2.019 mV. That is within 4 % of the extracted bench at tt (1.937 mV) and 1 % at ss_hot (56.9 / 31 = 1.835 mV): the
+2.019 mV. That is within 4 % of the extracted bench at tt (1.937 mV) and 1 % at ss_hot (56.9 / 31 = 1.835 mV). The
 units' gates sit at a fixed level while their sources fall with the tail, so their current grows through the
-window, and the pair's differential current does not.
+window: in a window 1.4 times as long a unit finger's charge grows 3.1 times (0.070 to 0.214 fC at tt), while the
+pair's charge per mV only doubles (0.058 to 0.115 fC).
 
 `src/sizing/trim.rs` sizes from these charges (`tests/sizing.rs`, `the_drawn_dac_from_its_measured_charges`): one
 finger gives 56.3 mV at ss_hot, over the 48 mV target, and 1.48 mV of residual at tt, under the 1.6 mV target, so
@@ -138,8 +153,9 @@ at a release (`release = true`) and stays on `signoff/pending` until an extracte
 
 The memory bench at tt on one ngspice thread (26 cycles, `ngspice -b run.sp` of the sign-off's run folder under
 `/usr/bin/time`, 2026-12-20): 67.4 CPU-seconds on ext4, 2.59 s a cycle, against 18.2 s (0.70 s a cycle) for the block
-of commit 9a2636a with the placeholder DAC on the same machine. The README's 0.36 s was measured on the block of
-commit 05977b9. The extracted netlist has 190 devices, 1167 resistors and 2449 capacitors against 82, 584 and 1123.
+of commit 9a2636a with the placeholder DAC on the same machine, from a run folder of `signoff sim
+signoff/comparator.toml memory --corner tt`. The 0.36 s of doc/studies/simulation_cost.md was measured on the block
+of commit 05977b9. The extracted netlist has 190 devices, 1167 resistors and 2449 capacitors against 82, 584 and 1123.
 Most of the new cost is in the supplies: 460 of the resistors are on `vss` and 79 on `vdd`. A probe that joined
 every piece of `vss` into one node ran the same deck in 38.7 s, and one that joined `vss` and `vdd` in 28.2 s.
 So the next cut of the drawing is the supplies' meshing (the ptap ties and guard rings of the DAC rows), not the

@@ -1,7 +1,7 @@
 # Trim DAC redesigns
 
-Three redesigns of the trim DAC, each drawn on a branch of its own. The block keeps its placeholder DAC
-(doc/comparator.md, Trim DAC and calibration). The trim bench and the calibration named in these records are
+Three redesigns of the trim DAC, each drawn on a branch of its own while the block still had its placeholder DAC.
+None was merged. The DAC in the block today is the gate-switched one of doc/studies/trim_dac.md. The trim bench and the calibration named in these records are
 the ones before commit 47977d3: each code searched about the code before it with one widening, code -31 within
 +-64 mV, and a linear pick of the calibration code. doc/comparator.md, Trim bench, gives today's.
 
