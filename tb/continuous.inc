@@ -49,7 +49,8 @@
 * its own middle; an edge at that limit that still decides the same way ends the run. Its middle is item_centre
 * plus the anchor, or with item_base -3 the trim prediction: the code-0 trip point of item_base2 plus the sum of
 * the measured moves of the code's bits (the growing searches of the single-bit codes of its sign), scaled by the
-* ratio of measured move to that sum at the last code of the same sign searched before it.
+* ratio of measured move to that sum at the last code of the same sign searched before it. A growing search at
+* another code than the cycle before it first spends one cycle at its middle whose decision it does not use.
 * The trim curve: the full-scale and calibration loops read trim_curve_code (-31 to 31 in order) and
 * trim_curve_mv (the trip point at each code, mV), which the deck includes; a curve that is missing, short or out
 * of order ends the run before its first cycle.
@@ -258,6 +259,8 @@ let pass_sign = 0
 let pass_sum = 0
 let bit_value = 0
 let bit_item = 0
+let settle = 0
+let last_code = 0
 let code_sum = 0
 let ratio = 1
 let ratio_item = 0
@@ -418,6 +421,9 @@ while ok gt 0 and item lt n_items
     let seen_n = 0
     let seen_p = 0
     let entered = 1
+    if item_kind[item] eq 6
+      let settle = item_used_code[item] ne last_code
+    end
   end
 
   * This cycle's input difference, and the decision it must give (0: any)
@@ -517,6 +523,7 @@ while ok gt 0 and item lt n_items
   alter Vtrim2 dc = $&v_b2
   alter Vtrim1 dc = $&v_b1
   alter Vtrim0 dc = $&v_b0
+  let last_code = code
 
   * One cycle, to just past the next falling clock edge
   if cycles ge cycle_budget
@@ -560,220 +567,225 @@ while ok gt 0 and item lt n_items
     let kind = 2
   end
 
-  * Judge the cycle
-  if want ne 0
-    if dec ne want
-      echo "continuous: the full-scale cycle at vd $&held V did not decide as its sign; no figure"
-      let ok = 0
-      break
-    end
-    let phase = 1
+  * Judge the cycle. The first cycle of a growing search at a new code only settles the block: the tails and
+  * branch nodes start its evaluation lower than in the cycles after it, so its decision is not used.
+  if settle eq 1
+    let settle = 0
   else
-    * A cycle
-    if kind eq 1
-      let item_vd[item] = held
-      let item_cycle[item] = cycles - 1
-      let item_dec[item] = dec
-      let item = item + 1
-      let entered = 0
-    end
-
-    * A search trial that decides nothing: the next trials sit just below and just above it
-    if kind eq 0 and dec eq 0
-      if confirm gt 0
-        echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
+    if want ne 0
+      if dec ne want
+        echo "continuous: the full-scale cycle at vd $&held V did not decide as its sign; no figure"
         let ok = 0
         break
       end
-      let undecided_at = vd
-      let confirm = 1
-      let trial = trial + 1
-      let phase = 0
-      let kind = -1
-    end
-    if kind eq 0
-      if dec gt 0
-        let hi = vd
-        let n_hi = n_hi + 1
-      else
-        let lo = vd
-        let n_lo = n_lo + 1
+      let phase = 1
+    else
+      * A cycle
+      if kind eq 1
+        let item_vd[item] = held
+        let item_cycle[item] = cycles - 1
+        let item_dec[item] = dec
+        let item = item + 1
+        let entered = 0
       end
-      let trial = trial + 1
-      let phase = 0
-      if confirm eq 2
-        let confirm = 0
+
+      * A search trial that decides nothing: the next trials sit just below and just above it
+      if kind eq 0 and dec eq 0
+        if confirm gt 0
+          echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
+          let ok = 0
+          break
+        end
+        let undecided_at = vd
+        let confirm = 1
+        let trial = trial + 1
+        let phase = 0
+        let kind = -1
+      end
+      if kind eq 0
         if dec gt 0
-          let item_trip[item] = undecided_at
+          let hi = vd
+          let n_hi = n_hi + 1
+        else
+          let lo = vd
+          let n_lo = n_lo + 1
+        end
+        let trial = trial + 1
+        let phase = 0
+        if confirm eq 2
+          let confirm = 0
+          if dec gt 0
+            let item_trip[item] = undecided_at
+            let item = item + 1
+            let entered = 0
+            let kind = -1
+          end
+        end
+        if confirm eq 1
+          let confirm = 2 * (dec lt 0)
+        end
+      end
+      if kind eq 0 and confirm eq 0
+        let trials_now = item_trials[item] + widened
+        if trial ge trials_now
+          if (n_lo eq 0 or n_hi eq 0) and widened eq 0 and item_widen[item] gt 0
+            let widened = 1
+            if n_lo eq 0
+              let lo = centre - item_widen[item]
+            end
+            if n_hi eq 0
+              let hi = centre + item_widen[item]
+            end
+            let half_now = (hi - lo) / 2
+            let trial = 0
+            let trials_now = -1
+          end
+        end
+        if trial ge trials_now and trials_now ge 0
+          if n_lo eq 0 or n_hi eq 0
+            echo "continuous: every trial of a search about $&centre V decided the same way, so the trip point lies outside its window; no figure"
+            let ok = 0
+            break
+          end
+          let item_trip[item] = (lo + hi) / 2
           let item = item + 1
           let entered = 0
-          let kind = -1
         end
       end
-      if confirm eq 1
-        let confirm = 2 * (dec lt 0)
-      end
-    end
-    if kind eq 0 and confirm eq 0
-      let trials_now = item_trials[item] + widened
-      if trial ge trials_now
-        if (n_lo eq 0 or n_hi eq 0) and widened eq 0 and item_widen[item] gt 0
-          let widened = 1
-          if n_lo eq 0
-            let lo = centre - item_widen[item]
-          end
-          if n_hi eq 0
-            let hi = centre + item_widen[item]
-          end
-          let half_now = (hi - lo) / 2
-          let trial = 0
-          let trials_now = -1
-        end
-      end
-      if trial ge trials_now and trials_now ge 0
-        if n_lo eq 0 or n_hi eq 0
-          echo "continuous: every trial of a search about $&centre V decided the same way, so the trip point lies outside its window; no figure"
+
+      * A growing search's trial
+      if kind eq 6 and dec eq 0
+        if confirm gt 0
+          echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
           let ok = 0
           break
         end
-        let item_trip[item] = (lo + hi) / 2
-        let item = item + 1
-        let entered = 0
+        let undecided_at = vd
+        let confirm = 1
+        let trial = trial + 1
+        let phase = 0
+        let kind = -1
       end
-    end
-
-    * A growing search's trial
-    if kind eq 6 and dec eq 0
-      if confirm gt 0
-        echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
-        let ok = 0
-        break
-      end
-      let undecided_at = vd
-      let confirm = 1
-      let trial = trial + 1
-      let phase = 0
-      let kind = -1
-    end
-    if kind eq 6
-      let done = 0
-      if dec gt 0
-        if n_hi eq 0 or vd lt hi
-          let hi = vd
-        end
-        let n_hi = n_hi + 1
-        if edge lt 0
-          let d_lo = 2 * d_lo
-        end
-      else
-        if n_lo eq 0 or vd gt lo
-          let lo = vd
-        end
-        let n_lo = n_lo + 1
-        if edge gt 0
-          let d_hi = 2 * d_hi
-        end
-      end
-      if edge ne 0 and edge_limit gt 0 and dec * edge lt 0
-        echo "continuous: a search about $&centre V found every trial to one side up to its reach at $&held V, so the trip point lies outside its reach; no figure"
-        let ok = 0
-        break
-      end
-      let trial = trial + 1
-      let phase = 0
-      if confirm eq 2
-        let confirm = 0
+      if kind eq 6
+        let done = 0
         if dec gt 0
-          let item_trip[item] = undecided_at
-          let done = 1
-        end
-      end
-      if confirm eq 1
-        let confirm = 2 * (dec lt 0)
-      end
-      * Only a confirming trial can fall outside the bracket. If it decides against it, the bracket turns over by at
-      * most a final bracket's width about the undecided trial, which is then the trip point.
-      if done eq 0 and confirm eq 0 and n_lo gt 0 and n_hi gt 0
-        if hi - lo le margin + tiny
-          let item_trip[item] = (lo + hi) / 2
-          let done = 1
-        end
-      end
-      if done gt 0
-        let item = item + 1
-        let entered = 0
-      end
-    end
-
-    * A loop cycle: the step after it, or the loop's judgement
-    if kind eq 2
-      let loop_held[count] = held
-      let loop_dec[count] = dec
-      let count = count + 1
-      if count lt loop_cycles
-        let loop_step = coarse_step
-        let k = loop_coarse
-        while k lt count and k lt loop_cycles - 2
-          let loop_step = loop_step / 2
-          let k = k + 1
-        end
-        let loop_vd = vd - loop_step * (2 * (dec gt 0) - 1)
-      else
-        let far = 0
-        let found = 0
-        let k = 0
-        while k lt loop_cycles
-          if abs(loop_held[k] - centre - loop_skew) gt loop_reach + tiny
-            let far = 1
+          if n_hi eq 0 or vd lt hi
+            let hi = vd
           end
-          let m = 0
-          while m lt loop_cycles
-            if loop_dec[k] lt 0 and loop_dec[m] gt 0 and loop_held[k] le held + tiny and loop_held[m] ge held - tiny
-              if loop_held[m] - loop_held[k] le loop_bracket + tiny
-                let found = 1
-              end
+          let n_hi = n_hi + 1
+          if edge lt 0
+            let d_lo = 2 * d_lo
+          end
+        else
+          if n_lo eq 0 or vd gt lo
+            let lo = vd
+          end
+          let n_lo = n_lo + 1
+          if edge gt 0
+            let d_hi = 2 * d_hi
+          end
+        end
+        if edge ne 0 and edge_limit gt 0 and dec * edge lt 0
+          echo "continuous: a search about $&centre V found every trial to one side up to its reach at $&held V, so the trip point lies outside its reach; no figure"
+          let ok = 0
+          break
+        end
+        let trial = trial + 1
+        let phase = 0
+        if confirm eq 2
+          let confirm = 0
+          if dec gt 0
+            let item_trip[item] = undecided_at
+            let done = 1
+          end
+        end
+        if confirm eq 1
+          let confirm = 2 * (dec lt 0)
+        end
+        * Only a confirming trial can fall outside the bracket. If it decides against it, the bracket turns over by at
+        * most a final bracket's width about the undecided trial, which is then the trip point.
+        if done eq 0 and confirm eq 0 and n_lo gt 0 and n_hi gt 0
+          if hi - lo le margin + tiny
+            let item_trip[item] = (lo + hi) / 2
+            let done = 1
+          end
+        end
+        if done gt 0
+          let item = item + 1
+          let entered = 0
+        end
+      end
+
+      * A loop cycle: the step after it, or the loop's judgement
+      if kind eq 2
+        let loop_held[count] = held
+        let loop_dec[count] = dec
+        let count = count + 1
+        if count lt loop_cycles
+          let loop_step = coarse_step
+          let k = loop_coarse
+          while k lt count and k lt loop_cycles - 2
+            let loop_step = loop_step / 2
+            let k = k + 1
+          end
+          let loop_vd = vd - loop_step * (2 * (dec gt 0) - 1)
+        else
+          let far = 0
+          let found = 0
+          let k = 0
+          while k lt loop_cycles
+            if abs(loop_held[k] - centre - loop_skew) gt loop_reach + tiny
+              let far = 1
             end
-            let m = m + 1
+            let m = 0
+            while m lt loop_cycles
+              if loop_dec[k] lt 0 and loop_dec[m] gt 0 and loop_held[k] le held + tiny and loop_held[m] ge held - tiny
+                if loop_held[m] - loop_held[k] le loop_bracket + tiny
+                  let found = 1
+                end
+              end
+              let m = m + 1
+            end
+            let k = k + 1
           end
-          let k = k + 1
+          if far gt 0
+            echo "continuous: the loop started at $&centre V reached the end of its range; no figure"
+            let ok = 0
+            break
+          end
+          if found eq 0
+            echo "continuous: no decisions of both signs bracket the loop's figure $&held V within 0.25 mV; no figure"
+            let ok = 0
+            break
+          end
+          let item_trip[item] = held
+          let item_cycle[item] = cycles - 1
+          let item = item + 1
+          let entered = 0
         end
-        if far gt 0
-          echo "continuous: the loop started at $&centre V reached the end of its range; no figure"
-          let ok = 0
-          break
-        end
-        if found eq 0
-          echo "continuous: no decisions of both signs bracket the loop's figure $&held V within 0.25 mV; no figure"
-          let ok = 0
-          break
-        end
-        let item_trip[item] = held
-        let item_cycle[item] = cycles - 1
-        let item = item + 1
-        let entered = 0
       end
-    end
 
-    * A ramp point
-    if kind eq 3
-      if dec lt 0 and (seen_n eq 0 or held gt ramp_top_n)
-        let ramp_top_n = held
-        let seen_n = 1
-      end
-      if dec gt 0 and (seen_p eq 0 or held lt ramp_bottom_p)
-        let ramp_bottom_p = held
-        let seen_p = 1
-      end
-      let count = count + 1
-      if count ge n_ramp
-        if seen_n eq 0 or seen_p eq 0
-          echo "continuous: the ramp about $&centre V did not show both decisions; no figure"
-          let ok = 0
-          break
+      * A ramp point
+      if kind eq 3
+        if dec lt 0 and (seen_n eq 0 or held gt ramp_top_n)
+          let ramp_top_n = held
+          let seen_n = 1
         end
-        let item_trip[item] = (ramp_top_n + ramp_bottom_p) / 2
-        let item = item + 1
-        let entered = 0
+        if dec gt 0 and (seen_p eq 0 or held lt ramp_bottom_p)
+          let ramp_bottom_p = held
+          let seen_p = 1
+        end
+        let count = count + 1
+        if count ge n_ramp
+          if seen_n eq 0 or seen_p eq 0
+            echo "continuous: the ramp about $&centre V did not show both decisions; no figure"
+            let ok = 0
+            break
+          end
+          let item_trip[item] = (ramp_top_n + ramp_bottom_p) / 2
+          let item = item + 1
+          let entered = 0
+        end
       end
     end
   end

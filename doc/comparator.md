@@ -170,7 +170,7 @@ gives no figure. Each body has its tests on a behavioural comparator of known of
 | `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point | `tdec_ps`, `trip_mv` | 30 |
 | `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV, then codes +31 and -31 at +100 and -100 mV by growing searches | `follow_err_mv`, `range_ref_mv` | 121 to 126 on the block, at most 210 |
 | `offset` | the integrator loop at code 0, at the full-scale code of the needed sign, and at the code picked from the trim curve (Trim DAC and calibration below) | `vos_mv`, `code`, `residual_mv` | 39 |
-| `trim` | code 0, the ten single-bit codes, then the other codes, each by a growing search about its prediction (Trim bench below) | `range_mv`, `min_step_mv`, `inl_mv`, `trip0_mv`, `trim_curve.csv` | about 450, at most 600 |
+| `trim` | code 0, the ten single-bit codes, then the other codes, each by a growing search about its prediction (Trim bench below) | `range_mv`, `min_step_mv`, `inl_mv`, `trip0_mv`, `trim_curve.csv` | about 510, at most 600 |
 | `energy` | at codes 0, +31 and -31 the trip point, then 8 decisions alternating +-2 mV about it | `e_fj`, `e0_fj`, `e_pos_fj`, `e_neg_fj` | 55 |
 | `kickback` | inputs through 500 ohm and 200 fF, the trip point, then 4 decisions of each sign at +-2 mV about it | `peak_mv` | 19 |
 | `offset_xcheck` | the loop, then a ramp from 2 mV below its figure to 2 mV above at 0.1 mV a cycle | `diff_mv` | 54 |
@@ -204,19 +204,21 @@ The `trim` bench finds the trip point at every code from -31 to +31 in one conti
 searched about zero. The single-bit codes +-1, +-2, +-4, +-8 and +-16 follow, each about code 0's trip point moved
 by the code times `trim_step`, the predicted move of one code, which the deck sets (1.936595 mV, the mean step of
 the drawn DAC's first extracted curve). It is fixed in the deck, not read from the committed curve, so that a new
-curve does not move the bench's trials: a code's trip point depends on the trials before it by up to 0.5 mV
-(doc/studies/trim_dac.md, Extracted builds). Every other code is searched, by magnitude and each sign in turn, about
-the sum of its bits' measured moves. That sum is scaled by the ratio of measured move to sum at the last code of the
+curve does not move the bench's trials. Every other code is searched, by magnitude and each sign in turn, about the
+sum of its bits' measured moves. That sum is scaled by the ratio of measured move to sum at the last code of the
 same sign, so a DAC whose curve compresses along the codes stays inside the first window too. For example, code 21
 is predicted as the moves of 16, 4 and 1 added up, times the ratio that code 20 showed.
 
-Each search is a growing search (`tb/continuous.inc`). Its first trial sits at the prediction and its second 2 mV
-away, on the side that the first leaves open. An edge that decides like the first trial moves twice as far out, and
-so on, until decisions of both signs hold a bracket, which is bisected to 0.0625 mV. A code then costs seven cycles
-when its prediction holds. No trial lies more than 160 mV from code 0's trip point, so any monotonic or
-non-monotonic curve inside that reach gets a figure and a DAC is failed by its rows, not by the bench. The bracket
-is half the 0.125 mV of the architecture's plan: each trip point is then known to 0.032 mV, so a step of +0.1 mV
-between codes reads positive and a range of 39.9 mV reads under the 40 mV row.
+Each search is a growing search (`tb/continuous.inc`). At a new code it first spends one cycle at its prediction
+whose decision it does not use: the first evaluation after a code change starts with the tails and branch nodes
+lower than the ones after it and can decide 0.5 mV off (doc/studies/trim_dac.md, Extracted builds). Its first trial
+then sits at the prediction and its second 2 mV away, on the side that the first leaves open. An edge that decides
+like the first trial moves twice as far out, and so on, until decisions of both signs hold a bracket, which is
+bisected to 0.0625 mV. A code then costs eight cycles when its prediction holds. No trial lies more than 160 mV from
+code 0's trip point, so any monotonic or non-monotonic curve inside that reach gets a figure and a DAC is failed by
+its rows, not by the bench. The bracket is half the 0.125 mV of the architecture's plan: each trip point is then
+known to 0.032 mV, so a step of +0.1 mV between codes reads positive and a range of 39.9 mV reads under the 40 mV
+row.
 
 The bench prints `trip0_mv`, `range_up_mv` and `range_down_mv` (the moves from code 0 to +31 and to -31),
 `range_mv` (the smaller), `min_step_mv` (the least step between neighbouring codes, signed, so a step backwards
