@@ -269,8 +269,8 @@ issue 16 draws the DAC.
      - high
      - Growing searches about each code's prediction (single bits from the unit step, the others from the sum of
        their bits' moves scaled by the ratio at the last code of the same sign), bisected to 0.0625 mV within
-       160 mV of code 0, 600 cycles. The calibration picks its code from the trim curve, which the offset deck
-       includes (``char/trim_curve.py``).
+       160 mV of code 0, 600 cycles, each search first settling one cycle at a new code (commit 783367d). The
+       calibration picks its code from the trim curve, which the offset deck includes (``char/trim_curve.py``).
      - ``tests/bench_test.py``: a compressive curve with 1.65 mV of INL on one sign and 0.8 mV on the other, both
        orders, reads its INL within 0.1 mV in 443 and 449 cycles (commit 47977d3); a carry of +9 mV into bit 3 on a 95 mV DAC, carry
        steps of -0.3 and +0.1 mV, ranges of 39.9 and 40.1 mV, reach at 159.5 and 160.5 mV; the curve pick leaves

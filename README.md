@@ -36,10 +36,12 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending`, the trim curve's check and the per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-20, at commit 9a2636a, a run
-of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 40 min 54 s and
-78.3 CPU-minutes; the comparator's sign-off is most of it, and its trim bench's growing searches most of that.
-This is over the 30 minutes that we keep as our own target on this machine.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-21, at commit f07e5f6, a run
+of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 106 min 36 s and
+210.7 CPU-minutes; the comparator's sign-off is most of it. That run failed at its last step, `make
+check-trim-curve` (0.47 mV at code -24), which commit 783367d fixes; every other step passed. At commit 9a2636a,
+before the DAC, the same run took 40 min 54 s and 78.3 CPU-minutes. Both are over the 30 minutes that we keep as
+our own target on this machine.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
@@ -116,17 +118,16 @@ A test case that fails stays in `tests/bench_test.py` as a listed miss that does
 
 Misses of our own targets, with no row behind them:
 - The comparator's sign-off costs 277.4 CPU-minutes with its faults, over the 55 that review finding R22 allows,
-  and `.ci/run` takes CI_TIME on this machine, over our 30 minutes. The fault `trim_msb_open` alone took 68
+  and `.ci/run` took 106 min 36 s on this machine, over our 30 minutes. The fault `trim_msb_open` alone took 68
   CPU-minutes, so it is planted only with `signoff run --release` and stays on the pending list. An extracted cycle
   of the block with its DAC costs 3.7 times one of the block before it, and most of that is the supplies' resistor
   mesh (doc/studies/trim_dac.md, Cost).
 - The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25. The `decision_time` row
   is met.
 - The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes
-  settle over two cycles once the set of enabled units changes. The trim bench's first trial at each code meets it
-  (codes -24 and -25 read about 0.5 mV high), so the trim and reference decks fix their prediction and the committed
-  curve is held to a run with the same trials. A settling cycle at each new code is the bench's remedy
-  (doc/studies/trim_dac.md, Extracted builds).
+  settle over two cycles once the set of enabled units changes. A converter holds its code, so only the benches
+  meet it; their growing searches now spend a settling cycle at each new code (doc/studies/trim_dac.md, Extracted
+  builds). The sign-off figures above predate that change.
 
 ## Repository
 

@@ -112,8 +112,21 @@ changes from +24 to -24 and rightly from the second on, while the same 100 mV in
 rightly at once. In that first evaluation both tails start 6.5 and 7.8 mV lower and the branch nodes 5 to 6 mV
 lower than from the second cycle on: the tails and branch nodes float during reset and settle slowly once the set
 of enabled units on the tails changes. The side's reference nodes and gates settle within the first reset. A
-converter holds its code, so its decisions are not affected, but the trim bench's first trial at each code is. The
-remedy for the next bench change is one settling cycle at each new code before its first trial.
+converter holds its code, so its decisions are not affected, but the trim bench's first trial at each code is.
+
+Fixing the prediction did not make runs repeat: the extracted netlist's node order differs from one extraction to
+the next, and CI's run on a clean clone of commit f07e5f6 read code -24 at -52.01 mV, 0.47 mV from the committed
+curve, so `make check-trim-curve` failed. Commit 783367d gives every growing search one settling cycle at each new
+code, whose decision it does not use. With it the trim bench at tt reads the same curve within 0.098 mV on three
+extractions of the same layout (`signoff sim signoff/comparator.toml trim --corner tt --out build/runs/settle_a`
+and its deck on the netlists of the sign-off run and of CI's run, 2026-12-21), code -24 reads -52.03 mV as the
+memory bench does, and the run takes 510 cycles instead of 448. The committed curve is now that run's. With it the
+offset bench at tt (`signoff sim signoff/comparator.toml offset --corner tt --out build/runs/settle_offset`) leaves
+0.02 to 1.21 mV of residual over the 40 samples, at an offset sigma of 6.82 mV.
+
+The trim bench with the settling cycle (`signoff sim signoff/comparator.toml trim reference --corner ss_hot,ff_cold
+--out build/runs/settle_corners` and the tt run above) reads 57.8, 56.7 and 63.2 mV of range, least steps of 1.06,
+0.96 and 1.08 mV and INL of 3.52, 2.12 and 5.18 mV at tt, ss_hot and ff_cold, in 510, 512 and 521 cycles.
 
 Of three extracted attempts, only the third (ext4) met `trim_monotonic`. In the sign-off run the DAC costs 35.0 ps
 of decision time at ss_hot (627.0 against 592.0 ps for the block before it), over the 30 ps that review finding R25
