@@ -104,7 +104,8 @@ The pair's sign-off (`signoff run signoff/pair.toml`) ends in SIGNOFF PASS.
 
 The planted fault `trim_msb_open` leaves 30.1 mV of trim range at the weakest corner (ss_hot), and the run counts it
 caught. It took 45 of the run's 83 minutes, so it is now planted only at a release and stays on `signoff/pending`
-(Known misses). The trim range at refp - refn of +-100 mV, for the datasheet, is 75.9, 60.2 and 74.5 mV. The run's
+(Known misses). The trim range at refp - refn of +-100 mV, for the datasheet, is 75.9, 60.2 and 74.5 mV; with the later
+settling cycle ss_hot reads 75.6 mV (doc/studies/trim_dac.md). The run's
 further figures are in doc/comparator.md, Results, and the DAC's study in doc/studies/trim_dac.md.
 
 ## Known misses

@@ -126,7 +126,9 @@ offset bench at tt (`signoff sim signoff/comparator.toml offset --corner tt --ou
 
 The trim bench with the settling cycle (`signoff sim signoff/comparator.toml trim reference --corner ss_hot,ff_cold
 --out build/runs/settle_corners` and the tt run above) reads 57.8, 56.7 and 63.2 mV of range, least steps of 1.06,
-0.96 and 1.08 mV and INL of 3.52, 2.12 and 5.18 mV at tt, ss_hot and ff_cold, in 510, 512 and 521 cycles.
+0.96 and 1.08 mV and INL of 3.52, 2.12 and 5.18 mV at tt, ss_hot and ff_cold, in 510, 512 and 521 cycles. The
+reference bench in the same run reads `range_ref_mv` of 75.6 and 74.5 mV at ss_hot and ff_cold in 130 cycles; the
+sign-off run's 60.2 mV at ss_hot had met the first-cycle error at code -31.
 
 Of three extracted attempts, only the third (ext4) met `trim_monotonic`. In the sign-off run the DAC costs 35.0 ps
 of decision time at ss_hot (627.0 against 592.0 ps for the block before it), over the 30 ps that review finding R25
