@@ -492,6 +492,8 @@ def trim_cases():
     return cases + [
         case("trim: a trip point 3 mV off from rest", b, {**base, "rest": "3m"},
              expect_trim({"vos_mv": 2.37, "lsb_mv": 1.713})),
+        case("trim: first decision after a code change 0.5 mV off", b, {**base, "change": "0.5m"},
+             expect_trim({"vos_mv": 2.37, "lsb_mv": 1.713})),
         case("trim: cycles within the budget", b, base, expect_cycles(b)),
         case("trim: full scale 160.5 mV from code 0, past the reach", b,
              {**model_params(2.37, 160.5 / 31), **step(1.6)}, none("outside its reach")),

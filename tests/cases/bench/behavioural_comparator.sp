@@ -15,6 +15,8 @@
 * from its side's reference input does: the gain of positive codes is multiplied by 1 + follow_pos (refp - refn) /
 * 100 mV and that of negative codes by 1 - follow_neg (refp - refn) / 100 mV.
 * rest: added to the trip point until the first decision, as a latch started from its operating point differs.
+* change: added to the trip point in the first evaluation after the trim code changes, as the block's tails and
+* branch nodes start that evaluation low.
 * deadband: within it of the trip point the comparator decides nothing. swap = 1 swaps the outputs. glitch = 1
 * lifts the wrong output to glitch_amp * vdd for glitch_len after the clock edge; glitch_right = 1 lifts the right
 * output the same way before it rises.
@@ -27,7 +29,7 @@
 * A test deck sets its parameters after this file's .include, since the last .param wins.
 .param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tmin=50p tskew_n=0 mem=0 deadband=0 lsb=0
 + extra0=0 extra1=0 extra2=0 extra3=0 extra4=0 gain_pos=1 gain_neg=1 bend_pos=0 bend_neg=0 follow_pos=0 follow_neg=0
-+ vos_late=0 t_late=1 rest=0 residue=0 cq=0 cq_pos=0 cq_neg=0 cclk=1a qkick=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
++ vos_late=0 t_late=1 rest=0 change=0 residue=0 cq=0 cq_pos=0 cq_neg=0 cclk=1a qkick=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
 * Clock phase: g is 0 in reset and 1 in evaluation; track is 1 only while the clock is below 1 % of vdd.
@@ -51,7 +53,12 @@ Bmove move vss V = (v(code, vss) > 0.5 ? gain_pos * (1 + follow_pos * (v(refp) -
 * Input difference less the trip point
 Bin vin vss V = v(inp) - v(inn) - refgain * (v(refp) - v(refn)) - refbend * abs(v(refp) - v(refn)) - vos
 + - (time >= t_late ? vos_late : 0) - v(move, vss)
-+ + mem / 2 * v(prev, vss) - rest * (1 - v(started, vss))
++ + mem / 2 * v(prev, vss) - rest * (1 - v(started, vss)) - change * (abs(v(code, vss) - v(seen, vss)) > 0.5)
+
+* Code of the last evaluation: follows the code while the clock is high, holds in reset
+Cseen seen vss 1
+Rseen seen vss 1e12
+Bseen vss seen I = (v(code, vss) - v(seen, vss)) / 50p * v(g)
 
 * Hold: tracks in reset with 50 ps, holds through evaluation
 Ch h vss 1

@@ -229,8 +229,9 @@ points to `trim_curve.csv` in its run folder.
 The bench tests hold it to a behavioural comparator with per-bit weights, a compression term and a gain for each
 sign: a carry into bit 3 that steps +9 mV on a 95 mV DAC, carry steps of -0.3 and +0.1 mV, ranges of 39.9 and
 40.1 mV, a compressive curve with 1.65 mV of INL on one sign and 0.8 mV on the other (both orders), single-bit
-moves three times their prediction, full-scale moves of 159.5 mV (a figure) and 160.5 and 170 mV (none), a dead
-band, a truncated run and a missing parameter. At commit 47977d3 (2026-12-20) the compressive curves read 1.64
+moves three times their prediction, a first decision 0.5 mV off after each code change (which fails without
+the settling cycle), full-scale moves of 159.5 mV (a figure) and 160.5 and 170 mV (none), a dead band, a truncated
+run and a missing parameter. At commit 47977d3 (2026-12-20) the compressive curves read 1.64
 and 1.66 mV of INL against 1.65 mV, in 449 and 443 cycles.
 
 ## Trim DAC and calibration
