@@ -43,9 +43,9 @@ FOLLOW_TOLERANCE_MV = 0.6
 SENSE_STEP_MV = 5.0
 
 # Cycles of a full run of each body, and the budgets of architecture section 7 (issue 7 for offset at code 0)
-CYCLES = {"energy": 55, "kickback": 19, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 102, "offset": 39, "offset_xcheck": 54,
+CYCLES = {"energy": 55, "kickback": 19, "kickback_codes": 0, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 102, "offset": 39, "offset_xcheck": 54,
           "offset_check": 52, "trim": 442}
-BUDGET = {"energy": 60, "kickback": 20, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 210, "offset": 40, "offset_xcheck": 60,
+BUDGET = {"energy": 60, "kickback": 20, "kickback_codes": 61, "latch_nodes": 8, "decision": 30, "memory": 26, "reference": 210, "offset": 40, "offset_xcheck": 60,
           "offset_check": 60, "trim": 600}
 
 # Cases that fail and stay in, each with its cause (README, "Known misses")
@@ -243,7 +243,7 @@ def expect_ngspice_error(figures, log):
 
 
 # Benches whose growing searches take as many cycles as their predictions' errors ask for, within the budget
-GROWING = ("trim", "reference")
+GROWING = ("trim", "reference", "kickback_codes")
 
 
 def expect_cycles(body):
@@ -601,6 +601,31 @@ def kickback_cases():
         case("kickback: transient aborted at 30 ns", b, {"vos": "2.37m", "qkick": "1f", "tcrash": "30n"},
              none("stopped before its stop time"), kick=True),
         case("kickback: missing rsrc and chold", b, {"vos": "2.37m"}, expect_ngspice_error),
+        case("kickback: 400 mV about the trip point", b, {"vos": "2.37m", "qkick": "1f"}, expect_kick(1e-15),
+             kick=True, vod=0.4),
+    ]
+
+
+def kickback_codes_cases():
+    b = "kickback_codes"
+    none = lambda reason: expect_none("peak_mv", "kickback", reason)
+    codes = {"vos": "2.37m", "lsb": "1.9m"}
+    return [
+        case("kickback_codes: 1 fC at both codes", b, {**codes, "qkick": "1f"}, expect_kick(1e-15), kick=True),
+        case("kickback_codes: 3 fC at +31, 1 fC at -31", b, {**codes, "qkick": "1f", "qkick_pos": "2f"},
+             expect_kick(3e-15), kick=True),
+        case("kickback_codes: 1 fC at +31, 3 fC at -31", b, {**codes, "qkick": "1f", "qkick_neg": "2f"},
+             expect_kick(3e-15), kick=True),
+        case("kickback_codes: 1 fC, from the codes alone", b, {**codes, "qkick_pos": "1f", "qkick_neg": "1f"},
+             expect_kick(1e-15), kick=True),
+        case("kickback_codes: 400 mV about the trip point", b, {**codes, "qkick_pos": "1f", "qkick_neg": "2f"},
+             expect_kick(2e-15), kick=True, vod=0.4),
+        case("kickback_codes: cycles within the budget", b, {**codes, "qkick": "1f"}, expect_cycles(b), kick=True),
+        case("kickback_codes: full scale 186 mV, past the reach", b, {"vos": "2.37m", "lsb": "6m", "qkick": "1f"},
+             none("outside its reach"), kick=True),
+        case("kickback_codes: decisions all of one sign (6 mV of memory)", b, {**codes, "mem": "6m"},
+             none("did not decide as"), kick=True),
+        case("kickback_codes: missing rsrc and chold", b, codes, expect_ngspice_error),
     ]
 
 
@@ -802,7 +827,7 @@ def check_cases():
 
 
 def main():
-    cases = energy_cases() + kickback_cases() + latch_nodes_cases() + trim_cases() + calibration_cases() + decision_cases() + memory_cases() + reference_cases() + offset_cases() + xcheck_cases() + check_cases()
+    cases = energy_cases() + kickback_cases() + kickback_codes_cases() + latch_nodes_cases() + trim_cases() + calibration_cases() + decision_cases() + memory_cases() + reference_cases() + offset_cases() + xcheck_cases() + check_cases()
     only = sys.argv[1] if len(sys.argv) > 1 else ""
     cases = [c for c in cases if c["name"].startswith(only)]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_TEST_JOBS", "2"))) as pool:

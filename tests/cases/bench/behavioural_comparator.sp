@@ -24,12 +24,13 @@
 * +residue, after an outn decision -residue, as when the reset leaves the discharged node low.
 * Supply and clock: on each rising clock edge the block draws cq * vdd from vdd, plus cq_pos or cq_neg times
 * |k| / 31 at a positive or negative trim code; cclk loads the clk pin. qkick leaves each input pin on each rising
-* clock edge, as the input pair's gate charge does.
+* clock edge, as the input pair's gate charge does, plus qkick_pos at a positive trim code and qkick_neg at a
+* negative one.
 * tcrash: the transient aborts at this time (an out-of-range sqrt), as a run cut short does.
 * A test deck sets its parameters after this file's .include, since the last .param wins.
 .param vos=0 refgain=1 refbend=0 tdelay=300p tau=100p tmin=50p tskew_n=0 mem=0 deadband=0 lsb=0
 + extra0=0 extra1=0 extra2=0 extra3=0 extra4=0 gain_pos=1 gain_neg=1 bend_pos=0 bend_neg=0 follow_pos=0 follow_neg=0
-+ vos_late=0 t_late=1 rest=0 change=0 residue=0 cq=0 cq_pos=0 cq_neg=0 cclk=1a qkick=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
++ vos_late=0 t_late=1 rest=0 change=0 residue=0 cq=0 cq_pos=0 cq_neg=0 cclk=1a qkick=0 qkick_pos=0 qkick_neg=0 swap=0 glitch=0 glitch_right=0 glitch_amp=0.6 glitch_len=100p tcrash=1
 
 .subckt comparator vdd vss clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0
 * Clock phase: g is 0 in reset and 1 in evaluation; track is 1 only while the clock is below 1 % of vdd.
@@ -96,8 +97,10 @@ Cphase phasecap vss 10f
 Bsupply vdd vss I = max(0, v(phase, phasecap)) / 10p * v(vdd, vss) * (cq + (cq_pos * (v(code, vss) > 0)
 + + cq_neg * (v(code, vss) < 0)) * abs(v(code, vss)) / 31)
 Cclk clk vss {cclk}
-Bkickp inp vss I = qkick * max(0, v(phase, phasecap)) / 10p
-Bkickn inn vss I = qkick * max(0, v(phase, phasecap)) / 10p
+Bkickp inp vss I = (qkick + qkick_pos * (v(code, vss) > 0.5) + qkick_neg * (v(code, vss) < -0.5))
++ * max(0, v(phase, phasecap)) / 10p
+Bkickn inn vss I = (qkick + qkick_pos * (v(code, vss) > 0.5) + qkick_neg * (v(code, vss) < -0.5))
++ * max(0, v(phase, phasecap)) / 10p
 
 * Started: rises to 1 with the first decision and stays there
 Cstarted started vss 1
