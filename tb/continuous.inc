@@ -55,9 +55,10 @@
 * trim_curve_mv (the trip point at each code, mV), which the deck includes; a curve that is missing, short or out
 * of order ends the run before its first cycle.
 * A search converges when decisions of both signs hold the ends of its final bracket. A trial that decides nothing
-* lies close to the trip point, or in a dead band: the next trials sit item_half / 2^item_trials below and above it.
-* If they decide outn and outp, it is the trip point; if one decides the other way, the search goes on from the
-* bracket that it leaves; if one decides nothing, the run ends with ok = 0.
+* lies close to the trip point, or in a dead band: the next trials sit item_half / 2^item_trials below it, then as
+* far above it, each twice as far as the one before while they decide nothing, to at most 0.25 mV from it. If they
+* decide outn and outp, the trip point is their middle; if one decides the other way, the search goes on from the
+* bracket that it leaves; if a trial 0.25 mV away decides nothing, the run ends with ok = 0.
 * The loop runs 13 cycles from 1.3125 mV above its given point, and its figure is the input difference held during
 * its last evaluation. It converges when decisions of both signs bracket that figure within 0.25 mV and no held
 * value lies more than 64 mV from its start. A ramp runs from item_half below its middle to item_half above it in
@@ -101,6 +102,8 @@ let full_scale = 32e-3
 let vhalf = cont_vdd / 2
 let t_change = 50e-12
 let t_before_edge = 10e-12
+* Trials about an undecided one step out, doubling, to at most this far from it
+let dead_reach = 0.25e-3
 * The first trial of a search sits this fraction of the half window above its middle, so that no trial falls
 * on the exact trip point of a symmetric schematic.
 let first_skew = 0.0857
@@ -126,46 +129,15 @@ let item_used_code = item_code * 1
 let ok = 1
 let cycles = 0
 
-* Cycles of the whole plan
-let n_total = 0
-let n_spare = 0
-let i = 0
-while i lt n_items
-  let per_trial = 1 + (item_cond[i] ne 0)
-  if item_kind[i] eq 0
-    let n_total = n_total + per_trial * item_trials[i]
-  end
-  if item_kind[i] eq 1
-    let n_total = n_total + per_trial
-  end
-  if item_kind[i] ge 2 and item_kind[i] ne 3
-    let n_total = n_total + loop_cycles
-  end
-  if item_kind[i] eq 0 and item_widen[i] gt 0
-    let n_spare = n_spare + per_trial * (item_trials[i] + 1)
-  end
-  if item_kind[i] eq 3
-    let n_total = n_total + 1 + floor(2 * item_half[i] / ramp_step + 0.5)
-  end
-  let i = i + 1
-end
-* Two confirming trials of a search may follow its last one. A growing search's cycles are known only as it runs,
-* so a plan that holds one runs to its budget.
-let t_final = (n_total + n_spare + 5) * cont_per
-let growing = 0
+* The transient runs to the budget; a search in a dead band or a growing search takes more cycles than its plan.
+let t_final = (cycle_budget + 5) * cont_per
 let curve_needed = 0
 let i = 0
 while i lt n_items
-  if item_kind[i] eq 6
-    let growing = 1
-  end
   if item_kind[i] eq 4 or item_kind[i] eq 5
     let curve_needed = 1
   end
   let i = i + 1
-end
-if growing gt 0
-  let t_final = (cycle_budget + 5) * cont_per
 end
 
 * The trim curve. A vector that is missing or that a garbled value left unmade fails the length test, so its else
@@ -244,6 +216,8 @@ let trials_now = 0
 let confirm = 0
 let margin = 0
 let undecided_at = 0
+let step_below = 0
+let step_above = 0
 let start = 0
 let anchor = 0
 let reach_lo = 0
@@ -438,10 +412,10 @@ while ok gt 0 and item lt n_items
         let vd = vd + first_skew * half_now
       end
       if confirm eq 1
-        let vd = undecided_at - margin
+        let vd = undecided_at - step_below
       end
       if confirm eq 2
-        let vd = undecided_at + margin
+        let vd = undecided_at + step_above
       end
     end
     if item_kind[item] eq 1
@@ -475,11 +449,11 @@ while ok gt 0 and item lt n_items
       end
       if confirm eq 1
         let edge = 0
-        let vd = undecided_at - margin
+        let vd = undecided_at - step_below
       end
       if confirm eq 2
         let edge = 0
-        let vd = undecided_at + margin
+        let vd = undecided_at + step_above
       end
     end
     if item_kind[item] eq 2 or item_kind[item] eq 4 or item_kind[item] eq 5
@@ -589,25 +563,43 @@ while ok gt 0 and item lt n_items
         let entered = 0
       end
 
-      * A search trial that decides nothing: the next trials sit just below and just above it
+      * A search trial that decides nothing lies in the band about the trip point where the latch has not resolved
+      * by the end of evaluation (two trials 0.06 mV apart at ss, -40 C). The next trials step below it and then
+      * above it, twice as far each time they decide nothing, and the trip point is the middle of the two that decide.
       if kind eq 0 and dec eq 0
-        if confirm gt 0
-          echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
-          let ok = 0
-          break
+        if confirm eq 0
+          let undecided_at = vd
+          let confirm = 1
+          let step_below = margin
+          let step_above = margin
+        else
+          if confirm eq 1
+            let step_below = 2 * step_below
+            let far = step_below
+          else
+            let step_above = 2 * step_above
+            let far = step_above
+          end
+          if far gt dead_reach + tiny
+            echo "continuous: trials from vd $&undecided_at V to $&held V decided nothing; no figure"
+            let ok = 0
+            break
+          end
         end
-        let undecided_at = vd
-        let confirm = 1
         let trial = trial + 1
         let phase = 0
         let kind = -1
       end
       if kind eq 0
         if dec gt 0
-          let hi = vd
+          if vd lt hi
+            let hi = vd
+          end
           let n_hi = n_hi + 1
         else
-          let lo = vd
+          if vd gt lo
+            let lo = vd
+          end
           let n_lo = n_lo + 1
         end
         let trial = trial + 1
@@ -615,7 +607,7 @@ while ok gt 0 and item lt n_items
         if confirm eq 2
           let confirm = 0
           if dec gt 0
-            let item_trip[item] = undecided_at
+            let item_trip[item] = undecided_at + (step_above - step_below) / 2
             let item = item + 1
             let entered = 0
             let kind = -1
@@ -655,13 +647,25 @@ while ok gt 0 and item lt n_items
 
       * A growing search's trial
       if kind eq 6 and dec eq 0
-        if confirm gt 0
-          echo "continuous: trials at vd $&undecided_at V and $&held V decided nothing; no figure"
-          let ok = 0
-          break
+        if confirm eq 0
+          let undecided_at = vd
+          let confirm = 1
+          let step_below = margin
+          let step_above = margin
+        else
+          if confirm eq 1
+            let step_below = 2 * step_below
+            let far = step_below
+          else
+            let step_above = 2 * step_above
+            let far = step_above
+          end
+          if far gt dead_reach + tiny
+            echo "continuous: trials from vd $&undecided_at V to $&held V decided nothing; no figure"
+            let ok = 0
+            break
+          end
         end
-        let undecided_at = vd
-        let confirm = 1
         let trial = trial + 1
         let phase = 0
         let kind = -1
@@ -695,7 +699,7 @@ while ok gt 0 and item lt n_items
         if confirm eq 2
           let confirm = 0
           if dec gt 0
-            let item_trip[item] = undecided_at
+            let item_trip[item] = undecided_at + (step_above - step_below) / 2
             let done = 1
           end
         end
