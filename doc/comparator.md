@@ -297,6 +297,13 @@ continuous operation), beside its rows.
 | extracted wiring (`renvik wiring` on the netlist of run ext4, the same layout) | 374.5 fF, 90.6 fF of it on the switched nets |
 | matched pairs' differences (the same netlist) | 0.18 fF (latch nodes), 0.15 fF (branch nodes), 0.00 fF (outputs), 0.16 fF (inputs), 1.04 fF (references), 0.31 fF (tails), 0.05 to 1.05 fF (the DAC's gates), 0.47 and 1.85 fF (its reference nodes) |
 
+Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, and the
+kickback row at 2, 200 and 400 mV of input. On the extracted netlist of commit c9cfb46's layout the decision time
+at ss, 1.2 V, -40 C is 702.95 ps, over the 700 ps limit, and the trim curve there is not monotonic: the carry from
+-16 to -15 steps back by 0.294 mV and that from +15 to +16 by 0.254 mV (`signoff sim signoff/comparator.toml
+decision trim --corner ss_hot --at temp=-40`, 2026-12-21, benches of commit 1422b40). Kickback is 17.6 and 23.7 mV
+at ff_cold with 200 and 400 mV of input (`signoff sim signoff/comparator.toml kickback`, the same day and layout).
+
 The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before
 the floor plan and the energy changes, read 543, 675 and 433 ps and 6.19 mV.
@@ -325,7 +332,10 @@ is gm_in x 0.43 V / 452 uA = 1.73 times the input. The PMOS turn on a further 0.
 about twice that gain again, 3.5. Together sqrt(3.90^2 + 1.55^2 + 4.20^2 + 4.43^2 + 1.74^2) = 7.6 mV, 23 % above
 the 6.19 mV of the sign-off run at commit 91577ae, whose circuit these operating points describe: within the 35 %
 that the check allows, and the sign-off figure has a standard error of about 11 % over 40 samples. The circuit of
-the energy changes, with narrower tails and no branch-node reset, reads 8.34 mV, 10 % above the same calculation.
+the energy changes, with narrower tails and no branch-node reset, read 8.34 mV over its run's 40 samples, 10 % above
+the same calculation. Each of these figures is one draw of 40 fixed-seed samples. The 6.82 mV of the latest
+sign-off run, on the block with the gate-switched DAC, is another, and other fixed-seed draws of this layout read
+close to the 10 mV limit.
 
 ## Energy and kickback
 

@@ -31,5 +31,7 @@ edges of `clkb` and `ck`, so the kept change holds the branch nodes equal with `
 
 The energy row stays missed. At code 0 about 130 fJ of the 321.7 fJ is switched wiring (`ck` 26 fF, `clkb` 11 fF,
 `b1` and `b2` 22 fF each, `x1` and `x2` 10 fF each, the tails 8 and 9 fF), and the decision time at ss_hot,
-592 of 700 ps, leaves little to take from the clock buffer and the tails. Kickback is met at every corner with
-0.4 mV to spare at ff_cold; the figure moves with the routing, so every change of the floor plan reruns it.
+592 of 700 ps, leaves little to take from the clock buffer and the tails. Kickback at code 0 and 2 mV about the
+trip point is within its limit at every corner, with 0.4 mV to spare at ff_cold, and the figure moves with the
+routing, so every change of the floor plan reruns it. The row fails at 200 and 400 mV of input (17.6 and 23.7 mV
+at ff_cold on the layout of commit c9cfb46), and at ff_cold also at codes +31 and -31 at 2 mV (15.4 mV).

@@ -122,7 +122,8 @@ extractions of the same layout (`signoff sim signoff/comparator.toml trim --corn
 and its deck on the netlists of the sign-off run and of CI's run, 2026-12-21), code -24 reads -52.03 mV as the
 memory bench does, and the run takes 510 cycles instead of 448. The committed curve is now that run's. With it the
 offset bench at tt (`signoff sim signoff/comparator.toml offset --corner tt --out build/runs/settle_offset`) leaves
-0.02 to 1.21 mV of residual over the 40 samples, at an offset sigma of 6.82 mV.
+0.02 to 1.21 mV of residual over the 40 samples, whose offset sigma is 6.82 mV. That sigma is one draw, known to
+about 11 %, and other fixed-seed draws of this layout read close to the 10 mV limit.
 
 The trim bench with the settling cycle (`signoff sim signoff/comparator.toml trim reference --corner ss_hot,ff_cold
 --out build/runs/settle_corners` and the tt run above) reads 57.8, 56.7 and 63.2 mV of range, least steps of 1.06,
