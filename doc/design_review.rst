@@ -289,6 +289,26 @@ issue 16 draws the DAC.
        units were tried (W 0.15 um, 268 extracted devices) and cost more CPU than R22 allows.
      - open
 
+Faults found after sign-off
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 27 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - state
+   * - K1
+     - Kickback 23.7 mV at ff_cold with 400 mV of input.
+     - high
+     - Three attempts (input neutralisers on ``ck`` or a delayed ``ck``) left it over 15 mV or cost 83 fJ.
+     - ``kickback``, ``kickback_codes``
+     - open
+
 Second review of the plan (issue 5)
 -----------------------------------
 

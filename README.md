@@ -129,6 +129,7 @@ Rows that fail, on `signoff/pending`, with their own runs on the extracted netli
 - `kickback` fails at 200 and 400 mV of input about the trip point: 15.6 and 20.8 mV at tt, 14.6 and 19.1 mV at
   ss_hot, 17.6 and 23.7 mV at ff_cold (`signoff sim signoff/comparator.toml kickback`). At codes +31 and -31 the
   project's own stretch row `kickback_codes` reads up to 15.4, 18.9 and 24.9 mV at ff_cold at 2, 200 and 400 mV.
+  Three attempts with input neutralisers left it unmet (doc/design_review.rst, K1), and it stays unmet.
 - `decision_time` fails at ss, 1.2 V, -40 C with 702.95 ps, and there the trim curve is not monotonic: the own
   stretch row `trim_monotonic_ss_cold` reads -0.294 mV from code -16 to -15 and -0.254 mV from +15 to +16
   (`signoff sim signoff/comparator.toml decision trim --corner ss_hot --at temp=-40`).
