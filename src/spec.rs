@@ -154,8 +154,9 @@ pub struct Row {
     pub stretch: bool,
     /// The corners the row is judged at; `None` means every corner.
     pub corners: Option<Vec<String>>,
-    /// Bench conditions of the row, such as `vod`, in SI units.
-    pub at: BTreeMap<String, f64>,
+    /// Bench conditions of the row, such as `vod`, in SI units; a condition with several values is judged at
+    /// each of them.
+    pub at: BTreeMap<String, Vec<f64>>,
     /// The bench figure, `BENCH.NAME`.
     pub figure: String,
 }
@@ -308,12 +309,29 @@ struct RawRow {
     stretch: bool,
     corners: Option<Spanned<Vec<String>>>,
     #[serde(default)]
-    at: BTreeMap<String, f64>,
+    at: BTreeMap<String, Condition>,
     // Prose for readers; accepted so that deny_unknown_fields still catches misspelt keys.
     #[allow(dead_code)]
     reason: Option<String>,
     #[allow(dead_code)]
     about: Option<String>,
+}
+
+/// A bench condition: one value, or a list of them.
+#[derive(Deserialize)]
+#[serde(untagged)]
+enum Condition {
+    One(f64),
+    Each(Vec<f64>),
+}
+
+impl Condition {
+    fn values(self) -> Vec<f64> {
+        match self {
+            Condition::One(value) => vec![value],
+            Condition::Each(values) => values,
+        }
+    }
 }
 
 impl Spec {
@@ -522,7 +540,7 @@ impl Source<'_> {
             statistic: raw.statistic,
             stretch: raw.stretch,
             corners: raw.corners.map(Spanned::into_inner),
-            at: raw.at,
+            at: raw.at.into_iter().map(|(key, condition)| (key, condition.values())).collect(),
             figure,
         })
     }
@@ -572,7 +590,7 @@ pub fn render_table(spec: &Spec) -> String {
         conditions.extend(
             row.at
                 .iter()
-                .map(|(key, value)| format!("{key}={}", number(*value))),
+                .map(|(key, values)| format!("{key}={}", values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))),
         );
         rows.push(vec![
             row.name.to_string(),

@@ -26,6 +26,21 @@ fn locked_comparator_reads() {
     );
     assert_eq!(energy.corners, Some(vec!["tt".to_string()]));
     assert_eq!(spec.row(RowName::TrimRange).limit, Limit::Min(40.0));
+    assert_eq!(decision.at["temp"], vec![-40.0, 27.0, 125.0]);
+    assert_eq!(decision.at["vod"], vec![0.002]);
+    assert_eq!(spec.row(RowName::Kickback).at["vod"], vec![0.002, 0.2, 0.4]);
+}
+
+#[test]
+fn condition_of_text_fails() {
+    let text = locked();
+    let (path, message) = fails("condition", &text.replacen("temp = [-40, 27, 125]", "temp = [\"cold\", 27, 125]", 1));
+    assert_names(
+        &message,
+        &path,
+        Some(line_of(&text, "temp = [-40, 27, 125]")),
+        &["not a valid limits file"],
+    );
 }
 
 #[test]
@@ -41,6 +56,8 @@ fn locked_comparator_le200_reads() {
 fn table_has_every_corner_and_row() {
     let table = render_table(&Spec::read(LOCKED).unwrap());
     assert_eq!(table.lines().filter(|l| !l.is_empty()).count(), 1 + 4 + 11);
+    let kickback = table.lines().find(|l| l.starts_with("kickback ")).unwrap();
+    assert!(kickback.contains("vod=0.002, 0.2, 0.4"), "{kickback}");
     let energy = table.lines().find(|l| l.starts_with("energy ")).unwrap();
     assert!(energy.contains("max 250") && energy.contains("fJ") && energy.contains("at tt"));
 }
