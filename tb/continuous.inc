@@ -56,9 +56,9 @@
 * of order ends the run before its first cycle.
 * A search converges when decisions of both signs hold the ends of its final bracket. A trial that decides nothing
 * lies close to the trip point, or in a dead band: the next trials sit item_half / 2^item_trials below it, then as
-* far above it, each twice as far as the one before while they decide nothing, to at most 0.25 mV from it. If they
+* far above it, each twice as far as the one before while they decide nothing, to at most 1 mV from it. If they
 * decide outn and outp, the trip point is their middle; if one decides the other way, the search goes on from the
-* bracket that it leaves; if a trial 0.25 mV away decides nothing, the run ends with ok = 0.
+* bracket that it leaves; if a trial 1 mV away decides nothing, the run ends with ok = 0.
 * The loop runs 13 cycles from 1.3125 mV above its given point, and its figure is the input difference held during
 * its last evaluation. It converges when decisions of both signs bracket that figure within 0.25 mV and no held
 * value lies more than 64 mV from its start. A ramp runs from item_half below its middle to item_half above it in
@@ -103,7 +103,7 @@ let vhalf = cont_vdd / 2
 let t_change = 50e-12
 let t_before_edge = 10e-12
 * Trials about an undecided one step out, doubling, to at most this far from it
-let dead_reach = 0.25e-3
+let dead_reach = 1e-3
 * The first trial of a search sits this fraction of the half window above its middle, so that no trial falls
 * on the exact trip point of a symmetric schematic.
 let first_skew = 0.0857
@@ -564,8 +564,9 @@ while ok gt 0 and item lt n_items
       end
 
       * A search trial that decides nothing lies in the band about the trip point where the latch has not resolved
-      * by the end of evaluation (two trials 0.06 mV apart at ss, -40 C). The next trials step below it and then
-      * above it, twice as far each time they decide nothing, and the trip point is the middle of the two that decide.
+      * by the end of evaluation: at ss, -40 C an output 0.25 mV from the trip point reached only 0.55 V by then.
+      * The next trials step below it and then above it, twice as far each time they decide nothing, and the trip
+      * point is the middle of the two that decide.
       if kind eq 0 and dec eq 0
         if confirm eq 0
           let undecided_at = vd

@@ -15,8 +15,8 @@ setplot const
 * A step of at most a 200th of the period: the decision time moved by under 1 ps against an 800th
 * (first layout, tt).
 let t_max = cont_per / 200
-* The plan takes 30 cycles; a dead band about the trip point (ss, -40 C) adds up to 6 conditioned trials a search.
-let cycle_budget = 54
+* The plan takes 30 cycles; a dead band about the trip point (ss, -40 C) adds up to 10 conditioned trials a search.
+let cycle_budget = 70
 compose item_kind values 0 0 1 1 (-1)
 compose item_cond values 1 (-1) (-1) 1 0
 let item_centre = vector(5) * 0
