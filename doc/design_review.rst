@@ -308,6 +308,12 @@ Faults found after sign-off
      - Three attempts (input neutralisers on ``ck`` or a delayed ``ck``) left it over 15 mV or cost 83 fJ.
      - ``kickback``, ``kickback_codes``
      - open
+   * - C1
+     - At ss, -40 C: 702.95 ps; the carry from -16 to -15 stepped back 0.29 mV.
+     - medium
+     - Wider clock-buffer evaluation edge and DAC gate passes: 695.3 ps, least step 1.37 mV.
+     - ``decision_time``, ``trim_monotonic_ss_cold``
+     - mended
 
 Second review of the plan (issue 5)
 -----------------------------------

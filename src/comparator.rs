@@ -202,18 +202,22 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     out_n: size(1500, 130, 1),
     out_p: size(750, 130, 1),
     // clkb's falling edge and ck's rising edge start evaluation; the other two edges start the reset, which has
-    // the whole low half-period, so their devices are narrower.
-    clk1_n: size(1200, 130, 2),
+    // the whole low half-period, so their devices are narrower. The evaluation edge sets the decision time at ss,
+    // -40 C, the slowest crossing at 1.2 V.
+    clk1_n: size(1600, 130, 2),
     clk1_p: size(1600, 130, 1),
     clk2_n: size(1000, 130, 2),
-    clk2_p: size(1500, 130, 4),
+    clk2_p: size(2000, 130, 4),
     // The sign inverter drives the gates of side 1's reference switches, which the evaluation kicks: at 0.3 um it
     // let trim_pos droop, and side 1's carries stepped backwards at ss_hot after extraction.
     sign_n: size(1200, 130, 1),
     sign_p: size(2400, 130, 1),
     dac: DacSizes {
         unit: size(300, 500, 1),
-        pass: size(1200, 130, 1),
+        // 2.4 um a unit finger. Each evaluation's falling tail pulls the enabled gates down, and the pass restores
+        // them; at ss, -40 C a pass of 1.2 um a finger, barely on at the references' level, left the largest bits'
+        // gates lowest, and the carry from 15 to 16 stepped back.
+        pass: size(2400, 130, 1),
         pull_down: size(300, 130, 1),
         finger_max_nm: 4800,
         // Four fingers of 2 um: the side's node feeds every enabled gate of its side, and a narrower pass left the

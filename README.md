@@ -12,10 +12,9 @@ Built so far:
 - the matched NMOS pair `pair`, the subcell of the comparator's input and reference pairs, signed off by
   `signoff run signoff/pair.toml`;
 - the comparator `comparator`, laid out whole from its description, hand-sized, with a reset that leaves no
-  memory of the last decision and a gate-switched trim DAC that meets the trim rows after extraction at tt,
-  ss_hot and ff_cold; at ss, 1.2 V, -40 C its trim curve is not monotonic and its decision time is over 700 ps, and
-  its kickback is over 15 mV at 200 and 400 mV of input (Known misses); `signoff run signoff/comparator.toml` ends
-  in `SIGNOFF OPEN`, every open item on the pending list;
+  memory of the last decision and a gate-switched trim DAC that meets the trim rows after extraction; its kickback
+  is over 15 mV at 200 and 400 mV of input (Known misses); `signoff run signoff/comparator.toml` ends in
+  `SIGNOFF OPEN`, every open item on the pending list;
 - the benches in continuous operation (`tb/continuous.inc`): memory, decision, reference, the integrator offset
   loop with its calibration, its slow-ramp cross-check and its checks, trim, energy and kickback, each tested on a
   behavioural comparator;
@@ -91,7 +90,7 @@ The pair's sign-off (`signoff run signoff/pair.toml`) ends in SIGNOFF PASS.
 
 | row | tt | ss_hot | ff_cold | limit | met |
 |---|---|---|---|---|---|
-| decision_time (ps) | 500 | 627 | 398 | at most 700 | at these corners; no at ss, -40 C |
+| decision_time (ps) | 500 | 627 | 398 | at most 700 | yes |
 | memory (mV, own row) | 0.03 | 0.03 | 0.03 | at most 0.3 | yes |
 | reference_follow (mV, own row) | 2.33 | 2.46 | 1.92 | at most 10 | yes |
 | kickback (mV, code 0, 2 mV about the trip point) | 12.0 | 11.0 | 14.2 | at most 15 | no: fails at 200 and 400 mV of input, and at codes +31 and -31 at ff_cold |
@@ -100,14 +99,16 @@ The pair's sign-off (`signoff run signoff/pair.toml`) ends in SIGNOFF PASS.
 | offset_loop_check (mV, own row) | 0.08 | | | at most 0.2 | yes |
 | offset_sense (mV, own row) | 0.25 | | | at most 0.3 | yes |
 | trim_range (mV) | 57.8 | 56.7 | 63.1 | at least 40 | yes |
-| trim_monotonic (mV) | 1.12 | 1.14 | 1.02 | at least 0 | at these corners; no at ss, -40 C |
+| trim_monotonic (mV) | 1.12 | 1.14 | 1.02 | at least 0 | yes |
 | residual (mV, worst of 40 samples) | 1.22 | | | at most 2 | yes |
 | energy (fJ, worst of codes 0, +31, -31) | 348.0 | | | at most 250 | no |
 
 The offset sigma of 6.82 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
 fixed-seed draws of this layout read close to the 10 mV limit. The rows were run at 2 mV about the trip point, at
-code 0 for kickback and at the three corners alone for decision time; Known misses gives the rows that fail at the
-conditions that the specification holds them to since 2026-12-21.
+code 0 for kickback and at the three corners alone for decision time. Since 2026-12-21 the specification holds
+decision time at -40, 27 and 125 C and kickback at 200 and 400 mV of input as well; the block as it is now meets
+decision time and a monotonic trim curve at ss, -40 C (doc/comparator.md, Results), and Known misses gives the
+kickback figures.
 
 The planted fault `trim_msb_open` leaves 30.1 mV of trim range at the weakest corner (ss_hot), and the run counts it
 caught. It took 45 of the run's 83 minutes, so it is now planted only at a release and stays on `signoff/pending`
@@ -124,15 +125,12 @@ A test case that fails stays in `tests/bench_test.py` as a listed miss that does
   same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
   layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
 
-Rows that fail, on `signoff/pending`, with their own runs on the extracted netlist of commit c9cfb46's layout
+The row that fails, on `signoff/pending`, with its runs on the extracted netlist of commit c9cfb46's layout
 (2026-12-21):
 - `kickback` fails at 200 and 400 mV of input about the trip point: 15.6 and 20.8 mV at tt, 14.6 and 19.1 mV at
   ss_hot, 17.6 and 23.7 mV at ff_cold (`signoff sim signoff/comparator.toml kickback`). At codes +31 and -31 the
   project's own stretch row `kickback_codes` reads up to 15.4, 18.9 and 24.9 mV at ff_cold at 2, 200 and 400 mV.
   Three attempts with input neutralisers left it unmet (doc/design_review.rst, K1), and it stays unmet.
-- `decision_time` fails at ss, 1.2 V, -40 C with 702.95 ps, and there the trim curve is not monotonic: the own
-  stretch row `trim_monotonic_ss_cold` reads -0.294 mV from code -16 to -15 and -0.254 mV from +15 to +16
-  (`signoff sim signoff/comparator.toml decision trim --corner ss_hot --at temp=-40`).
 
 Misses of our own targets, with no row behind them:
 - The comparator's sign-off costs 277.4 CPU-minutes with its faults, over the 55 that review finding R22 allows,

@@ -55,7 +55,7 @@ moves the trip point.
 | `trim4` to `trim0` | INPUT, USE SIGNAL | the code's magnitude bits, binary-weighted |
 
 `tests/lef_openroad.rs` reads the LEF with OpenROAD's `read_lef` after the kit's technology LEF and checks every
-pin's direction, use and box and the macro's size (45.29 by 51.31 um).
+pin's direction, use and box and the macro's size against the layout.
 
 ## Pair cell
 
@@ -242,7 +242,7 @@ from b1 and raises it. Each side has 31 unit fingers of W 0.3 um and L 0.5 um: b
 on side 1) and its current from `tail_in`, half b from the other reference input and `tail_ref`. Together the two
 halves follow the references' common mode, not their difference, and both tails carry the same DAC at every code.
 Each unit's drain stays on its branch node at every code, and only its gate is switched. A half's gate is passed
-from its reference node by an NMOS on the trim bit (1.2 um a unit finger) and pulled to `vss` by an NMOS on the
+from its reference node by an NMOS on the trim bit (2.4 um a unit finger) and pulled to `vss` by an NMOS on the
 inverse bit. Each reference node follows its reference input through a 4 x 2 um NMOS while the sign bit chooses the
 side and sits at `vss` otherwise, so the idle side's units are off. The sign inverter (1.2 / 2.4 um) and the five
 bit inverters are static logic on the axis. The study that chose these sizes, the extracted attempts, the hand check
@@ -298,11 +298,14 @@ continuous operation), beside its rows.
 | matched pairs' differences (the same netlist) | 0.18 fF (latch nodes), 0.15 fF (branch nodes), 0.00 fF (outputs), 0.16 fF (inputs), 1.04 fF (references), 0.31 fF (tails), 0.05 to 1.05 fF (the DAC's gates), 0.47 and 1.85 fF (its reference nodes) |
 
 Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, and the
-kickback row at 2, 200 and 400 mV of input. On the extracted netlist of commit c9cfb46's layout the decision time
-at ss, 1.2 V, -40 C is 702.95 ps, over the 700 ps limit, and the trim curve there is not monotonic: the carry from
--16 to -15 steps back by 0.294 mV and that from +15 to +16 by 0.254 mV (`signoff sim signoff/comparator.toml
-decision trim --corner ss_hot --at temp=-40`, 2026-12-21, benches of commit 1422b40). Kickback is 17.6 and 23.7 mV
-at ff_cold with 200 and 400 mV of input (`signoff sim signoff/comparator.toml kickback`, the same day and layout).
+kickback row at 2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are slowest at ss, -40 C, where the
+layout of commit c9cfb46 took 702.95 ps and its trim curve stepped back by 0.294 mV from -16 to -15. The clock
+buffer's evaluation edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um), and the
+DAC's gate passes are 2.4 um a unit finger. With both the decision time at ss, -40 C is 695.3 ps and the least step
+there 1.37 mV, and at tt, -40 C 1.12 mV (`signoff sim signoff/comparator.toml decision trim --corner ss_hot --at
+temp=-40` and `signoff sim signoff/comparator.toml trim --corner tt`, 2026-12-21). The project's own row
+`trim_monotonic_ss_cold` holds the curve at ss, -40 C. Kickback fails at 200 and 400 mV of input (README, Known
+misses).
 
 The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before
