@@ -311,9 +311,9 @@ Faults found after sign-off
    * - C1
      - At ss, -40 C: 702.95 ps; the carry from -16 to -15 stepped back 0.29 mV.
      - medium
-     - Wider clock-buffer evaluation edge and DAC gate passes: 695.3 ps, least step 1.37 mV.
+     - Wider clock-buffer evaluation edge: 687.7 ps. Wider gate passes mended the carry but broke residual.
      - ``decision_time``, ``trim_monotonic_ss_cold``
-     - mended
+     - time mended, trim open
 
 Second review of the plan (issue 5)
 -----------------------------------

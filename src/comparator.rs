@@ -214,10 +214,7 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     sign_p: size(2400, 130, 1),
     dac: DacSizes {
         unit: size(300, 500, 1),
-        // 2.4 um a unit finger. Each evaluation's falling tail pulls the enabled gates down, and the pass restores
-        // them; at ss, -40 C a pass of 1.2 um a finger, barely on at the references' level, left the largest bits'
-        // gates lowest, and the carry from 15 to 16 stepped back.
-        pass: size(2400, 130, 1),
+        pass: size(1200, 130, 1),
         pull_down: size(300, 130, 1),
         finger_max_nm: 4800,
         // Four fingers of 2 um: the side's node feeds every enabled gate of its side, and a narrower pass left the

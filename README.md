@@ -13,8 +13,8 @@ Built so far:
   `signoff run signoff/pair.toml`;
 - the comparator `comparator`, laid out whole from its description, hand-sized, with a reset that leaves no
   memory of the last decision and a gate-switched trim DAC that meets the trim rows after extraction; its kickback
-  is over 15 mV at 200 and 400 mV of input (Known misses); `signoff run signoff/comparator.toml` ends in
-  `SIGNOFF OPEN`, every open item on the pending list;
+  is over 15 mV at 200 and 400 mV of input, and at ss, 1.2 V, -40 C its trim curve is not monotonic (Known misses);
+  `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the pending list;
 - the benches in continuous operation (`tb/continuous.inc`): memory, decision, reference, the integrator offset
   loop with its calibration, its slow-ramp cross-check and its checks, trim, energy and kickback, each tested on a
   behavioural comparator;
@@ -107,8 +107,8 @@ The offset sigma of 6.82 mV holds for the run's 40 samples. A 40-sample sigma is
 fixed-seed draws of this layout read close to the 10 mV limit. The rows were run at 2 mV about the trip point, at
 code 0 for kickback and at the three corners alone for decision time. Since 2026-12-21 the specification holds
 decision time at -40, 27 and 125 C and kickback at 200 and 400 mV of input as well; the block as it is now meets
-decision time and a monotonic trim curve at ss, -40 C (doc/comparator.md, Results), and Known misses gives the
-kickback figures.
+decision time at ss, -40 C (doc/comparator.md, Results), and Known misses gives the kickback figures and the trim
+curve there.
 
 The planted fault `trim_msb_open` leaves 30.1 mV of trim range at the weakest corner (ss_hot), and the run counts it
 caught. It took 45 of the run's 83 minutes, so it is now planted only at a release and stays on `signoff/pending`
@@ -125,12 +125,18 @@ A test case that fails stays in `tests/bench_test.py` as a listed miss that does
   same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
   layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
 
-The row that fails, on `signoff/pending`, with its runs on the extracted netlist of commit c9cfb46's layout
+Kickback fails, on `signoff/pending`, with its runs on the extracted netlist of commit c9cfb46's layout
 (2026-12-21):
 - `kickback` fails at 200 and 400 mV of input about the trip point: 15.6 and 20.8 mV at tt, 14.6 and 19.1 mV at
   ss_hot, 17.6 and 23.7 mV at ff_cold (`signoff sim signoff/comparator.toml kickback`). At codes +31 and -31 the
   project's own stretch row `kickback_codes` reads up to 15.4, 18.9 and 24.9 mV at ff_cold at 2, 200 and 400 mV.
   Three attempts with input neutralisers left it unmet (doc/design_review.rst, K1), and it stays unmet.
+
+Own rows that fail, printed as stretch rows:
+- `trim_monotonic_ss_cold`: at ss, 1.2 V, -40 C the carry from code -16 to -15 stepped back by 0.294 mV on the
+  layout of commit c9cfb46 (`signoff sim signoff/comparator.toml trim --corner ss_hot --at temp=-40`). Gate passes
+  twice as wide made the curve monotonic at every crossing run but raised the worst residual to 2.40 mV, over its
+  limit, so they were taken out (doc/design_review.rst, C1).
 
 Misses of our own targets, with no row behind them:
 - The comparator's sign-off costs 277.4 CPU-minutes with its faults, over the 55 that review finding R22 allows,

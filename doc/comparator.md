@@ -160,19 +160,22 @@ Every bench runs the comparator as a converter does, one decision after another 
 after each falling clock edge, the script reads the decision of the evaluation just past, sets the inputs,
 references and trim pins for the next cycle with `alter`, and resumes. A bench body sets a plan of searches,
 cycles, loops and ramps; each search, loop or ramp ends with a convergence test and prints no figure when it fails.
-A trial that decides nothing must be confirmed by decisions of both signs just below and above it, so a dead band
-gives no figure. Each body has its tests on a behavioural comparator of known offset, delay and memory
+A trial that decides nothing lies in a band about the trip point where the latch has not resolved by the end of
+evaluation. The trials after it step below it and then above it, twice as far each time while they decide nothing,
+to at most 1 mV, and the trip point is the middle of the two that decide. At ss, -40 C such a band is a few tenths
+of a millivolt wide; a band of 1 mV either side gives no figure. Each body has its tests on a behavioural comparator of known offset, delay and memory
 (`tests/cases/bench/behavioural_comparator.sp`, `tests/bench_test.py`, `make test-benches`).
 
 | bench | method | prints | cycles |
 |---|---|---|---|
 | `memory` | bisection of the trip point, every trial after a decision at +32 mV (+-16 mV, 8 trials), then after one at -32 mV (+-2 mV about the first, 5 trials) | `memory_mv` | 26 |
-| `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point | `tdec_ps`, `trip_mv` | 30 |
+| `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point; at -40, 27 and 125 C | `tdec_ps`, `trip_mv` | 30, at most 70 |
 | `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV, then codes +31 and -31 at +100 and -100 mV by growing searches | `follow_err_mv`, `range_ref_mv` | 121 to 126 on the block, at most 210 |
 | `offset` | the integrator loop at code 0, at the full-scale code of the needed sign, and at the code picked from the trim curve (Trim DAC and calibration below) | `vos_mv`, `code`, `residual_mv` | 39 |
 | `trim` | code 0, the ten single-bit codes, then the other codes, each by a growing search about its prediction (Trim bench below) | `range_mv`, `min_step_mv`, `inl_mv`, `trip0_mv`, `trim_curve.csv` | about 510, at most 600 |
 | `energy` | at codes 0, +31 and -31 the trip point, then 8 decisions alternating +-2 mV about it | `e_fj`, `e0_fj`, `e_pos_fj`, `e_neg_fj` | 55 |
-| `kickback` | inputs through 500 ohm and 200 fF, the trip point, then 4 decisions of each sign at +-2 mV about it | `peak_mv` | 19 |
+| `kickback` | inputs through 500 ohm and 200 fF, the trip point, then 4 decisions of each sign at +-vod about it, vod 2, 200 and 400 mV | `peak_mv` | 19 |
+| `kickback_codes` | the same at codes +31 and -31 in one run, each trip point by a growing search | `peak_mv` | about 55, at most 61 |
 | `offset_xcheck` | the loop, then a ramp from 2 mV below its figure to 2 mV above at 0.1 mV a cycle | `diff_mv` | 54 |
 | `offset_check` | the loop, the two conditioned bisections, and the loop at refp - refn = +5 mV | `loop_bisect_mv`, `sense_err_mv` | 52 |
 | `latch_nodes` (a study) | eight cycles at -32, +32 ... mV; the latch- and branch-node differences at each rising clock edge | `x_after_outp_mv`, `x_after_outn_mv` | 8 |
@@ -190,7 +193,8 @@ whose inputs any controlled source drove (VCVS, VCCS or B-source), while sources
 speed.
 
 The project's own rows, in `signoff/comparator.toml`: `memory` (at most 0.3 mV at every corner), `reference_follow`
-(at most 10 mV), and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
+(at most 10 mV), `trim_monotonic_ss_cold` (the trim bench's least step at ss, 1.2 V, -40 C, at least 0),
+`kickback_codes` (a stretch row while it fails, at most 15 mV), and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
 bisections, at most 0.2 mV) and `offset_sense` (the loop's move for refp - refn = +5 mV against +5 mV, at most
 0.3 mV). The last two are the second simulation and the sense check of the offset figure.
 
@@ -299,13 +303,14 @@ continuous operation), beside its rows.
 
 Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, and the
 kickback row at 2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are slowest at ss, -40 C, where the
-layout of commit c9cfb46 took 702.95 ps and its trim curve stepped back by 0.294 mV from -16 to -15. The clock
-buffer's evaluation edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um), and the
-DAC's gate passes are 2.4 um a unit finger. With both the decision time at ss, -40 C is 695.3 ps and the least step
-there 1.37 mV, and at tt, -40 C 1.12 mV (`signoff sim signoff/comparator.toml decision trim --corner ss_hot --at
-temp=-40` and `signoff sim signoff/comparator.toml trim --corner tt`, 2026-12-21). The project's own row
-`trim_monotonic_ss_cold` holds the curve at ss, -40 C. Kickback fails at 200 and 400 mV of input (README, Known
-misses).
+layout of commit c9cfb46 took 702.95 ps and its trim curve stepped back by 0.294 mV from -16 to -15 (`signoff sim
+signoff/comparator.toml decision trim --corner ss_hot --at temp=-40`, 2026-12-21). The clock buffer's evaluation
+edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um): the decision time at ss,
+-40 C is 687.7 ps, the worst of the nine crossings, and the energy 359.3 fJ at the worst code (`signoff sim
+signoff/comparator.toml decision energy memory`, 2026-12-21). The trim curve at ss, -40 C is still not monotonic:
+gate passes twice as wide made it monotonic but raised the step, and with it the worst residual over the sign-off's
+samples to 2.40 mV (doc/design_review.rst, C1). The project's own stretch row `trim_monotonic_ss_cold` runs it.
+Kickback fails at 200 and 400 mV of input (README, Known misses).
 
 The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before

@@ -10,7 +10,7 @@ doc/studies/trim_dac_redesigns.md.
 | part | devices, each side | size |
 |---|---|---|
 | units | bit 0 one finger in half a; bit k (1 to 4) two halves of 2^(k-1) fingers each, 31 fingers | NMOS W 0.3 um, L 0.5 um a finger |
-| gate passes | one a half, on the trim bit, from the half's reference node | NMOS 2.4 um a unit finger (1.2 um until the ss, -40 C crossing was held), L 0.13 um, fingers of at most 4.8 um |
+| gate passes | one a half, on the trim bit, from the half's reference node | NMOS 1.2 um a unit finger, L 0.13 um, fingers of at most 4.8 um |
 | gate pull-downs | one a half, on the inverse trim bit | NMOS 0.3 / 0.13 um |
 | reference switches | a pass on the side's sign bit from the reference input to each reference node, and a pull-down | NMOS 4 x 2 um and 0.3 um, L 0.13 um |
 | trim logic (shared) | sign inverter, five bit inverters | 1.2 / 2.4 um, 0.3 / 0.3 um |
