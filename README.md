@@ -37,12 +37,12 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending`, the trim curve's check and the per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-21, at commit f07e5f6, a run
-of `taskset -c 0,1 bash .ci/run` on a fresh clone with an empty cargo target folder took 106 min 36 s and
-210.7 CPU-minutes; the comparator's sign-off is most of it. That run failed at its last step, `make
-check-trim-curve` (0.47 mV at code -24), which commit 783367d fixes; every other step passed. At commit 9a2636a,
-before the DAC, the same run took 40 min 54 s and 78.3 CPU-minutes. Both are over the 30 minutes that we keep as
-our own target on this machine.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-21 a run of `bash .ci/run` on
+a fresh clone of commit 5f83a14's tree, on all 8 cores of this machine, took 52 min 8 s and 259.4 CPU-minutes and
+passed; the comparator's sign-off is most of it. A run under `taskset -c 0,1` of commit ca22011 was stopped after
+72 minutes, once its offset bench had failed two rows (commit 5f83a14 took that change out), and the final tree was
+not run on two cores. At 259.4 CPU-minutes it would take over two hours there, far over the 30 minutes that we keep
+as our own target.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
@@ -83,38 +83,32 @@ then used.
 
 ## Latest sign-off run
 
-`make build CELL=comparator`, then `signoff run signoff/comparator.toml -j 6`, on 2026-12-20 at commit 0f207f9,
-extracted netlist, continuous operation. The verdict is SIGNOFF OPEN: every failing row is on `signoff/pending`.
-The run took 83 min 2 s and 277.4 CPU-minutes with the faults, on 6 of 8 cores while bench tests used the others.
-The pair's sign-off (`signoff run signoff/pair.toml`) ends in SIGNOFF PASS.
+The sign-off inside that CI run: `signoff run signoff/comparator.toml -j 8` on 2026-12-21, on the tree of commit
+5f83a14, extracted netlist, continuous operation, 46 minutes of wall time for the rows. The verdict is SIGNOFF
+OPEN: every failing row is on `signoff/pending`. The pair's sign-off ends in SIGNOFF PASS.
 
 | row | tt | ss_hot | ff_cold | limit | met |
 |---|---|---|---|---|---|
-| decision_time (ps) | 500 | 627 | 398 | at most 700 | yes |
-| memory (mV, own row) | 0.03 | 0.03 | 0.03 | at most 0.3 | yes |
-| reference_follow (mV, own row) | 2.33 | 2.46 | 1.92 | at most 10 | yes |
-| kickback (mV, code 0, 2 mV about the trip point) | 12.0 | 11.0 | 14.2 | at most 15 | no: fails at 200 and 400 mV of input, and at codes +31 and -31 at ff_cold |
-| offset_sigma (mV, the run's 40 samples) | 6.82 | | | at most 10 | yes |
+| decision_time (ps, worst of -40, 27 and 125 C) | 506.1 | 687.3 | 392.6 | at most 700 | yes |
+| memory (mV, own row) | 0.10 | 0.03 | 0.03 | at most 0.3 | yes |
+| reference_follow (mV, own row) | 2.19 | 2.46 | 2.19 | at most 10 | yes |
+| kickback (mV, code 0, at 2, 200 and 400 mV of input) | 12.0, 15.6, 20.9 | 11.1, 14.7, 19.3 | 14.2, 17.9, 23.8 | at most 15 | no |
+| kickback_codes (mV, own stretch row, codes +31 and -31) | 13.1, 16.8, 22.0 | 11.9, 15.7, 20.5 | 15.5, 19.3, 24.9 | at most 15 | no |
+| offset_sigma (mV, the run's 40 samples) | 9.58 | | | at most 10 | yes |
 | offset_agreement (mV, worst of 10 samples) | 0.15 | | | at most 1 | yes |
-| offset_loop_check (mV, own row) | 0.08 | | | at most 0.2 | yes |
-| offset_sense (mV, own row) | 0.25 | | | at most 0.3 | yes |
-| trim_range (mV) | 57.8 | 56.7 | 63.1 | at least 40 | yes |
-| trim_monotonic (mV) | 1.12 | 1.14 | 1.02 | at least 0 | yes |
-| residual (mV, worst of 40 samples) | 1.22 | | | at most 2 | yes |
-| energy (fJ, worst of codes 0, +31, -31) | 348.0 | | | at most 250 | no |
+| offset_loop_check (mV, own row) | 0.03 | | | at most 0.2 | yes |
+| offset_sense (mV, own row) | 0.00 | | | at most 0.3 | yes |
+| trim_range (mV) | 57.0 | 56.3 | 62.4 | at least 40 | yes |
+| trim_monotonic (mV) | 1.01 | 1.09 | 1.02 | at least 0 | yes |
+| trim_monotonic_ss_cold (mV, own stretch row, ss at -40 C) | | -0.17 | | at least 0 | no |
+| residual (mV, worst of 40 samples) | 1.38 | | | at most 2 | yes |
+| energy (fJ, worst of codes 0, +31, -31) | 359.3 | | | at most 250 | no |
 
-The offset sigma of 6.82 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
-fixed-seed draws of this layout read close to the 10 mV limit. The rows were run at 2 mV about the trip point, at
-code 0 for kickback and at the three corners alone for decision time. Since 2026-12-21 the specification holds
-decision time at -40, 27 and 125 C and kickback at 200 and 400 mV of input as well; the block as it is now meets
-decision time at ss, -40 C (doc/comparator.md, Results), and Known misses gives the kickback figures and the trim
-curve there.
-
-The planted fault `trim_msb_open` leaves 30.1 mV of trim range at the weakest corner (ss_hot), and the run counts it
-caught. It took 45 of the run's 83 minutes, so it is now planted only at a release and stays on `signoff/pending`
-(Known misses). The trim range at refp - refn of +-100 mV, for the datasheet, is 75.9, 60.2 and 74.5 mV; with the later
-settling cycle ss_hot reads 75.6 mV (doc/studies/trim_dac.md). The run's
-further figures are in doc/comparator.md, Results, and the DAC's study in doc/studies/trim_dac.md.
+The offset sigma of 9.58 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
+fixed-seed draws of this design read close to the 10 mV limit; a new layout orders the extracted devices
+differently, so the same seeds make a new draw. The planted faults `latch_output_short` and `guard_ring_gap` were
+caught; `trim_msb_open` is planted only at a release (Known misses). The trim range at refp - refn of +-100 mV, for
+the datasheet, is 75.6, 75.6 and 74.7 mV. The run's further figures are in doc/comparator.md, Results.
 
 ## Known misses
 
@@ -125,23 +119,22 @@ A test case that fails stays in `tests/bench_test.py` as a listed miss that does
   same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
   layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
 
-Kickback fails, on `signoff/pending`, with its runs on the extracted netlist of commit c9cfb46's layout
-(2026-12-21):
-- `kickback` fails at 200 and 400 mV of input about the trip point: 15.6 and 20.8 mV at tt, 14.6 and 19.1 mV at
-  ss_hot, 17.6 and 23.7 mV at ff_cold (`signoff sim signoff/comparator.toml kickback`). At codes +31 and -31 the
-  project's own stretch row `kickback_codes` reads up to 15.4, 18.9 and 24.9 mV at ff_cold at 2, 200 and 400 mV.
-  Three attempts with input neutralisers left it unmet (doc/design_review.rst, K1), and it stays unmet.
+Kickback fails, on `signoff/pending`, at 200 and 400 mV of input about the trip point, and at ff_cold also at codes
++31 and -31 with 2 mV (table above). Three attempts with input neutralisers left it unmet (doc/design_review.rst,
+K1), and it stays unmet.
 
 Own rows that fail, printed as stretch rows:
-- `trim_monotonic_ss_cold`: at ss, 1.2 V, -40 C the carry from code -16 to -15 stepped back by 0.294 mV on the
-  layout of commit c9cfb46 (`signoff sim signoff/comparator.toml trim --corner ss_hot --at temp=-40`). Gate passes
-  twice as wide made the curve monotonic at every crossing run but raised the worst residual to 2.40 mV, over its
-  limit, so they were taken out (doc/design_review.rst, C1).
+- `kickback_codes`, as above.
+- `trim_monotonic_ss_cold`: at ss, 1.2 V, -40 C the carries of bits 3 and 4 step back, by 0.166 mV from code -24
+  to -23 and 0.162 mV from -16 to -15 in the run above. Gate passes twice as wide made the curve monotonic at every
+  crossing run but raised the worst residual to 2.40 mV, over its limit, so they were taken out
+  (doc/design_review.rst, C1).
 
 Misses of our own targets, with no row behind them:
-- The comparator's sign-off costs 277.4 CPU-minutes with its faults, over the 55 that review finding R22 allows,
-  and `.ci/run` took 106 min 36 s on this machine, over our 30 minutes. The fault `trim_msb_open` alone took 68
-  CPU-minutes, so it is planted only with `signoff run --release` and stays on the pending list. An extracted cycle
+- The comparator's sign-off costs most of the CI run's 259.4 CPU-minutes, over the 55 that review finding R22
+  allows, and `.ci/run` would take over two hours on two cores of this machine, over our 30 minutes. The fault
+  `trim_msb_open` alone took 68 CPU-minutes, so it is planted only with `signoff run --release` and stays on the
+  pending list. An extracted cycle
   of the block with its DAC costs 3.7 times one of the block before it, and most of that is the supplies' resistor
   mesh (doc/studies/trim_dac.md, Cost).
 - The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25. The `decision_time` row
@@ -149,7 +142,7 @@ Misses of our own targets, with no row behind them:
 - The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes
   settle over two cycles once the set of enabled units changes. A converter holds its code, so only the benches
   meet it; their growing searches now spend a settling cycle at each new code (doc/studies/trim_dac.md, Extracted
-  builds). The sign-off figures above predate that change.
+  builds).
 
 ## Repository
 

@@ -193,8 +193,8 @@ whose inputs any controlled source drove (VCVS, VCCS or B-source), while sources
 speed.
 
 The project's own rows, in `signoff/comparator.toml`: `memory` (at most 0.3 mV at every corner), `reference_follow`
-(at most 10 mV), `trim_monotonic_ss_cold` (the trim bench's least step at ss, 1.2 V, -40 C, at least 0),
-`kickback_codes` (a stretch row while it fails, at most 15 mV), and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
+(at most 10 mV), the stretch rows `trim_monotonic_ss_cold` (the trim bench's least step at ss, 1.2 V, -40 C, at
+least 0) and `kickback_codes` (at most 15 mV), which fail, and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
 bisections, at most 0.2 mV) and `offset_sense` (the loop's move for refp - refn = +5 mV against +5 mV, at most
 0.3 mV). The last two are the second simulation and the sense check of the offset figure.
 
@@ -284,33 +284,35 @@ curve of N mV at full scale for a DAC that has no measured curve yet.
 ## Results
 
 The README gives the rows of the latest sign-off run (README, Latest sign-off run). The figures below come from
-the same run, `signoff run signoff/comparator.toml -j 6` on 2026-12-20 at commit 0f207f9 (extracted netlist,
-continuous operation), beside its rows.
+the same run, the `signoff run signoff/comparator.toml -j 8` of `bash .ci/run` on a clean clone of commit 5f83a14's
+tree, 2026-12-21 (extracted netlist, continuous operation), beside its rows.
 
 | figure | value |
 |---|---|
-| energy at codes 0, +31 and -31, tt | 332.4, 347.9 and 348.0 fJ |
-| trip point at code 0 (the layout's systematic offset), tt, ss_hot, ff_cold | -2.11, -2.36 and -2.36 mV |
-| trim bench, tt, ss_hot, ff_cold: moves to +31 and to -31 | +57.84 and -62.21, +56.73 and -59.99, +63.09 and -68.08 mV |
-| trim bench: INL, the worse sign | 3.50, 2.16 and 5.16 mV |
-| trim bench: cycles | 448, 444 and 459 of 600 |
-| trim range at refp - refn of +100 and -100 mV (`range_ref_mv`, each the smaller full-scale move) | 79.2 and 75.9, 79.9 and 60.2, 78.5 and 74.5 mV |
-| residual over the 40 samples, with the curve of run ext4 (doc/studies/trim_dac.md) | 0.01 to 1.22 mV |
-| planted fault `trim_msb_open`: trim range, tt, ss_hot, ff_cold | 31.0, 30.1 and 34.7 mV, caught |
-| area | 2323.8 um2 (45.29 by 51.31 um), against the stretch row's 400 um2 |
-| extracted wiring (`renvik wiring` on the netlist of run ext4, the same layout) | 374.5 fF, 90.6 fF of it on the switched nets |
+| energy at codes 0, +31 and -31, tt | 343.9, 359.1 and 359.3 fJ |
+| trip point at code 0 (the layout's systematic offset), tt, ss_hot, ff_cold | -2.73, -3.05 and -2.80 mV |
+| trim bench, tt, ss_hot, ff_cold: moves to +31 and to -31 | 57.00 and 62.84, 56.26 and 62.25, 62.42 and 68.85 mV |
+| trim bench: INL, the worse sign | 3.44, 1.86 and 5.11 mV |
+| trim bench: cycles | 509, 507 and 524 of 600; 556 at ss, -40 C |
+| trim range at refp - refn of +100 and -100 mV (`range_ref_mv`, each the smaller full-scale move) | 80.5 and 75.6, 80.9 and 75.6, 79.5 and 74.7 mV |
+| residual over the 40 samples | 0.0003 to 1.38 mV |
+| area | 2346.5 um2 (45.29 by 51.81 um), against the stretch row's 400 um2 |
+| extracted wiring (`renvik wiring` on the run's netlist) | 375.3 fF, 91.3 fF of it on the switched nets |
 | matched pairs' differences (the same netlist) | 0.18 fF (latch nodes), 0.15 fF (branch nodes), 0.00 fF (outputs), 0.16 fF (inputs), 1.04 fF (references), 0.31 fF (tails), 0.05 to 1.05 fF (the DAC's gates), 0.47 and 1.85 fF (its reference nodes) |
+
+The planted fault `trim_msb_open` was last run at commit 0f207f9, on the DAC as it is now with the narrower clock
+buffer: 31.0, 30.1 and 34.7 mV of trim range at tt, ss_hot and ff_cold, caught.
 
 Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, and the
 kickback row at 2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are slowest at ss, -40 C, where the
 layout of commit c9cfb46 took 702.95 ps and its trim curve stepped back by 0.294 mV from -16 to -15 (`signoff sim
 signoff/comparator.toml decision trim --corner ss_hot --at temp=-40`, 2026-12-21). The clock buffer's evaluation
-edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um): the decision time at ss,
--40 C is 687.7 ps, the worst of the nine crossings, and the energy 359.3 fJ at the worst code (`signoff sim
-signoff/comparator.toml decision energy memory`, 2026-12-21). The trim curve at ss, -40 C is still not monotonic:
-gate passes twice as wide made it monotonic but raised the step, and with it the worst residual over the sign-off's
-samples to 2.40 mV (doc/design_review.rst, C1). The project's own stretch row `trim_monotonic_ss_cold` runs it.
-Kickback fails at 200 and 400 mV of input (README, Known misses).
+edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um): the decision time at ss, -40
+C is 687.3 ps, the worst of the nine crossings, and the energy 359.3 fJ at the worst code (the run above). The trim
+curve at ss, -40 C is still not monotonic, with a least step of -0.166 mV in the run above: gate passes twice as
+wide made it monotonic but raised the step, and with it the worst residual over the sign-off's samples to 2.40 mV
+(doc/design_review.rst, C1). The project's own stretch row `trim_monotonic_ss_cold` runs it. Kickback fails at 200
+and 400 mV of input (README, Known misses).
 
 The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before
