@@ -567,7 +567,7 @@ while ok gt 0 and item lt n_items
       * by the end of evaluation: at ss, -40 C an output 0.25 mV from the trip point reached only 0.55 V by then.
       * The next trials step below it and then above it, twice as far each time they decide nothing, and the trip
       * point is the middle of the two that decide.
-      if kind eq 0 and dec eq 0
+      if (kind eq 0 or kind eq 6) and dec eq 0
         if confirm eq 0
           let undecided_at = vd
           let confirm = 1
@@ -647,30 +647,6 @@ while ok gt 0 and item lt n_items
       end
 
       * A growing search's trial
-      if kind eq 6 and dec eq 0
-        if confirm eq 0
-          let undecided_at = vd
-          let confirm = 1
-          let step_below = margin
-          let step_above = margin
-        else
-          if confirm eq 1
-            let step_below = 2 * step_below
-            let far = step_below
-          else
-            let step_above = 2 * step_above
-            let far = step_above
-          end
-          if far gt dead_reach + tiny
-            echo "continuous: trials from vd $&undecided_at V to $&held V decided nothing; no figure"
-            let ok = 0
-            break
-          end
-        end
-        let trial = trial + 1
-        let phase = 0
-        let kind = -1
-      end
       if kind eq 6
         let done = 0
         if dec gt 0

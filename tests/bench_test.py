@@ -50,6 +50,9 @@ BUDGET = {"energy": 60, "kickback": 20, "kickback_codes": 61, "latch_nodes": 8, 
 
 # Cases that fail and stay in, each with its cause (README, "Known misses")
 LISTED_MISSES = {
+    "trim: dead band of 0.1 mV about each trip point":
+        "a dead band at every code adds about five trials to each of the 63 searches, and the run passes its "
+        "600-cycle budget and ends without a figure; the block at ss, -40 C met the band at some codes and took 556",
     "offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV":
         "the loop's halving steps follow a comparator that repeats its last decision to one edge of its memory band, "
         "not to the middle; the memory row holds the band to 0.3 mV",
@@ -500,6 +503,8 @@ def trim_cases():
         case("trim: full-scale move of 170 mV", b, {**model_params(2.37, 170 / 31), **step(1.6)},
              none("outside its reach")),
         case("trim: dead band of 1 mV about the trip point", b, {**base, "deadband": "1m"}, none("decided nothing")),
+        case("trim: dead band of 0.1 mV about each trip point", b, {**base, "deadband": "0.1m"},
+             expect_trim({"vos_mv": 2.37, "lsb_mv": 1.713})),
         case("trim: transient aborted at 300 ns", b, {**base, "tcrash": "300n"}, none("stopped before its stop time")),
         case("trim: missing comparator subcircuit", b, step(1.713), expect_ngspice_error, model=False),
         case("trim: missing trim_step parameter", b, model_params(2.37, 1.713), expect_ngspice_error),

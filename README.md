@@ -112,7 +112,10 @@ the datasheet, is 75.6, 75.6 and 74.7 mV. The run's further figures are in doc/c
 
 ## Known misses
 
-A test case that fails stays in `tests/bench_test.py` as a listed miss that does not fail CI:
+Test cases that fail stay in `tests/bench_test.py` as listed misses that do not fail CI:
+- `trim: dead band of 0.1 mV about each trip point` runs out of the trim bench's 600 cycles: each search in a dead
+  band takes about five more trials, and the bench then ends without a figure, which fails its rows. On the block
+  at ss, -40 C only some codes meet the band, and the run took 556 cycles (README, Latest sign-off run).
 - `offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV` reads 3.31 mV. A comparator that
   repeats its last decision is compared, in each loop cycle, against the trip point after that decision, so the
   loop's halving steps end at one edge of the band between the two conditioned trip points, not in its middle. The
