@@ -314,6 +314,12 @@ Faults found after sign-off
      - Wider clock-buffer evaluation edge: 687.7 ps. Wider gate passes mended the carry but broke residual.
      - ``decision_time``, ``trim_monotonic_ss_cold``
      - time mended, trim open
+   * - D1
+     - At ss, -40 C with a ``sg13g2_inv_4`` clock driver and 500 ohm, 200 fF inputs: 707.5 ps.
+     - low
+     - Open.
+     - ``decision_time``
+     - open
 
 Second review of the plan (issue 5)
 -----------------------------------

@@ -62,10 +62,11 @@ pub enum RowName {
     OffsetAgreement,
     Noise,
     Area,
+    TrimMonotonicSsCold,
 }
 
 impl RowName {
-    pub const ALL: [RowName; 10] = [
+    pub const ALL: [RowName; 11] = [
         RowName::DecisionTime,
         RowName::OffsetSigma,
         RowName::TrimRange,
@@ -76,6 +77,7 @@ impl RowName {
         RowName::OffsetAgreement,
         RowName::Noise,
         RowName::Area,
+        RowName::TrimMonotonicSsCold,
     ];
 
     /// The name as the limits file spells it.
@@ -91,6 +93,7 @@ impl RowName {
             RowName::OffsetAgreement => "offset_agreement",
             RowName::Noise => "noise",
             RowName::Area => "area",
+            RowName::TrimMonotonicSsCold => "trim_monotonic_ss_cold",
         }
     }
 
@@ -102,6 +105,7 @@ impl RowName {
             RowName::OffsetSigma
             | RowName::TrimRange
             | RowName::TrimMonotonic
+            | RowName::TrimMonotonicSsCold
             | RowName::Residual
             | RowName::Kickback
             | RowName::OffsetAgreement
@@ -111,7 +115,7 @@ impl RowName {
 
     pub fn side(self) -> Side {
         match self {
-            RowName::TrimRange | RowName::TrimMonotonic => Side::Min,
+            RowName::TrimRange | RowName::TrimMonotonic | RowName::TrimMonotonicSsCold => Side::Min,
             _ => Side::Max,
         }
     }

@@ -1,17 +1,24 @@
 * decision: bench body for a latched comparator (ports vdd vss clk inp inn refp refn outp outn trim_neg trim4..trim0).
-* Needs the parameters vdd, fclk, cload, vcm and vod. Trim code 0; reference difference 0.
+* Needs the parameters vdd, fclk, cload, vcm, vod, rsrc and chold. Trim code 0; reference difference 0. Each input is
+* driven through rsrc and held by chold, as in the kickback bench.
 * In one continuous transient it finds the trip point after an outp decision (+-16 mV in 8 trials) and after an
 * outn decision (+-4 mV about the first in 5 trials), and takes their middle, where an integrator loop settles. Two timed cycles follow: +vod about
 * the middle after a decision at -32 mV, then -vod after one at +32 mV, so each overdrive must undo the decision
 * before it. A comparator whose memory exceeds twice vod then leaves the second search without a bracket, or decides
 * wrongly, and the run prints no tdec_ps.
-* The decision time runs from the clock's rising 50 % crossing to the right output's last rising 50 % crossing,
+* The decision time runs from the clock pin's rising 50 % crossing to the right output's last rising 50 % crossing,
 * since a common-mode move may first lift both outputs; the wrong output must stay below 0.2 vdd throughout the
 * evaluation, and the right output must start it low.
+* The pin is the node clk unless a control block before the include names a driven pin in the variable clock_pin.
 * Prints tdec_ps (the worse sign, ps), trip_mv (the middle), memory_mv and cycles.
 .csparam dec_vod = {vod}
 .control
 setplot const
+if $?clock_pin
+  save v($clock_pin)
+else
+  set clock_pin = clk
+end
 * A step of at most a 200th of the period: the decision time moved by under 1 ps against an 800th
 * (first layout, tt).
 let t_max = cont_per / 200
@@ -31,6 +38,7 @@ compose item_code values 0 0 0 0 0
 compose item_widen values 0 0 0 0 0
 .endc
 .include continuous.inc
+.param cont_rsrc={rsrc} cont_chold={chold}
 .control
 let vglitch = 0.2 * cont_vdd
 let tdec = 0
@@ -72,7 +80,7 @@ foreach sign 1 -1
     let v_end = -1
     let v_wrong = 10 * cont_vdd
     let t_rise = -1
-    meas tran m_tclk when v(clk)=$&vhalf rise=1 from=$&t_from to=$&t_to > /dev/null
+    meas tran m_tclk when v($clock_pin)=$&vhalf rise=1 from=$&t_from to=$&t_to > /dev/null
     let t_clk = m_tclk
     meas tran m_start find v($right) at=$&t_clk > /dev/null
     let v_start = m_start

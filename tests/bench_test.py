@@ -107,7 +107,8 @@ def model_kick_mv(qkick_c, rsrc=500.0, chold=200e-15, vdd=1.2, edge=20e-12, tau_
     return 1e3 * peak
 
 
-def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True, kick=False, curve=None):
+def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True, kick=False, curve=None,
+              clock_delay=None):
     lines = [f"* {title}", ".control", "set num_threads=1", ".endc"]
     if model:
         lines.append(f".include {MODEL}")
@@ -119,7 +120,14 @@ def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True,
         lines.append(".param vdd=1.2 fclk=5e8 cload=1e-14")
     if params:
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
-    lines.append("XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator")
+    if clock_delay:
+        # The pin lags the bench's clock by a matched line, as a driver's delay does
+        lines.append("XDUT vdd 0 clk_pin inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator")
+        lines.append(f"Tclock clk 0 clk_pin 0 z0=50 td={clock_delay}")
+        lines.append("Rclock clk_pin 0 50")
+        lines += [".control", "set clock_pin = clk_pin", ".endc"]
+    else:
+        lines.append("XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator")
     if curve:
         lines.append(f".include {curve}")
     lines.append(f".include {os.path.join(BODIES, body + '.inc')}")
@@ -639,64 +647,71 @@ def case(name, body, params, check, **deck):
 
 
 def decision_cases():
+    """Every case feeds the inputs through 500 ohm and 200 fF, as the decision row's conditions do."""
     b = "decision"
     none = lambda reason: expect_none("tdec_ps", "decision", reason)
+    fed = lambda *args, **deck: case(*args, kick=True, **deck)
     return [
-        case("decision: offset 1 mV, 300 ps at 1 mV", b, {"vos": "1m"}, expect_decision(1.0)),
-        case("decision: cycles within the budget", b, {"vos": "1m"}, expect_cycles(b)),
-        case("decision: offset 1 mV at 200 MHz", b, {"vos": "1m"}, expect_decision(1.0), fclk=2e8),
-        case("decision: cycles within the budget at 200 MHz", b, {"vos": "1m"}, expect_cycles(b), fclk=2e8),
-        case("decision: offset -1 mV, 500 ps at 1 mV", b, {"vos": "-1m", "tdelay": "500p"},
+        fed("decision: offset 1 mV, 300 ps at 1 mV", b, {"vos": "1m"}, expect_decision(1.0)),
+        fed("decision: cycles within the budget", b, {"vos": "1m"}, expect_cycles(b)),
+        fed("decision: offset 1 mV at 200 MHz", b, {"vos": "1m"}, expect_decision(1.0), fclk=2e8),
+        fed("decision: cycles within the budget at 200 MHz", b, {"vos": "1m"}, expect_cycles(b), fclk=2e8),
+        fed("decision: offset -1 mV, 500 ps at 1 mV", b, {"vos": "-1m", "tdelay": "500p"},
              expect_decision(-1.0, tdelay=500e-12)),
-        case("decision: vod 1 mV is slower than vod 2 mV", b, {"vos": "1m"}, expect_decision(1.0, vod_mv=1.0),
+        fed("decision: vod 1 mV is slower than vod 2 mV", b, {"vos": "1m"}, expect_decision(1.0, vod_mv=1.0),
              vod=0.001),
-        case("decision: worst of both signs, outn slower", b, {"vos": "1m", "tskew_n": "100p"},
+        fed("decision: worst of both signs, outn slower", b, {"vos": "1m", "tskew_n": "100p"},
              expect_decision(1.0, tskew_n=100e-12)),
-        case("decision: worst of both signs, outp slower", b, {"vos": "1m", "tdelay": "400p", "tskew_n": "-100p"},
+        fed("decision: worst of both signs, outp slower", b, {"vos": "1m", "tdelay": "400p", "tskew_n": "-100p"},
              expect_decision(1.0, tdelay=400e-12, tskew_n=-100e-12)),
-        case("decision: offset 15.5 mV, inside the first window", b, {"vos": "15.5m"}, expect_decision(15.5)),
-        case("decision: offset 16.5 mV, just past the first window", b, {"vos": "16.5m"},
+        fed("decision: offset 15.5 mV, inside the first window", b, {"vos": "15.5m"}, expect_decision(15.5)),
+        fed("decision: offset 16.5 mV, just past the first window", b, {"vos": "16.5m"},
              none("outside its window")),
-        case("decision: offset -16.5 mV, just past the first window", b, {"vos": "-16.5m"},
+        fed("decision: offset -16.5 mV, just past the first window", b, {"vos": "-16.5m"},
              none("outside its window")),
-        case("decision: offset 45 mV", b, {"vos": "45m"}, none("did not decide as its sign")),
-        case("decision: 900 ps at 1 mV, decided before evaluation ends", b,
+        fed("decision: offset 45 mV", b, {"vos": "45m"}, none("did not decide as its sign")),
+        fed("decision: 900 ps at 1 mV, decided before evaluation ends", b,
              {"vos": "1m", "tdelay": "900p", "tau": "10p"}, expect_decision(1.0, tdelay=900e-12, tau=10e-12)),
-        case("decision: 1100 ps at 1 mV, never decides", b, {"vos": "1m", "tdelay": "1100p", "tau": "10p"},
+        fed("decision: 1100 ps at 1 mV, never decides", b, {"vos": "1m", "tdelay": "1100p", "tau": "10p"},
              none("did not decide as its sign")),
-        case("decision: memory 0.5 mV, judged about the middle", b, {"vos": "1m", "mem": "0.5m"},
+        fed("decision: memory 0.5 mV, judged about the middle", b, {"vos": "1m", "mem": "0.5m"},
              expect_decision(1.0, mem_mv=0.5)),
-        case("decision: memory 3.6 mV, under twice vod", b, {"vos": "1m", "mem": "3.6m"},
+        fed("decision: memory 3.6 mV, under twice vod", b, {"vos": "1m", "mem": "3.6m"},
              expect_decision(1.0, mem_mv=3.6)),
-        case("decision: memory 4.4 mV, over twice vod", b, {"vos": "1m", "mem": "4.4m"},
+        fed("decision: memory 4.4 mV, over twice vod", b, {"vos": "1m", "mem": "4.4m"},
              none("outside its window")),
-        case("decision: memory -3.6 mV, alternating", b, {"vos": "1m", "mem": "-3.6m"},
+        fed("decision: memory -3.6 mV, alternating", b, {"vos": "1m", "mem": "-3.6m"},
              expect_decision(1.0, mem_mv=-3.6)),
-        case("decision: dead band of 1 mV about the trip point", b, {"vos": "0.5m", "deadband": "1m"},
+        fed("decision: dead band of 1 mV about the trip point", b, {"vos": "0.5m", "deadband": "1m"},
              none("decided nothing")),
-        case("decision: dead band of 0.1 mV about the trip point, inside the reach", b,
+        fed("decision: dead band of 0.1 mV about the trip point, inside the reach", b,
              {"vos": "0.5m", "deadband": "0.1m"}, expect_decision(0.5)),
-        case("decision: dead band of 0.5 mV about the trip point, inside the reach", b,
+        fed("decision: dead band of 0.5 mV about the trip point, inside the reach", b,
              {"vos": "0.5m", "deadband": "0.5m"}, expect_decision(0.5)),
-        case("decision: wrong output glitch peak 0.19 vdd, inside the limit", b,
+        fed("decision: wrong output glitch peak 0.19 vdd, inside the limit", b,
              {"vos": "1m", "glitch": 1, "glitch_amp": 0.1922}, expect_decision(1.0)),
-        case("decision: right output glitches first, last crossing timed", b, {"vos": "1m", "glitch_right": 1},
+        fed("decision: right output glitches first, last crossing timed", b, {"vos": "1m", "glitch_right": 1},
              expect_decision(1.0)),
-        case("decision: wrong output glitches to 0.6 vdd", b, {"vos": "1m", "glitch": 1},
+        fed("decision: wrong output glitches to 0.6 vdd", b, {"vos": "1m", "glitch": 1},
              none("wrong output outn rose above 0.2 vdd")),
-        case("decision: wrong output glitch peak 0.21 vdd, past the limit", b,
+        fed("decision: wrong output glitch peak 0.21 vdd, past the limit", b,
              {"vos": "1m", "glitch": 1, "glitch_amp": 0.2125}, none("wrong output outn rose above 0.2 vdd")),
-        case("decision: both outputs high at the end of evaluation", b,
+        fed("decision: both outputs high at the end of evaluation", b,
              {"vos": "1m", "glitch": 1, "glitch_len": "3n"}, none("both outputs high")),
-        case("decision: swapped outputs", b, {"vos": "1m", "swap": 1}, none("did not decide as its sign")),
-        case("decision: negative vod, the wrong output rises", b, {"vos": "1m"},
+        fed("decision: swapped outputs", b, {"vos": "1m", "swap": 1}, none("did not decide as its sign")),
+        fed("decision: negative vod, the wrong output rises", b, {"vos": "1m"},
              none("right output outp did not rise"), vod=-0.002),
-        case("decision: transient aborted at 1.5 ns", b, {"vos": "1m", "tcrash": "1.5n"},
+        fed("decision: transient aborted at 1.5 ns", b, {"vos": "1m", "tcrash": "1.5n"},
              none("stopped before its stop time")),
-        case("decision: transient aborted at 57 ns, in a timed cycle", b, {"vos": "1m", "tcrash": "57n"},
+        fed("decision: transient aborted at 57 ns, in a timed cycle", b, {"vos": "1m", "tcrash": "57n"},
              none("stopped before its stop time")),
-        case("decision: missing comparator subcircuit", b, {"vos": "1m"}, expect_ngspice_error, model=False),
-        case("decision: missing vod parameter", b, {"vos": "1m"}, expect_ngspice_error, corner=False),
+        fed("decision: missing comparator subcircuit", b, {"vos": "1m"}, expect_ngspice_error, model=False),
+        fed("decision: missing vod parameter", b, {"vos": "1m"}, expect_ngspice_error, corner=False),
+        case("decision: missing rsrc and chold parameters", b, {"vos": "1m"}, expect_ngspice_error),
+        fed("decision: clock pin 100 ps behind the bench's clock, timed from the pin", b, {"vos": "1m"},
+            expect_decision(1.0), clock_delay="100p"),
+        fed("decision: clock pin 100 ps behind, offset -1 mV and 500 ps", b, {"vos": "-1m", "tdelay": "500p"},
+            expect_decision(-1.0, tdelay=500e-12), clock_delay="100p"),
     ]
 
 

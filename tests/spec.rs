@@ -9,7 +9,7 @@ const LOCKED: &str = "signoff/comparator.limits.toml";
 #[test]
 fn locked_comparator_reads() {
     let spec = Spec::read(LOCKED).unwrap();
-    assert_eq!((spec.rows.len(), spec.corners.len()), (10, 3));
+    assert_eq!((spec.rows.len(), spec.corners.len()), (11, 3));
     assert!(spec
         .corners
         .iter()
@@ -28,7 +28,12 @@ fn locked_comparator_reads() {
     assert_eq!(spec.row(RowName::TrimRange).limit, Limit::Min(40.0));
     assert_eq!(decision.at["temp"], vec![-40.0, 27.0, 125.0]);
     assert_eq!(decision.at["vod"], vec![0.002]);
+    assert_eq!((decision.at["rsrc"].clone(), decision.at["chold"].clone()), (vec![500.0], vec![2e-13]));
     assert_eq!(spec.row(RowName::Kickback).at["vod"], vec![0.002, 0.2, 0.4]);
+    let cold = spec.row(RowName::TrimMonotonicSsCold);
+    assert_eq!((cold.limit, cold.unit.as_str()), (Limit::Min(0.0), "mV"));
+    assert_eq!(cold.corners, Some(vec!["ss_hot".to_string()]));
+    assert_eq!(cold.at["temp"], vec![-40.0]);
 }
 
 #[test]
@@ -46,7 +51,7 @@ fn condition_of_text_fails() {
 #[test]
 fn locked_comparator_le200_reads() {
     let spec = Spec::read("signoff/comparator_le200.limits.toml").unwrap();
-    assert_eq!((spec.rows.len(), spec.corners.len()), (10, 3));
+    assert_eq!((spec.rows.len(), spec.corners.len()), (11, 3));
     assert!(spec.corners.iter().all(|c| c.fclk == 2e8));
     assert_eq!(spec.row(RowName::DecisionTime).limit, Limit::Max(1750.0));
     assert_eq!(spec.row(RowName::Energy).limit, Limit::Max(125.0));
@@ -55,7 +60,7 @@ fn locked_comparator_le200_reads() {
 #[test]
 fn table_has_every_corner_and_row() {
     let table = render_table(&Spec::read(LOCKED).unwrap());
-    assert_eq!(table.lines().filter(|l| !l.is_empty()).count(), 1 + 4 + 11);
+    assert_eq!(table.lines().filter(|l| !l.is_empty()).count(), 1 + 4 + 12);
     let kickback = table.lines().find(|l| l.starts_with("kickback ")).unwrap();
     assert!(kickback.contains("vod=0.002, 0.2, 0.4"), "{kickback}");
     let energy = table.lines().find(|l| l.starts_with("energy ")).unwrap();

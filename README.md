@@ -89,7 +89,7 @@ OPEN: every failing row is on `signoff/pending`. The pair's sign-off ends in SIG
 
 | row | tt | ss_hot | ff_cold | limit | met |
 |---|---|---|---|---|---|
-| decision_time (ps, worst of -40, 27 and 125 C) | 506.1 | 687.3 | 392.6 | at most 700 | yes |
+| decision_time (ps, worst of -40, 27 and 125 C, ideal clock edge and stiff inputs) | 506.1 | 687.3 | 392.6 | at most 700 | no, see below |
 | memory (mV, own row) | 0.10 | 0.03 | 0.03 | at most 0.3 | yes |
 | reference_follow (mV, own row) | 2.19 | 2.46 | 2.19 | at most 10 | yes |
 | kickback (mV, code 0, at 2, 200 and 400 mV of input) | 12.0, 15.6, 20.9 | 11.1, 14.7, 19.3 | 14.2, 17.9, 23.8 | at most 15 | no |
@@ -100,9 +100,14 @@ OPEN: every failing row is on `signoff/pending`. The pair's sign-off ends in SIG
 | offset_sense (mV, own row) | 0.00 | | | at most 0.3 | yes |
 | trim_range (mV) | 57.0 | 56.3 | 62.4 | at least 40 | yes |
 | trim_monotonic (mV) | 1.01 | 1.09 | 1.02 | at least 0 | yes |
-| trim_monotonic_ss_cold (mV, own stretch row, ss at -40 C) | | -0.17 | | at least 0 | no |
+| trim_monotonic_ss_cold (mV, ss at -40 C) | | -0.17 | | at least 0 | no |
 | residual (mV, worst of 40 samples) | 1.38 | | | at most 2 | yes |
 | energy (fJ, worst of codes 0, +31, -31) | 359.3 | | | at most 250 | no |
+
+The decision times in the table hold only for an ideal 20 ps clock edge and stiff inputs. The `decision_time` row
+now drives `clk` through two of the kit's `sg13g2_inv_4` and the inputs through 500 ohm with 200 fF, and under
+those conditions it fails at ss, -40 C: `signoff sim signoff/comparator.toml decision -j 8` on 2026-12-21, at the
+commit that gives the decision bench its clock driver, read 522.2, 707.5 and 400.2 ps, the worst of each corner.
 
 The offset sigma of 9.58 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
 fixed-seed draws of this design read close to the 10 mV limit; a new layout orders the extracted devices
@@ -122,16 +127,20 @@ Test cases that fail stay in `tests/bench_test.py` as listed misses that do not 
   same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
   layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
 
+Decision time at ss, 1.2 V, -40 C is over 700 ps with a standard-cell clock driver and the 500 ohm, 200 fF
+inputs (707.5 ps, Latest sign-off run), on `signoff/pending`. The 687.3 ps of the table holds only for an ideal
+20 ps clock edge and stiff inputs.
+
 Kickback fails, on `signoff/pending`, at 200 and 400 mV of input about the trip point, and at ff_cold also at codes
 +31 and -31 with 2 mV (table above). Three attempts with input neutralisers left it unmet (doc/design_review.rst,
 K1), and it stays unmet.
 
-Own rows that fail, printed as stretch rows:
-- `kickback_codes`, as above.
-- `trim_monotonic_ss_cold`: at ss, 1.2 V, -40 C the carries of bits 3 and 4 step back, by 0.166 mV from code -24
-  to -23 and 0.162 mV from -16 to -15 in the run above. Gate passes twice as wide made the curve monotonic at every
-  crossing run but raised the worst residual to 2.40 mV, over its limit, so they were taken out
-  (doc/design_review.rst, C1).
+The locked row `trim_monotonic_ss_cold` fails, on `signoff/pending`: at ss, 1.2 V, -40 C the carries of bits 3
+and 4 step back, by 0.166 mV from code -24 to -23 and 0.162 mV from -16 to -15 in the run above. Gate passes twice
+as wide made the curve monotonic at every crossing run but raised the worst residual to 2.40 mV, over its limit, so
+they were taken out (doc/design_review.rst, C1).
+
+The own row `kickback_codes` fails as above and is printed as a stretch row.
 
 Misses of our own targets, with no row behind them:
 - The comparator's sign-off costs most of the CI run's 259.4 CPU-minutes, over the 55 that review finding R22
@@ -140,8 +149,7 @@ Misses of our own targets, with no row behind them:
   pending list. An extracted cycle
   of the block with its DAC costs 3.7 times one of the block before it, and most of that is the supplies' resistor
   mesh (doc/studies/trim_dac.md, Cost).
-- The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25. The `decision_time` row
-  is met.
+- The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25.
 - The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes
   settle over two cycles once the set of enabled units changes. A converter holds its code, so only the benches
   meet it; their growing searches now spend a settling cycle at each new code (doc/studies/trim_dac.md, Extracted

@@ -169,7 +169,7 @@ of a millivolt wide; a band of 1 mV either side gives no figure. Each body has i
 | bench | method | prints | cycles |
 |---|---|---|---|
 | `memory` | bisection of the trip point, every trial after a decision at +32 mV (+-16 mV, 8 trials), then after one at -32 mV (+-2 mV about the first, 5 trials) | `memory_mv` | 26 |
-| `decision` | the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock's 50 % point to the right output's last rising 50 % point; at -40, 27 and 125 C | `tdec_ps`, `trip_mv` | 30, at most 70 |
+| `decision` | `clk` through two `sg13g2_inv_4`, inputs through 500 ohm and 200 fF; the two trip points of `memory` (second window +-4 mV), their middle, then +vod after a decision at -32 mV and -vod after one at +32 mV, timed from the clock pin's 50 % point to the right output's last rising 50 % point; at -40, 27 and 125 C | `tdec_ps`, `trip_mv` | 30, at most 70 |
 | `reference` | the middle of the two conditioned trip points at refp - refn of 0, +100 and -100 mV, then codes +31 and -31 at +100 and -100 mV by growing searches | `follow_err_mv`, `range_ref_mv` | 121 to 126 on the block, at most 210 |
 | `offset` | the integrator loop at code 0, at the full-scale code of the needed sign, and at the code picked from the trim curve (Trim DAC and calibration below) | `vos_mv`, `code`, `residual_mv` | 39 |
 | `trim` | code 0, the ten single-bit codes, then the other codes, each by a growing search about its prediction (Trim bench below) | `range_mv`, `min_step_mv`, `inl_mv`, `trip0_mv`, `trim_curve.csv` | about 510, at most 600 |
@@ -193,8 +193,7 @@ whose inputs any controlled source drove (VCVS, VCCS or B-source), while sources
 speed.
 
 The project's own rows, in `signoff/comparator.toml`: `memory` (at most 0.3 mV at every corner), `reference_follow`
-(at most 10 mV), the stretch rows `trim_monotonic_ss_cold` (the trim bench's least step at ss, 1.2 V, -40 C, at
-least 0) and `kickback_codes` (at most 15 mV), which fail, and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
+(at most 10 mV), the stretch row `kickback_codes` (at most 15 mV), which fails, and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
 bisections, at most 0.2 mV) and `offset_sense` (the loop's move for refp - refn = +5 mV against +5 mV, at most
 0.3 mV). The last two are the second simulation and the sense check of the offset figure.
 
@@ -308,11 +307,15 @@ kickback row at 2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are 
 layout of commit c9cfb46 took 702.95 ps and its trim curve stepped back by 0.294 mV from -16 to -15 (`signoff sim
 signoff/comparator.toml decision trim --corner ss_hot --at temp=-40`, 2026-12-21). The clock buffer's evaluation
 edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um): the decision time at ss, -40
-C is 687.3 ps, the worst of the nine crossings, and the energy 359.3 fJ at the worst code (the run above). The trim
+C is 687.3 ps, the worst of the nine crossings, and the energy 359.3 fJ at the worst code (the run above). The
+687.3 ps holds only for an ideal 20 ps clock edge and stiff inputs. With `clk` driven by two of the kit's
+`sg13g2_inv_4` and the inputs through 500 ohm and 200 fF, as the `decision_time` row now asks, decision time at ss,
+-40 C is 707.5 ps, over 700 ps (`signoff sim signoff/comparator.toml decision -j 8`, 2026-12-21, at the commit that
+gives the decision bench its clock driver). The trim
 curve at ss, -40 C is still not monotonic, with a least step of -0.166 mV in the run above: gate passes twice as
 wide made it monotonic but raised the step, and with it the worst residual over the sign-off's samples to 2.40 mV
-(doc/design_review.rst, C1). The project's own stretch row `trim_monotonic_ss_cold` runs it. Kickback fails at 200
-and 400 mV of input (README, Known misses).
+(doc/design_review.rst, C1). The locked row `trim_monotonic_ss_cold` runs it and stays on `signoff/pending`.
+Kickback fails at 200 and 400 mV of input (README, Known misses).
 
 The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before
