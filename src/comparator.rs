@@ -198,9 +198,11 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     equalise_x: size(600, 130, 1),
     equalise_b: size(300, 130, 1),
     equalise_bn: size(3000, 130, 1),
-    // Output inverters: a weak PMOS against a strong NMOS puts the threshold below the latch's common-mode dip.
+    // Output inverters: a PMOS narrower than the NMOS puts the threshold below the latch's common-mode dip, which
+    // reaches 0.6 V. At 0.75 um it raised the output too slowly at ss, -40 C. Above 1.4 um as one finger the router
+    // gives x2 a detour, and as two fingers it reroutes the DAC's gates.
     out_n: size(1500, 130, 1),
-    out_p: size(750, 130, 1),
+    out_p: size(1300, 130, 1),
     // clkb's falling edge and ck's rising edge start evaluation; the other two edges start the reset, which has
     // the whole low half-period, so their devices are narrower. The evaluation edge sets the decision time at ss,
     // -40 C, the slowest crossing at 1.2 V.
