@@ -317,9 +317,9 @@ Faults found after sign-off
    * - D1
      - At ss, -40 C with a ``sg13g2_inv_4`` clock driver and 500 ohm, 200 fF inputs: 707.5 ps.
      - low
-     - Open.
+     - Output PMOS 0.75 to 1.3 um: 672.2 ps (CI run, a6c8bab). Wider ones rerouted the DAC or ``x2``.
      - ``decision_time``
-     - open
+     - fixed
 
 Second review of the plan (issue 5)
 -----------------------------------
@@ -339,7 +339,7 @@ Second review of the plan (issue 5)
        reports a false early decision.
      - high
      - The decision bench times the right output's last rising 50 % crossing and prints no figure when the wrong
-       output passes 0.2 vdd. The output inverters are skewed (NMOS 1.5 um, PMOS 0.75 um) so that they switch
+       output passes 0.2 vdd. The output inverters are skewed (NMOS 1.5 um, PMOS 1.3 um) so that they switch
        below the latch nodes' dip.
      - ``tests/bench_test.py``: glitches to 0.19, 0.21 and 0.6 vdd, a right output that glitches first.
        ``signoff run signoff/comparator.toml`` at commit 91577ae met ``decision_time`` at all three corners in

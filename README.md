@@ -38,11 +38,9 @@ On a fresh machine of the project's kind, from the repository's root:
                   # then `renvik pending`, the trim curve's check and the per-net wiring (`make wiring`)
 
 `.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-21 a run of `bash .ci/run` on
-a fresh clone of commit 5f83a14's tree, on all 8 cores of this machine, took 52 min 8 s and 259.4 CPU-minutes and
-passed; the comparator's sign-off is most of it. A run under `taskset -c 0,1` of commit ca22011 was stopped after
-72 minutes, once its offset bench had failed two rows (commit 5f83a14 took that change out), and the final tree was
-not run on two cores. At 259.4 CPU-minutes it would take over two hours there, far over the 30 minutes that we keep
-as our own target.
+a fresh clone of commit a6c8bab, on all 8 cores of this machine, took 33 min 58 s and 221.0 CPU-minutes and passed;
+the comparator's sign-off is most of it. This tree was not run under `taskset -c 0,1`. At 221.0 CPU-minutes it
+would take close to two hours there, far over the 30 minutes that we keep as our own target.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
@@ -83,37 +81,35 @@ then used.
 
 ## Latest sign-off run
 
-The sign-off inside that CI run: `signoff run signoff/comparator.toml -j 8` on 2026-12-21, on the tree of commit
-5f83a14, extracted netlist, continuous operation, 46 minutes of wall time for the rows. The verdict is SIGNOFF
+The sign-off inside that CI run: `signoff run signoff/comparator.toml -j 8` on 2026-12-21, at commit a6c8bab,
+extracted netlist, continuous operation, 28 minutes of wall time for the rows. The verdict is SIGNOFF
 OPEN: every failing row is on `signoff/pending`. The pair's sign-off ends in SIGNOFF PASS.
 
 | row | tt | ss_hot | ff_cold | limit | met |
 |---|---|---|---|---|---|
-| decision_time (ps, worst of -40, 27 and 125 C, ideal clock edge and stiff inputs) | 506.1 | 687.3 | 392.6 | at most 700 | no, see below |
-| memory (mV, own row) | 0.10 | 0.03 | 0.03 | at most 0.3 | yes |
+| decision_time (ps, worst of -40, 27 and 125 C) | 493.1 | 672.2 | 375.5 | at most 700 | yes |
+| memory (mV, own row) | 0.03 | 0.10 | 0.03 | at most 0.3 | yes |
 | reference_follow (mV, own row) | 2.19 | 2.46 | 2.19 | at most 10 | yes |
-| kickback (mV, code 0, at 2, 200 and 400 mV of input) | 12.0, 15.6, 20.9 | 11.1, 14.7, 19.3 | 14.2, 17.9, 23.8 | at most 15 | no |
-| kickback_codes (mV, own stretch row, codes +31 and -31) | 13.1, 16.8, 22.0 | 11.9, 15.7, 20.5 | 15.5, 19.3, 24.9 | at most 15 | no |
-| offset_sigma (mV, the run's 40 samples) | 9.58 | | | at most 10 | yes |
-| offset_agreement (mV, worst of 10 samples) | 0.15 | | | at most 1 | yes |
-| offset_loop_check (mV, own row) | 0.03 | | | at most 0.2 | yes |
+| kickback (mV, code 0, at 2, 200 and 400 mV of input) | 11.9, 15.6, 20.8 | 11.1, 14.7, 19.3 | 14.1, 17.8, 23.7 | at most 15 | no |
+| kickback_codes (mV, own stretch row, codes +31 and -31) | 13.0, 16.7, 21.9 | 11.8, 15.6, 20.5 | 15.4, 19.3, 24.8 | at most 15 | no |
+| offset_sigma (mV, the run's 40 samples) | 9.48 | | | at most 10 | yes |
+| offset_agreement (mV, worst of 10 samples) | 0.05 | | | at most 1 | yes |
+| offset_loop_check (mV, own row) | 0.10 | | | at most 0.2 | yes |
 | offset_sense (mV, own row) | 0.00 | | | at most 0.3 | yes |
-| trim_range (mV) | 57.0 | 56.3 | 62.4 | at least 40 | yes |
-| trim_monotonic (mV) | 1.01 | 1.09 | 1.02 | at least 0 | yes |
-| trim_monotonic_ss_cold (mV, ss at -40 C) | | -0.17 | | at least 0 | no |
-| residual (mV, worst of 40 samples) | 1.38 | | | at most 2 | yes |
-| energy (fJ, worst of codes 0, +31, -31) | 359.3 | | | at most 250 | no |
+| trim_range (mV) | 57.1 | 56.5 | 62.7 | at least 40 | yes |
+| trim_monotonic (mV) | 1.00 | 0.97 | 1.02 | at least 0 | yes |
+| trim_monotonic_ss_cold (mV, ss at -40 C) | | -0.10 | | at least 0 | no |
+| residual (mV, worst of 40 samples) | 1.55 | | | at most 2 | yes |
+| energy (fJ, worst of codes 0, +31, -31) | 363.7 | | | at most 250 | no |
 
-The decision times in the table hold only for an ideal 20 ps clock edge and stiff inputs. The `decision_time` row
-now drives `clk` through two of the kit's `sg13g2_inv_4` and the inputs through 500 ohm with 200 fF, and under
-those conditions it fails at ss, -40 C: `signoff sim signoff/comparator.toml decision -j 8` on 2026-12-21, at the
-commit that gives the decision bench its clock driver, read 522.2, 707.5 and 400.2 ps, the worst of each corner.
+The `decision_time` row drives `clk` through two of the kit's `sg13g2_inv_4`, which signoff extracts from the
+kit's layout, and the inputs through 500 ohm with 200 fF. Its nine crossings are in doc/comparator.md, Results.
 
-The offset sigma of 9.58 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
+The offset sigma of 9.48 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
 fixed-seed draws of this design read close to the 10 mV limit; a new layout orders the extracted devices
 differently, so the same seeds make a new draw. The planted faults `latch_output_short` and `guard_ring_gap` were
 caught; `trim_msb_open` is planted only at a release (Known misses). The trim range at refp - refn of +-100 mV, for
-the datasheet, is 75.6, 75.6 and 74.7 mV. The run's further figures are in doc/comparator.md, Results.
+the datasheet, is 75.6, 75.6 and 74.9 mV. The run's further figures are in doc/comparator.md, Results.
 
 ## Known misses
 
@@ -127,29 +123,30 @@ Test cases that fail stay in `tests/bench_test.py` as listed misses that do not 
   same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
   layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
 
-Decision time at ss, 1.2 V, -40 C is over 700 ps with a standard-cell clock driver and the 500 ohm, 200 fF
-inputs (707.5 ps, Latest sign-off run), on `signoff/pending`. The 687.3 ps of the table holds only for an ideal
-20 ps clock edge and stiff inputs.
-
 Kickback fails, on `signoff/pending`, at 200 and 400 mV of input about the trip point, and at ff_cold also at codes
 +31 and -31 with 2 mV (table above). Three attempts with input neutralisers left it unmet (doc/design_review.rst,
 K1), and it stays unmet.
 
 The locked row `trim_monotonic_ss_cold` fails, on `signoff/pending`: at ss, 1.2 V, -40 C the carries of bits 3
-and 4 step back, by 0.166 mV from code -24 to -23 and 0.162 mV from -16 to -15 in the run above. Gate passes twice
+and 4 step back, by 0.096 mV from code -24 to -23 and 0.088 mV from 15 to 16 in the run above. Gate passes twice
 as wide made the curve monotonic at every crossing run but raised the worst residual to 2.40 mV, over its limit, so
 they were taken out (doc/design_review.rst, C1).
 
 The own row `kickback_codes` fails as above and is printed as a stretch row.
 
 Misses of our own targets, with no row behind them:
-- The comparator's sign-off costs most of the CI run's 259.4 CPU-minutes, over the 55 that review finding R22
-  allows, and `.ci/run` would take over two hours on two cores of this machine, over our 30 minutes. The fault
+- The comparator's sign-off costs most of the CI run's 221.0 CPU-minutes, over the 55 that review finding R22
+  allows, and `.ci/run` would take close to two hours on two cores of this machine, over our 30 minutes. The fault
   `trim_msb_open` alone took 68 CPU-minutes, so it is planted only with `signoff run --release` and stays on the
   pending list. An extracted cycle
   of the block with its DAC costs 3.7 times one of the block before it, and most of that is the supplies' resistor
   mesh (doc/studies/trim_dac.md, Cost).
 - The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25.
+- A latch that has not resolved by the end of evaluation leaves both latch nodes near 0.55 V at tt. The output
+  inverters' threshold (0.572 V at tt, 27 C, with the 1.3 um PMOS) lies just above that, so such a cycle can read
+  both outputs high, which every bench fails. With a 1.4 um PMOS one offset sample stalled so at its full-scale
+  code (commit a6c8bab's message). Neither the CI run of a6c8bab nor the offset run of its layout before it met
+  it.
 - The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes
   settle over two cycles once the set of enabled units changes. A converter holds its code, so only the benches
   meet it; their growing searches now spend a settling cycle at each new code (doc/studies/trim_dac.md, Extracted

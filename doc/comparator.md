@@ -283,39 +283,40 @@ curve of N mV at full scale for a DAC that has no measured curve yet.
 ## Results
 
 The README gives the rows of the latest sign-off run (README, Latest sign-off run). The figures below come from
-the same run, the `signoff run signoff/comparator.toml -j 8` of `bash .ci/run` on a clean clone of commit 5f83a14's
-tree, 2026-12-21 (extracted netlist, continuous operation), beside its rows.
+the same run, the `signoff run signoff/comparator.toml -j 8` of `bash .ci/run` on a clean clone of commit a6c8bab,
+2026-12-21 (extracted netlist, continuous operation), beside its rows.
 
 | figure | value |
 |---|---|
-| energy at codes 0, +31 and -31, tt | 343.9, 359.1 and 359.3 fJ |
-| trip point at code 0 (the layout's systematic offset), tt, ss_hot, ff_cold | -2.73, -3.05 and -2.80 mV |
-| trim bench, tt, ss_hot, ff_cold: moves to +31 and to -31 | 57.00 and 62.84, 56.26 and 62.25, 62.42 and 68.85 mV |
-| trim bench: INL, the worse sign | 3.44, 1.86 and 5.11 mV |
-| trim bench: cycles | 509, 507 and 524 of 600; 556 at ss, -40 C |
-| trim range at refp - refn of +100 and -100 mV (`range_ref_mv`, each the smaller full-scale move) | 80.5 and 75.6, 80.9 and 75.6, 79.5 and 74.7 mV |
-| residual over the 40 samples | 0.0003 to 1.38 mV |
+| decision time, tt at -40, 27 and 125 C | 493.1, 470.7 and 459.3 ps |
+| decision time, ss_hot (process ss) at -40, 27 and 125 C | 672.2, 624.7 and 583.1 ps |
+| decision time, ff_cold (process ff) at -40, 27 and 125 C | 375.5, 368.8 and 372.4 ps |
+| energy at codes 0, +31 and -31, tt | 348.2, 363.6 and 363.7 fJ |
+| trip point at code 0 (the layout's systematic offset), tt, ss_hot, ff_cold | -2.74, -3.11 and -2.80 mV |
+| trim bench, tt, ss_hot, ff_cold: moves to +31 and to -31 | 57.14 and 62.97, 56.46 and 62.39, 62.70 and 68.96 mV |
+| trim bench: INL, the worse sign | 3.46, 1.92 and 5.09 mV |
+| trim bench: cycles | 509, 509 and 524 of 600; 527 at ss, -40 C |
+| trim range at refp - refn of +100 and -100 mV (`range_ref_mv`, the smaller of the two) | 75.6, 75.6 and 74.9 mV |
+| residual over the 40 samples | 0.0016 to 1.55 mV |
 | area | 2346.5 um2 (45.29 by 51.81 um), against the stretch row's 400 um2 |
-| extracted wiring (`renvik wiring` on the run's netlist) | 375.3 fF, 91.3 fF of it on the switched nets |
+| extracted wiring (`renvik wiring` on the run's netlist) | 375.3 fF, 91.4 fF of it on the switched nets |
 | matched pairs' differences (the same netlist) | 0.18 fF (latch nodes), 0.15 fF (branch nodes), 0.00 fF (outputs), 0.16 fF (inputs), 1.04 fF (references), 0.31 fF (tails), 0.05 to 1.05 fF (the DAC's gates), 0.47 and 1.85 fF (its reference nodes) |
 
 The planted fault `trim_msb_open` was last run at commit 0f207f9, on the DAC as it is now with the narrower clock
 buffer: 31.0, 30.1 and 34.7 mV of trim range at tt, ss_hot and ff_cold, caught.
 
-Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, and the
-kickback row at 2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are slowest at ss, -40 C, where the
-layout of commit c9cfb46 took 702.95 ps and its trim curve stepped back by 0.294 mV from -16 to -15 (`signoff sim
-signoff/comparator.toml decision trim --corner ss_hot --at temp=-40`, 2026-12-21). The clock buffer's evaluation
-edge is now as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um): the decision time at ss, -40
-C is 687.3 ps, the worst of the nine crossings, and the energy 359.3 fJ at the worst code (the run above). The
-687.3 ps holds only for an ideal 20 ps clock edge and stiff inputs. With `clk` driven by two of the kit's
-`sg13g2_inv_4` and the inputs through 500 ohm and 200 fF, as the `decision_time` row now asks, decision time at ss,
--40 C is 707.5 ps, over 700 ps (`signoff sim signoff/comparator.toml decision -j 8`, 2026-12-21, at the commit that
-gives the decision bench its clock driver). The trim
-curve at ss, -40 C is still not monotonic, with a least step of -0.166 mV in the run above: gate passes twice as
-wide made it monotonic but raised the step, and with it the worst residual over the sign-off's samples to 2.40 mV
-(doc/design_review.rst, C1). The locked row `trim_monotonic_ss_cold` runs it and stays on `signoff/pending`.
-Kickback fails at 200 and 400 mV of input (README, Known misses).
+Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, with the
+clock pin driven by a standard-cell inverter and the inputs fed through 500 ohm and 200 fF, and the kickback row at
+2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are slowest at ss, -40 C. There the decision bench
+drives `clk` through two of the kit's `sg13g2_inv_4`, and the block with the 0.75 um output PMOS took 707.5 ps, of
+which about 320 ps passed between the falling latch node's 0.6 V point and the output's 50 % point. With a 1.3 um
+output PMOS it takes 672.2 ps, the worst of the nine crossings (the run above). The clock buffer's evaluation edge
+is as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um).
+
+The trim curve at ss, -40 C is still not monotonic, with a least step of -0.096 mV in the run above: gate passes
+twice as wide made it monotonic but raised the step, and with it the worst residual over the sign-off's samples to
+2.40 mV (doc/design_review.rst, C1). The locked row `trim_monotonic_ss_cold` runs it and stays on
+`signoff/pending`. Kickback fails at 200 and 400 mV of input (README, Known misses).
 
 The run before the DAC, at commit 47977d3 with the placeholder DAC, read 473, 592 and 376 ps of decision time, 8.34
 mV of offset sigma and 321.7, 397.9 and 397.6 fJ at codes 0, +31 and -31. An earlier run, at commit 91577ae before
