@@ -199,7 +199,7 @@ pub const COMPARATOR_DEFAULT: ComparatorSizes = ComparatorSizes {
     equalise_b: size(300, 130, 1),
     equalise_bn: size(3000, 130, 1),
     // Output inverters: a PMOS narrower than the NMOS puts the threshold below the latch's common-mode dip, which
-    // reaches 0.6 V. At 0.75 um it raised the output too slowly at ss, -40 C. Above 1.4 um as one finger the router
+    // reaches 0.6 V. At 0.75 um it raised the output too slowly at ss, -40 C. At 1.5 um as one finger the router
     // gives x2 a detour, and as two fingers it reroutes the DAC's gates.
     out_n: size(1500, 130, 1),
     out_p: size(1300, 130, 1),

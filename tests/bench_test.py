@@ -108,7 +108,7 @@ def model_kick_mv(qkick_c, rsrc=500.0, chold=200e-15, vdd=1.2, edge=20e-12, tau_
 
 
 def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True, kick=False, curve=None,
-              clock_delay=None):
+              clock_delay=None, clock_pin="clk_pin"):
     lines = [f"* {title}", ".control", "set num_threads=1", ".endc"]
     if model:
         lines.append(f".include {MODEL}")
@@ -125,7 +125,7 @@ def deck_text(body, title, params, fclk=5e8, vod=0.002, corner=True, model=True,
         lines.append("XDUT vdd 0 clk_pin inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator")
         lines.append(f"Tclock clk 0 clk_pin 0 z0=50 td={clock_delay}")
         lines.append("Rclock clk_pin 0 50")
-        lines += [".control", "set clock_pin = clk_pin", ".endc"]
+        lines += [".control", f"set clock_pin = {clock_pin}", ".endc"]
     else:
         lines.append("XDUT vdd 0 clk inp inn refp refn outp outn trim_neg trim4 trim3 trim2 trim1 trim0 comparator")
     if curve:
@@ -712,6 +712,8 @@ def decision_cases():
             expect_decision(1.0), clock_delay="100p"),
         fed("decision: clock pin 100 ps behind, offset -1 mV and 500 ps", b, {"vos": "-1m", "tdelay": "500p"},
             expect_decision(-1.0, tdelay=500e-12), clock_delay="100p"),
+        fed("decision: clock pin named as a node that does not exist", b, {"vos": "1m"},
+            none("right output outp did not rise"), clock_delay="100p", clock_pin="clk_missing"),
     ]
 
 

@@ -142,9 +142,10 @@ Misses of our own targets, with no row behind them:
   of the block with its DAC costs 3.7 times one of the block before it, and most of that is the supplies' resistor
   mesh (doc/studies/trim_dac.md, Cost).
 - The DAC costs 35.0 ps of decision time at ss_hot, over the 30 ps of review finding R25.
-- A latch that has not resolved by the end of evaluation leaves both latch nodes near 0.55 V at tt. The output
-  inverters' threshold (0.572 V at tt, 27 C, with the 1.3 um PMOS) lies just above that, so such a cycle can read
-  both outputs high, which every bench fails. With a 1.4 um PMOS one offset sample stalled so at its full-scale
+- A latch that has not resolved by the end of evaluation leaves both latch nodes near 0.55 V at tt (the stalled
+  sample below). The output inverters' threshold lies just above that: 0.572 V at tt, 27 C with the 1.3 um PMOS,
+  against 0.544 V at 0.75 um (ngspice DC sweep of one inverter of schematic devices, 2026-12-21, commit a6c8bab).
+  Such a cycle can then read both outputs high, which every bench fails. With a 1.4 um PMOS one offset sample stalled so at its full-scale
   code (commit a6c8bab's message). Neither the CI run of a6c8bab nor the offset run of its layout before it met
   it.
 - The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes

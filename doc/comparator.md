@@ -308,8 +308,10 @@ buffer: 31.0, 30.1 and 34.7 mV of trim range at tt, ss_hot and ff_cold, caught.
 Since 2026-12-21 the specification holds decision time at -40, 27 and 125 C with each process corner, with the
 clock pin driven by a standard-cell inverter and the inputs fed through 500 ohm and 200 fF, and the kickback row at
 2, 200 and 400 mV of input. At 1.2 V the thin-oxide devices are slowest at ss, -40 C. There the decision bench
-drives `clk` through two of the kit's `sg13g2_inv_4`, and the block with the 0.75 um output PMOS took 707.5 ps, of
-which about 320 ps passed between the falling latch node's 0.6 V point and the output's 50 % point. With a 1.3 um
+drives `clk` through two of the kit's `sg13g2_inv_4`, and the block with the 0.75 um output PMOS took 707.5 ps
+(`signoff sim signoff/comparator.toml decision -j 8`, 2026-12-21, commit 1f08470). About 320 ps of it passed
+between the falling latch node's 0.6 V point and the output's 50 % point, read from that run's deck rerun with the
+internal nodes saved. With a 1.3 um
 output PMOS it takes 672.2 ps, the worst of the nine crossings (the run above). The clock buffer's evaluation edge
 is as wide as before the energy changes (`MC1N` 2 x 1.6 um, `MC2P` 4 x 2 um).
 
