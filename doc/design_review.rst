@@ -320,6 +320,13 @@ Faults found after sign-off
      - Output PMOS 0.75 to 1.3 um: 672.2 ps (CI run, a6c8bab). Wider ones rerouted the DAC or ``x2``.
      - ``decision_time``
      - fixed
+   * - D2
+     - One sample failed ``residual`` with 500 ohm, 200 fF references. At ss, -40 C the full-scale codes' memory
+       is well over 0.3 mV.
+     - low
+     - doc/comparator.md asks for stiff references and limits ``memory`` to code 0.
+     - issue 31's runs
+     - documented
 
 Second review of the plan (issue 5)
 -----------------------------------

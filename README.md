@@ -11,10 +11,11 @@ Built so far:
   (`src/layout/`);
 - the matched NMOS pair `pair`, the subcell of the comparator's input and reference pairs, signed off by
   `signoff run signoff/pair.toml`;
-- the comparator `comparator`, laid out whole from its description, hand-sized, with a reset that leaves no
-  memory of the last decision and a gate-switched trim DAC that meets the trim rows after extraction; its kickback
-  is over 15 mV at 200 and 400 mV of input, and at ss, 1.2 V, -40 C its trim curve is not monotonic (Known misses);
-  `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on the pending list;
+- the comparator `comparator`, laid out whole from its description, hand-sized, with a reset whose memory of the
+  last decision meets the `memory` row at code 0 and a gate-switched trim DAC that meets the trim rows after
+  extraction; its kickback is over 15 mV at 200 and 400 mV of input, and at ss, 1.2 V, -40 C its trim curve is
+  not monotonic (Known misses); `signoff run signoff/comparator.toml` ends in `SIGNOFF OPEN`, every open item on
+  the pending list;
 - the benches in continuous operation (`tb/continuous.inc`): memory, decision, reference, the integrator offset
   loop with its calibration, its slow-ramp cross-check and its checks, trim, energy and kickback, each tested on a
   behavioural comparator;
@@ -88,7 +89,7 @@ OPEN: every failing row is on `signoff/pending`. The pair's sign-off ends in SIG
 | row | tt | ss_hot | ff_cold | limit | met |
 |---|---|---|---|---|---|
 | decision_time (ps, worst of -40, 27 and 125 C) | 493.1 | 672.2 | 375.5 | at most 700 | yes |
-| memory (mV, own row) | 0.03 | 0.10 | 0.03 | at most 0.3 | yes |
+| memory (mV, own row, code 0) | 0.03 | 0.10 | 0.03 | at most 0.3 | yes |
 | reference_follow (mV, own row) | 2.19 | 2.46 | 2.19 | at most 10 | yes |
 | kickback (mV, code 0, at 2, 200 and 400 mV of input) | 11.9, 15.6, 20.8 | 11.1, 14.7, 19.3 | 14.1, 17.8, 23.7 | at most 15 | no |
 | kickback_codes (mV, own stretch row, codes +31 and -31) | 13.0, 16.7, 21.9 | 11.8, 15.6, 20.5 | 15.4, 19.3, 24.8 | at most 15 | no |
@@ -120,8 +121,9 @@ Test cases that fail stay in `tests/bench_test.py` as listed misses that do not 
 - `offset: memory 0.5 mV at an offset of 3 mV gives the middle within 0.15 mV` reads 3.31 mV. A comparator that
   repeats its last decision is compared, in each loop cycle, against the trip point after that decision, so the
   loop's halving steps end at one edge of the band between the two conditioned trip points, not in its middle. The
-  same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV; on this
-  layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at commit 0f207f9).
+  same case at an offset of 0.3 mV happens to end in the middle. The `memory` row bounds the band to 0.3 mV at
+  code 0; on this layout it read 0.03 mV, and `offset_loop_check` put the loop 0.08 mV from the middle (run at
+  commit 0f207f9).
 
 Kickback fails, on `signoff/pending`, at 200 and 400 mV of input about the trip point, and at ff_cold also at codes
 +31 and -31 with 2 mV (table above). Three attempts with input neutralisers left it unmet (doc/design_review.rst,
@@ -176,7 +178,7 @@ As the architecture's repository section gives it:
 | `doc/studies/trim_dac.md` | the gate-switched trim DAC: schematic study, extracted attempts, hand check, fault and cost |
 | `doc/studies/trim_dac_redesigns.md` | the three redesigns of the trim DAC before it, none of them merged |
 | `doc/studies/energy.md` | the changes for the energy row and where the energy goes |
-| `doc/studies/reset_memory.md` | the reset's memory of the last decision and the equalisers that took it away |
+| `doc/studies/reset_memory.md` | the reset's memory of the last decision and the equalisers that brought it within the `memory` row at code 0 |
 | `doc/studies/simulation_cost.md` | the benches' maximum time step and the cost of a cycle |
 | `doc/studies/wiring.md` | the floor plans tried before the kept one |
 | `doc/design_review.rst` | the findings of the design reviews, with their fixes and state |

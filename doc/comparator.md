@@ -49,7 +49,7 @@ moves the trip point.
 | `vdd`, `vss` | INOUT, USE POWER and USE GROUND | supply, on Metal3 straps along the top (`vdd`) and bottom (`vss`) edges |
 | `clk` | INPUT, USE CLOCK | evaluation while high, reset while low |
 | `inp`, `inn` | INPUT, USE ANALOG | gates of the input pair `XIN`, `inp` pulling b2 and `inn` b1 |
-| `refp`, `refn` | INPUT, USE ANALOG | gates of the reference pair `XREF`, `refp` pulling b1 and `refn` b2, and through the DAC's switches the gates of the enabled units |
+| `refp`, `refn` | INPUT, USE ANALOG | gates of the reference pair `XREF`, `refp` pulling b1 and `refn` b2, and through the DAC's switches the gates of the enabled units. Drive them stiffly, as every bench does, because the DAC's gates follow them |
 | `outp`, `outn` | OUTPUT, USE SIGNAL | the decision, `outp` driven from `x2` and `outn` from `x1` |
 | `trim_neg` | INPUT, USE SIGNAL | sign bit of the code, which selects the DAC on b2 when set and the DAC on b1 when clear |
 | `trim4` to `trim0` | INPUT, USE SIGNAL | the code's magnitude bits, binary-weighted |
@@ -195,7 +195,9 @@ speed.
 The project's own rows, in `signoff/comparator.toml`: `memory` (at most 0.3 mV at every corner), `reference_follow`
 (at most 10 mV), the stretch row `kickback_codes` (at most 15 mV), which fails, and at tt `offset_loop_check` (the loop's figure against the middle of the two conditioned
 bisections, at most 0.2 mV) and `offset_sense` (the loop's move for refp - refn = +5 mV against +5 mV, at most
-0.3 mV). The last two are the second simulation and the sense check of the offset figure.
+0.3 mV). The last two are the second simulation and the sense check of the offset figure. The `memory` row runs at
+code 0 only. At ss, -40 C the last decision moves the trip point at the full-scale codes by well over the row's
+0.3 mV (the run reported in issue 31), and no row bounds that.
 
 The trip-point benches run with a maximum step of a hundredth of the clock period and the decision bench with a
 two-hundredth. doc/studies/simulation_cost.md gives the runs that chose these steps, and
@@ -270,6 +272,10 @@ INL and the scale takes out the sample's own gain. On the behavioural comparator
 (1.65 mV of INL) and an offset of +28 mV, the pick from the curve leaves 0.25 mV, where the pick from a straight
 line leaves 1.83 mV (`python3 tests/bench_test.py "offset: the"` at commit 47977d3, 2026-12-20). With a straight
 curve the pick reduces to `k = kfs vos0 / (vos0 - vfs)`, rounded and held within 0 and `kfs`.
+
+The residual row holds with the references driven stiffly, and with 500 ohm and 200 fF on each reference a mismatch
+sample was seen to fail it after the calibration (the run reported in issue 31, on the extracted layout of 77dacfc
+at tt).
 
 The trim curve is a view. `make trim-curve` runs `char/trim_curve.py` on the trim bench's `trim_curve.csv` at tt
 (`TRIM_RUN`, by default the sign-off run's folder) and writes `views/comparator/trim_curve.csv` and the include
