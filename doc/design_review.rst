@@ -290,7 +290,7 @@ issue 16 draws the DAC.
      - open
 
 Faults found after sign-off
---------------------------
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -356,15 +356,15 @@ Second review of the plan (issue 5)
      - Long-channel or stacked trim units cannot set their current within one evaluation, so they act as a
        capacitance.
      - high
-     - Short units at reduced gate bias, the step sized from the charge drawn during integration, and a run with
-       each channel split into segments.
-     - Sizing from charge is written (``src/sizing/trim.rs``, ``char/trim_charge.sh``). On the unmerged redesign the
-       units drew no net charge within the latch's integration window, so the sizing does not describe it, and the
-       split-channel run (four segments of L 0.15 um) read 2.6 mV of range against 55.6 mV, a short-channel effect of
-       the segments rather than of settling (doc/studies/trim_dac_redesigns.md, First redesign). The split-channel
-       run is dropped: its short segments carry the halo threshold of a short channel, so it tests the model, not
-       the unit's settling. The gate-switched DAC's units draw their charge within the window, and the charge
-       sizing with the extracted wiring agrees with the extracted trim bench within 4 % at tt.
+     - Short units at reduced gate bias, the step sized from the charge drawn during integration, and a run with each
+       channel split into segments. Sizing from charge is written (``src/sizing/trim.rs``, ``char/trim_charge.sh``).
+       On the unmerged redesign the units drew no net charge within the latch's integration window, so the sizing
+       does not describe it, and the split-channel run (four segments of L 0.15 um) read 2.6 mV of range against
+       55.6 mV, a short-channel effect of the segments rather than of settling (doc/studies/trim_dac_redesigns.md,
+       First redesign). The split-channel run is dropped: its short segments carry the halo threshold of a short
+       channel, so it tests the model, not the unit's settling. The gate-switched DAC's units draw their charge
+       within the window, and the charge sizing with the extracted wiring agrees with the extracted trim bench within
+       4 % at tt.
      - ``tests/sizing.rs``, ``char/trim_charge.sh`` (doc/studies/trim_dac.md, Hand check).
      - fixed
    * - 3
