@@ -252,7 +252,8 @@ issue 16 draws the DAC.
        2.9 to 3.6 s a cycle; the drawn one costs 2.59 s a cycle against 0.70 s for the placeholder block on the
        same machine, and the sign-off took 277.4 CPU-minutes (doc/studies/trim_dac.md, Cost), 68 of them the
        fault ``trim_msb_open``, which is planted only at a release since. Not met: a probe puts most of the new
-       cost in the supplies' resistor mesh (460 resistors on ``vss``), which the drawing has not cut yet.
+       cost in the supplies' resistor mesh (460 resistors on ``vss``), which the drawing has not cut yet. CI under
+       ``taskset -c 0,1`` passed in 50 min 43 s at commit 9d2a10b (README, Commands), over our 30 minutes.
      - open
    * - R23
      - The sizing varied only the unit, but the gate's pass sets the range as much: 36.4 mV with a 0.3 um pass a

@@ -38,10 +38,11 @@ On a fresh machine of the project's kind, from the repository's root:
     make test     # passes the tests: cargo tests, rule and bench tests, `signoff run` on pair and comparator,
                   # then `renvik pending`, the trim curve's check and the per-net wiring (`make wiring`)
 
-`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-21 a run of `bash .ci/run` on
-a fresh clone of commit a6c8bab, on all 8 cores of this machine, took 33 min 58 s and 221.0 CPU-minutes and passed;
-the comparator's sign-off is most of it. This tree was not run under `taskset -c 0,1`. At 221.0 CPU-minutes it
-would take close to two hours there, far over the 30 minutes that we keep as our own target.
+`.ci/run` installs what it uses and runs `make test` with an empty HOME. On 2026-12-22 `taskset -c 0,1 bash .ci/run`
+on a fresh clone of commit 9d2a10b passed in 50 min 43 s and 100.2 CPU-minutes, over the 30 minutes that we keep as
+our own target; the comparator's sign-off rows took 2801 s of it. At the same time a second clone passed on the
+other six cores (`taskset -c 2-7`) in 17 min 42 s and 94.2 CPU-minutes. On 2026-12-21 a run on all 8 cores at
+commit a6c8bab took 33 min 58 s and 221.0 CPU-minutes.
 
 Other targets:
 - `make build CELL=pair` (or `CELL=comparator`) writes `build/CELL/CELL.{spice,lef,gds}`; `make views CELL=...`
@@ -108,9 +109,13 @@ kit's layout, and the inputs through 500 ohm with 200 fF. Its nine crossings are
 
 The offset sigma of 9.48 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
 fixed-seed draws of this design read close to the 10 mV limit; a new layout orders the extracted devices
-differently, so the same seeds make a new draw. The planted faults `latch_output_short` and `guard_ring_gap` were
-caught; `trim_msb_open` is planted only at a release (Known misses). The trim range at refp - refn of +-100 mV, for
-the datasheet, is 75.6, 75.6 and 74.9 mV. The run's further figures are in doc/comparator.md, Results.
+differently, so the same seeds make a new draw. Two extractions of the same layout also differ, in the numbering
+of some nodes (most of them on `vss`), and the figures move a little with it. The two clones of 9d2a10b above gave the same
+layout, but the one on six cores read `trim_monotonic_ss_cold` -0.05 mV, `trim_range` 56.1 mV at ss_hot and
+`offset_agreement` 0.15 mV, where the one on two cores read this table's figures. The planted faults
+`latch_output_short` and `guard_ring_gap` were caught; `trim_msb_open` is planted only at a release (Known misses).
+The trim range at refp - refn of +-100 mV, for the datasheet, is 75.6, 75.6 and 74.9 mV. The run's further figures
+are in doc/comparator.md, Results.
 
 ## Known misses
 
