@@ -253,7 +253,7 @@ issue 16 draws the DAC.
        same machine, and the sign-off took 277.4 CPU-minutes (doc/studies/trim_dac.md, Cost), 68 of them the
        fault ``trim_msb_open``, which is planted only at a release since. Not met: a probe puts most of the new
        cost in the supplies' resistor mesh (460 resistors on ``vss``), which the drawing has not cut yet. CI under
-       ``taskset -c 0,1`` passed in 50 min 43 s at commit 9d2a10b (README, Commands), over our 30 minutes.
+       ``taskset -c 0,1``, measured in the README (Commands), is over our 30 minutes.
      - open
    * - R23
      - The sizing varied only the unit, but the gate's pass sets the range as much: 36.4 mV with a 0.3 um pass a
@@ -322,10 +322,10 @@ Faults found after sign-off
      - ``decision_time``
      - fixed
    * - D2
-     - One sample failed ``residual`` with 500 ohm, 200 fF references. At ss, -40 C the full-scale codes' memory
-       is well over 0.3 mV.
+     - One sample failed ``residual`` with 500 ohm, 200 fF references. At ss, -40 C full-scale codes' memory is
+       well over 0.3 mV.
      - low
-     - doc/comparator.md asks for stiff references and limits ``memory`` to code 0.
+     - doc/comparator.md asks for stiff references and says ``memory`` covers code 0 only.
      - issue 31's runs
      - documented
 

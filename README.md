@@ -108,14 +108,14 @@ The `decision_time` row drives `clk` through two of the kit's `sg13g2_inv_4`, wh
 kit's layout, and the inputs through 500 ohm with 200 fF. Its nine crossings are in doc/comparator.md, Results.
 
 The offset sigma of 9.48 mV holds for the run's 40 samples. A 40-sample sigma is known to about 11 %, and other
-fixed-seed draws of this design read close to the 10 mV limit; a new layout orders the extracted devices
-differently, so the same seeds make a new draw. Two extractions of the same layout also differ, in the numbering
-of some nodes (most of them on `vss`), and the figures move a little with it. The two clones of 9d2a10b above gave the same
-layout, but the one on six cores read `trim_monotonic_ss_cold` -0.05 mV, `trim_range` 56.1 mV at ss_hot and
-`offset_agreement` 0.15 mV, where the one on two cores read this table's figures. The planted faults
-`latch_output_short` and `guard_ring_gap` were caught; `trim_msb_open` is planted only at a release (Known misses).
-The trim range at refp - refn of +-100 mV, for the datasheet, is 75.6, 75.6 and 74.9 mV. The run's further figures
-are in doc/comparator.md, Results.
+fixed-seed draws of this design read close to the 10 mV limit; a new layout orders the extracted devices differently,
+so the same seeds make a new draw. Two extractions of the same layout also differ, in the numbering of some nodes
+(most of them on `vss`), and the figures move a little with it. The two clones of 9d2a10b above gave the same layout,
+but the one on six cores read `trim_monotonic_ss_cold` -0.05 mV, `trim_range` 56.1 mV at ss_hot and
+`offset_agreement` 0.15 mV, where the one on two cores and the run at 12dd000 read this table's figures. The planted
+faults `latch_output_short` and `guard_ring_gap` were caught; `trim_msb_open` is planted only at a release (Known
+misses). The trim range at refp - refn of +-100 mV, for the datasheet, is 75.6, 75.6 and 74.9 mV. The run's further
+figures are in doc/comparator.md, Results.
 
 ## Known misses
 
@@ -152,9 +152,9 @@ Misses of our own targets, with no row behind them:
 - A latch that has not resolved by the end of evaluation leaves both latch nodes near 0.55 V at tt (the stalled
   sample below). The output inverters' threshold lies just above that: 0.572 V at tt, 27 C with the 1.3 um PMOS,
   against 0.544 V at 0.75 um (ngspice DC sweep of one inverter of schematic devices, 2026-12-21, commit a6c8bab).
-  Such a cycle can then read both outputs high, which every bench fails. With a 1.4 um PMOS one offset sample stalled so at its full-scale
-  code (commit a6c8bab's message). Neither the CI run of a6c8bab nor the offset run of its layout before it met
-  it.
+  Such a cycle can then read both outputs high, which every bench fails. With a 1.4 um PMOS one offset sample stalled
+  so at its full-scale code (commit a6c8bab's message). Neither the CI run of a6c8bab nor the offset run of its
+  layout before it met it.
 - The first decision after a change of the trim code can be off by up to 0.5 mV, since the tails and branch nodes
   settle over two cycles once the set of enabled units changes. A converter holds its code, so only the benches
   meet it; their growing searches now spend a settling cycle at each new code (doc/studies/trim_dac.md, Extracted
